@@ -1,0 +1,227 @@
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+import numpy as np  # noqa: E402
+
+from meas.response import f3db  # noqa: E402
+from meas.spice import SimulationError, check_log, read_table  # noqa: E402
+from meas.trim import CODES, best_code  # noqa: E402
+
+
+def environment():
+    """Corner settings that signoff passes to a command bench."""
+    try:
+        return {
+            "dir": Path(os.environ["SIGNOFF_DIR"]),
+            "header": os.environ["SIGNOFF_HEADER"],
+            "netlist": os.environ["SIGNOFF_NETLIST"],
+            "vdd": float(os.environ["SIGNOFF_VDD"]),
+            "corner": os.environ["SIGNOFF_CORNER"],
+        }
+    except KeyError as missing:
+        raise SimulationError(f"not run by signoff: {missing} is unset")
+
+
+def netlist(env):
+    # The OTA comes from signoff, so a drawn OTA replaces the schematic here too.
+    # The capacitor banks and bias stay schematic.
+    return "\n".join([
+        f".include {env['header']}",
+        f".include {env['netlist']}",
+        f".include {ROOT}/cells/capbank.spice",
+        f".include {ROOT}/cells/bias.spice",
+        f".include {ROOT}/cells/biquad.spice",
+    ])
+
+
+def fixture(code=3, source_ac=1, transducer="dc 0 ac {ac}"):
+    """The biquad with its transducer, trim drivers, bias source and next-stage load."""
+    lines = [
+        f".param code={code}",
+        ".param b0={code - 2*floor(code/2)}",
+        ".param b1={floor(code/2) - 2*floor(code/4)}",
+        ".param b2={floor(code/4)}",
+        "Vdd vdd 0 {vdd}",
+        "Vss vss 0 0",
+        "Ibias vdd ibias dc 20u",
+        f"Iin inn inp {transducer.format(ac=source_ac)}",
+        "Cinp inp 0 10p",
+        "Cinn inn 0 10p",
+    ]
+    for bit in range(3):
+        lines += [
+            f"Vtrim{bit} trim{bit}_drive 0 dc {{vdd*b{bit}}} pulse(0 {{vdd*b{bit}}} 0 1n 1n 1 2)",
+            f"Rtrim{bit} trim{bit}_drive trim{bit} 1k",
+        ]
+    lines += [
+        "Vnext vnext 0 {0.33*vdd}",
+        "Rloadp outp vnext 10k",
+        "Rloadn outn vnext 10k",
+        "Cloadp outp 0 1p",
+        "Cloadn outn 0 1p",
+        "Xdut inp inn outp outn trim0 trim1 trim2 ibias vdd vss biquad",
+    ]
+    return "\n".join(lines)
+
+
+def run(env, name, body, control):
+    """Write NAME.sp in the run folder, run ngspice on it, and return the log text."""
+    folder = env["dir"]
+    deck = folder / f"{name}.sp"
+    log = folder / f"{name}.log"
+    deck.write_text("\n".join([
+        f"* {name}",
+        netlist(env),
+        body,
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=12",
+        control,
+        ".endc",
+        ".end",
+        "",
+    ]))
+    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder,
+                            stdout=log.open("w"), stderr=subprocess.STDOUT, timeout=1800)
+    if result.returncode != 0:
+        raise SimulationError(f"{log}: ngspice exited with {result.returncode}")
+    return check_log(log)
+
+
+# TRIM SEARCH
+
+SEARCH_SWEEP = "dec 50 10k 200meg"
+PICK_FILE = "pick.raw"
+
+
+def search_control(codes=CODES, sweep=SEARCH_SWEEP):
+    """AC sweeps of the differential output, one file per trim code."""
+    lines = []
+    for code in codes:
+        lines += [
+            f"alterparam code = {code}",
+            "reset",
+            f"ac {sweep}",
+            "let zdiff = v(outp) - v(outn)",
+            f"wrdata search_code{code}.txt zdiff",
+            "",
+        ]
+    return "\n".join(lines)
+
+
+def pick_control():
+    """Set the circuit to the code that meas.trim picks from the search files.
+
+    ngspice cannot read a number from a text file, so the pick is written as a
+    one-point rawfile and loaded. When the pick fails, trim_code stays -1 in the
+    last AC plot and ngspice quits before the analysis.
+    """
+    return "\n".join([
+        "let trim_code = -1",
+        f"shell {sys.executable} {ROOT}/benches/common.py pick",
+        f"load {PICK_FILE}",
+        "if trim_code < 0",
+        "  echo Error: no trim code was picked",
+        "  quit",
+        "end",
+        "set analysis_code = $&trim_code",
+        "alterparam code = $analysis_code",
+        "reset",
+        "echo analysis_code = $analysis_code",
+    ])
+
+
+def read_response(path):
+    table = read_table(path)
+    if "frequency" not in table or "zdiff" not in table or not np.iscomplexobj(table["zdiff"]):
+        raise SimulationError(f"{path}: expected frequency and a complex zdiff")
+    return np.real(table["frequency"]), table["zdiff"]
+
+
+def search(folder, codes=CODES):
+    """Return the best code, its error in percent and every code's -3 dB frequency."""
+    folder = Path(folder)
+    cutoffs = {code: f3db(*read_response(folder / f"search_code{code}.txt")) for code in codes}
+    code, error = best_code(cutoffs, codes)
+    return code, error, cutoffs
+
+
+def analysis_code(log):
+    """The code that ngspice set for the analysis after the search, from its log."""
+    found = re.findall(r"^analysis_code = (\d+)\s*$", log, re.M)
+    if len(found) != 1:
+        raise SimulationError("the log does not name exactly one analysis code")
+    return int(found[0])
+
+
+def check_operating_point(log):
+    # A failed operating point falls back to a transient one without an error, and
+    # that can leave a CMFB loop in a wrong state, so it fails the run here.
+    if re.search(r"transient op started", log, re.I):
+        raise SimulationError("an operating point did not converge and fell back to a transient one")
+
+
+def searched_code(env, log):
+    """Best code of the search, checked against the code that the analysis used."""
+    check_operating_point(log)
+    code, error, cutoffs = search(env["dir"])
+    used = analysis_code(log)
+    if used != code:
+        raise SimulationError(f"the analysis ran at code {used}, the search picked {code}")
+    return code, error, cutoffs
+
+
+def _write_pick(folder):
+    (folder / PICK_FILE).unlink(missing_ok=True)
+    code, _, _ = search(folder)
+    (folder / PICK_FILE).write_text("\n".join([
+        "Title: trim pick",
+        "Date: none",
+        "Plotname: pick",
+        "Flags: real",
+        "No. Variables: 1",
+        "No. Points: 1",
+        "Variables:",
+        "\t0\ttrim_code\tnotype",
+        "Values:",
+        f" 0\t{code}",
+        "",
+    ]))
+
+
+# FIGURES
+
+def report(figures):
+    """Print name = value lines, and only once every figure is a finite number."""
+    for name, value in figures:
+        if not math.isfinite(value):
+            raise SimulationError(f"{name} is not a finite number: {value}")
+    for name, value in figures:
+        print(f"{name} = {value:.6g}")
+
+
+def main(measure):
+    try:
+        report(measure(environment()))
+    except SimulationError as error:
+        print(f"{Path(sys.argv[0]).stem}: {error}", file=sys.stderr)
+        sys.exit(1)
+
+
+if __name__ == "__main__":
+    if sys.argv[1:] != ["pick"]:
+        sys.exit(f"usage: {sys.argv[0]} pick")
+    try:
+        _write_pick(Path.cwd())
+    except SimulationError as error:
+        print(f"Error: trim pick failed: {error}", file=sys.stderr)
+        sys.exit(1)

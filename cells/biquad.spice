@@ -1,0 +1,41 @@
+.subckt biquad inp inn outp outn trim0 trim1 trim2 ibias vdd vss
+
+* INTEGRATORS
+Xota1 inp inn v1p v1n vcm ibias1 vdd vss ota
+Xota2 yp yn outp outn vcm ibias2 vdd vss ota
+
+* BIAS
+Xbias ibias vcm ibias1 ibias2 vdd vss bias
+
+* INTEGRATING CAPACITORS
+* Values tuned with the OTAs for a flat code 3 at 8.0 MHz, tt.
+Xc1p v1n inp trim0 trim1 trim2 vss capbank cfix=4.435p
+Xc1n v1p inn trim0 trim1 trim2 vss capbank cfix=4.435p
+Xc2p outn yp trim0 trim1 trim2 vss capbank cfix=1.469p
+Xc2n outp yn trim0 trim1 trim2 vss capbank cfix=1.469p
+
+* FEEDBACK AND DAMPING
+Xrfbp outn inp vss sky130_fd_pr__res_high_po_1p41 l=42.2 ; 10.0 kOhm, sets 86 dBOhm
+Xrfbn outp inn vss sky130_fd_pr__res_high_po_1p41 l=42.2
+Xr2p v1p yp vss sky130_fd_pr__res_high_po_1p41 l=13.5 ; 3.39 kOhm
+Xr2n v1n yn vss sky130_fd_pr__res_high_po_1p41 l=13.5
+Xrqp outn yp vss sky130_fd_pr__res_high_po_1p41 l=26.5 ; 6.38 kOhm, Q tuned with the OTAs
+Xrqn outp yn vss sky130_fd_pr__res_high_po_1p41 l=26.5
+
+* WIRE LOADS
+Cwinp inp vss 50f
+Cwinn inn vss 50f
+Cwyp yp vss 50f
+Cwyn yn vss 50f
+Cwv1p v1p vss 20f
+Cwv1n v1n vss 20f
+Cwoutp outp vss 20f
+Cwoutn outn vss 20f
+Cwvcm vcm vss 20f
+Cwib1 ibias1 vss 20f
+Cwib2 ibias2 vss 20f
+Cwib ibias vss 20f
+Cwt0 trim0 vss 20f
+Cwt1 trim1 vss 20f
+Cwt2 trim2 vss 20f
+.ends

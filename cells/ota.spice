@@ -1,0 +1,76 @@
+.subckt ota inp inn outp outn vcm ibias vdd vss
+
+* BIAS MIRROR
+Xmbias ibias ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58  ; unit 10 uA reference
+Xmbn bn ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58  ; 10 uA into the load diode
+Xmbnd bn bn vss vss sky130_fd_pr__nfet_01v8 w=2.33 l=3 ad=0.6757 as=0.6757 pd=5.24 ps=5.24  ; load reference, long for matching
+Xmbtn bt bn vss vss sky130_fd_pr__nfet_01v8 w=2.33 l=3 ad=0.6757 as=0.6757 pd=5.24 ps=5.24  ; 10 uA into the tail diode
+Xmbt bt bt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58  ; tail reference at the tail's length
+
+* INPUT PAIR
+Xmtail tail bt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=240 l=2 ad=69.6 as=69.6 pd=480.58 ps=480.58  ; 210 uA, long for a stiff tail in the CM loop
+Xmp1 gp inp tail tail sky130_fd_pr__pfet_01v8_lvt w=240 l=1 ad=69.6 as=69.6 pd=480.58 ps=480.58  ; 240 um2, offset 3 sigma under 3.5 mV with the loads
+Xmp2 gn inn tail tail sky130_fd_pr__pfet_01v8_lvt w=240 l=1 ad=69.6 as=69.6 pd=480.58 ps=480.58  ; matched to Xmp1
+
+* FIRST-STAGE LOADS
+Xmldp gp bn vss vss sky130_fd_pr__nfet_01v8 w=9.3 l=3 ad=2.697 as=2.697 pd=19.18 ps=19.18  ; fixed 48 uA, long and low gm for offset
+Xmldn gn bn vss vss sky130_fd_pr__nfet_01v8 w=9.3 l=3 ad=2.697 as=2.697 pd=19.18 ps=19.18  ; matched to Xmldp
+Xmstp gp cmfb vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=2.5 ad=2.9 as=2.9 pd=20.58 ps=20.58  ; steered 60 uA, 25 um2 for offset
+Xmstn gn cmfb vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=2.5 ad=2.9 as=2.9 pd=20.58 ps=20.58  ; matched to Xmstp
+
+* OUTPUT DRIVERS
+Xmdp outp gp vss vss sky130_fd_pr__nfet_01v8_lvt w=48 l=0.3 ad=13.92 as=13.92 pd=96.58 ps=96.58  ; about 5 mS at 380 uA
+Xmdn outn gn vss vss sky130_fd_pr__nfet_01v8_lvt w=48 l=0.3 ad=13.92 as=13.92 pd=96.58 ps=96.58  ; matched to Xmdp
+
+* OUTPUT LOADS AND FEED-FORWARD
+Xmlp outp fgp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=108 l=0.5 ad=31.32 as=31.32 pd=216.58 ps=216.58  ; 380 uA, 36x the reference
+Xmln outn fgn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=108 l=0.5 ad=31.32 as=31.32 pd=216.58 ps=216.58  ; matched to Xmlp
+Xrfp ibias fgp vss sky130_fd_pr__res_high_po_0p35 l=107 ; 107 kOhm, DC bias only
+Xrfn ibias fgn vss sky130_fd_pr__res_high_po_0p35 l=107
+Xcfp fgp inn sky130_fd_pr__cap_mim_m3_1 w=10 l=10 ; 0.2 pF from the opposite input
+Xcfn fgn inp sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+Cbfp inn vss 6f ; bottom plate
+Cbfn inp vss 6f
+
+* MILLER COMPENSATION
+Xccp zp outp sky130_fd_pr__cap_mim_m3_1 w=18.5 l=18.5 ; 0.7 pF sets 200 MHz with the pair gm
+Xccn zn outn sky130_fd_pr__cap_mim_m3_1 w=18.5 l=18.5
+Cbcp outp vss 21f ; bottom plate
+Cbcn outn vss 21f
+Xrzp zp gp vss sky130_fd_pr__res_high_po_5p73 l=4 ; about 1/gm of the driver
+Xrzn zn gn vss sky130_fd_pr__res_high_po_5p73 l=4
+
+* CMFB SENSE
+Xrsp outp cms vss sky130_fd_pr__res_high_po_0p35 l=53 ; 54 kOhm, light against 3.3 kOhm
+Xrsn outn cms vss sky130_fd_pr__res_high_po_0p35 l=53
+Xcsp cms outp sky130_fd_pr__cap_mim_m3_1 w=7 l=7 ; 0.1 pF, zero near 30 MHz
+Xcsn cms outn sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+Cbsp outp vss 3f
+Cbsn outn vss 3f
+
+* CMFB AMPLIFIER
+Xmct ctail ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58  ; 10 uA, 5 uA a side
+Xmc1 cmfb cms ctail ctail sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; low gm sets the CM loop gain
+Xmc2 cmref vcm ctail ctail sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; matched to Xmc1
+Xmcd1 cmfb cmref vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; mirror load
+Xmcd2 cmref cmref vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; matched to Xmcd1
+
+* CMFB COMPENSATION
+* The amplifier integrates at DC, so the common mode holds vcm whatever the load balance,
+* and Xrz sets the loop gain above the zero near 3 MHz.
+Xrz cmfb cmz vss sky130_fd_pr__res_high_po_0p35 l=4.5 ; 5.4 kOhm
+Xci1 cmz vss sky130_fd_pr__cap_mim_m3_1 w=23.8 l=23.8 ; 1.15 pF, bottom plate on vss
+Xci2 cmz vss sky130_fd_pr__cap_mim_m3_1 w=23.8 l=23.8
+Xci3 cmz vss sky130_fd_pr__cap_mim_m3_1 w=23.8 l=23.8
+Xci4 cmz vss sky130_fd_pr__cap_mim_m3_1 w=23.8 l=23.8
+Xci5 cmz vss sky130_fd_pr__cap_mim_m3_1 w=23.8 l=23.8
+Xci6 cmz vss sky130_fd_pr__cap_mim_m3_1 w=23.8 l=23.8
+Xci7 cmz vss sky130_fd_pr__cap_mim_m3_1 w=23.8 l=23.8
+Xci8 cmz vss sky130_fd_pr__cap_mim_m3_1 w=23.8 l=23.8
+
+* ANTI-LATCH
+Xral1 vdd vlatch vss sky130_fd_pr__res_high_po_0p35 l=120 ; 0.44 vdd, about vcm + 0.2 V
+Xral2 vlatch vss vss sky130_fd_pr__res_high_po_0p35 l=94
+Xmalp gp vlatch tail tail sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58  ; off in normal operation, pair length for Vth tracking
+Xmaln gn vlatch tail tail sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58  ; matched to Xmalp
+.ends

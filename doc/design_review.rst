@@ -1,0 +1,79 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn. The reviewers worked concrete cases by hand and against the kit's model files, and a second reading of the plan added two cases on the sign-off benches. Each fault below was fixed in the plan or in the circuit, and each names the run that now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A standard PMOS pair needs 1.24 V of Vsg at ss and -20 C, so its source would sit above a 1.62 V supply. The CMFB pair fails the same way.
+     - high
+     - Input, CMFB and tail devices are pfet_01v8_lvt with the n-well on the common source, and vcm is 0.33 vdd.
+     - ``operating`` bench at every corner (table of every OTA device, critical margin held by a goal of 50 mV).
+   * - 2
+     - With every filter node near vdd both pairs are off, the drivers are off and the loads hold the outputs high. The CMFB cannot leave that state.
+     - high
+     - An anti-latch PMOS from each tail node to each first-stage output, with its gate at 0.44 vdd (about vcm + 0.2 V), hands the tail current to the drivers. The fixed first-stage loads are kept under half the load current so that the anti-latch current wins at ss.
+     - ``startup`` bench: worst of a 1 us ramp, a 100 us ramp and a start from every node at vdd, every corner.
+   * - 3
+     - OTA 1's phase margin falls under 55 deg at code 7 and high cap, where beta and the load are largest.
+     - high
+     - OTA compensated at the worst code, phase margin checked at codes 0 and 7.
+     - ``stability`` bench, codes 0 and 7, every corner.
+   * - 4
+     - With Clsb = 0.114 Cfix the trim step is too coarse and the best code misses 6% inside the specification's range.
+     - high
+     - Clsb = 0.097 Cfix. The ladder is confirmed from the simulated -3 dB of every code.
+     - ``cutoff`` bench at every corner and in mismatch. The crossings are not run yet.
+   * - 5
+     - Trim switches have only 0.15 to 0.2 V of overdrive at ss and -20 C, so a switch sized for 1 V of drive is six times too slow.
+     - medium
+     - nfet_01v8_lvt switches sized from their simulated on-resistance, 52 um of width per pF of unit capacitance (Ron x Cunit under 34 ps).
+     - Ron x Cunit table in doc/design_notes.md; ``stability`` at code 7.
+   * - 6
+     - An offset budget equal to the 5 mV limit fails about half the 20-sample seed sets.
+     - medium
+     - Target 3.5 mV for mean plus three sigma. After the first mismatch run (6.0 mV) the input pair was raised to 240 um^2 per device and the first-stage loads lengthened. The bench now reads 4.0 mV, inside the limit and above the target.
+     - ``offset`` bench, 20 seeds at tt.
+   * - 7
+     - An overload winds up OTA 1 and lifts the common mode into the latched state.
+     - medium
+     - The anti-latch path of finding 2.
+     - Overload run outside CI, not built yet (listed in signoff/pending).
+   * - 8
+     - Fitting the model's w0 and Q at the -90 deg point puts its cutoff 2.5 to 5% low.
+     - medium
+     - Fit gain, w0 and Q to the magnitude from 0.3 to 1.5 f0.
+     - ``model`` bench, not built yet (listed in signoff/pending).
+   * - 9
+     - Loading the kit's combined library in each of about 280 ngspice processes costs most of an hour.
+     - medium
+     - Every deck and script loads the split model files of signoff's header, and a trim search shares its process with the analysis after it.
+     - Wall time printed by .ci/run.
+   * - 10
+     - The plan gave low flicker noise as the reason for the PMOS pair, which the kit does not bear out.
+     - low
+     - The reason is input range. Flicker is counted in the noise budget.
+     - ``noise`` bench, every corner.
+   * - 11
+     - The ideal Rq peaks with real OTAs.
+     - low
+     - C1, C2 and Rq tuned in simulation for a flat code 3 at tt.
+     - ``cutoff`` bench (peaking figure).
+   * - 12
+     - A start-up check that measures settling to the final value passes a filter latched at vdd, because the common mode is constant and the differential output is zero.
+     - high
+     - Settled means both OTAs' output common modes within 50 mV of 0.33 vdd and both differential outputs within 20 mV of zero until the record ends. Otherwise the bench prints a failing value.
+     - ``startup`` bench and its measurement tests (a latched record must fail).
+   * - 13
+     - One voltage injection per loop reads OTA 2's phase margin up to 20 deg high, because the OTA's input capacitance is not small against C2.
+     - high
+     - Voltage and current injection at each break (Tian's method), 16 AC runs.
+     - ``stability`` bench, and a test of the calculation on a loop with a known margin.

@@ -1,0 +1,85 @@
+import math
+
+import numpy as np
+
+from meas.spice import SimulationError, read_table
+
+CM_TOLERANCE = 0.05
+DIFF_TOLERANCE = 0.02
+CM_FRACTION = 0.33
+UNSETTLED_US = 1000.0
+
+
+def settle_time(time, v1p, v1n, outp, outn, vdd, start, stop):
+    """Seconds from start until both OTAs' outputs stay settled to the end of the record.
+
+    Settled means each OTA's output common mode within CM_TOLERANCE of 0.33 vdd and its
+    differential output within DIFF_TOLERANCE of zero. A common mode held anywhere else,
+    such as at vdd by a latched filter, never settles, and math.inf is returned. The record
+    must reach stop, and the instant is interpolated between the last sample out of
+    tolerance and the next.
+    """
+    time = np.asarray(time, dtype=float)
+    waves = [np.asarray(wave, dtype=float) for wave in (v1p, v1n, outp, outn)]
+    if time.ndim != 1 or len(time) < 2 or any(wave.shape != time.shape for wave in waves):
+        raise SimulationError("settling needs equal-length time and voltage vectors")
+    if not all(np.all(np.isfinite(x)) for x in (time, *waves)):
+        raise SimulationError("settling record holds a non-finite value")
+    if np.any(np.diff(time) < 0):
+        raise SimulationError("settling record goes back in time")
+    if time[-1] < stop * (1 - 1e-9) or time[0] > start:
+        raise SimulationError(f"record spans {time[0]:.3g} to {time[-1]:.3g} s, not {start:.3g} to {stop:.3g} s")
+
+    # CONDITIONS
+    v1p, v1n, outp, outn = waves
+    target = CM_FRACTION * vdd
+    checks = [
+        ((v1p + v1n) / 2, target, CM_TOLERANCE),
+        ((outp + outn) / 2, target, CM_TOLERANCE),
+        (v1p - v1n, 0.0, DIFF_TOLERANCE),
+        (outp - outn, 0.0, DIFF_TOLERANCE),
+    ]
+    bad = np.zeros(len(time), dtype=bool)
+    for wave, centre, tolerance in checks:
+        bad |= np.abs(wave - centre) > tolerance
+    bad &= time >= start
+
+    # LAST EXCURSION
+    if not bad.any():
+        return 0.0
+    k = np.flatnonzero(bad)[-1]
+    if k == len(time) - 1:
+        return math.inf
+    instant = time[k]
+    for wave, centre, tolerance in checks:
+        if abs(wave[k] - centre) > tolerance:
+            edge = centre + math.copysign(tolerance, wave[k] - centre)
+            fraction = (wave[k] - edge) / (wave[k] - wave[k + 1])
+            instant = max(instant, time[k] + fraction * (time[k + 1] - time[k]))
+    return max(instant - start, 0.0)
+
+
+def read_record(path):
+    """Time and the four output voltages that the startup bench writes."""
+    table = read_table(path)
+    names = ("time", "v(xdut.v1p)", "v(xdut.v1n)", "v(outp)", "v(outn)")
+    for name in names:
+        if name not in table or np.iscomplexobj(table[name]):
+            raise SimulationError(f"{path}: no real vector {name}")
+    return [table[name] for name in names]
+
+
+def worst(times):
+    """Case and settling time of the slowest case in a {case: seconds} mapping."""
+    if not times:
+        raise SimulationError("no settling times to compare")
+    for case, value in times.items():
+        if math.isnan(value) or value < 0:
+            raise SimulationError(f"settling time of {case} is {value}")
+    case = max(times, key=lambda name: times[name])
+    return case, times[case]
+
+
+def microseconds(seconds):
+    """Settling time for printing, with an unsettled case shown as UNSETTLED_US."""
+    return seconds * 1e6 if math.isfinite(seconds) else UNSETTLED_US

@@ -1,0 +1,68 @@
+"""Readers for ngspice output written with wrdata (wr_singlescale, wr_vecnames)."""
+import math
+import re
+from pathlib import Path
+
+import numpy as np
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def read_table(path):
+    """Return {name: array} from a wrdata file; a repeated name is a complex vector."""
+    path = Path(path)
+    if not path.is_file():
+        raise SimulationError(f"{path}: no simulator output")
+    lines = path.read_text().splitlines()
+    if len(lines) < 2:
+        raise SimulationError(f"{path}: no data rows")
+    names = lines[0].split()
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != len(names):
+            raise SimulationError(f"{path}:{number}: {len(fields)} fields, header has {len(names)}")
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise SimulationError(f"{path}:{number}: not a number: {line.strip()}")
+        if not all(math.isfinite(value) for value in values):
+            raise SimulationError(f"{path}:{number}: non-finite value")
+        rows.append(values)
+    if not rows:
+        raise SimulationError(f"{path}: no data rows")
+    data = np.array(rows)
+
+    table = {}
+    column = 0
+    while column < len(names):
+        name = names[column]
+        if column + 1 < len(names) and names[column + 1] == name:
+            table[name] = data[:, column] + 1j * data[:, column + 1]
+            column += 2
+        else:
+            table[name] = data[:, column]
+            column += 1
+    return table
+
+
+_ERROR = re.compile(r"^\s*(error|fatal)\b|singular matrix|timestep too small|no convergence"
+                    r"|simulation\(s\) aborted", re.I | re.M)
+
+
+def check_log(path):
+    """Raise when an ngspice log reports an error or a failed analysis."""
+    path = Path(path)
+    if not path.is_file():
+        raise SimulationError(f"{path}: no simulator log")
+    text = path.read_text(errors="replace")
+    match = _ERROR.search(text)
+    if match:
+        start = text.rfind("\n", 0, match.start()) + 1
+        end = text.find("\n", match.end())
+        raise SimulationError(f"{path}: {text[start:end if end > 0 else None].strip()}")
+    return text

@@ -1,0 +1,234 @@
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from meas.loop import LoopError, loop_gain, margin, read_break, voltage_loop_gain, worst
+from meas.spice import SimulationError
+
+sys.path.insert(0, str(Path(__file__).parent.parent / "benches"))
+import stability  # noqa: E402
+
+CASES = Path(__file__).parent / "cases"
+
+
+def known_loop_gain(freq):
+    # Return ratio of the transconductor in known_loop.sp, by nodal analysis with the
+    # controlled source replaced by a unit test current leaving node drive.
+    gm, ro, co, rf, cmid, rs, cs = 1e-3, 30e3, 2e-12, 2e3, 2e-12, 2e3, 1e-12
+    gain = []
+    for f in freq:
+        s = 2j * np.pi * f
+        admittance = np.array([
+            [1 / ro + s * co + 1 / rf, -1 / rf, 0],
+            [-1 / rf, 1 / rf + s * cmid + 1 / rs, -1 / rs],
+            [0, -1 / rs, 1 / rs + s * cs],
+        ])
+        voltage = np.linalg.solve(admittance, np.array([-1, 0, 0]))
+        gain.append(gm * -voltage[2])
+    return np.array(gain)
+
+
+# TIAN'S METHOD ON A SIMULATED LOOP
+
+@pytest.fixture(scope="module")
+def known_runs(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("known_loop")
+    deck = CASES / "known_loop.sp"
+    log = folder / "known_loop.log"
+    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder,
+                            stdout=log.open("w"), stderr=subprocess.STDOUT, timeout=120)
+    assert result.returncode == 0, log.read_text()
+    names = dict(drive=["v(drive)"], load=["v(load)"], probe=["i(vbrk)"], signs=[1])
+    return (read_break(folder / "known_loop_voltage.txt", **names),
+            read_break(folder / "known_loop_current.txt", **names))
+
+
+def test_tian_matches_analysis(known_runs):
+    (freq, v_drive, v_load, _), (_, _, _, i_probe) = known_runs
+    measured = loop_gain(v_drive, v_load, i_probe, 1.0)
+    expected = known_loop_gain(freq)
+    assert np.allclose(measured, expected, rtol=1e-4)
+
+    unity, phase_margin = margin(freq, measured)
+    unity_expected, margin_expected = margin(freq, expected)
+    assert 50 < margin_expected < 60
+    assert phase_margin == pytest.approx(margin_expected, abs=0.5)
+    assert unity == pytest.approx(unity_expected, rel=0.01)
+
+
+def test_voltage_injection_alone_is_off(known_runs):
+    (freq, v_drive, v_load, _), _ = known_runs
+    _, margin_voltage = margin(freq, voltage_loop_gain(v_drive, v_load))
+    _, margin_expected = margin(freq, known_loop_gain(freq))
+    assert margin_voltage - margin_expected > 5
+
+
+# PHASE MARGIN OF KNOWN LOOP GAINS
+
+FREQ = np.logspace(3, 11, 801)
+
+
+def test_single_pole():
+    dc, pole = 1000.0, 1e5
+    gain = dc / (1 + 1j * FREQ / pole)
+    unity, phase_margin = margin(FREQ, gain)
+    assert unity == pytest.approx(pole * np.sqrt(dc**2 - 1), rel=1e-3)
+    assert phase_margin == pytest.approx(180 - np.degrees(np.arctan(np.sqrt(dc**2 - 1))), abs=0.05)
+
+
+def test_two_poles():
+    dc, pole1, pole2 = 1000.0, 1e5, 50e6
+    gain = dc / ((1 + 1j * FREQ / pole1) * (1 + 1j * FREQ / pole2))
+    # |T|^2 = 1 is a quadratic in w^2 for two poles
+    a, b = 1 / (pole1 * pole2) ** 2, 1 / pole1**2 + 1 / pole2**2
+    w2 = (-b + np.sqrt(b**2 + 4 * a * (dc**2 - 1))) / (2 * a)
+    expected = 180 - np.degrees(np.arctan(np.sqrt(w2) / pole1) + np.arctan(np.sqrt(w2) / pole2))
+    unity, phase_margin = margin(FREQ, gain)
+    assert unity == pytest.approx(np.sqrt(w2), rel=1e-3)
+    assert phase_margin == pytest.approx(expected, abs=0.1)
+    assert 30 < phase_margin < 50
+
+
+def test_positive_sign_at_dc():
+    # An unstable open-loop pole at p1 gives T(0) = -dc, and the closed loop is stable
+    # with a margin of atan(w/p1) - atan(w/p2).
+    dc, pole1, pole2 = 100.0, 1e6, 100e6
+    gain = dc / ((1j * FREQ / pole1 - 1) * (1 + 1j * FREQ / pole2))
+    unity, phase_margin = margin(FREQ, gain)
+    expected = np.degrees(np.arctan(unity / pole1) - np.arctan(unity / pole2))
+    assert phase_margin == pytest.approx(expected, abs=0.1)
+    assert 30 < phase_margin < 60
+
+    gain = -dc / (1 + 1j * FREQ / pole1)
+    _, phase_margin = margin(FREQ, gain)
+    assert phase_margin == pytest.approx(-np.degrees(np.arctan(np.sqrt(dc**2 - 1))), abs=0.1)
+
+
+def test_last_downward_crossing_is_taken():
+    gain = 1000 / (1 + 1j * FREQ / 1e5)
+    bump = 1 + 100 * np.exp(-np.log10(FREQ / 3e9) ** 2 / 0.01)
+    unity, _ = margin(FREQ, gain * bump)
+    assert unity > 2e9
+
+
+def test_no_crossing_raises():
+    with pytest.raises(LoopError):
+        margin(FREQ, 0.5 / (1 + 1j * FREQ / 1e5))
+    with pytest.raises(LoopError):
+        margin(FREQ, np.full(len(FREQ), 10.0 + 0j))
+
+
+def test_ending_above_unity_raises():
+    gain = 1000 / (1 + 1j * FREQ / 1e5)
+    rise = 1 + (FREQ / 1e9) ** 2
+    with pytest.raises(LoopError):
+        margin(FREQ, gain * rise)
+
+
+def test_bad_vectors_raise():
+    gain = 1000 / (1 + 1j * FREQ / 1e5)
+    with pytest.raises(LoopError):
+        margin(FREQ, np.where(FREQ > 1e8, np.nan, gain))
+    with pytest.raises(LoopError):
+        margin(FREQ[::-1], gain)
+    with pytest.raises(LoopError):
+        margin(FREQ[:-1], gain)
+
+
+# WORST CODE
+
+def test_worst_either_order():
+    assert worst({"code0": 61.0, "code7": 52.5}) == ("code7", 52.5)
+    assert worst({"code0": 52.5, "code7": 61.0}) == ("code0", 52.5)
+
+
+def test_worst_rejects_empty_and_nan():
+    with pytest.raises(LoopError):
+        worst({})
+    with pytest.raises(LoopError):
+        worst({"code0": float("nan"), "code7": 50.0})
+
+
+# SIMULATOR OUTPUT
+
+NAMES = dict(drive=["v(a)"], load=["v(b)"], probe=["i(vbrk)"], signs=[1])
+
+
+def test_differential_halves_combine(tmp_path):
+    path = tmp_path / "run.txt"
+    path.write_text(" frequency v(ap) v(ap) v(an) v(an) v(bp) v(bp) v(bn) v(bn) i(vp) i(vp) i(vn) i(vn)\n"
+                    " 1e6 0.5 0 -0.5 0 2 0 -2 0 1 0 -1 0\n")
+    freq, drive, load, probe = read_break(path, ["v(ap)", "v(an)"], ["v(bp)", "v(bn)"],
+                                          ["i(vp)", "i(vn)"], [1, -1])
+    assert freq[0] == 1e6
+    assert (drive[0], load[0], probe[0]) == (0.5, 2, 1)
+
+
+def test_missing_output_raises(tmp_path):
+    with pytest.raises(SimulationError):
+        read_break(tmp_path / "absent.txt", **NAMES)
+
+
+def test_garbled_output_raises(tmp_path):
+    path = tmp_path / "run.txt"
+    path.write_text(" frequency v(a) v(a) v(b) v(b) i(vbrk) i(vbrk)\n 1e3 1 0 2 0 oops 0\n")
+    with pytest.raises(SimulationError):
+        read_break(path, **NAMES)
+    path.write_text(" frequency v(a) v(a) v(b) v(b) i(vbrk) i(vbrk)\n 1e3 1 0 2 0 nan 0\n")
+    with pytest.raises(SimulationError):
+        read_break(path, **NAMES)
+    path.write_text(" frequency v(a) v(a) v(b) v(b)\n 1e3 1 0 2 0\n")
+    with pytest.raises(SimulationError):
+        read_break(path, **NAMES)
+    path.write_text("")
+    with pytest.raises(SimulationError):
+        read_break(path, **NAMES)
+
+
+# BREAKS IN THE NETLIST TEXT
+
+OTA = """* cells
+.subckt ota inp inn outp outn vcm ibias vdd vss
+Xmc1 cmfb cms ctail ctail sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5
+Xmcd1 cmfb cmfb vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1
+Xmstp gp cmfb vss vss sky130_fd_pr__nfet_01v8_lvt
++ w=6 l=1
+Xmstn gn cmfb vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=1
+.ends
+"""
+
+
+def test_cmfb_break_moves_only_the_steering_gates():
+    text, gates = stability.ota_with_cmfb_break(OTA)
+    assert gates == ["cmfb"]
+    assert text.startswith(OTA)
+    copy = text[len(OTA):]
+    assert ".subckt ota_loop inp inn outp outn vcm ibias vdd vss vinj=0 iinj=0" in copy
+    assert "Vbrk_cmfb cmfb_brk cmfb dc 0 ac {vinj}" in copy
+    assert "Ibrk_cmfb 0 cmfb_brk dc 0 ac {iinj}" in copy
+    assert "Xmstp gp cmfb_brk vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=1" in copy
+    assert "Xmstn gn cmfb_brk vss" in copy
+    assert "Xmcd1 cmfb cmfb vss" in copy
+
+
+def test_missing_break_point_raises():
+    with pytest.raises(SimulationError):
+        stability.ota_with_cmfb_break(OTA.replace("Xmst", "Xmld"))
+    with pytest.raises(SimulationError):
+        stability.ota_with_cmfb_break(OTA.replace("gp cmfb", "gp bn").replace("gn cmfb", "gn bn"))
+    with pytest.raises(SimulationError):
+        stability.ota_with_cmfb_break(OTA.replace(".subckt ota ", ".subckt amp "))
+
+
+def test_input_breaks_need_both_otas():
+    biquad = (Path(__file__).parent.parent / "cells" / "biquad.spice").read_text()
+    text = stability.biquad_with_breaks(biquad)
+    assert "Xota1 inp_brk inn_brk v1p v1n" in text
+    assert "Vbrk_yn yn_brk yn dc 0 ac {-vinj_ota2}" in text
+    with pytest.raises(SimulationError):
+        stability.biquad_with_breaks(biquad.replace("Xota2 yp yn", "Xota2 yn yp"))
+    with pytest.raises(SimulationError):
+        stability.biquad_with_breaks(biquad.replace("Xota1", "Xamp1"))

@@ -1,0 +1,127 @@
+import math
+
+import numpy as np
+import pytest
+
+from meas.settle import UNSETTLED_US, microseconds, read_record, settle_time, worst
+from meas.spice import SimulationError
+
+VDD = 1.8
+TARGET = 0.33 * VDD
+TIME = np.linspace(0, 21e-6, 21001)
+START, STOP = 1e-6, 21e-6
+
+
+def outputs(cm1, cm2, diff1, diff2):
+    return cm1 + diff1 / 2, cm1 - diff1 / 2, cm2 + diff2 / 2, cm2 - diff2 / 2
+
+
+def decay(amplitude, tau):
+    after = np.clip(TIME - START, 0, None)
+    return amplitude * np.exp(-after / tau)
+
+
+# KNOWN WAVEFORMS
+
+def test_common_mode_sets_the_time():
+    # OTA 2's common mode starts 0.3 V high with a 1 us time constant and leaves the
+    # 50 mV band at ln(6) us, after every other condition has settled.
+    waves = outputs(TARGET + decay(0.1, 0.2e-6), TARGET + decay(0.3, 1e-6),
+                    decay(0.2, 0.5e-6), decay(-0.1, 0.2e-6))
+    expected = 1e-6 * math.log(0.3 / 0.05)
+    assert settle_time(TIME, *waves, VDD, START, STOP) == pytest.approx(expected, abs=2e-9)
+
+
+def test_differential_sets_the_time():
+    # OTA 1's differential output starts 0.4 V off and leaves the 20 mV band at 3 ln(20) us.
+    waves = outputs(TARGET + decay(-0.3, 1e-6), TARGET, decay(-0.4, 3e-6), np.zeros_like(TIME))
+    expected = 3e-6 * math.log(0.4 / 0.02)
+    assert settle_time(TIME, *waves, VDD, START, STOP) == pytest.approx(expected, abs=2e-9)
+
+
+def test_ringing_counts_its_last_excursion():
+    ring = decay(0.2, 1e-6) * np.cos(2 * np.pi * 2e6 * (TIME - START))
+    waves = outputs(TARGET + ring, TARGET, np.zeros_like(TIME), np.zeros_like(TIME))
+    settle = settle_time(TIME, *waves, VDD, START, STOP)
+    last = TIME[np.abs(ring) > 0.05][-1] - START
+    assert settle == pytest.approx(last, abs=2e-9)
+    assert 1.0e-6 < settle < 1.4e-6
+
+
+def test_settled_before_start_is_zero():
+    waves = outputs(TARGET + np.where(TIME < 0.5e-6, 0.5, 0.0), TARGET,
+                    np.zeros_like(TIME), np.zeros_like(TIME))
+    assert settle_time(TIME, *waves, VDD, START, STOP) == 0.0
+
+
+def test_wrong_target_never_settles():
+    waves = outputs(np.full_like(TIME, 0.5 * VDD), TARGET, np.zeros_like(TIME), np.zeros_like(TIME))
+    assert settle_time(TIME, *waves, VDD, START, STOP) == math.inf
+
+
+def test_latched_at_vdd_fails():
+    flat = np.full_like(TIME, VDD)
+    waves = outputs(flat, flat, np.zeros_like(TIME), np.zeros_like(TIME))
+    settle = settle_time(TIME, *waves, VDD, START, STOP)
+    assert settle == math.inf
+    assert microseconds(settle) == UNSETTLED_US > 5
+
+
+def test_late_step_is_caught():
+    step = np.where(TIME > 15e-6, 0.03, 0.0)
+    waves = outputs(np.full_like(TIME, TARGET), TARGET, np.zeros_like(TIME), step)
+    assert settle_time(TIME, *waves, VDD, START, STOP) == math.inf
+
+
+# WORST CASE
+
+def test_worst_either_order():
+    assert worst({"ramp1us": 1.2e-6, "allvdd": 3.4e-6}) == ("allvdd", 3.4e-6)
+    assert worst({"ramp1us": 3.4e-6, "allvdd": 1.2e-6}) == ("ramp1us", 3.4e-6)
+    assert worst({"ramp1us": math.inf, "allvdd": 1.2e-6}) == ("ramp1us", math.inf)
+    assert worst({"ramp1us": 1.2e-6, "allvdd": math.inf}) == ("allvdd", math.inf)
+
+
+def test_worst_rejects_bad_values():
+    with pytest.raises(SimulationError):
+        worst({})
+    with pytest.raises(SimulationError):
+        worst({"ramp1us": float("nan"), "allvdd": 1e-6})
+
+
+# BAD RECORDS
+
+def test_short_record_raises():
+    waves = outputs(np.full_like(TIME, TARGET), TARGET, np.zeros_like(TIME), np.zeros_like(TIME))
+    with pytest.raises(SimulationError):
+        settle_time(TIME[:10000], *(wave[:10000] for wave in waves), VDD, START, STOP)
+
+
+def test_nan_and_mismatched_vectors_raise():
+    flat = np.full_like(TIME, TARGET)
+    with pytest.raises(SimulationError):
+        settle_time(TIME, np.where(TIME > 5e-6, np.nan, flat), flat, flat, flat, VDD, START, STOP)
+    with pytest.raises(SimulationError):
+        settle_time(TIME, flat[:-1], flat, flat, flat, VDD, START, STOP)
+
+
+def test_missing_record_raises(tmp_path):
+    with pytest.raises(SimulationError):
+        read_record(tmp_path / "absent.txt")
+
+
+def test_garbled_record_raises(tmp_path):
+    path = tmp_path / "startup.txt"
+    header = " time v(xdut.v1p) v(xdut.v1n) v(outp) v(outn)\n"
+    path.write_text(header + " 0 0.5 0.5 0.5\n")
+    with pytest.raises(SimulationError):
+        read_record(path)
+    path.write_text(header + " 0 0.5 0.5 0.5 x\n")
+    with pytest.raises(SimulationError):
+        read_record(path)
+    path.write_text(" time v(xdut.v1p) v(xdut.v1n) v(outp)\n 0 0.5 0.5 0.5\n")
+    with pytest.raises(SimulationError):
+        read_record(path)
+    path.write_text(header + " 0 0.5 0.5 0.5 0.5\n 1e-9 0.5 0.5 0.5 0.5\n")
+    time, *waves = read_record(path)
+    assert list(time) == [0, 1e-9]

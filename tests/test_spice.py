@@ -1,0 +1,134 @@
+import math
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from meas.spice import SimulationError, check_log, read_table
+
+CASES = Path(__file__).parent / "cases"
+
+
+# WRDATA FILES
+
+def test_complex_columns_from_ngspice():
+    table = read_table(CASES / "ac_rc.txt")
+    assert set(table) == {"frequency", "zdiff"}
+    assert np.iscomplexobj(table["zdiff"])
+
+    # 2 kOhm parallel with 1 pF
+    expected = 2e3 / (1 + 2j * math.pi * table["frequency"] * 2e3 * 1e-12)
+    assert np.allclose(table["zdiff"], expected, rtol=1e-9)
+    assert table["frequency"][0] == 1e6
+
+
+def test_real_columns(tmp_path):
+    path = tmp_path / "tone.txt"
+    path.write_text(" time                vdiff\n 0.0  1.0\n 1e-9  -2.5e-3\n")
+    table = read_table(path)
+    assert table["time"].tolist() == [0.0, 1e-9]
+    assert table["vdiff"].tolist() == [1.0, -2.5e-3]
+    assert not np.iscomplexobj(table["vdiff"])
+
+
+def test_missing_file(tmp_path):
+    with pytest.raises(SimulationError, match="no simulator output"):
+        read_table(tmp_path / "absent.txt")
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    " time vdiff\n",
+    " time vdiff\n 0.0 1.0\n 1e-9\n",
+    " time vdiff\n 0.0 1.0\n 1e-9 1.0 2.0\n",
+    " time vdiff\n 0.0 1.0\n 1e-9 1.0e\n",
+    " time vdiff\n 0.0 nan\n",
+    " time vdiff\n 0.0 inf\n",
+])
+def test_garbled_file(tmp_path, text):
+    path = tmp_path / "garbled.txt"
+    path.write_text(text)
+    with pytest.raises(SimulationError):
+        read_table(path)
+
+
+# LOGS
+
+@pytest.mark.parametrize("line", [
+    "Error: parameter 'code' not found,",
+    "  Error on line 12 : bad syntax",
+    "doAnalyses: TRAN:  Timestep too small; time = 1e-07",
+    "Warning: singular matrix:  check node outp",
+    "noise simulation(s) aborted",
+    "Fatal error: out of memory",
+])
+def test_log_errors(tmp_path, line):
+    path = tmp_path / "run.log"
+    path.write_text(f"Circuit: * cutoff\n{line}\nNo. of Data Rows : 351\n")
+    with pytest.raises(SimulationError):
+        check_log(path)
+
+
+def test_clean_log(tmp_path):
+    path = tmp_path / "run.log"
+    text = "Circuit: * cutoff\nUsing SPARSE 1.3 as Direct Linear Solver\nNo. of Data Rows : 351\n"
+    path.write_text(text)
+    assert check_log(path) == text
+
+
+def test_missing_log(tmp_path):
+    with pytest.raises(SimulationError):
+        check_log(tmp_path / "absent.log")
+
+
+# TRIM PICK INSIDE NGSPICE
+
+def test_pick_sets_the_code(tmp_path):
+    from benches.common import pick_control
+    from test_trim import FALLING, write_response
+
+    for code, f0 in FALLING.items():
+        write_response(tmp_path / f"search_code{code}.txt", f0)
+    deck = tmp_path / "pick.sp"
+    deck.write_text("\n".join([
+        "* pick",
+        ".param code=7",
+        "Vcode set 0 {code}",
+        "Rcode set 0 1k",
+        ".control",
+        "set num_threads=1",
+        "op",
+        pick_control(),
+        "op",
+        "echo picked = $&v(set)",
+        ".endc",
+        ".end",
+        "",
+    ]))
+    log = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True).stdout
+    assert "analysis_code = 2" in log
+    assert "picked = 2" in log
+
+
+def test_pick_fails_without_search(tmp_path):
+    from benches.common import pick_control
+
+    deck = tmp_path / "pick.sp"
+    deck.write_text("\n".join([
+        "* pick",
+        ".param code=7",
+        "Vcode set 0 {code}",
+        "Rcode set 0 1k",
+        ".control",
+        "set num_threads=1",
+        "op",
+        pick_control(),
+        "echo after the pick",
+        ".endc",
+        ".end",
+        "",
+    ]))
+    log = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True).stdout
+    assert "after the pick" not in log
+    assert "no trim code was picked" in log

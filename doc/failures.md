@@ -1,0 +1,31 @@
+# Design failures
+
+Each entry is a failure met while designing, with its cause and the fix now in the circuit. Figures come from scratch runs of the OTA in an open-loop testbench (3.3 kOhm and 3 pF per output, DC feedback through an inductor) and from the `offset` bench, all on the schematic.
+
+## Output common mode 92 mV off at tt
+
+The first OTA held its outputs 92 mV above vcm. The fixed first-stage loads carried 65 uA of the 80 uA pair current, so the CMFB had to hold its diode-loaded error amplifier far from balance to supply the rest. That amplifier has a gain of only about 1.5, so the imbalance appears as a static error at its input. We moved two thirds of the load current onto the steered devices and sized the fixed third for the balanced point. The error is now under 30 mV at every corner.
+
+## Anti-latch devices conducting in normal operation
+
+With the anti-latch PMOS at L = 0.35 um and the input pair at L = 1 um, the anti-latch devices took 4 to 12 uA each at tt. An LVT PMOS at minimum length has a threshold about 0.12 V below the long pair's, which used up most of the 0.2 V gate offset. The anti-latch devices now have the pair's length, so their thresholds track, and they leak 0.3 uA.
+
+## Outputs stuck low at ff
+
+At ff and 85 C the open-loop testbench settled with both outputs near 0.1 V. The CMFB diode (W/L = 0.73) needed 1 V of Vgs, which pushed the error amplifier's sense device into triode, so the amplifier could no longer steer its tail current. The drivers stayed on and the inputs, tied to the outputs, kept the pair in triode. The CMFB diodes and steering devices are now nfet_01v8_lvt at W/L = 2, which needs 0.72 V.
+
+## Offset 6.0 mV at 3 sigma
+
+The first mismatch run gave 2.0 mV sigma (6.0 mV at mean plus three sigma) against the 5 mV limit and the 3.5 mV target. The 120 um^2 LVT input pair and the small steered loads (6 um^2 at W/L = 6) contributed about equally. The pair is now 240 um^2 per device, the steered loads 25 um^2 and the fixed loads 28 um^2. Our own 20 seeds give 2.6 mV at three sigma, and the `offset` bench on signoff's seeds gives 4.0 mV, which meets the 5 mV limit but not the 3.5 mV design target.
+
+## CMFB phase margin of 15 deg
+
+Lengthening the steered loads to 18/3 um for offset put about 1 pF on the CMFB diode node, a pole near 20 MHz inside a common-mode loop that crossed at 34 MHz. The `stability` bench read 13 to 22 deg at every corner. A diode-loaded error amplifier cannot fix this alone, because its DC accuracy and its loop bandwidth both follow the same transconductance. The error amplifier now has a current-mirror load and a series RC from its output to vss, so it integrates at DC and has a flat gain of about 0.3 above the zero. The tail was lengthened to 240/2 um with its own reference diode, which weakens a positive common-mode path through the tail. The margin is now 58 to 62 deg.
+
+## Outputs latched high at ss with mostly fixed loads
+
+One step of the CMFB rework carried five sixths of the first-stage load current in the fixed loads. At ss the open-loop testbench settled with the outputs near vdd. The anti-latch devices could only pass 47 uA into each first-stage output, because the tail went into triode with the tail node near 1.5 V, and the fixed loads sank more than that. This is the latched state that the start-up row guards against. The fixed share is now less than half (48 uA of 108 uA at tt), and the `startup` bench settles from every node at vdd in under 1.3 us at every corner.
+
+## Low first-stage gain
+
+An LVT pair at L = 0.5 um had an output conductance of 64 uS at 0.39 V of Vsd, which held the first stage to a gain of about 17. At L = 1 um the conductance is 19 uS and the OTA reaches 53 dB with a 3.3 kOhm load.
