@@ -5,7 +5,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM_BENCHES := transimpedance cutoff distortion noise function power stability startup
 
-.PHONY: sim test pytest signoff
+.PHONY: sim test pytest signoff plots
 
 # Typical corner only, no mismatch
 sim:
@@ -25,3 +25,7 @@ signoff:
 	  signoff run $$config | tee build/$$name.signoff.log; \
 	  tail -n 1 build/$$name.signoff.log | grep -qv "SIGNOFF FAIL"; \
 	done
+
+# Needs matplotlib and the runs of make test
+plots:
+	$(PYTHON) doc/plot_response.py

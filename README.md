@@ -40,6 +40,10 @@ Every figure below comes from the schematic (transistors with junction areas, es
 | OTA offset, mean plus or minus 3 sigma, 20 seeds | within 5 mV (tt) | -4.0 to 3.6 mV | | |
 | Model cutoff against transistors | at most 3% | not built | | |
 
+![Differential transimpedance](doc/response.png)
+
+The plot is drawn by `make plots` (doc/plot_response.py, which needs matplotlib) from the cutoff bench of the same run.
+
 The Verilog-A model, the OTA layout and the datasheet are not built yet, and `signoff/pending` lists them with every other open item.
 
 ## Use
