@@ -6,13 +6,13 @@ import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
-import numpy as np  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 from common import read_response, search  # noqa: E402
+from meas.response import magnitude_db  # noqa: E402
 
 RUNS = ROOT / "build/signoff/biquad/spec/cutoff"
 
@@ -23,14 +23,14 @@ def main():
     # EVERY CODE AT TT
     for code in range(8):
         freq, response = read_response(RUNS / "tt" / f"search_code{code}.txt")
-        codes_axis.semilogx(freq / 1e6, 20 * np.log10(abs(response)), label=f"code {code}", linewidth=1)
+        codes_axis.semilogx(freq / 1e6, magnitude_db(response), label=f"code {code}", linewidth=1)
     codes_axis.set_title("tt, every trim code")
 
     # BEST CODE AT EACH CORNER
     for corner in ("tt", "ss", "ff"):
         code, error, _ = search(RUNS / corner)
         freq, response = read_response(RUNS / corner / f"search_code{code}.txt")
-        corners_axis.semilogx(freq / 1e6, 20 * np.log10(abs(response)),
+        corners_axis.semilogx(freq / 1e6, magnitude_db(response),
                               label=f"{corner}, code {code} ({error:.1f}%)", linewidth=1)
     corners_axis.set_title("best code at each corner")
 
