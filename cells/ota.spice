@@ -29,14 +29,10 @@ Xrfp ibias fgp vss sky130_fd_pr__res_high_po_0p35 l=107 ; 107 kOhm, DC bias only
 Xrfn ibias fgn vss sky130_fd_pr__res_high_po_0p35 l=107
 Xcfp fgp inn sky130_fd_pr__cap_mim_m3_1 w=10 l=10 ; 0.2 pF from the opposite input
 Xcfn fgn inp sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-Cbfp inn vss 6f ; bottom plate
-Cbfn inp vss 6f
 
 * MILLER COMPENSATION
 Xccp zp outp sky130_fd_pr__cap_mim_m3_1 w=18.5 l=18.5 ; 0.7 pF sets 200 MHz with the pair gm
 Xccn zn outn sky130_fd_pr__cap_mim_m3_1 w=18.5 l=18.5
-Cbcp outp vss 21f ; bottom plate
-Cbcn outn vss 21f
 Xrzp zp gp vss sky130_fd_pr__res_high_po_5p73 l=4 ; about 1/gm of the driver
 Xrzn zn gn vss sky130_fd_pr__res_high_po_5p73 l=4
 
@@ -45,8 +41,6 @@ Xrsp outp cms vss sky130_fd_pr__res_high_po_0p35 l=53 ; 54 kOhm, light against 3
 Xrsn outn cms vss sky130_fd_pr__res_high_po_0p35 l=53
 Xcsp cms outp sky130_fd_pr__cap_mim_m3_1 w=7 l=7 ; 0.1 pF, zero near 30 MHz
 Xcsn cms outn sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-Cbsp outp vss 3f
-Cbsn outn vss 3f
 
 * CMFB AMPLIFIER
 Xmct ctail ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58  ; 10 uA, 5 uA a side
