@@ -1,10 +1,23 @@
 import sys
+from pathlib import Path
 
 from common import SimulationError, environment, fixture, run
 
+from meas.netlist import subckt_transistors
+
 PARAMETERS = ["id", "vgs", "vds", "vdsat", "vth"]
-# Tails and pairs must hold saturation with this margin at every corner.
-CRITICAL = ("xmtail", "xmp1", "xmp2", "xmct", "xmc1", "xmc2")
+OTAS = ("xota1", "xota2")
+
+# Tails and pairs must hold saturation with this margin at every corner. They are
+# found by their nets, because the extracted OTA renames and splits its devices.
+TAILS = {"tail", "ctail"}
+PAIR_GATES = {"inp", "inn", "cms", "vcm"}
+
+
+def critical(device):
+    if device.source == "vdd" and device.drain in TAILS:
+        return True
+    return device.source in TAILS and device.gate in PAIR_GATES
 
 
 def parse_show(text):
@@ -26,34 +39,45 @@ def parse_show(text):
 
 def main():
     env = environment()
+    transistors = {device.name: device for device in subckt_transistors(Path(env["netlist"]).read_text(), "ota")}
+    active = {name: device for name, device in transistors.items() if not device.off}
+    if not any(critical(device) for device in active.values()):
+        raise SimulationError("no tail or pair found by its nets in the ota")
+
     control = "op\nshow m : " + " ".join(PARAMETERS)
     log = run(env, "operating", fixture(code=3), control)
     devices = parse_show(log)
 
+    # ROWS
     rows = []
     for name, values in sorted(devices.items()):
         parts = name.split(".")
-        if len(parts) < 4 or not parts[2].startswith("xota"):
+        if len(parts) < 4 or parts[2] not in OTAS:
+            continue
+        if parts[3] not in transistors:
+            raise SimulationError(f"{name} is not a transistor of the ota netlist")
+        if parts[3] not in active:
             continue
         if set(values) != set(PARAMETERS):
             raise SimulationError(f"{name}: incomplete operating point")
         margin = abs(values["vds"]) - abs(values["vdsat"])
         region = "saturation" if margin > 0 else "triode"
-        rows.append((parts[2], parts[3], values, margin, region))
-    transistors = sum(1 for line in open(env["netlist"]) if "_01v8" in line and line[:1] in "XxMm")
-    if not rows or len(rows) != 2 * transistors:
-        raise SimulationError(f"expected {2 * transistors} OTA transistors, found {len(rows)}")
+        rows.append((parts[2], active[parts[3]], values, margin, region))
+    if len(rows) != len(OTAS) * len(active):
+        raise SimulationError(f"expected {len(OTAS) * len(active)} OTA transistors, found {len(rows)}")
 
+    # TABLE
     table = env["dir"] / "operating.txt"
     with table.open("w") as out:
-        out.write("ota    device   id_uA   vgs_V   vds_V  vdsat_V  margin_mV  region\n")
+        out.write("ota    device  drain  gate   source   id_uA   vgs_V   vds_V  vdsat_V  margin_mV  region\n")
         for ota, device, values, margin, region in rows:
-            out.write(f"{ota:6s} {device:8s} {values['id']*1e6:7.1f} {values['vgs']:7.3f} "
-                      f"{values['vds']:7.3f} {values['vdsat']:8.3f} {margin*1e3:9.0f}  {region}\n")
+            out.write(f"{ota:6s} {device.name:7s} {device.drain:6s} {device.gate:6s} {device.source:6s} "
+                      f"{values['id']*1e6:7.1f} {values['vgs']:7.3f} {values['vds']:7.3f} {values['vdsat']:8.3f} "
+                      f"{margin*1e3:9.0f}  {region}\n")
     sys.stderr.write(table.read_text())
 
-    critical = [margin for _, device, _, margin, _ in rows if device in CRITICAL]
-    print(f"critical_margin_mv = {min(critical)*1e3:.1f}")
+    margins = [margin for _, device, _, margin, _ in rows if critical(device)]
+    print(f"critical_margin_mv = {min(margins)*1e3:.1f}")
     print(f"triode_devices = {sum(1 for row in rows if row[4] == 'triode')}")
 
 

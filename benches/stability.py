@@ -1,10 +1,10 @@
-import re
 import sys
 from pathlib import Path
 
 from common import ROOT, check_operating_point, environment, fixture, run
 
 from meas.loop import LoopError, loop_gain, margin, read_break, worst
+from meas.netlist import logical_lines, subckt_span, transistors
 from meas.spice import SimulationError, read_table
 
 CODES = (0, 7)
@@ -20,66 +20,40 @@ DIFFERENTIAL = {
     "ota2": ("Xota2", "yp", "yn", "xdut."),
 }
 COMMON_MODE = {"cmfb1": "Xota1", "cmfb2": "Xota2"}
+CMFB_NET = "cmfb"  # labelled in the layout
 LOOPS = (*DIFFERENTIAL, *COMMON_MODE)
 
 
-def logical_lines(text):
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    return lines
-
-
-def subckt_span(lines, name):
-    start = next((k for k, line in enumerate(lines)
-                  if re.match(rf"\s*\.subckt\s+{name}\s", line + " ", re.I)), None)
-    if start is None:
-        raise SimulationError(f"no .subckt {name} in the netlist")
-    end = next((k for k in range(start + 1, len(lines))
-                if re.match(r"\s*\.ends\b", lines[k], re.I)), None)
-    if end is None:
-        raise SimulationError(f".subckt {name} has no .ends")
-    return start, end
-
-
 def ota_with_cmfb_break(text):
-    """The ota subckt as ota_loop, with the CMFB output broken ahead of every Xmst gate."""
+    """The ota subckt as ota_loop, with net cmfb broken ahead of every steering gate.
+
+    A steering gate is a transistor gate on cmfb whose drain is elsewhere, so a
+    diode-connected device of the CMFB amplifier stays whole.
+    """
     lines = logical_lines(text)
     start, end = subckt_span(lines, "ota")
     body = lines[start + 1:end]
     nets = {token.lower() for line in body for token in line.split()[1:]}
 
-    gates = []
-    for k, line in enumerate(body):
-        tokens = line.split()
-        if not tokens or not tokens[0].lower().startswith("xmst") or len(tokens) < 5:
-            continue
-        gate = tokens[2].lower()
-        if not gate.startswith("cmfb"):
-            continue
-        tokens[2] = f"{gate}_brk"
-        body[k] = " ".join(tokens)
-        if gate not in gates:
-            gates.append(gate)
-    if not gates:
-        raise SimulationError("no Xmst device in the ota has its gate on a cmfb net")
-    clash = [f"{gate}_brk" for gate in gates if f"{gate}_brk" in nets]
-    if clash:
-        raise SimulationError(f"the ota already has a net {clash[0]}")
+    steering = [device for device in transistors(body)
+                if device.gate == CMFB_NET and device.drain != CMFB_NET]
+    if not steering:
+        raise SimulationError(f"no transistor in the ota has its gate on {CMFB_NET}")
+    if f"{CMFB_NET}_brk" in nets:
+        raise SimulationError(f"the ota already has a net {CMFB_NET}_brk")
+    for device in steering:
+        tokens = body[device.line].split()
+        tokens[2] = f"{CMFB_NET}_brk"
+        body[device.line] = " ".join(tokens)
 
     header = lines[start].split()
     header[1] = "ota_loop"
-    probes = []
-    for gate in gates:
-        probes += [
-            f"Vbrk_{gate} {gate}_brk {gate} dc 0 ac {{vinj}}",
-            f"Ibrk_{gate} 0 {gate}_brk dc 0 ac {{iinj}}",
-        ]
+    probes = [
+        f"Vbrk_{CMFB_NET} {CMFB_NET}_brk {CMFB_NET} dc 0 ac {{vinj}}",
+        f"Ibrk_{CMFB_NET} 0 {CMFB_NET}_brk dc 0 ac {{iinj}}",
+    ]
     block = [" ".join(header + ["vinj=0", "iinj=0"]), *probes, *body, lines[end]]
-    return "\n".join([text, "", *block, ""]), gates
+    return "\n".join([text, "", *block, ""]), len(steering)
 
 
 def biquad_with_breaks(text):
@@ -112,7 +86,7 @@ def biquad_with_breaks(text):
     return "\n".join([" ".join(header), *probes, *body, lines[end], ""])
 
 
-def vectors(loop, gates):
+def vectors(loop):
     """Wrdata names of the drive voltages, load voltages and probe currents, and their signs."""
     if loop in DIFFERENTIAL:
         _, plus, minus, scope = DIFFERENTIAL[loop]
@@ -121,10 +95,10 @@ def vectors(loop, gates):
                     probe=[f"i(v.xdut.vbrk_{net})" for net in (plus, minus)],
                     signs=[1, -1])
     scope = f"xdut.{COMMON_MODE[loop].lower()}."
-    return dict(drive=[f"v({scope}{gate})" for gate in gates],
-                load=[f"v({scope}{gate}_brk)" for gate in gates],
-                probe=[f"i(v.{scope}vbrk_{gate})" for gate in gates],
-                signs=[1] * len(gates))
+    return dict(drive=[f"v({scope}{CMFB_NET})"],
+                load=[f"v({scope}{CMFB_NET}_brk)"],
+                probe=[f"i(v.{scope}vbrk_{CMFB_NET})"],
+                signs=[1])
 
 
 def control(names):
@@ -160,7 +134,7 @@ def main():
     folder = env["dir"]
 
     # NETLISTS
-    ota_text, gates = ota_with_cmfb_break(Path(env["netlist"]).read_text())
+    ota_text, _ = ota_with_cmfb_break(Path(env["netlist"]).read_text())
     (folder / "ota_loop.spice").write_text(ota_text)
     (folder / "biquad_loop.spice").write_text(biquad_with_breaks((ROOT / "cells/biquad.spice").read_text()))
 
@@ -173,7 +147,7 @@ def main():
     body = "\n".join([f".include {folder / 'biquad_loop.spice'}", f".param {params}", *bench])
 
     # SIMULATION
-    names = {loop: vectors(loop, gates) for loop in LOOPS}
+    names = {loop: vectors(loop) for loop in LOOPS}
     log = run(dict(env, netlist=str(folder / "ota_loop.spice")), "stability", body, control(names))
     check_operating_point(log)
     for code in CODES:

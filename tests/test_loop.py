@@ -11,7 +11,8 @@ from meas.spice import SimulationError
 sys.path.insert(0, str(Path(__file__).parent.parent / "benches"))
 import stability  # noqa: E402
 
-CASES = Path(__file__).parent / "cases"
+ROOT = Path(__file__).parent.parent
+CASES = ROOT / "tests" / "cases"
 
 
 def known_loop_gain(freq):
@@ -202,8 +203,8 @@ Xmstn gn cmfb vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=1
 
 
 def test_cmfb_break_moves_only_the_steering_gates():
-    text, gates = stability.ota_with_cmfb_break(OTA)
-    assert gates == ["cmfb"]
+    text, count = stability.ota_with_cmfb_break(OTA)
+    assert count == 2
     assert text.startswith(OTA)
     copy = text[len(OTA):]
     assert ".subckt ota_loop inp inn outp outn vcm ibias vdd vss vinj=0 iinj=0" in copy
@@ -214,13 +215,43 @@ def test_cmfb_break_moves_only_the_steering_gates():
     assert "Xmcd1 cmfb cmfb vss" in copy
 
 
+def test_cmfb_break_ignores_device_names():
+    renamed = OTA.replace("Xmstp", "X17").replace("Xmstn", "M3").replace("Xmcd1", "X2")
+    text, count = stability.ota_with_cmfb_break(renamed)
+    assert count == 2
+    assert "X17 gp cmfb_brk vss" in text and "M3 gn cmfb_brk vss" in text
+    assert "X2 cmfb cmfb vss" in text
+
+
+def test_cmfb_break_on_extracted_form():
+    # A flat netlist as extraction writes it: renumbered, split fingers and parasitics.
+    text, count = stability.ota_with_cmfb_break((CASES / "ota_extracted_form.spice").read_text())
+    assert count == 4
+    block = text[text.index(".subckt ota_loop"):]
+    assert block.count(" cmfb_brk ") == 4 + 2
+    assert "C5 cmfb vss 1.1f" in block
+
+
+@pytest.mark.parametrize("path", [ROOT / "cells" / "ota.spice", ROOT / "build" / "extracted" / "ota.spice"],
+                         ids=["schematic", "extracted"])
+def test_cmfb_break_on_the_ota(path):
+    # The extracted netlist is written by make extract, which make test runs first.
+    if not path.is_file():
+        pytest.fail(f"{path} is missing; run make extract")
+    text, count = stability.ota_with_cmfb_break(path.read_text())
+    block = text[text.index(".subckt ota_loop"):]
+    gates = [line for line in block.splitlines() if line[:1] in "XxMm" and line.split()[2:3] == ["cmfb_brk"]]
+    assert count == len(gates) >= 2
+    assert all("nfet" in line for line in gates)
+
+
 def test_missing_break_point_raises():
-    with pytest.raises(SimulationError):
-        stability.ota_with_cmfb_break(OTA.replace("Xmst", "Xmld"))
     with pytest.raises(SimulationError):
         stability.ota_with_cmfb_break(OTA.replace("gp cmfb", "gp bn").replace("gn cmfb", "gn bn"))
     with pytest.raises(SimulationError):
         stability.ota_with_cmfb_break(OTA.replace(".subckt ota ", ".subckt amp "))
+    with pytest.raises(SimulationError):
+        stability.ota_with_cmfb_break(OTA.replace("Xmc1 cmfb cms", "Xmc1 cmfb_brk cms"))
 
 
 def test_input_breaks_need_both_otas():
