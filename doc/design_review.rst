@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn. The reviewers worked concrete cases by hand and against the kit's model files, and a second reading of the plan added two cases on the sign-off benches. Each fault below was fixed in the plan or in the circuit, and each names the run that now covers it.
+The plan was reviewed before any circuit was drawn. The reviewers worked concrete cases by hand and against the kit's model files, and a second reading of the plan added two cases on the sign-off benches. The first circuit was then reviewed from its netlists, operating points and waveforms, with its benches rerun at the crossings (rows R1 to R3). Each fault below was fixed in the plan or in the circuit, and each names the run that now covers it.
 
 .. list-table::
    :header-rows: 1
@@ -31,7 +31,7 @@ The plan was reviewed before any circuit was drawn. The reviewers worked concret
      - With Clsb = 0.114 Cfix the trim step is too coarse and the best code misses 6% inside the specification's range.
      - high
      - Clsb = 0.097 Cfix. The ladder is confirmed from the simulated -3 dB of every code.
-     - ``cutoff`` bench at every corner and in mismatch. The crossings are not run yet.
+     - ``cutoff`` bench at every corner and in mismatch, and at the crossings (``make crossings``, doc/crossings.md).
    * - 5
      - Trim switches have only 0.15 to 0.2 V of overdrive at ss and -20 C, so a switch sized for 1 V of drive is six times too slow.
      - medium
@@ -46,7 +46,7 @@ The plan was reviewed before any circuit was drawn. The reviewers worked concret
      - An overload winds up OTA 1 and lifts the common mode into the latched state.
      - medium
      - The anti-latch path of finding 2.
-     - Overload run outside CI, not built yet (listed in signoff/pending).
+     - ``make overload`` (doc/overload.md), 200 uA peak for 1 us at ss, ff, ss_low_passives and the crossings.
    * - 8
      - Fitting the model's w0 and Q at the -90 deg point puts its cutoff 2.5 to 5% low.
      - medium
@@ -77,3 +77,18 @@ The plan was reviewed before any circuit was drawn. The reviewers worked concret
      - high
      - Voltage and current injection at each break (Tian's method), 16 AC runs.
      - ``stability`` bench, and a test of the calculation on a loop with a known margin.
+   * - R1
+     - At ss, 1.62 V and -20 C with typical or low res and cap, every start-up case and a 200 uA overload end in a rail-to-rail common-mode oscillation near 700 kHz. The small-signal margins do not show it.
+     - high
+     - The CMFB error amplifier slewed its integrating capacitor from 10 uA and its phase-lead path saturated at 54 mV. It now runs from 20 to 30 uA with a wider linear range, Xrz is 3.8 kOhm, and the steered loads are 13/2.5 um. The locked limits add the corner ss_low_passives.
+     - ``startup`` and every other bench at ss_low_passives in CI; ``make crossings`` and ``make overload`` (doc/crossings.md, doc/overload.md).
+   * - R2
+     - The stability bench broke the common-mode loop ahead of devices named ``Xmst*``, which an extracted netlist renames.
+     - medium
+     - The break is placed ahead of every transistor gate on net ``cmfb`` whose drain is elsewhere, and the ``operating`` bench finds tails and pairs by their nets too. Net ``cmfb`` is labelled in the layout.
+     - ``stability`` and ``operating`` benches on the extracted OTA in signoff/biquad.toml; tests of the break on the schematic, on the extracted netlist and on a renamed copy (tests/test_loop.py).
+   * - R3
+     - The OTA schematic held ideal bottom-plate capacitors, which fail LVS.
+     - low
+     - Removed. The extraction brings the real bottom-plate and wire capacitance.
+     - ``lvs`` in signoff/ota.toml.

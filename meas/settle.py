@@ -10,14 +10,15 @@ CM_FRACTION = 0.33
 UNSETTLED_US = 1000.0
 
 
-def settle_time(time, v1p, v1n, outp, outn, vdd, start, stop):
+def settle_time(time, v1p, v1n, outp, outn, vdd, start, stop,
+                cm_tolerance=CM_TOLERANCE, diff_tolerance=DIFF_TOLERANCE):
     """Seconds from start until both OTAs' outputs stay settled to the end of the record.
 
-    Settled means each OTA's output common mode within CM_TOLERANCE of 0.33 vdd and its
-    differential output within DIFF_TOLERANCE of zero. A common mode held anywhere else,
-    such as at vdd by a latched filter, never settles, and math.inf is returned. The record
-    must reach stop, and the instant is interpolated between the last sample out of
-    tolerance and the next.
+    Settled means each OTA's output common mode within cm_tolerance of 0.33 vdd and its
+    differential output within diff_tolerance of zero, both in volts. A common mode held
+    anywhere else, such as at vdd by a latched filter, never settles, and math.inf is
+    returned. The record must reach stop, and the instant is interpolated between the last
+    sample out of tolerance and the next.
     """
     time = np.asarray(time, dtype=float)
     waves = [np.asarray(wave, dtype=float) for wave in (v1p, v1n, outp, outn)]
@@ -27,6 +28,8 @@ def settle_time(time, v1p, v1n, outp, outn, vdd, start, stop):
         raise SimulationError("settling record holds a non-finite value")
     if np.any(np.diff(time) < 0):
         raise SimulationError("settling record goes back in time")
+    if not all(math.isfinite(tolerance) and tolerance > 0 for tolerance in (cm_tolerance, diff_tolerance)):
+        raise SimulationError(f"settling tolerances must be positive, not {cm_tolerance} and {diff_tolerance}")
     if time[-1] < stop * (1 - 1e-9) or time[0] > start:
         raise SimulationError(f"record spans {time[0]:.3g} to {time[-1]:.3g} s, not {start:.3g} to {stop:.3g} s")
 
@@ -34,10 +37,10 @@ def settle_time(time, v1p, v1n, outp, outn, vdd, start, stop):
     v1p, v1n, outp, outn = waves
     target = CM_FRACTION * vdd
     checks = [
-        ((v1p + v1n) / 2, target, CM_TOLERANCE),
-        ((outp + outn) / 2, target, CM_TOLERANCE),
-        (v1p - v1n, 0.0, DIFF_TOLERANCE),
-        (outp - outn, 0.0, DIFF_TOLERANCE),
+        ((v1p + v1n) / 2, target, cm_tolerance),
+        ((outp + outn) / 2, target, cm_tolerance),
+        (v1p - v1n, 0.0, diff_tolerance),
+        (outp - outn, 0.0, diff_tolerance),
     ]
     bad = np.zeros(len(time), dtype=bool)
     for wave, centre, tolerance in checks:

@@ -73,6 +73,42 @@ def test_late_step_is_caught():
     assert settle_time(TIME, *waves, VDD, START, STOP) == math.inf
 
 
+# OWN TOLERANCES
+
+def test_tight_differential_band_sets_the_time():
+    # OTA 2's differential output decays from 0.4 V with a 1 us time constant, so it leaves a
+    # 4 mV band at ln(100) us, where the default 20 mV band would give ln(20) us.
+    waves = outputs(TARGET + decay(0.1, 0.5e-6), TARGET, np.zeros_like(TIME), decay(0.4, 1e-6))
+    expected = 1e-6 * math.log(0.4 / 0.004)
+    settle = settle_time(TIME, *waves, VDD, START, STOP, cm_tolerance=0.02, diff_tolerance=0.004)
+    assert settle == pytest.approx(expected, abs=2e-9)
+    assert settle_time(TIME, *waves, VDD, START, STOP) == pytest.approx(1e-6 * math.log(20), abs=2e-9)
+
+
+def test_tight_common_mode_band_sets_the_time():
+    # OTA 1's common mode sits 0.3 V low and leaves a 20 mV band at 2 ln(15) us.
+    waves = outputs(TARGET + decay(-0.3, 2e-6), TARGET, decay(0.1, 0.2e-6), np.zeros_like(TIME))
+    expected = 2e-6 * math.log(0.3 / 0.02)
+    settle = settle_time(TIME, *waves, VDD, START, STOP, cm_tolerance=0.02, diff_tolerance=0.004)
+    assert settle == pytest.approx(expected, abs=2e-9)
+
+
+def test_residual_outside_tight_band_never_settles():
+    residual = np.full_like(TIME, 0.01)
+    waves = outputs(np.full_like(TIME, TARGET), TARGET, residual, np.zeros_like(TIME))
+    assert settle_time(TIME, *waves, VDD, START, STOP) == 0.0
+    settle = settle_time(TIME, *waves, VDD, START, STOP, cm_tolerance=0.02, diff_tolerance=0.004)
+    assert settle == math.inf
+
+
+def test_bad_tolerances_raise():
+    flat = np.full_like(TIME, TARGET)
+    for cm_tolerance, diff_tolerance in ((0.0, 0.004), (0.02, -0.004), (float("nan"), 0.004)):
+        with pytest.raises(SimulationError):
+            settle_time(TIME, flat, flat, flat, flat, VDD, START, STOP,
+                        cm_tolerance=cm_tolerance, diff_tolerance=diff_tolerance)
+
+
 # WORST CASE
 
 def test_worst_either_order():

@@ -1,0 +1,302 @@
+import argparse
+import math
+import re
+import subprocess
+import sys
+import time
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
+
+import overload  # noqa: E402
+from meas.settle import UNSETTLED_US  # noqa: E402
+
+CONFIG = "corners/crossings.toml"
+LIMITS = "signoff/biquad.limits.toml"
+OUT = "build/crossings"
+WORKERS = 4  # other jobs share the 8 cores
+
+CROSSING_BENCHES = ("cutoff", "transimpedance", "stability", "startup", "noise", "distortion", "offset")
+OVERLOAD_CORNERS = ("ss", "ff", "ss_low_passives")
+FIGURE = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
+
+
+@dataclass
+class Run:
+    bench: str
+    corner: str
+    figures: dict = field(default_factory=dict)
+    failure: str = ""
+    seconds: float = 0.0
+
+
+# RUNS
+
+def parse(text, returncode, bench, corner):
+    """Figures of the one 'BENCH CORNER: name=value, ...' line, or the reason there are none."""
+    prefix = f"{bench} {corner}: "
+    lines = [line[len(prefix):].strip() for line in text.splitlines() if line.startswith(prefix)]
+    said = lines[0] if lines else next((line for line in reversed(text.splitlines()) if line.strip()), "")
+    figures = figures_of(lines[0]) if len(lines) == 1 else None
+
+    # signoff sim also exits with 1 when a row of its own configuration is missed, and then
+    # the figures stand and are judged here like any others.
+    missed = re.search(r"^row \S+, missed\b", text, re.M)
+    if returncode != 0 and not (returncode == 1 and missed and figures):
+        return Run(bench, corner, failure=f"signoff exited with {returncode}: {said or 'no output'}")
+    if len(lines) != 1:
+        return Run(bench, corner, failure=f"{len(lines)} lines begin with '{prefix.strip()}', expected 1")
+    if not figures:
+        return Run(bench, corner, failure=f"unparsed figures in '{lines[0]}'")
+    return Run(bench, corner, figures=figures)
+
+
+def figures_of(line):
+    """{name: value} from 'name=value, ...', or None when any item is not a finite number."""
+    figures = {}
+    for item in line.split(", "):
+        name, equals, value = (part.strip() for part in item.partition("="))
+        try:
+            number = float(value) if equals and FIGURE.fullmatch(name) else math.nan
+        except ValueError:
+            return None
+        if not math.isfinite(number) or name in figures:
+            return None
+        figures[name] = number
+    return figures
+
+
+def simulate(bench, corner):
+    """One signoff sim of one bench at one corner, in its own folder under build/crossings."""
+    # Runs of one bench share build/signoff/crossings.sim.BENCH, and signoff refuses a second
+    # run there while the first is going, so every run gets its own --out.
+    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0",
+               "-j", "1", "--out", f"{OUT}/{bench}/{corner}"]
+    started = time.monotonic()
+    try:
+        result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    except OSError as error:
+        return Run(bench, corner, failure=f"signoff did not start: {error}")
+    run = parse(result.stdout + result.stderr, result.returncode, bench, corner)
+    run.seconds = time.monotonic() - started
+    print(f"{bench} {corner}: {run.failure or 'ran'} ({run.seconds:.0f} s)", flush=True)
+    return run
+
+
+def simulate_all(benches, corners):
+    jobs = [(bench, corner) for bench in benches for corner in corners]
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        runs = list(pool.map(lambda job: simulate(*job), jobs))
+    return {(run.bench, run.corner): run for run in runs}
+
+
+# LIMITS AND CORNERS
+
+def load(path):
+    with open(ROOT / path, "rb") as file:
+        return tomllib.load(file)
+
+
+def judged_rows(limits, benches):
+    """Locked rows whose figure comes from one of the benches, one per figure and bounds."""
+    rows, seen = [], set()
+    for row in limits.get("spec", []):
+        if "min" not in row and "max" not in row:
+            raise ValueError(f"row {row['name']} has no bound")
+        key = (row["figure"], row.get("min"), row.get("max"))
+        if row["figure"].split(".")[0] in benches and key not in seen:
+            rows.append(row)
+            seen.add(key)
+    return rows
+
+
+def bounds(row):
+    unit = f" {row['unit']}" if "unit" in row else ""
+    if "min" in row and "max" in row:
+        return f"{row['min']} to {row['max']}{unit}"
+    if "max" in row:
+        return f"at most {row['max']}{unit}"
+    return f"at least {row['min']}{unit}"
+
+
+def meets(value, row):
+    return row.get("min", -math.inf) <= value <= row.get("max", math.inf)
+
+
+def passives(corner):
+    return corner.get("res", "typical")
+
+
+def corner_table(corners):
+    lines = ["| Corner | Transistors | Supply | Temperature | Resistors and capacitors |",
+             "|---|---|---|---|---|"]
+    for corner in corners:
+        lines.append(f"| {corner['name']} | {corner['process']} | {corner['vdd']} V | "
+                     f"{corner['temp']} C | {passives(corner)} |")
+    return lines
+
+
+# CROSSINGS
+
+def crossings_page(corners, rows, runs):
+    names = [corner["name"] for corner in corners]
+    table = ["| Row | Figure | Limit | " + " | ".join(names) + " |",
+             "|---|---|---|" + "---|" * len(names)]
+    failures, missed, judged, gating = [], [], 0, 0
+    for row in rows:
+        bench, figure = row["figure"].split(".")
+        cells = []
+        for name in names:
+            run = runs[(bench, name)]
+            if run.failure:
+                cells.append("failed to run")
+            elif figure not in run.figures:
+                cells.append("no figure")
+                failures.append(f"{bench} at {name} printed no {figure}.")
+            else:
+                value = run.figures[figure]
+                judged += 1
+                if meets(value, row):
+                    cells.append(f"{value:.5g} met")
+                else:
+                    unit = f" {row['unit']}" if "unit" in row else ""
+                    missed.append(f"{row['name']} at {name}: {value:.5g}{unit} against {bounds(row)}")
+                    gating += 0 if row.get("stretch") else 1
+                    cells.append(f"**{value:.5g} missed**")
+        label = f"{row['name']} (stretch)" if row.get("stretch") else row["name"]
+        table.append(f"| {label} | {row['figure']} | {bounds(row)} | " + " | ".join(cells) + " |")
+    failures = [f"{run.bench} at {run.corner} failed to run: {run.failure}"
+                for run in runs.values() if run.failure] + failures
+
+    lines = [
+        "This file is generated by `make crossings` (corners/crossings.py) and is rewritten on every run.",
+        "",
+        "# Crossing corners",
+        "",
+        "The locked corners move supply, temperature and passives together with the transistors. "
+        "The specification's ranges (1.62 to 1.98 V, -20 to 85 C, every process and passive corner) "
+        "also allow the crossings below. The cutoff, transimpedance, stability, startup, noise, "
+        "distortion and offset benches are run once at each of them on the schematic without "
+        "mismatch, by `signoff sim corners/crossings.toml BENCH --corner NAME --samples 0`. "
+        "The configuration is kept out of signoff/, so CI does not run these corners.",
+        "",
+        *corner_table(corners),
+        "",
+        "## Results",
+        "",
+        "Each value is judged against the bounds of its row in the locked limits. "
+        f"{len(missed)} of {judged} values missed their limit, and {len(failures)} runs or figures failed.",
+        "",
+        *table,
+        "",
+        "Note that offset_mismatch bounds the mean plus and minus three sigma over 20 mismatch "
+        "samples at tt. Without mismatch the bench gives the systematic offset alone, which is "
+        "shown against the same bounds. A stretch row gates nothing, and a start-up time of "
+        f"{UNSETTLED_US:g} us means the filter never settled within its record.",
+        "",
+        *(["The values that missed their limit are:", "", *(f"- {entry}" for entry in missed), ""]
+          if missed else []),
+        "## Failures",
+        "",
+    ]
+    lines += [f"- {failure}" for failure in failures] or ["Every bench ran and printed every figure."]
+    return "\n".join(lines) + "\n", gating + len(failures)
+
+
+# OVERLOAD
+
+def overload_page(corners, runs):
+    table = ["| Corner | Transistors | Supply | Temperature | Resistors and capacitors "
+             "| Recovery | Settled before the burst | Peak differential output | Result |",
+             "|---|---|---|---|---|---|---|---|---|"]
+    failures, unrecovered = [], 0
+    for corner in corners:
+        run = runs[("overload", corner["name"])]
+        described = (f"| {corner['name']} | {corner['process']} | {corner['vdd']} V | "
+                     f"{corner['temp']} C | {passives(corner)} |")
+        absent = [name for name in ("recover_us", "settle_before_us", "burst_peak_diff_v")
+                  if name not in run.figures]
+        if run.failure or absent:
+            reason = run.failure or f"printed no {', '.join(absent)}"
+            failures.append(f"overload at {corner['name']} failed to run: {reason}")
+            table.append(described + " | | | | failed to run |")
+            continue
+        recover = run.figures["recover_us"]
+        before = run.figures["settle_before_us"]
+        if recover >= UNSETTLED_US or before >= UNSETTLED_US:
+            unrecovered += 1
+            result = "**never recovered**" if recover >= UNSETTLED_US else "**not settled before the burst**"
+        else:
+            result = "recovered"
+        table.append(described + f" {recover:.4g} us | {before:.4g} us | "
+                     f"{run.figures['burst_peak_diff_v']:.3g} V | {result} |")
+
+    lines = [
+        "This file is generated by `make overload` (corners/crossings.py) and is rewritten on every run.",
+        "",
+        "# Overload recovery",
+        "",
+        "The filter is settled at trim code 3 and then driven with one period of a "
+        f"{overload.BURST_HZ / 1e6:g} MHz sine of {overload.BURST_PEAK_A * 1e6:g} uA peak differential "
+        "current through the transducer's 10 pF per side. The recovery time runs from the end of the "
+        "burst until both OTAs' differential outputs stay within "
+        f"{overload.DIFF_TOLERANCE_V * 1e3:g} mV of zero "
+        f"({overload.DIFF_TOLERANCE_V / overload.NORMAL_SWING_V:.0%} of the normal "
+        f"{overload.NORMAL_SWING_V:g} V differential peak) and both output common modes stay within "
+        f"{overload.CM_TOLERANCE_V * 1e3:g} mV of 0.33 vdd, to the end of a "
+        f"{overload.RECORD * 1e6:g} us record. "
+        f"A filter that has not recovered by then reads {UNSETTLED_US:g} us.",
+        "",
+        "The bench (benches/overload.py) runs on the schematic without mismatch, by `signoff sim "
+        "corners/crossings.toml overload --corner NAME --samples 0`, at the locked corners "
+        f"{', '.join(OVERLOAD_CORNERS)} and at every crossing corner of doc/crossings.md. "
+        "The specification has no row for overload recovery, so the table gives the times and marks "
+        "a filter that never recovered. It is kept out of signoff/, so CI does not run it.",
+        "",
+        "## Results",
+        "",
+        f"{unrecovered} of {len(corners)} corners never recovered or were not settled before the burst, "
+        f"and {len(failures)} runs failed.",
+        "",
+        *table,
+        "",
+        "## Failures",
+        "",
+    ]
+    lines += [f"- {failure}" for failure in failures] or ["Every run printed its figures."]
+    return "\n".join(lines) + "\n", unrecovered + len(failures)
+
+
+# MAIN
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("target", choices=("crossings", "overload"))
+    target = parser.parse_args().target
+
+    limits = load(LIMITS)
+    locked = {corner["name"]: corner for corner in limits["corner"]}
+    crossings = load(CONFIG)["corner"]
+    started = time.monotonic()
+
+    if target == "crossings":
+        rows = judged_rows(limits, CROSSING_BENCHES)
+        runs = simulate_all(CROSSING_BENCHES, [corner["name"] for corner in crossings])
+        page, faults = crossings_page(crossings, rows, runs)
+    else:
+        corners = [locked[name] for name in OVERLOAD_CORNERS] + crossings
+        runs = simulate_all(["overload"], [corner["name"] for corner in corners])
+        page, faults = overload_page(corners, runs)
+
+    document = ROOT / "doc" / f"{target}.md"
+    document.write_text(page)
+    print(f"{document.relative_to(ROOT)}: {faults} missed or failed, {time.monotonic() - started:.0f} s")
+    return 1 if faults else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
