@@ -5,7 +5,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM_BENCHES := transimpedance cutoff distortion noise function power stability startup
 
-.PHONY: sim test pytest signoff plots
+.PHONY: sim test pytest signoff plots layout layout-plot extract crossings overload
 
 # Typical corner only, no mismatch
 sim:
@@ -15,10 +15,11 @@ sim:
 
 test: pytest signoff
 
-pytest:
+# The tests read the extracted OTA
+pytest: extract
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
 	@mkdir -p build
 	@for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
@@ -29,3 +30,24 @@ signoff:
 # Needs matplotlib and the runs of make test
 plots:
 	$(PYTHON) doc/plot_response.py
+
+# Outside CI: the crossing corners and the overload case, no mismatch
+crossings:
+	$(PYTHON) -m pytest -q tests/test_crossings.py
+	$(PYTHON) corners/crossings.py crossings
+
+overload:
+	$(PYTHON) -m pytest -q tests/test_crossings.py tests/test_settle.py
+	$(PYTHON) corners/crossings.py overload
+
+# Magic draws the OTA from the kit's device generators
+layout:
+	@mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc ../../layout/ota.tcl </dev/null
+
+extract: layout
+	signoff extract signoff/ota.toml ota
+
+# Needs the klayout Python module
+layout-plot: layout
+	$(or $(PYTHON_EXE),$(PYTHON)) doc/plot_layout.py

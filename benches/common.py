@@ -41,7 +41,10 @@ def netlist(env):
     ])
 
 
-def fixture(code=3, source_ac=1, transducer="dc 0 ac {ac}"):
+FILTER_NETS = ("inp", "inn", "outp", "outn", "xdut.v1p", "xdut.v1n", "xdut.yp", "xdut.yn")
+
+
+def fixture(code=3, source_ac=1, transducer="dc 0 ac {ac}", guess=True):
     """The biquad with its transducer, trim drivers, bias source and next-stage load."""
     lines = [
         f".param code={code}",
@@ -68,6 +71,11 @@ def fixture(code=3, source_ac=1, transducer="dc 0 ac {ac}"):
         "Cloadn outn 0 1p",
         "Xdut inp inn outp outn trim0 trim1 trim2 ibias vdd vss biquad",
     ]
+
+    # The extracted OTA's operating point does not converge from zero at ff and -20 C.
+    # Starting every filter node at vcm lets gmin stepping find it.
+    if guess:
+        lines.append(".nodeset " + " ".join(f"v({net})={{0.33*vdd}}" for net in FILTER_NETS))
     return "\n".join(lines)
 
 

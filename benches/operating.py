@@ -15,9 +15,9 @@ PAIR_GATES = {"inp", "inn", "cms", "vcm"}
 
 
 def critical(device):
-    if device.source == "vdd" and device.drain in TAILS:
+    if "vdd" in device.ends and device.ends & TAILS:
         return True
-    return device.source in TAILS and device.gate in PAIR_GATES
+    return bool(device.ends & TAILS) and device.gate in PAIR_GATES
 
 
 def parse_show(text):
@@ -40,7 +40,7 @@ def parse_show(text):
 def main():
     env = environment()
     transistors = {device.name: device for device in subckt_transistors(Path(env["netlist"]).read_text(), "ota")}
-    active = {name: device for name, device in transistors.items() if not device.off}
+    active = {name: device for name, device in transistors.items() if not device.shorted}
     if not any(critical(device) for device in active.values()):
         raise SimulationError("no tail or pair found by its nets in the ota")
 

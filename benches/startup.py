@@ -2,7 +2,7 @@ import math
 import sys
 import time
 
-from common import check_operating_point, environment, fixture, run
+from common import FILTER_NETS, check_operating_point, environment, fixture, run
 
 from meas.settle import microseconds, read_record, settle_time, worst
 from meas.spice import SimulationError
@@ -14,7 +14,6 @@ CASES = {
     "ramp100us": (100e-6, 0, 20e-6, 50e-9),
     "allvdd": (1e-6, 1, 20e-6, 20e-9),
 }
-FILTER_NETS = ("inp", "inn", "outp", "outn", "xdut.v1p", "xdut.v1n", "xdut.yp", "xdut.yn")
 
 
 def ramped(bench):
@@ -60,7 +59,7 @@ def main():
     # The .ic holds every filter node at vdd while the operating point is solved, with no
     # uic, and is released at t=0. With the supply at 0 V the same .ic holds them at 0 V,
     # which is where they sit anyway, so the ramp cases share the deck.
-    bench = ramped(fixture(code=3, source_ac=0, transducer="dc 0"))
+    bench = ramped(fixture(code=3, source_ac=0, transducer="dc 0", guess=False))
     held = " ".join(f"v({net})={{vdd*powered}}" for net in FILTER_NETS)
     body = "\n".join([".param tramp=1u powered=0", bench, f".ic {held}"])
 

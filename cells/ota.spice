@@ -15,8 +15,8 @@ Xmp2 gn inn tail tail sky130_fd_pr__pfet_01v8_lvt w=240 l=1 ad=69.6 as=69.6 pd=4
 * FIRST-STAGE LOADS
 Xmldp gp bn vss vss sky130_fd_pr__nfet_01v8 w=9.3 l=3 ad=2.697 as=2.697 pd=19.18 ps=19.18  ; fixed 48 uA, long and low gm for offset
 Xmldn gn bn vss vss sky130_fd_pr__nfet_01v8 w=9.3 l=3 ad=2.697 as=2.697 pd=19.18 ps=19.18  ; matched to Xmldp
-Xmstp gp cmfb vss vss sky130_fd_pr__nfet_01v8_lvt w=13 l=2.5 ad=3.77 as=3.77 pd=26.58 ps=26.58  ; steered 60 uA, low Vgs keeps the CMFB pair saturated at 1.62 V and 85 C
-Xmstn gn cmfb vss vss sky130_fd_pr__nfet_01v8_lvt w=13 l=2.5 ad=3.77 as=3.77 pd=26.58 ps=26.58  ; matched to Xmstp
+Xmstp gp cmfb vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1.5 ad=2.9 as=2.9 pd=20.58 ps=20.58  ; steered 60 uA, short for a light cmfb node, wide for low Vgs at 85 C
+Xmstn gn cmfb vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1.5 ad=2.9 as=2.9 pd=20.58 ps=20.58  ; matched to Xmstp
 
 * OUTPUT DRIVERS
 Xmdp outp gp vss vss sky130_fd_pr__nfet_01v8_lvt w=48 l=0.3 ad=13.92 as=13.92 pd=96.58 ps=96.58  ; about 5 mS at 380 uA
@@ -37,17 +37,17 @@ Xrzp zp gp vss sky130_fd_pr__res_high_po_5p73 l=4 ; about 1/gm of the driver
 Xrzn zn gn vss sky130_fd_pr__res_high_po_5p73 l=4
 
 * CMFB SENSE
-Xrsp outp cms vss sky130_fd_pr__res_high_po_0p35 l=53 ; 54 kOhm, light against 3.3 kOhm
-Xrsn outn cms vss sky130_fd_pr__res_high_po_0p35 l=53
-Xcsp cms outp sky130_fd_pr__cap_mim_m3_1 w=7 l=7 ; 0.1 pF, zero near 30 MHz
+Xrsp outp cms vss sky130_fd_pr__res_high_po_0p35 l=13 ; 13 kOhm, low so that the sense pole sits well above the CM crossing
+Xrsn outn cms vss sky130_fd_pr__res_high_po_0p35 l=13
+Xcsp cms outp sky130_fd_pr__cap_mim_m3_1 w=7 l=7 ; 0.1 pF, zero near 120 MHz
 Xcsn cms outn sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
 * CMFB AMPLIFIER
 Xmct ctail ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9 l=0.5 ad=2.61 as=2.61 pd=18.58 ps=18.58  ; 20 to 30 uA, slews Ci at 2 to 3 V/us
 Xmc1 cmfb cms ctail ctail sky130_fd_pr__pfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58  ; wide linear range for large common-mode steps
 Xmc2 cmref vcm ctail ctail sky130_fd_pr__pfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58  ; matched to Xmc1
-Xmcd1 cmfb cmref vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; mirror load
-Xmcd2 cmref cmref vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; matched to Xmcd1
+Xmcd1 cmfb cmref vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; mirror load, low Vgs keeps Xmc2 saturated at 85 C
+Xmcd2 cmref cmref vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; matched to Xmcd1
 
 * CMFB COMPENSATION
 * The amplifier integrates at DC, so the common mode holds vcm whatever the load balance,

@@ -180,8 +180,8 @@ def crossings_page(corners, rows, runs):
         "The locked corners move supply, temperature and passives together with the transistors. "
         "The specification's ranges (1.62 to 1.98 V, -20 to 85 C, every process and passive corner) "
         "also allow the crossings below. The cutoff, transimpedance, stability, startup, noise, "
-        "distortion and offset benches are run once at each of them on the schematic without "
-        "mismatch, by `signoff sim corners/crossings.toml BENCH --corner NAME --samples 0`. "
+        "distortion and offset benches are run once at each of them on the extracted OTA, with the "
+        "capacitor banks, bias and resistors from their schematics and no mismatch, by `signoff sim corners/crossings.toml BENCH --corner NAME --samples 0`. "
         "The configuration is kept out of signoff/, so CI does not run these corners.",
         "",
         *corner_table(corners),
@@ -251,7 +251,7 @@ def overload_page(corners, runs):
         f"{overload.RECORD * 1e6:g} us record. "
         f"A filter that has not recovered by then reads {UNSETTLED_US:g} us.",
         "",
-        "The bench (benches/overload.py) runs on the schematic without mismatch, by `signoff sim "
+        "The bench (benches/overload.py) runs on the extracted OTA without mismatch, by `signoff sim "
         "corners/crossings.toml overload --corner NAME --samples 0`, at the locked corners "
         f"{', '.join(OVERLOAD_CORNERS)} and at every crossing corner of doc/crossings.md. "
         "The specification has no row for overload recovery, so the table gives the times and marks "

@@ -80,7 +80,7 @@ The plan was reviewed before any circuit was drawn. The reviewers worked concret
    * - R1
      - At ss, 1.62 V and -20 C with typical or low res and cap, every start-up case and a 200 uA overload end in a rail-to-rail common-mode oscillation near 700 kHz. The small-signal margins do not show it.
      - high
-     - The CMFB error amplifier slewed its integrating capacitor from 10 uA and its phase-lead path saturated at 54 mV. It now runs from 20 to 30 uA with a wider linear range, Xrz is 3.8 kOhm, and the steered loads are 13/2.5 um. The locked limits add the corner ss_low_passives.
+     - The CMFB error amplifier slewed its integrating capacitor from 10 uA and its phase-lead path saturated at 54 mV. It now runs from 20 to 30 uA with a wider linear range and Xrz is 3.8 kOhm. The sense resistors (13 kOhm), steered loads (10/1.5 um) and mirror (4/2 um) were then set to hold the common-mode margin on the extracted OTA. The locked limits add the corner ss_low_passives.
      - ``startup`` and every other bench at ss_low_passives in CI; ``make crossings`` and ``make overload`` (doc/crossings.md, doc/overload.md).
    * - R2
      - The stability bench broke the common-mode loop ahead of devices named ``Xmst*``, which an extracted netlist renames.

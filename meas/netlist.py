@@ -18,9 +18,14 @@ class Mos:
     line: int  # index in the subcircuit body
 
     @property
-    def off(self):
-        """A dummy: gate tied to source, or drain tied to source."""
-        return self.gate == self.source or self.drain == self.source
+    def ends(self):
+        """Drain and source as a set, because extraction may list them either way round."""
+        return {self.drain, self.source}
+
+    @property
+    def shorted(self):
+        """A dummy with its drain and source on one net."""
+        return self.drain == self.source
 
 
 def logical_lines(text):

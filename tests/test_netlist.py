@@ -14,14 +14,15 @@ def test_extracted_form_by_nets():
     x5 = devices[5]
     assert (x5.drain, x5.gate, x5.source, x5.bulk) == ("cmfb", "cms", "ctail", "ctail")
     assert x5.model == "sky130_fd_pr__pfet_01v8_lvt"
-    assert [device.name for device in devices if device.off] == ["x6"]
+    assert [device.name for device in devices if device.shorted] == ["x6"]
 
 
 def test_drain_and_source_in_either_order():
     devices = subckt_transistors((CASES / "ota_extracted_form.spice").read_text(), "ota")
     assert (devices[0].drain, devices[0].source) == ("gp", "vss")
     assert (devices[2].drain, devices[2].source) == ("vss", "gp")
-    assert not devices[2].off
+    assert devices[0].ends == devices[2].ends == {"gp", "vss"}
+    assert not devices[2].shorted
 
 
 def test_continuation_lines_join():

@@ -1,0 +1,900 @@
+set root [file dirname [file dirname [file normalize [info script]]]]
+set out [file join $root build layout]
+file mkdir $out
+cd $out
+foreach old [glob -nocomplain *.mag *.gds] {file delete $old}
+drc off
+load ota -silent
+box values 0 0 0 0
+
+# DEVICE SIZES
+# Transistors are split into equal units of nf fingers, so the finger width is W / (nf * units).
+#              model          W      L   nf  units
+set fet(tail)  {pfet_01v8_lvt 240    2   12  2}
+set fet(pair)  {pfet_01v8_lvt 240    1    4  8}
+set fet(latch) {pfet_01v8_lvt 40     1    4  2}
+set fet(load)  {pfet_01v8_lvt 108    0.5 12  1}
+set fet(bias)  {pfet_01v8_lvt 3      0.5  1  1}
+set fet(bt)    {pfet_01v8_lvt 12     2    1  2}
+set fet(ct)    {pfet_01v8_lvt 9      0.5  1  1}
+set fet(cin)   {pfet_01v8_lvt 6      1    1  2}
+set fet(drv)   {nfet_01v8_lvt 48     0.3  8  1}
+set fet(fix)   {nfet_01v8     9.3    3    2  2}
+set fet(steer) {nfet_01v8_lvt 10     1.5  2  2}
+set fet(bnd)   {nfet_01v8     2.33   3    1  1}
+set fet(cmir)  {nfet_01v8_lvt 4      2    1  2}
+
+# Poly resistors: total length as extracted, number of snake segments
+#              model  L     segments
+set res(feed)  {0p35  107   8}
+set res(sense) {0p35  13    3}
+set res(zero)  {5p73  4     1}
+set res(cmz)   {0p35  2.8   2}
+set res(top)   {0p35  120   22}
+set res(bot)   {0p35  94    18}
+
+# MIM plates, side in um
+set cap(miller) 18.5
+set cap(ff)     10
+set cap(sense)  7
+set cap(cmfb)   23.8
+set cap(cmfb_nx) 4
+set cap(cmfb_ny) 2
+
+# DRAWING HELPERS
+
+proc grid {v} {expr {round($v * 200.0) / 200.0}}
+
+proc setbox {x1 y1 x2 y2} {
+    set xa [grid [expr {min($x1, $x2)}]]
+    set xb [grid [expr {max($x1, $x2)}]]
+    set ya [grid [expr {min($y1, $y2)}]]
+    set yb [grid [expr {max($y1, $y2)}]]
+    box values ${xa}um ${ya}um ${xb}um ${yb}um
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    setbox $x1 $y1 $x2 $y2
+    paint $layer
+}
+
+proc hwire {layer y x1 x2 {w 0.5}} {
+    set h [expr {$w / 2.0}]
+    rect $layer [expr {min($x1, $x2) - $h}] [expr {$y - $h}] [expr {max($x1, $x2) + $h}] [expr {$y + $h}]
+}
+
+proc vwire {layer x y1 y2 {w 0.5}} {
+    set h [expr {$w / 2.0}]
+    rect $layer [expr {$x - $h}] [expr {min($y1, $y2) - $h}] [expr {$x + $h}] [expr {max($y1, $y2) + $h}]
+}
+
+proc via {level x y} {
+    set half [dict get {0 0.085 1 0.13 2 0.14 3 0.16} $level]
+    setbox [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    switch $level {
+        0 {sky130::mcon_draw}
+        1 {sky130::via1_draw}
+        2 {sky130::via2_draw}
+        3 {sky130::via3_draw}
+    }
+}
+
+# Vias from metal a up to metal b, stepped 0.6 um to the north so that no two cuts stack
+proc stack {x y a b {dy 0.6}} {
+    for {set level $a} {$level < $b} {incr level} {
+        set yy [expr {$y + ($level - $a) * $dy}]
+        via $level $x $yy
+        if {$level + 1 < $b} {
+            vwire m[expr {$level + 1}] $x $yy [expr {$yy + $dy}] 0.4
+        }
+    }
+}
+
+proc pin {name layer x y} {
+    setbox [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    label $name c $layer
+}
+
+# TRANSISTORS
+# Gencells are centred on their origin. Stripe k of a device is its drain for even k and its source for odd k.
+
+proc fet {inst kind x y gate {w ""} {nfingers ""}} {
+    lassign $::fet($kind) model total l nf units
+    if {$nfingers ne ""} {set nf $nfingers}
+    if {$w eq ""} {set w [expr {double($total) / ($nf * $units)}]}
+    set topc [expr {$gate eq "n"}]
+    set cell [magic::gencell_makecell sky130::sky130_fd_pr__$model w $w l $l nf $nf \
+        guard 0 topc $topc botc [expr {!$topc}]]
+    box values 0 0 0 0
+    getcell $cell child 0 0 parent [grid $x]um [grid $y]um
+    identify $inst
+    set gpc [expr {[string index $model 0] eq "p" ? 0.32 : 0.275}]
+    set ::dev($inst) [dict create x $x y $y w $w l $l nf $nf p [expr {$l + 0.29}] gate $gate gpc $gpc]
+    return $inst
+}
+
+proc dv {inst key} {dict get $::dev($inst) $key}
+
+proc width {kind} {
+    lassign $::fet($kind) model total l nf units
+    expr {$nf * ($l + 0.29) + 0.29}
+}
+
+proc stripe {inst k} {
+    expr {[dv $inst x] + ($k - [dv $inst nf] / 2.0) * [dv $inst p]}
+}
+
+proc stripes {inst which} {
+    set list {}
+    for {set k [expr {$which eq "d" ? 0 : 1}]} {$k <= [dv $inst nf]} {incr k 2} {
+        lappend list [stripe $inst $k]
+    }
+    return $list
+}
+
+proc edge {inst side} {
+    set y [dv $inst y]
+    set h [expr {[dv $inst w] / 2.0}]
+    expr {$side eq "n" ? $y + $h : $y - $h}
+}
+
+# Centre of the gate strap, which is 0.5 um of metal1 over the poly contacts
+proc gatey {inst} {
+    set s [expr {[dv $inst gate] eq "n" ? 1 : -1}]
+    expr {[dv $inst y] + $s * ([dv $inst w] / 2.0 + [dv $inst gpc] + 0.135)}
+}
+
+proc gatestrap {inst {x1 ""} {x2 ""}} {
+    set nf [dv $inst nf]
+    set p [dv $inst p]
+    set hw [expr {max([dv $inst l] / 2.0 - 0.02, 0.145)}]
+    if {$x1 eq ""} {set x1 [expr {[dv $inst x] - ($nf - 1) * $p / 2.0 - $hw}]}
+    if {$x2 eq ""} {set x2 [expr {[dv $inst x] + ($nf - 1) * $p / 2.0 + $hw}]}
+    set y [gatey $inst]
+    rect m1 $x1 [expr {$y - 0.25}] $x2 [expr {$y + 0.25}]
+    return $y
+}
+
+# Via1 on every drain or source stripe at height y, joined by a metal2 strap
+proc sdstrap {inst which y {h 0.8} {x1 ""} {x2 ""}} {
+    set xs [stripes $inst $which]
+    if {$x1 eq ""} {set x1 [expr {[lindex $xs 0] - 0.2}]}
+    if {$x2 eq ""} {set x2 [expr {[lindex $xs end] + 0.2}]}
+    rect m2 $x1 [expr {$y - $h / 2.0}] $x2 [expr {$y + $h / 2.0}]
+    foreach x $xs {via 1 $x $y}
+}
+
+# Metal1 from the end of every drain or source stripe to height y
+proc sdext {inst which y} {
+    set side [expr {$y > [dv $inst y] ? "n" : "s"}]
+    set e [edge $inst $side]
+    foreach x [stripes $inst $which] {
+        rect m1 [expr {$x - 0.115}] $e [expr {$x + 0.115}] $y
+    }
+}
+
+# Centres of a row of widths separated by gap, centred on x0
+proc rowx {widths gap {x0 0}} {
+    set total [expr {[tcl::mathop::+ {*}$widths] + $gap * ([llength $widths] - 1)}]
+    set x [expr {$x0 - $total / 2.0}]
+    set list {}
+    foreach w $widths {
+        lappend list [expr {$x + $w / 2.0}]
+        set x [expr {$x + $w + $gap}]
+    }
+    return $list
+}
+
+# GUARD RINGS
+# The box is the centre line of the ring. Metal1 is added on the listed sides.
+
+proc ring {kind x1 y1 x2 y2 {sides {n s e w}}} {
+    setbox $x1 $y1 $x2 $y2
+    if {$kind eq "p"} {sky130::subconn_guard_draw} else {sky130::nwell_draw}
+    foreach side $sides {
+        switch $side {
+            n {set b [list [expr {$x1 + 0.3}] [expr {$y2 - 0.085}] [expr {$x2 - 0.3}] [expr {$y2 + 0.085}]]}
+            s {set b [list [expr {$x1 + 0.3}] [expr {$y1 - 0.085}] [expr {$x2 - 0.3}] [expr {$y1 + 0.085}]]}
+            e {set b [list [expr {$x2 - 0.085}] [expr {$y1 + 0.3}] [expr {$x2 + 0.085}] [expr {$y2 - 0.3}]]}
+            w {set b [list [expr {$x1 - 0.085}] [expr {$y1 + 0.3}] [expr {$x1 + 0.085}] [expr {$y2 - 0.3}]]}
+        }
+        setbox {*}$b
+        sky130::mcon_draw
+        lassign $b a b c d
+        if {$side in {n s}} {
+            rect m1 $x1 [expr {($b + $d) / 2 - 0.25}] $x2 [expr {($b + $d) / 2 + 0.25}]
+        } else {
+            rect m1 [expr {($a + $c) / 2 - 0.25}] $y1 [expr {($a + $c) / 2 + 0.25}] $y2
+        }
+    }
+}
+
+# INPUT PAIR WELL (body tail)
+# Two rows, ABBA BAAB over BAAB ABBA, so both devices share one centroid and the p and n
+# halves mirror each other. Anti-latch units sit next to the dummies at the row ends.
+
+set wpair [expr {[lindex $fet(pair) 1] / double([lindex $fet(pair) 3] * [lindex $fet(pair) 4])}]
+set wlatch [expr {[lindex $fet(latch) 1] / double([lindex $fet(latch) 3] * [lindex $fet(latch) 4])}]
+set wdummy [expr {2 * ([lindex $fet(pair) 2] + 0.29) + 0.29}]
+set row1 {D LP A B B A B A A B LN D}
+set row2 {D LN B A A B A B B A LP D}
+set unitw {}
+foreach u $row1 {
+    lappend unitw [expr {$u eq "D" ? $wdummy : ([string index $u 0] eq "L" ? [width latch] : [width pair])}]
+}
+set pairx [rowx $unitw 0.8]
+set pairhalf [expr {([lindex $pairx end] + [lindex $unitw end] / 2.0)}]
+
+set ymid 60.0
+set yrow1 [expr {$ymid + 0.75 + $wpair / 2.0}]
+set yrow2 [expr {$ymid - 0.75 - $wpair / 2.0}]
+set gatenet(A) inp
+set gatenet(B) inn
+set gatenet(LP) vlatch
+set gatenet(LN) vlatch
+set drainnet(A) gp
+set drainnet(B) gn
+set drainnet(LP) gp
+set drainnet(LN) gn
+
+set pairunits {}
+foreach row {1 2} yrow [list $yrow1 $yrow2] gate {n s} order [list $row1 $row2] {
+    set i 0
+    foreach u $order x $pairx {
+        set inst p${row}_$i
+        switch -glob $u {
+            D  {fet $inst pair $x $yrow $gate $wpair 2}
+            L* {fet $inst latch $x $yrow $gate}
+            default {fet $inst pair $x $yrow $gate}
+        }
+        dict set ::dev($inst) unit $u
+        lappend pairunits $inst
+        incr i
+    }
+}
+
+set ringx [expr {$pairhalf + 1.0}]
+
+# Sources and dummies to the tail rail between the rows
+rect m1 -$ringx [expr {$ymid - 0.4}] $ringx [expr {$ymid + 0.4}]
+foreach inst $pairunits {
+    if {[dict get $::dev($inst) unit] eq "D"} {
+        sdext $inst d $ymid
+    }
+    sdext $inst s $ymid
+}
+
+# Drains on two metal2 straps per row, gp above the row centre and gn below it.
+# gp leaves the well on the west side and gn on the east side.
+set slot 1.0
+foreach row {1 2} yrow [list $yrow1 $yrow2] {
+    set ygp($row) [expr {$yrow + 0.7}]
+    set ygn($row) [expr {$yrow - 0.7}]
+    hwire m2 $ygp($row) [expr {-$ringx - $slot}] $pairhalf 0.8
+    hwire m2 $ygn($row) -$pairhalf [expr {$ringx + $slot}] 0.8
+}
+foreach inst $pairunits {
+    set u [dict get $::dev($inst) unit]
+    if {$u eq "D"} continue
+    set row [string index $inst 1]
+    set y [expr {$drainnet($u) eq "gp" ? $ygp($row) : $ygn($row)}]
+    foreach x [stripes $inst d] {via 1 $x $y}
+}
+
+# Gates: a strap per unit, then a metal1 riser to its own line beyond the row.
+# Dummy gates run along their strap to the ring.
+set lines {inp inn vlatch}
+foreach row {1 2} yrow [list $yrow1 $yrow2] {
+    set s [expr {$row == 1 ? 1 : -1}]
+    set edge [expr {$yrow + $s * ($wpair / 2.0 + 0.32 + 0.385)}]
+    set k 0
+    foreach net $lines {
+        set yline($row,$net) [expr {$edge + $s * (0.6 + 0.85 * $k)}]
+        incr k
+    }
+    set yring($row) [expr {$yline($row,vlatch) + $s * 0.9}]
+}
+foreach inst $pairunits {
+    set u [dict get $::dev($inst) unit]
+    set row [string index $inst 1]
+    if {$u eq "D"} {
+        if {[dv $inst x] < 0} {gatestrap $inst -$ringx} else {gatestrap $inst "" $ringx}
+        continue
+    }
+    set y [gatestrap $inst]
+    set yl $yline($row,$gatenet($u))
+    vwire m1 [dv $inst x] $y $yl 0.3
+    via 1 [dv $inst x] $yl
+}
+foreach row {1 2} {
+    foreach net $lines {
+        hwire m2 $yline($row,$net) [expr {-$ringx - 4 * $slot}] [expr {$ringx + 3 * $slot}]
+    }
+}
+
+# Taps that join the two rows on metal3, west then east of the ring
+set xs(gp)    [expr {-$ringx - 1 * $slot}]
+set xs(inp)   [expr {-$ringx - 2 * $slot}]
+set xs(inn)   [expr {-$ringx - 3 * $slot}]
+set xs(vlatch) [expr {-$ringx - 4 * $slot}]
+set xe(gn)    [expr {$ringx + 1 * $slot}]
+set xe(inn)   [expr {$ringx + 2 * $slot}]
+set xe(inp)   [expr {$ringx + 3 * $slot}]
+foreach {net x y1 y2} [list \
+        gp $xs(gp) $ygp(1) $ygp(2) gn $xe(gn) $ygn(1) $ygn(2) \
+        inp $xs(inp) $yline(1,inp) $yline(2,inp) inn $xs(inn) $yline(1,inn) $yline(2,inn) \
+        inn $xe(inn) $yline(1,inn) $yline(2,inn) inp $xe(inp) $yline(1,inp) $yline(2,inp) \
+        vlatch $xs(vlatch) $yline(1,vlatch) $yline(2,vlatch)] {
+    vwire m3 $x $y1 $y2
+    via 2 $x $y1
+    via 2 $x $y2
+}
+
+ring n -$ringx $yring(2) $ringx $yring(1)
+rect m1 -$ringx [expr {$ymid - 0.4}] $ringx [expr {$ymid + 0.4}]
+
+# VDD WELL
+# Output loads, tail halves and bias devices in one row, gates on the south side.
+# The tail's diode is split so that each tail half shares a gate strap with one half.
+
+set ypb [expr {$yring(1) + 5.0}]
+set order {lp ta ba ct bi bn bb tb ln}
+set kinds {load tail bt ct bias bias bt tail load}
+set widths {}
+foreach kind $kinds {lappend widths [width $kind]}
+set gaps {1.5 1.0 1.0 1.0 1.0 1.0 1.0 1.5}
+set total [expr {[tcl::mathop::+ {*}$widths] + [tcl::mathop::+ {*}$gaps]}]
+set x [expr {-$total / 2.0}]
+foreach name $order kind $kinds w $widths gap [concat $gaps 0] {
+    lassign $::fet($kind) model W l nf units
+    set wf [expr {double($W) / ($nf * $units)}]
+    fet v_$name $kind [expr {$x + $w / 2.0}] [expr {$ypb + $wf / 2.0}] s
+    set x [expr {$x + $w + $gap}]
+}
+set vhalf [expr {$total / 2.0 + 1.0}]
+set ypt [expr {$ypb + [dv v_ta w] + 1.0}]
+set ypr [expr {$ypb - 1.4}]
+
+# Sources to the vdd rail on the north side of the ring
+foreach name $order {sdext v_$name s $ypt}
+
+# Gate straps: fgp, bt, ibias, bt, fgn
+gatestrap v_lp
+gatestrap v_ta
+gatestrap v_ba [dv v_ta x]
+gatestrap v_ct
+gatestrap v_bi [stripe v_ct 0]
+gatestrap v_bn [expr {[stripe v_bi 0] - 0.2}]
+gatestrap v_bb [expr {[stripe v_bb 0] - 0.2}]
+gatestrap v_tb [stripe v_bb 0]
+gatestrap v_ln
+set ypg [gatey v_lp]
+
+# Drain straps
+set ypd [expr {$ypb + 0.8}]
+foreach name $order {sdstrap v_$name d $ypd}
+
+# Tail diode halves join on a strap above the bias drains
+set ybt [expr {$ypb + 2.4}]
+hwire m2 $ybt [stripe v_ba 0] [stripe v_bb 0] 0.5
+via 1 [stripe v_ba 0] $ybt
+via 1 [stripe v_bb 0] $ybt
+foreach name {ba bb} {
+    vwire m2 [stripe v_$name 0] $ypd $ypg 0.3
+    via 1 [stripe v_$name 0] $ypg
+}
+vwire m2 [stripe v_bi 0] $ypd $ypg 0.3
+via 1 [stripe v_bi 0] $ypg
+
+ring n -$vhalf $ypr $vhalf $ypt n
+
+# FIRST-STAGE LOADS AND DRIVERS
+# Fixed and steered loads interdigitated, drivers at the ends, gates on the north side.
+# Unit tops are aligned so that all gate straps share one height.
+
+set nrow {drv steer fix steer fix fix steer fix steer drv}
+set nnet {p   p     p   n     n   p   p     n   n     n}
+set widths {}
+foreach kind $nrow {lappend widths [width $kind]}
+set nx [rowx $widths 0.8]
+lset nx 0 [expr {[lindex $nx 0] - 0.7}]
+lset nx end [expr {[lindex $nx end] + 0.7}]
+set ynt [expr {$yring(2) - 5.2}]
+set loads {}
+foreach kind $nrow net $nnet x $nx i [lsearch -all $nrow *] {
+    lassign $::fet($kind) model W l nf units
+    set wf [expr {double($W) / ($nf * $units)}]
+    set inst n_$i
+    fet $inst $kind $x [expr {$ynt - $wf / 2.0}] n
+    dict set ::dev($inst) net g$net
+    dict set ::dev($inst) kind $kind
+    if {$kind ne "drv"} {lappend loads $inst}
+}
+set ndp n_0
+set ndn n_[expr {[llength $nrow] - 1}]
+set nhalf [expr {[dv $ndn x] + [width drv] / 2.0 + 1.0}]
+set ynb [expr {$ynt - [dv $ndp w] - 1.0}]
+
+# Sources to vss
+foreach inst [concat $ndp $loads $ndn] {sdext $inst s $ynb}
+
+# Load drains: gp strap over gn strap
+set yngp [expr {$ynt - 0.6}]
+set yngn [expr {$ynt - 1.7}]
+hwire m2 $yngp [expr {$xs(gp)}] [lindex [stripes [lindex $loads end] d] end] 0.5
+hwire m2 $yngn [lindex [stripes [lindex $loads 0] d] 0] [expr {$xe(gn)}] 0.5
+foreach inst $loads {
+    set y [expr {[dict get $::dev($inst) net] eq "gp" ? $yngp : $yngn}]
+    foreach x [stripes $inst d] {via 1 $x $y}
+}
+
+# Driver gates from the same straps, driver drains on their own straps
+set ynout [expr {$ynt - 4.5}]
+foreach inst [list $ndp $ndn] y [list $yngp $yngn] {
+    set yg [gatestrap $inst]
+    set x [dv $inst x]
+    vwire m2 $x $y $yg 0.4
+    via 1 $x $yg
+}
+set xs(outp) [expr {$xs(vlatch) - $slot}]
+set xe(outn) [expr {-$xs(outp)}]
+sdstrap $ndp d $ynout 0.8 $xs(outp)
+sdstrap $ndn d $ynout 0.8 "" $xe(outn)
+
+# Load gates: bn and cmfb lines north of the straps
+set yline(bn) [expr {[gatey n_1] + 0.85}]
+set yline(cmfb) [expr {$yline(bn) + 0.85}]
+foreach inst $loads {
+    set y [gatestrap $inst]
+    set net [expr {[dict get $::dev($inst) kind] eq "fix" ? "bn" : "cmfb"}]
+    vwire m1 [dv $inst x] $y $yline($net) 0.3
+    via 1 [dv $inst x] $yline($net)
+}
+foreach net {bn cmfb} {
+    hwire m2 $yline($net) [dv [lindex $loads 0] x] [dv [lindex $loads end] x]
+}
+set ynr [expr {$yline(cmfb) + 0.8}]
+ring p -$nhalf $ynb $nhalf $ynr s
+
+# CMFB AMPLIFIER AND BIAS MIRROR
+# The CMFB pair sits in its own well (body ctail) west of the NMOS mirror and bias diodes.
+# Gates are on the south side here, and the rows share the cmfb and cmref heights.
+
+set ycm [expr {$ynb - 4.5}]
+set ngroup {c1 c2 c2 c1}
+set mgroup {d1 d2 d2 d1 bt bn}
+set mkinds {cmir cmir cmir cmir bnd bnd}
+set widths {}
+foreach kind $mkinds {lappend widths [width $kind]}
+set mx [rowx $widths 0.8 6.0]
+foreach name $mgroup kind $mkinds x $mx i {0 1 2 3 4 5} {
+    lassign $::fet($kind) model W l nf units
+    set wf [expr {double($W) / ($nf * $units)}]
+    fet m_$i $kind $x [expr {$ycm - 0.5 + $wf / 2.0}] s
+    dict set ::dev(m_$i) role $name
+}
+set cw [width cin]
+set cx [rowx [list $cw $cw $cw $cw] 0.8 [expr {[lindex $mx 0] - [width cmir] / 2.0 - 9.0}]]
+foreach name $ngroup x $cx i {0 1 2 3} {
+    fet c_$i cin $x [expr {$ycm + 0.55}] s
+    dict set ::dev(c_$i) role $name
+}
+set ycmfb [expr {$ycm + 1.1}]
+
+# Mirror: sources and cmfb drains up, cmref drains on a strap at the row centre
+set mtop [expr {$ycm + 2.6}]
+set mleft [expr {[lindex $mx 0] - [width cmir] / 2.0 - 1.0}]
+set mright [expr {[lindex $mx end] + [width bnd] / 2.0 + 1.0}]
+foreach i {0 1 2 3 4 5} {sdext m_$i s $mtop}
+hwire m2 $ycmfb [expr {[lindex $cx 0] - 1.0}] [expr {$mright + 2.0}] 0.5
+foreach i {0 3} {
+    sdext m_$i d $ycmfb
+    via 1 [stripe m_$i 0] $ycmfb
+}
+hwire m2 $ycm [lindex $cx 0] [stripe m_2 0] 0.4
+set ymg [gatestrap m_0 "" [expr {[stripe m_3 1] - 0.2}]]
+foreach i {1 2} {
+    via 1 [stripe m_$i 0] $ycm
+    vwire m2 [stripe m_$i 0] $ycm $ymg 0.3
+    via 1 [stripe m_$i 0] $ymg
+}
+gatestrap m_5 [expr {[stripe m_4 0] - 0.2}]
+set xbt [stripe m_4 0]
+set xbn [stripe m_5 0]
+sdstrap m_4 d $ycm 0.4
+via 1 $xbn $ycm
+vwire m2 $xbn $ycm $ymg 0.3
+via 1 $xbn $ymg
+ring p $mleft [expr {$ymg - 0.8}] $mright $mtop n
+
+# CMFB pair: sources to the ctail ring, cms and vcm lines south of the gates
+set ctop [expr {$ycm + 0.55 + [dv c_0 w] / 2.0 + 1.0}]
+foreach i {0 1 2 3} {
+    sdext c_$i s $ctop
+    set y [expr {[dict get $::dev(c_$i) role] eq "c1" ? $ycmfb : $ycm}]
+    via 1 [stripe c_$i 0] $y
+}
+set yline(cms) [expr {[gatey c_0] - 0.85}]
+set yline(vcm) [expr {$yline(cms) - 0.85}]
+set cleft [expr {[lindex $cx 0] - $cw / 2.0 - 1.0}]
+set cright [expr {[lindex $cx end] + $cw / 2.0 + 1.0}]
+foreach i {0 1 2 3} {
+    set y [gatestrap c_$i]
+    set net [expr {[dict get $::dev(c_$i) role] eq "c1" ? "cms" : "vcm"}]
+    vwire m1 [dv c_$i x] $y $yline($net) 0.3
+    via 1 [dv c_$i x] $yline($net)
+}
+hwire m2 $yline(cms) [lindex $cx 0] [lindex $cx end]
+hwire m2 $yline(vcm) [expr {$cleft - 2.0}] [lindex $cx end]
+ring n $cleft [expr {$yline(vcm) - 0.8}] $cright $ctop n
+
+# RESISTORS AND CAPACITORS
+# A snake's extracted length loses 4.16 um to its ends and gains 0.13 um per bend,
+# so the segment length is set from the total that LVS and the benches see.
+
+proc resistor {inst kind x y {orient 0}} {
+    lassign $::res($kind) type total nx
+    if {$nx > 1} {
+        set l [expr {round(($total + 4.16 - 0.13 * ($nx - 1)) / $nx * 100) / 100.0}]
+        set cell [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_$type l $l nx $nx snake 1 guard 1 viagl 100 viagr 100]
+        set reach [expr {$l / 2.0 - 1.08}]
+        set side [expr {($nx - 1) * 0.415 + 0.74}]
+    } else {
+        set l $total
+        set cell [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_$type l $l guard 1 viagl 100 viagr 100]
+        set reach [expr {$l / 2.0 + 1.0}]
+        set side [expr {$type eq "5p73" ? 3.43 : 0.74}]
+    }
+    box values 0 0 0 0
+    getcell $cell $orient child 0 0 parent [grid $x]um [grid $y]um
+    identify $inst
+    set sx [expr {$orient in {180 h} ? -1 : 1}]
+    set sy [expr {$orient in {180 v} ? -1 : 1}]
+    set xa [expr {$x - $sx * ($nx - 1) * 0.415}]
+    set xb [expr {$x + $sx * ($nx - 1) * 0.415}]
+    set ya [expr {$y - $sy * $reach}]
+    set yb [expr {$nx % 2 ? $y + $sy * $reach : $ya}]
+    set ::dev($inst) [dict create a [list $xa $ya] b [list $xb $yb] type $type x $x y $y side $side]
+}
+
+# Terminal of a resistor on metal1
+proc rterm {inst end} {
+    lassign [dict get $::dev($inst) $end] x y
+    if {[dict get $::dev($inst) type] eq "0p35"} {via 0 $x $y}
+    return [list $x $y]
+}
+
+proc mim {inst a x y {flip 0}} {
+    set cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $a l $a]
+    box values 0 0 0 0
+    if {$flip} {
+        getcell $cell h child 0 0 parent [grid $x]um [grid $y]um
+    } else {
+        getcell $cell child 0 0 parent [grid $x]um [grid $y]um
+    }
+    identify $inst
+    set s [expr {$flip ? -1 : 1}]
+    set t1 [expr {$x - $s * ($a / 2.0 + 0.535)}]
+    set t2 [expr {$x + $s * ($a / 2.0 - 0.925)}]
+    set ::dev($inst) [dict create x $x y $y a $a top [list [expr {min($t1, $t2)}] [expr {max($t1, $t2)}]] \
+        half [expr {$a / 2.0 + 0.93}] tophalf [expr {$a / 2.0 - 0.195}]]
+}
+
+proc mimside {a} {expr {$a + 1.86}}
+
+# Feed-forward, Miller and sense plates over the vdd well, the p side flipped so that
+# both halves keep their bottom-plate strips on the outside
+set ycap0 [expr {$ypr + 0.3}]
+set x [expr {-$vhalf + 0.2}]
+foreach name {cf cc cs} kind {ff miller sense} {
+    set a $cap($kind)
+    set w [mimside $a]
+    set cy [expr {$ycap0 + $a / 2.0 + 0.2}]
+    mim ${name}p $a [expr {$x + $w / 2.0}] $cy 1
+    mim ${name}n $a [expr {-$x - $w / 2.0}] $cy 0
+    set x [expr {$x + $w + 1.5}]
+}
+
+# CMFB compensation plates south of the amplifier, two rows with the top plates joined on
+# metal4 in the gap between the rows
+set a $cap(cmfb)
+set nxc $cap(cmfb_nx)
+set nyc $cap(cmfb_ny)
+set pitchx [expr {[mimside $a] + 1.2}]
+set pitchy [expr {$a + 0.4 + 2.0}]
+set ybottom [expr {$yline(vcm) - 0.8 - 0.265 - 1.0}]
+set yarray [expr {$ybottom - $a / 2.0 - 0.2 - ($nyc - 1) * $pitchy / 2.0}]
+set arrayhalf [expr {(($nxc - 1) * $pitchx + [mimside $a]) / 2.0}]
+for {set j 0} {$j < $nyc} {incr j} {
+    for {set i 0} {$i < $nxc} {incr i} {
+        set px [expr {($i - ($nxc - 1) / 2.0) * $pitchx}]
+        set py [expr {$yarray + ($j - ($nyc - 1) / 2.0) * $pitchy}]
+        mim ci_${i}_$j $a $px $py
+        lassign [dict get $::dev(ci_${i}_$j) top] t1 t2
+        set tx [expr {($t1 + $t2) / 2.0}]
+        set ty [expr {$j == 0 ? $py + $a / 2.0 - 0.3 : $py - $a / 2.0 + 0.3}]
+        vwire m4 $tx $ty $yarray 0.6
+        if {$i > 0} {
+            vwire m3 [expr {$px - $pitchx / 2.0}] [expr {$py - 2.0}] [expr {$py + 2.0}] 1.6
+        }
+    }
+    if {$j > 0} {
+        set bx [expr {-$arrayhalf + 2.0}]
+        vwire m3 $bx [expr {$py - $pitchy + $a / 2.0}] [expr {$py - $a / 2.0}] 1.6
+        vwire m3 [expr {-$bx}] [expr {$py - $pitchy + $a / 2.0}] [expr {$py - $a / 2.0}] 1.6
+    }
+}
+hwire m4 $yarray [expr {-$arrayhalf + 5.0}] [expr {$arrayhalf + 2.5}] 0.6
+
+# Divider for the anti-latch gates and the CMFB zero resistor beside the amplifier
+set yn2 [expr {($ybottom + $mtop) / 2.0 + 0.3}]
+resistor ral2 bot [expr {$cleft - 9.6}] $yn2
+resistor ral1 top [expr {$cleft - 27.9}] $yn2
+resistor rcz cmz [expr {$mright + 8.3}] $yn2 180
+
+# Side columns: feed resistor at the top, sense resistor outside, zero resistor below
+set xcol [expr {$ringx + 15.5}]
+set yzero [expr {$ymid - 10.0}]
+foreach side {p n} s {-1 1} feed {180 v} sense {0 h} {
+    resistor rf$side feed [expr {$s * ($xcol + 0.5)}] [expr {$ymid + 4.0}] $feed
+    resistor rs$side sense [expr {$s * ($xcol + 6.6)}] [expr {$ymid - 3.0}] $sense
+    resistor rz$side zero [expr {$s * $xcol}] $yzero
+}
+
+# WIRING BETWEEN GROUPS
+# Channels: ych between the vdd well and the pair well, ylow between the pair well and the loads.
+# Long vertical runs use metal3 over the wells, metal4 where metal3 is taken.
+
+set ych [expr {$yring(1) + 1.45}]
+set yout [expr {$yring(1) + 2.35}]
+set yibias [expr {$yring(1) + 2.75}]
+set ylow [expr {($ynr + $yring(2)) / 2.0 - 0.4}]
+
+# Tail: drops from both tail halves onto the pair ring
+foreach name {ta tb} {
+    foreach k {2 4 6} {
+        set x [lindex [stripes v_$name d] [expr {$name eq "ta" ? $k : 6 - $k}]]
+        vwire m2 $x $ypd $yring(1) 0.5
+        via 1 $x $yring(1)
+    }
+}
+
+# ibias: metal1 line in the channel, from the mirror gates to both feed resistors
+set xi [dv v_bi x]
+vwire m1 $xi [gatey v_bi] $yibias 0.4
+foreach side {p n} {
+    lassign [rterm rf$side b] x y
+    vwire m1 $x $y $yibias 0.3
+}
+hwire m1 $yibias [lindex [dict get $::dev(rfp) b] 0] [lindex [dict get $::dev(rfn) b] 0] 0.4
+
+# ctail: Xmct drain down to the CMFB well ring
+set xct [stripe v_ct 0]
+set xcw [expr {($cleft + $cright) / 2.0}]
+vwire m2 $xct $ypd $ych 0.4
+via 2 $xct $ych
+vwire m3 $xct $ych $ylow
+hwire m3 $ylow $xct $xcw
+vwire m3 $xcw $ylow [expr {$ctop + 0.6}]
+via 2 $xcw [expr {$ctop + 0.6}]
+vwire m2 $xcw $ctop [expr {$ctop + 0.6}] 0.4
+via 1 $xcw $ctop
+
+# bn: Xmbn drain to the load gate line, then on to the bias diode
+set xb1 [stripe v_bn 0]
+vwire m2 $xb1 $ypd $ych 0.4
+via 2 $xb1 $ych
+vwire m3 $xb1 $ych $yline(bn)
+via 2 $xb1 $yline(bn)
+set xb2 [dv m_5 x]
+vwire m3 $xb2 $yline(bn) [expr {$ymg + 0.6}]
+via 2 $xb2 $yline(bn)
+via 2 $xb2 [expr {$ymg + 0.6}]
+vwire m2 $xb2 $ymg [expr {$ymg + 0.6}] 0.4
+via 1 $xb2 $ymg
+
+# bt: tail gate strap down to the bias NMOS drain
+set xbt2 [expr {$xbt + 0.6}]
+hwire m2 $ycm $xbt $xbt2 0.4
+vwire m2 $xbt2 $ych $ypg 0.4
+via 1 $xbt2 $ypg
+via 2 $xbt2 $ych
+vwire m3 $xbt2 $ych $ycm
+via 2 $xbt2 $ycm
+
+# cmfb: load gate line, mirror line and the zero resistor
+set xcf [expr {$mright + 4.8}]
+hwire m2 $ycmfb [lindex $cx 0] [expr {[lindex [dict get $::dev(rcz) a] 0] + 0.1}] 0.5
+vwire m3 $xcf $yline(cmfb) $ycmfb
+via 2 $xcf $yline(cmfb)
+via 2 $xcf $ycmfb
+lassign [rterm rcz a] x y
+vwire m1 $x $y $ycmfb 0.3
+via 1 $x $ycmfb
+
+# cmz: zero resistor to the joined top plates of the compensation array
+lassign [rterm rcz b] x y
+set ycz [expr {$ycmfb + 0.8}]
+vwire m1 $x $y $ycz 0.3
+stack $x $ycz 1 4
+set ycz4 [expr {$ycz + 1.2}]
+set xcz [expr {$arrayhalf + 2.5}]
+hwire m4 $ycz4 $x $xcz 0.6
+vwire m4 $xcz $ycz4 $yarray 0.6
+
+# Array bottom plates to the vss ring of the mirror
+set ytab [expr {$ybottom + 0.9}]
+set xtab [expr {$pitchx / 2.0 - 5.0}]
+vwire m3 $xtab [expr {$ybottom - 0.5}] $ytab 0.6
+via 2 $xtab $ytab
+vwire m2 $xtab $ytab [expr {$ytab + 0.6}] 0.4
+via 1 $xtab [expr {$ytab + 0.6}]
+set yms [expr {$ymg - 0.8}]
+vwire m1 $xtab [expr {$ytab + 0.6}] $yms 0.4
+hwire m1 $yms $mleft $mright 0.4
+setbox [expr {$mleft + 0.3}] [expr {$yms - 0.085}] [expr {$mright - 0.3}] [expr {$yms + 0.085}]
+sky130::mcon_draw
+
+# cms: sense plates, CMFB input line and both sense resistors
+lassign [dict get $::dev(csp) top] t1 t2
+set xcs [expr {($t1 + $t2) / 2.0}]
+set ycsb [expr {[dv csp y] - [dict get $::dev(csp) tophalf] + 0.3}]
+vwire m4 $xcs $ycsb [expr {$yline(cms) + 0.6}] 0.6
+lassign [dict get $::dev(csn) top] u1 u2
+hwire m4 [dv csp y] $t2 $u1 1.0
+hwire m2 $yline(cms) [lindex $cx 0] $xcs 0.5
+stack $xcs $yline(cms) 2 4
+set ycms4 [expr {$yring(2) + 0.35}]
+foreach side {p n} {
+    lassign [rterm rs$side a] x y
+    vwire m1 $x $y [expr {$ycms4 - 1.2}] 0.3
+    stack $x [expr {$ycms4 - 1.2}] 1 4
+}
+hwire m4 $ycms4 [lindex [dict get $::dev(rsp) a] 0] [lindex [dict get $::dev(rsn) a] 0] 0.6
+
+# vlatch: divider tap to the anti-latch gate lines
+set ydiv [expr {$yn2 - 3.3 - 0.4}]
+lassign [rterm ral1 b] x1 y1
+lassign [rterm ral2 a] x2 y2
+vwire m1 $x1 $y1 $ydiv 0.3
+vwire m1 $x2 $y2 $ydiv 0.3
+hwire m1 $ydiv $xs(vlatch) $x2 0.3
+vwire m3 $xs(vlatch) $yline(2,vlatch) [expr {$ydiv + 1.0}]
+via 2 $xs(vlatch) [expr {$ydiv + 1.0}]
+vwire m2 $xs(vlatch) $ydiv [expr {$ydiv + 1.0}] 0.4
+via 1 $xs(vlatch) $ydiv
+
+# Lower divider end to the substrate ring on local interconnect
+lassign [dict get $::dev(ral2) b] x y
+rect li [expr {$x - 0.085}] [expr {$yn2 - 3.33}] [expr {$x + 0.085}] $y
+
+# vdd: top rail along the west edge to the divider
+set xvdd [expr {-$xcol - 8.4}]
+hwire m1 $ypt -$vhalf $xvdd 0.5
+via 1 $xvdd $ypt
+via 2 $xvdd [expr {$ypt - 0.6}]
+vwire m2 $xvdd $ypt [expr {$ypt - 0.6}] 0.4
+vwire m3 $xvdd [expr {$ypt - 0.6}] [expr {$ydiv + 1.0}]
+via 2 $xvdd [expr {$ydiv + 1.0}]
+vwire m2 $xvdd $ydiv [expr {$ydiv + 1.0}] 0.4
+via 1 $xvdd $ydiv
+lassign [rterm ral1 a] x y
+vwire m1 $x $y $ydiv 0.3
+hwire m1 $ydiv $xvdd $x 0.3
+
+# Per side, mirrored. Vias never sit under a MIM plate, so bottom plates are reached by
+# metal3 tabs from below and by the metal3 bridge between the Miller and sense plates.
+foreach side {p n} s {-1 1} {
+    set xo [expr {$s * -$xs(outp)}]
+
+    # output: driver strap, load drains, Miller plate, sense plate and sense resistor
+    vwire m3 $xo $ynout $yout
+    via 2 $xo $ynout
+    via 2 $xo $yout
+    vwire m2 $xo $ypd $yout 0.4
+    set xm [expr {[dv cc$side x] + $s * 4.5}]
+    hwire m2 $yout $xo $xm 0.5
+    via 2 $xm $yout
+    vwire m3 $xm $yout [expr {[dv cc$side y] - 4.0}]
+    rect m3 [expr {[dv cc$side x] - $s * 5.0}] [expr {[dv cs$side y] - 1.5}] [dv cs$side x] [expr {[dv cs$side y] + 1.5}]
+    lassign [rterm rs$side b] x y
+    set yo [expr {$ygp(1) + 1.3}]
+    vwire m1 $x $y $yo 0.3
+    via 1 $x $yo
+    hwire m2 $yo $x $xo 0.5
+    via 2 $xo $yo
+
+    # inputs: the crossed input slot rises straight into the feed-forward plate
+    set xin [expr {$s * -$xs(inn)}]
+    vwire m3 $xin $yline(1,[expr {$s < 0 ? "inn" : "inp"}]) [expr {[dv cf$side y] - 2.0}]
+
+    # feed-forward top plate to the load gate and the feed resistor
+    set xg [expr {$s * (-$xs(outp) + 2.0)}]
+    set yt [expr {[dv cf$side y] - [dict get $::dev(cf$side) tophalf] + 0.3}]
+    via 1 $xg $ypg
+    vwire m2 $xg $ypg $yout 0.4
+    via 2 $xg $yout
+    vwire m3 $xg $yout [expr {$yout - 0.6}] 0.4
+    via 3 $xg [expr {$yout - 0.6}]
+    vwire m4 $xg $yt [expr {$yout - 0.6}] 0.6
+    lassign [rterm rf$side a] x y
+    stack $x $y 1 4
+    hwire m4 [expr {$y + 1.2}] $x $xg 0.6
+    vwire m4 $xg [expr {$y + 1.2}] [expr {$yout - 0.6}] 0.6
+
+    # Miller top plate to the zero resistor, the zero resistor to the first-stage drains
+    lassign [dict get $::dev(cc$side) top] t1 t2
+    set xz [expr {($t1 + $t2) / 2.0}]
+    set yzt [expr {[dv cc$side y] - [dict get $::dev(cc$side) tophalf] + 0.3}]
+    set xr [expr {$s * $xcol}]
+    set yrt [expr {$yzero + 3.0}]
+    set yzh [expr {$ymid + 9.3}]
+    vwire m4 $xz $yzt $yzh 0.6
+    hwire m4 $yzh $xz $xr 0.6
+    vwire m4 $xr $yzh [expr {$yrt + 1.2}] 0.6
+    stack $xr $yrt 1 4
+    set xd [expr {$s * -$xs(gp)}]
+    set yrb [expr {$yzero - 3.0}]
+    set ypair [expr {$s < 0 ? $ygp(1) : $ygn(1)}]
+    set yload [expr {$s < 0 ? $yngp : $yngn}]
+    vwire m3 $xd $ypair $yload
+    via 2 $xd $yload
+    via 2 $xd $yrb
+    hwire m2 $yrb $xd $xr 0.5
+    via 1 $xr $yrb
+}
+
+# vss: resistor guard rings and the mirror ring joined to the load ring on metal1
+set xtie [expr {$xcol + 4.0}]
+hwire m1 $ynb [expr {-$xtie - 1.5}] [expr {$xtie + 1.5}] 0.5
+vwire m1 [dv m_3 x] $mtop $ynb 0.4
+foreach side {p n} s {-1 1} {
+    set x [expr {$s * $xtie}]
+    vwire m1 $x [dv rf$side y] $ynb 0.3
+    foreach name [list rz$side rs$side] {
+        set near [expr {[dv $name x] < $x ? 1 : -1}]
+        set edge [expr {[dv $name x] + $near * [dv $name side]}]
+        hwire m1 [dv $name y] $x $edge 0.3
+    }
+}
+foreach name {ral1 ral2 rcz} {
+    set x [expr {[dv $name x] + [dv $name side]}]
+    vwire m1 $x [dv $name y] $ynb 0.3
+}
+
+# PORTS AND NET LABELS
+
+foreach {name layer x y} [list \
+        inp m3 $xs(inp) $ymid \
+        inn m3 $xe(inn) $ymid \
+        outp m3 $xs(outp) $ymid \
+        outn m3 $xe(outn) $ymid \
+        vcm m2 [expr {$cleft - 1.5}] $yline(vcm) \
+        ibias m1 0 $yibias \
+        vdd m1 0 $ypt \
+        vss m1 0 $ynb] {
+    pin $name $layer $x $y
+    port make
+}
+foreach {name layer x y} [list \
+        cmfb m2 0 $yline(cmfb) \
+        tail m1 0 $ymid \
+        ctail m1 $xcw $ctop \
+        gp m2 [expr {-$ringx - 0.5}] $ygp(1) \
+        gn m2 [expr {$ringx + 0.5}] $ygn(1) \
+        bn m2 0 $yline(bn) \
+        bt m2 0 $ybt \
+        cms m2 [lindex $cx 0] $yline(cms) \
+        cmz m4 0 $yarray \
+        fgp m1 [dv v_lp x] $ypg \
+        fgn m1 [dv v_ln x] $ypg \
+        vlatch m3 $xs(vlatch) $ymid] {
+    pin $name $layer $x $y
+}
+
+select top cell
+set bbox [box values]
+set width [expr {([lindex $bbox 2] - [lindex $bbox 0]) * 0.005}]
+set height [expr {([lindex $bbox 3] - [lindex $bbox 1]) * 0.005}]
+puts [format "ota: %.1f x %.1f um, %.0f um2" $width $height [expr {$width * $height}]]
+gds write ota.gds

@@ -1,6 +1,6 @@
 # Design notes
 
-The biquad is a fully differential Tow-Thomas loop. The transducer current enters the first integrator's virtual ground (X) directly, the second integrator carries the damping resistor Rq across C2, and the loop's third inversion is a crossing of wires. Every figure below is from the schematic with estimated wire loads, from the `signoff run signoff/biquad.toml` run unless another run is named.
+The biquad is a fully differential Tow-Thomas loop. The transducer current enters the first integrator's virtual ground (X) directly, the second integrator carries the damping resistor Rq across C2, and the loop's third inversion is a crossing of wires. Figures marked as schematic come from the first circuit's `signoff run signoff/biquad.toml` with the OTA schematic and estimated wire loads. Figures in the OTA, layout and operating-point sections come from the same run with the OTA extracted from its layout, unless another run is named.
 
 ## Filter values
 
@@ -57,26 +57,42 @@ The open-loop figures come from a scratch testbench with DC feedback through an 
 
 ### Common-mode feedback
 
-The outputs are sensed by two 54 kOhm resistors, each shunted by 0.1 pF. An LVT PMOS pair with a current-mirror load compares the midpoint with vcm, and its output (net `cmfb`) drives the gates of the steered loads. A 5.4 kOhm resistor in series with 9.2 pF from `cmfb` to vss makes the amplifier an integrator at DC with a flat gain above a zero near 3 MHz. The integrator holds the output common mode at vcm whatever the balance between the tail current and the fixed loads, so the steered share could be set by the offset and loop requirements alone. The common-mode loop crosses near 17 MHz with 58 to 62 deg of margin at every corner and code.
+The outputs are sensed by two 13 kOhm resistors, each shunted by 0.1 pF. An LVT PMOS pair (6/1 um, 20 to 30 uA in all) with a current-mirror load compares the midpoint with vcm, and its output (net `cmfb`) drives the gates of the steered loads (10/1.5 um). A 3.8 kOhm resistor in series with 9.2 pF from `cmfb` to vss makes the amplifier an integrator at DC with a flat gain above a zero near 4.5 MHz. The integrator holds the output common mode at vcm whatever the balance between the tail current and the fixed loads, so the steered share could be set by the offset and loop requirements alone. On the extracted OTA the common-mode loop crosses near 20 MHz with 50.9 to 58.8 deg of margin at the four corners.
 
-With the CMFB open, the rest of the OTA has a positive common-mode loop (output, C1 or Rfb, input common mode, tail, first-stage outputs), so the loop gain at the CMFB break has one right-half-plane pole at low frequency. The long tail (W/L 240/2) weakens that path and was worth about 10 deg of common-mode margin.
+With the CMFB open, the rest of the OTA has a positive common-mode loop (output, C1 or Rfb, input common mode, tail, first-stage outputs), so the loop gain at the CMFB break has one right-half-plane pole at low frequency. The long tail (W/L 240/2) weakens that path. The input pair's n-well, 200 fF from `tail` to the substrate, strengthens it at high frequency, and that costs about 2.5 deg against the schematic.
+
+The same positive path makes the large-signal common-mode response hysteretic at slow transistors. With the outputs low the pair carries the whole tail current, and with them high only the anti-latch devices feed the first stage. The error amplifier's tail current therefore sets how fast the integrator crosses that gap and how far the resistive path reaches. From 10 uA the loop limit-cycled at ss with typical or low passives (doc/failures.md). From 20 to 30 uA the filter starts and recovers at every corner and crossing.
 
 ### Anti-latch
 
-Two LVT PMOS devices (40/1 um, the pair's length so that their thresholds track) connect the tail node to the first-stage outputs, with their gates at 0.44 vdd from a res_high_po divider. That is about 0.2 V above vcm over the supply range. In normal operation they carry 0.7 uA each. With the inputs near vdd they take the tail current and push it into the first-stage outputs, which turns the drivers on. The `startup` bench starts the filter with every node at vdd at every corner and settles in under 1.3 us.
+Two LVT PMOS devices (40/1 um, the pair's length so that their thresholds track) connect the tail node to the first-stage outputs, with their gates at 0.44 vdd from a res_high_po divider. That is about 0.2 V above vcm over the supply range. In normal operation they carry 0.7 uA each. With the inputs near vdd they take the tail current and push it into the first-stage outputs, which turns the drivers on. The `startup` bench starts the filter with every node at vdd at every corner and settles in under 0.6 us.
 
 ### Operating point at ss
 
-The `operating` bench prints every OTA device at every corner. At ss (1.62 V, -20 C) every device is in saturation. The smallest margins are:
+The `operating` bench prints every OTA device at every corner, finding tails and pairs by the nets on their pins. At ss (1.62 V, -20 C) every device of the extracted OTA is in saturation. The smallest margins are:
 
-| Device | Vds | Vdsat | Margin |
-|---|---|---|---|
-| Tail (xmtail) | 0.362 V | 0.201 V | 161 mV |
-| CMFB tail (xmct) | 0.337 V | 0.193 V | 144 mV |
-| Input pair (xmp1, xmp2) | 0.558 V | 0.104 V | 453 mV |
-| CMFB pair (xmc1) | 0.512 V | 0.118 V | 394 mV |
+| Device | Nets (drain, gate, source) | Vds | Vdsat | Margin |
+|---|---|---|---|---|
+| CMFB tail | ctail, ibias, vdd | 0.24 V | 0.17 V | 73 mV |
+| Tail | tail, bt, vdd | 0.36 V | 0.20 V | 166 mV |
+| CMFB pair | cmfb, cms, ctail | 0.63 V | 0.20 V | 438 mV |
+| Input pair | gp, inp, tail | 0.55 V | 0.10 V | 452 mV |
 
-The least margin of the tails and pairs over all corners is 89 mV, on the CMFB sense device at ff (85 C), where the steered loads need 0.81 V of Vgs. The project's own row `ota_saturation_margin` holds it above 50 mV.
+The least margin of the tails and pairs at the locked corners is 73 mV, on the CMFB tail at ss and ss_low_passives. At the crossing with ff transistors, 1.62 V and 85 C (ff_low_vdd) the least margin is 71 mV, from `signoff sim corners/crossings.toml operating --corner ff_low_vdd --samples 0`. The project's own row `ota_saturation_margin` holds the locked corners above 50 mV.
+
+## Layout
+
+The OTA is drawn by layout/ota.tcl in Magic from the kit's device generators (`make layout`, 2 to 3 s). It is 119 x 119 um (14,215 um^2).
+
+![OTA layout](ota_layout.png)
+
+- The vdd n-well at the top holds the output loads, the two tail halves and the bias devices. The feed-forward, Miller and sense plates sit over it.
+- The input pair is common-centroid (ABBA BAAB over BAAB ABBA) in its own n-well on `tail`, with the anti-latch devices and dummies at the row ends. No plate sits over it.
+- The fixed and steered NMOS loads are interdigitated in the row below, beside the drivers. The CMFB pair (its own n-well on `ctail`) and its mirror are each laid out ABBA.
+- The two halves are mirror images about the vertical axis. Every device group has its own guard ring.
+- The eight 1.15 pF CMFB integrating plates fill the bottom half.
+
+Every port and the inner nets that the benches probe or break (`cmfb`, `tail`, `ctail`, `gp`, `gn`, `cms`, `cmz` and others) are labelled on metal, so the extracted netlist keeps their names. `signoff run signoff/ota.toml` gives zero DRC errors in the kit's KLayout deck and in Magic's full rules, and an LVS match with 46 devices after parallel units are merged and dummies dropped. The planted layout fault (tests/faults/split_gn_tap.patch) splits net `gn` and is caught by LVS.
 
 ## Bias
 
@@ -84,4 +100,4 @@ The bias cell takes the 20 uA bench current into two 4/2 um nfet_01v8 units and 
 
 ## Power and noise
 
-Supply power at tt is 3.83 mW, bench bias included. The input-referred noise at 1 MHz is 1.12 pA/rtHz at tt and 1.32 pA/rtHz at ff, where the feedback resistors alone give about 1 pA/rtHz.
+Supply power at tt is 3.90 mW with the extracted OTA, bench bias included. The input-referred noise at 1 MHz is 1.14 pA/rtHz at tt and 1.34 pA/rtHz at ff, where the feedback resistors alone give about 1 pA/rtHz.

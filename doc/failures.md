@@ -35,3 +35,20 @@ An LVT pair at L = 0.5 um had an output conductance of 64 uS at 0.39 V of Vsd, w
 At ss, 1.62 V and -20 C with typical or low res and cap, every start-up case and a 200 uA overload ended in a rail-to-rail common-mode oscillation near 700 kHz on both OTAs. The small-signal common-mode margin there was 55.8 deg, so the loop was stable about its operating point and failed only in large signal. The waveforms showed the CMFB output (net `cmfb`) as a triangle between 0.45 and 0.85 V. The error amplifier was fully steered for the whole cycle, so its 10 uA tail slewed the 9.2 pF integrating capacitor at 1.1 V/us, and the Xrz path, which gives the loop its phase lead, could reach only 54 mV. The common-mode plant has hysteresis at slow transistors. With the outputs low the pair carries the whole tail current into the first-stage outputs, and with the outputs high the pair is off and only the anti-latch devices feed them, so the `cmfb` level that turns the outputs over differs by about 0.25 V between the two states. The slewing integrator ran between those two levels without end.
 
 The error amplifier now runs from 20 to 30 uA (Xmct 9/0.5) with a 6/1 pair, which widens its linear range and triples the slew rate, and Xrz is 3.8 kOhm to hold the common-mode margin. The steered loads were widened to 13/2.5 um so that the CMFB pair stays saturated at ff, 1.62 V and 85 C, where its margin had fallen to -11 mV. The filter now starts in under 0.65 us at every locked corner and recovers from the overload. The common-mode margin is 50.6 deg at ss_low_passives (limit 45).
+
+## Common-mode margin lost in extraction
+
+The first drawn OTA read 43.9 deg of common-mode margin at ss_low_passives, against 50.6 deg on the schematic and the 45 deg limit. With the extracted wiring capacitance stripped the margin came back to 50.9 deg. Removing the capacitance on one net at a time showed two main causes of about 2.5 deg each. The first is the input pair's n-well, which puts 200 fF from net `tail` to the substrate and adds a capacitive path to the positive common-mode loop through the tail. The second is the parasitic capacitance on the sense node `cms`. Xrz was already at its best value, and a 0.4 pF sense capacitor would not fit in the 120 um budget. We made three changes:
+- The sense resistors went from 54 to 13 kOhm, which moves the pole and zero of the sense network well above the 20 MHz crossing.
+- The steered loads went to 10/1.5 um, which lightens net `cmfb`.
+- The CMFB mirror went to 4/2 um, so that Xmc2 stays saturated at 85 C with the shorter loads.
+
+The extracted OTA now has at least 50.9 deg.
+
+## Operating point of the extracted OTA
+
+The operating point of the extracted OTA did not converge from zero. Every corner needed gmin stepping. At ff and -20 C both gmin and source stepping failed, and ngspice fell back to a transient operating point, which the benches reject. The schematic converges directly. Dummies, junction areas and source-drain orientation were each ruled out. The testbench fixture now gives a .nodeset of every filter node at 0.33 vdd. From that start gmin stepping converges at every locked corner and crossing. The startup bench sets its own initial state and is left without it.
+
+## Sense resistor drawn as one segment
+
+The shortened sense resistor was first drawn as a single segment. The layout script placed its terminal contacts for a snake, so they landed beside the generator's own contacts and gave 12 mcon spacing errors. It is now a three-segment snake like the other resistors, and its extracted length is 12.99 um.
