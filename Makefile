@@ -7,8 +7,8 @@ SIM_BENCHES := transimpedance cutoff distortion noise function power stability s
 
 .PHONY: sim test pytest signoff plots layout layout-plot extract crossings overload
 
-# Typical corner only, no mismatch
-sim:
+# Typical corner only, no mismatch, on the drawn OTA
+sim: layout
 	@for bench in $(SIM_BENCHES); do \
 	  signoff sim signoff/biquad.toml $$bench --corner tt --samples 0 | grep -E "^$$bench tt:"; \
 	done

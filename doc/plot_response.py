@@ -27,7 +27,7 @@ def main():
     codes_axis.set_title("tt, every trim code")
 
     # BEST CODE AT EACH CORNER
-    for corner in ("tt", "ss", "ff"):
+    for corner in ("tt", "ss", "ff", "ss_low_passives"):
         code, error, _ = search(RUNS / corner)
         freq, response = read_response(RUNS / corner / f"search_code{code}.txt")
         corners_axis.semilogx(freq / 1e6, magnitude_db(response),
@@ -43,7 +43,7 @@ def main():
         axis.legend(fontsize=7)
     codes_axis.set_ylabel("transimpedance (dBOhm)")
 
-    figure.suptitle("Differential transimpedance, schematic", fontsize=10)
+    figure.suptitle("Differential transimpedance, extracted OTA", fontsize=10)
     figure.tight_layout()
     figure.savefig(ROOT / "doc/response.png", dpi=90)
 

@@ -12,24 +12,24 @@ The biquad is a fully differential Tow-Thomas loop. The transducer current enter
 | C1 bank | cfix 4.435 pF, Clsb 0.430 pF | capbank |
 | C2 bank | cfix 1.469 pF, Clsb 0.142 pF | capbank |
 
-C1, C2 and Rq were tuned at tt for a flat response with code 3 at 8.0 MHz. Code 3 gives 7.98 MHz with 0.001 dB of peaking.
+C1, C2 and Rq were tuned at tt for a flat response with code 3 at 8.0 MHz. With the extracted OTA code 3 gives 8.03 MHz with 0.01 dB of peaking.
 
 ## Trim ladder
 
-Each bank is Cfix plus 1, 2 and 4 units of 0.097 Cfix. The simulated -3 dB frequency of every code confirms the ladder at the three corners (MHz, the `cutoff` bench):
+Each bank is Cfix plus 1, 2 and 4 units of 0.097 Cfix. The simulated -3 dB frequency of every code confirms the ladder at the four corners (MHz, the `cutoff` bench on the extracted OTA):
 
-| Code | tt | ss | ff |
-|---|---|---|---|
-| 0 | 10.67 | **8.39** | 14.04 |
-| 1 | 9.60 | 7.55 | 12.61 |
-| 2 | 8.72 | 6.87 | 11.43 |
-| 3 | **7.98** | 6.30 | 10.44 |
-| 4 | 7.36 | 5.82 | 9.61 |
-| 5 | 6.83 | 5.40 | 8.90 |
-| 6 | 6.37 | 5.05 | 8.29 |
-| 7 | 5.97 | 4.73 | **7.75** |
+| Code | tt | ss | ff | ss_low_passives |
+|---|---|---|---|---|
+| 0 | 10.75 | 8.45 | 14.13 | 15.10 |
+| 1 | 9.66 | **7.61** | 12.69 | 13.58 |
+| 2 | 8.77 | 6.92 | 11.50 | 12.33 |
+| 3 | **8.03** | 6.34 | 10.51 | 11.27 |
+| 4 | 7.40 | 5.85 | 9.66 | 10.38 |
+| 5 | 6.86 | 5.43 | 8.95 | 9.61 |
+| 6 | 6.40 | 5.07 | 8.33 | 8.95 |
+| 7 | 5.99 | 4.76 | **7.79** | **8.37** |
 
-The best codes are 3, 0 and 7, as planned. The step between codes is 9 to 11% of frequency, because the OTAs lift the top codes slightly more than the capacitance ratio alone. At ss the best code is the end of the range and leaves 4.8%, so the slow corner has 1.2% of margin to the 6% limit. The crossings (high res and cap with typical transistors at 40 C) have not been run yet.
+The best codes are 3, 1, 7 and 7. The step between codes is 9 to 11% of frequency, because the OTAs lift the top codes slightly more than the capacitance ratio alone. At ss the best code leaves 4.8%, and at ss_low_passives the top code leaves 4.7%, so the slow corners have 1.2% of margin to the 6% limit. At the crossings (doc/crossings.md) the worst best-code error is 3.3%.
 
 ## Trim switches
 
@@ -57,7 +57,7 @@ The open-loop figures come from a scratch testbench with DC feedback through an 
 
 ### Common-mode feedback
 
-The outputs are sensed by two 13 kOhm resistors, each shunted by 0.1 pF. An LVT PMOS pair (6/1 um, 20 to 30 uA in all) with a current-mirror load compares the midpoint with vcm, and its output (net `cmfb`) drives the gates of the steered loads (10/1.5 um). A 3.8 kOhm resistor in series with 9.2 pF from `cmfb` to vss makes the amplifier an integrator at DC with a flat gain above a zero near 4.5 MHz. The integrator holds the output common mode at vcm whatever the balance between the tail current and the fixed loads, so the steered share could be set by the offset and loop requirements alone. On the extracted OTA the common-mode loop crosses near 20 MHz with 50.9 to 58.8 deg of margin at the four corners.
+The outputs are sensed by two 13 kOhm resistors, each shunted by 0.1 pF. An LVT PMOS pair (6/1 um, 20 to 30 uA in all) with a current-mirror load compares the midpoint with vcm, and its output (net `cmfb`) drives the gates of the steered loads (10/1.5 um). A 3.8 kOhm resistor in series with 9.2 pF from `cmfb` to vss makes the amplifier an integrator at DC with a flat gain above a zero near 4.5 MHz. The integrator holds the output common mode at vcm whatever the balance between the tail current and the fixed loads, so the steered share could be set by the offset and loop requirements alone. On the extracted OTA the common-mode loop crosses at 20 to 25 MHz with 50.9 to 58.8 deg of margin at the four corners.
 
 With the CMFB open, the rest of the OTA has a positive common-mode loop (output, C1 or Rfb, input common mode, tail, first-stage outputs), so the loop gain at the CMFB break has one right-half-plane pole at low frequency. The long tail (W/L 240/2) weakens that path. The input pair's n-well, 200 fF from `tail` to the substrate, strengthens it at high frequency, and that costs about 2.5 deg against the schematic.
 
