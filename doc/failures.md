@@ -34,7 +34,7 @@ An LVT pair at L = 0.5 um had an output conductance of 64 uS at 0.39 V of Vsd, w
 
 At ss, 1.62 V and -20 C with typical or low res and cap, every start-up case and a 200 uA overload ended in a rail-to-rail common-mode oscillation near 700 kHz on both OTAs. The small-signal common-mode margin there was 55.8 deg, so the loop was stable about its operating point and failed only in large signal. The waveforms showed the CMFB output (net `cmfb`) as a triangle between 0.45 and 0.85 V. The error amplifier was fully steered for the whole cycle, so its 10 uA tail slewed the 9.2 pF integrating capacitor at 1.1 V/us, and the Xrz path, which gives the loop its phase lead, could reach only 54 mV. The common-mode plant has hysteresis at slow transistors. With the outputs low the pair carries the whole tail current into the first-stage outputs, and with the outputs high the pair is off and only the anti-latch devices feed them, so the `cmfb` level that turns the outputs over differs by about 0.25 V between the two states. The slewing integrator ran between those two levels without end.
 
-The error amplifier now runs from 20 to 30 uA (Xmct 9/0.5) with a 6/1 pair, which widens its linear range and triples the slew rate, and Xrz is 3.8 kOhm to hold the common-mode margin. The steered loads were widened to 13/2.5 um so that the CMFB pair stays saturated at ff, 1.62 V and 85 C, where its margin had fallen to -11 mV. The filter now starts in under 0.65 us at every locked corner and recovers from the overload. The common-mode margin is 50.6 deg at ss_low_passives (limit 45).
+The error amplifier now runs from 20 to 30 uA (Xmct 9/0.5) with a 6/1 pair, which widens its linear range and triples the slew rate, and Xrz is 3.8 kOhm to hold the common-mode margin. The steered loads were widened to 13/2.5 um so that the CMFB pair stays saturated at ff, 1.62 V and 85 C, where its margin had fallen to -11 mV. The first `make crossings` run found the same failure at ss_typical_passives and at ss_low_passives_room (ss, 1.62 V, 27 C, low res and cap), and the first `make overload` run at ss_low_passives. The filter now starts in under 0.65 us at every locked corner and crossing and recovers from the overload everywhere (doc/crossings.md, doc/overload.md). The common-mode margin is 50.6 deg at ss_low_passives (limit 45).
 
 ## Common-mode margin lost in extraction
 
