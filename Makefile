@@ -3,12 +3,12 @@ SHELL := /bin/bash
 PYTHON ?= python3
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-SIM_BENCHES := transimpedance cutoff distortion noise function power stability startup
+SIM_BENCHES := transimpedance cutoff distortion noise function power stability startup model
 
-.PHONY: sim test pytest signoff plots layout layout-plot extract crossings overload
+.PHONY: sim test pytest signoff plots layout layout-plot extract model crossings overload calibration noise-spectrum
 
 # Typical corner only, no mismatch, on the drawn OTA
-sim: layout
+sim: layout model
 	@for bench in $(SIM_BENCHES); do \
 	  signoff sim signoff/biquad.toml $$bench --corner tt --samples 0 | grep -E "^$$bench tt:"; \
 	done
@@ -19,7 +19,7 @@ test: pytest signoff
 pytest: extract
 	$(PYTHON) -m pytest -q tests
 
-signoff: layout
+signoff: layout model
 	@mkdir -p build
 	@for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
@@ -27,9 +27,10 @@ signoff: layout
 	  tail -n 1 build/$$name.signoff.log | grep -qv "SIGNOFF FAIL"; \
 	done
 
-# Needs matplotlib and the runs of make test
+# Needs matplotlib, the runs of make test and those of make noise-spectrum
 plots:
 	$(PYTHON) doc/plot_response.py
+	$(PYTHON) doc/plot_noise.py
 
 # Outside CI: the crossing corners and the overload case, no mismatch
 crossings:
@@ -39,6 +40,20 @@ crossings:
 overload:
 	$(PYTHON) -m pytest -q tests/test_crossings.py tests/test_settle.py
 	$(PYTHON) corners/crossings.py overload
+
+# OpenVAF compiles the biquad's Verilog-A model for the model bench
+model:
+	@mkdir -p build/model
+	openvaf model/biquad.va -o build/model/biquad.osdi
+
+# Outside CI: records made with the model, its parameters from the model bench at each locked corner
+calibration: layout model
+	$(PYTHON) -m pytest -q tests/test_fit.py tests/test_trim.py tests/test_records.py
+	$(PYTHON) corners/records.py calibration
+
+noise-spectrum: layout model
+	$(PYTHON) -m pytest -q tests/test_fit.py tests/test_records.py
+	$(PYTHON) corners/records.py noise
 
 # Magic draws the OTA from the kit's device generators
 layout:

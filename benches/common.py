@@ -30,18 +30,47 @@ def environment():
 
 
 def netlist(env):
-    # The OTA comes from signoff, so a drawn OTA replaces the schematic here too.
-    # The capacitor banks and bias stay schematic.
-    return "\n".join([
-        f".include {env['header']}",
-        f".include {env['netlist']}",
-        f".include {ROOT}/cells/capbank.spice",
-        f".include {ROOT}/cells/bias.spice",
-        f".include {ROOT}/cells/biquad.spice",
-    ])
+    # The blocks that a bench lists in cell come from signoff, so a drawn OTA replaces
+    # the schematic here too. The others are read from cells/, because ngspice keeps
+    # the first of two definitions and then fails on the second one's parameters.
+    given = Path(env["netlist"]).read_text(errors="replace")
+    lines = [f".include {env['header']}", f".include {env['netlist']}"]
+    for block in ("ota", "capbank", "bias"):
+        if not re.search(rf"^\s*\.subckt\s+{block}\s", given, re.M | re.I):
+            lines.append(f".include {ROOT}/cells/{block}.spice")
+    lines.append(f".include {ROOT}/cells/biquad.spice")
+    return "\n".join(lines)
 
 
 FILTER_NETS = ("inp", "inn", "outp", "outn", "xdut.v1p", "xdut.v1n", "xdut.yp", "xdut.yn")
+
+
+TRANSDUCER_F = 10e-12  # each side
+
+
+def surroundings(source_ac=1, transducer="dc 0 ac {ac}", suffix=""):
+    """The transducer at the inputs and the next stage at the outputs.
+
+    suffix goes on every node and element name, for decks that hold many filters.
+    """
+    lines = [
+        f"Iin inn inp {transducer.format(ac=source_ac)}",
+        f"Cinp inp 0 {TRANSDUCER_F:g}",
+        f"Cinn inn 0 {TRANSDUCER_F:g}",
+        "Vnext vnext 0 {0.33*vdd}",
+        "Rloadp outp vnext 10k",
+        "Rloadn outn vnext 10k",
+        "Cloadp outp 0 1p",
+        "Cloadn outn 0 1p",
+    ]
+    if not suffix:
+        return lines
+    named = []
+    for line in lines:
+        name, first, second, value = line.split(" ", 3)
+        nodes = [node if node == "0" else node + suffix for node in (first, second)]
+        named.append(" ".join([name + suffix, *nodes, value]))
+    return named
 
 
 def fixture(code=3, source_ac=1, transducer="dc 0 ac {ac}", guess=True):
@@ -54,23 +83,14 @@ def fixture(code=3, source_ac=1, transducer="dc 0 ac {ac}", guess=True):
         "Vdd vdd 0 {vdd}",
         "Vss vss 0 0",
         "Ibias vdd ibias dc 20u",
-        f"Iin inn inp {transducer.format(ac=source_ac)}",
-        "Cinp inp 0 10p",
-        "Cinn inn 0 10p",
     ]
     for bit in range(3):
         lines += [
             f"Vtrim{bit} trim{bit}_drive 0 dc {{vdd*b{bit}}} pulse(0 {{vdd*b{bit}}} 0 1n 1n 1 2)",
             f"Rtrim{bit} trim{bit}_drive trim{bit} 1k",
         ]
-    lines += [
-        "Vnext vnext 0 {0.33*vdd}",
-        "Rloadp outp vnext 10k",
-        "Rloadn outn vnext 10k",
-        "Cloadp outp 0 1p",
-        "Cloadn outn 0 1p",
-        "Xdut inp inn outp outn trim0 trim1 trim2 ibias vdd vss biquad",
-    ]
+    lines += surroundings(source_ac, transducer)
+    lines.append("Xdut inp inn outp outn trim0 trim1 trim2 ibias vdd vss biquad")
 
     # The extracted OTA's operating point does not converge from zero at ff and -20 C.
     # Starting every filter node at vcm lets gmin stepping find it.
@@ -79,16 +99,21 @@ def fixture(code=3, source_ac=1, transducer="dc 0 ac {ac}", guess=True):
     return "\n".join(lines)
 
 
-def run(env, name, body, control):
-    """Write NAME.sp in the run folder, run ngspice on it, and return the log text."""
+def run(env, name, body, control, includes=None, preload=()):
+    """Write NAME.sp in the run folder, run ngspice on it, and return the log text.
+
+    includes defaults to the transistor filter's netlist. preload lists commands
+    that must act before the circuit is read (pre_osdi).
+    """
     folder = env["dir"]
     deck = folder / f"{name}.sp"
     log = folder / f"{name}.log"
     deck.write_text("\n".join([
         f"* {name}",
-        netlist(env),
+        netlist(env) if includes is None else includes,
         body,
         ".control",
+        *preload,
         "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",

@@ -48,10 +48,10 @@ The plan was reviewed before any circuit was drawn. The reviewers worked concret
      - The anti-latch path of finding 2.
      - ``make overload`` (doc/overload.md), 200 uA peak for 1 us at ss, ff, ss_low_passives and the crossings.
    * - 8
-     - Fitting the model's w0 and Q at the -90 deg point puts its cutoff 2.5 to 5% low.
+     - Fitting the model's w0 and Q at the -90 deg point puts its cutoff 2.5 to 5% low, and a white noise current alone reads the in-band input noise about 12 dB low.
      - medium
-     - Fit gain, w0 and Q to the magnitude from 0.3 to 1.5 f0.
-     - ``model`` bench, not built yet (listed in signoff/pending).
+     - Gain, w0 and Q are fitted to the magnitude from 0.3 to 1.5 f0. The model's noise is a white current plus an input voltage noise through the input node's admittance, fitted to .noise at 1 and 8 MHz.
+     - ``model`` bench at every corner (0.03 to 0.10% cutoff error on the extracted OTA), tests/test_fit.py, and ``make noise-spectrum`` (doc/noise_spectrum.md).
    * - 9
      - Loading the kit's combined library in each of about 280 ngspice processes costs most of an hour.
      - medium

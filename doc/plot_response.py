@@ -1,4 +1,4 @@
-"""Draws doc/response.png from the cutoff bench's runs of `signoff run signoff/biquad.toml`."""
+"""Draws doc/response.png and doc/input_impedance.png from the runs of `signoff run signoff/biquad.toml`."""
 import sys
 from pathlib import Path
 
@@ -11,13 +11,17 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-from common import read_response, search  # noqa: E402
+import numpy as np  # noqa: E402
+
+from common import read_response, read_table, search  # noqa: E402
 from meas.response import magnitude_db  # noqa: E402
 
 RUNS = ROOT / "build/signoff/biquad/spec/cutoff"
+MODEL_RUNS = ROOT / "build/signoff/biquad/spec/model"
+CORNERS = ("tt", "ss", "ff", "ss_low_passives")
 
 
-def main():
+def response():
     figure, (codes_axis, corners_axis) = plt.subplots(1, 2, figsize=(9, 3.6), sharey=True)
 
     # EVERY CODE AT TT
@@ -27,7 +31,7 @@ def main():
     codes_axis.set_title("tt, every trim code")
 
     # BEST CODE AT EACH CORNER
-    for corner in ("tt", "ss", "ff", "ss_low_passives"):
+    for corner in CORNERS:
         code, error, _ = search(RUNS / corner)
         freq, response = read_response(RUNS / corner / f"search_code{code}.txt")
         corners_axis.semilogx(freq / 1e6, magnitude_db(response),
@@ -48,5 +52,25 @@ def main():
     figure.savefig(ROOT / "doc/response.png", dpi=90)
 
 
+def input_impedance():
+    figure, (magnitude_axis, phase_axis) = plt.subplots(1, 2, figsize=(9, 3.4))
+    for corner in CORNERS:
+        table = read_table(MODEL_RUNS / corner / "filter_ac.txt")
+        freq, impedance = table["frequency"].real, table["zin"]
+        inside = (freq >= 1e6) & (freq <= 50e6)
+        magnitude_axis.loglog(freq[inside] / 1e6, np.abs(impedance[inside]), label=corner, linewidth=1)
+        phase_axis.semilogx(freq[inside] / 1e6, np.degrees(np.angle(impedance[inside])), label=corner, linewidth=1)
+    magnitude_axis.set_ylabel("|Zin|, differential (Ohm)")
+    phase_axis.set_ylabel("phase (deg)")
+    for axis in (magnitude_axis, phase_axis):
+        axis.set_xlabel("frequency (MHz)")
+        axis.grid(True, which="both", linewidth=0.3)
+        axis.legend(fontsize=7)
+    figure.suptitle("Input impedance seen by the transducer, best code, extracted OTA", fontsize=10)
+    figure.tight_layout()
+    figure.savefig(ROOT / "doc/input_impedance.png", dpi=90)
+
+
 if __name__ == "__main__":
-    main()
+    response()
+    input_impedance()

@@ -18,39 +18,48 @@ Every element is per side, and the connections cross between the halves where th
 
 ## Results
 
-Every figure below comes from the run `signoff run signoff/biquad.toml`, with the OTA simulated from its extracted layout (Magic, capacitance only) and the capacitor banks, bias cell and filter resistors from their schematics with junction areas, estimated wire loads between blocks and MIM bottom plates. Corners are tt (1.8 V, 27 C), ss (1.62 V, -20 C, high res and cap), ff (1.98 V, 85 C, low res and cap) and ss_low_passives (1.62 V, -20 C, ss transistors with low res and cap).
+The datasheet (doc/datasheet.md) gives pins, trim table, every result with its source, the Verilog-A model's parameters, the records made outside CI and the reasons for the design's changes from the transmitter baseband it comes from.
 
-| Row | Limit | tt | ss | ff | ss_low_passives |
-|---|---|---|---|---|---|
-| Best trim code | | 3 | 1 | 7 | 7 |
-| Cutoff error at the best code | at most 6% | 0.36% | 4.84% | 2.65% | 4.66% |
-| Passband peaking | at most 1 dB | 0.01 dB | 0.02 dB | 0.00 dB | 0.00 dB |
-| Transimpedance, untrimmed | 84 to 88 dBOhm | 86.01 | 86.88 | 84.97 | 84.37 |
-| Phase margin, OTA 1 | at least 55 deg | 63.8 | 67.1 | 61.9 | 65.5 |
-| Phase margin, OTA 2 | at least 55 deg | 73.3 | 80.6 | 67.4 | 74.0 |
-| CMFB phase margin, OTA 1 | at least 45 deg | 53.9 | 55.5 | 52.3 | 50.9 |
-| CMFB phase margin, OTA 2 | at least 45 deg | 58.8 | 58.5 | 57.8 | 54.7 |
-| Start-up, worst case | at most 5 us | 0.41 us | 0.56 us | 0.38 us | 0.50 us |
-| HD3, 1 MHz, 20 uA peak | at most -55 dBc | -87.9 | -85.1 | -88.2 | -88.5 |
-| Fundamental transimpedance | 84 to 88 dBOhm | 86.01 | 86.89 | 84.97 | 84.37 |
-| Input noise at 1 MHz | at most 3.5 pA/rtHz | 1.14 | 1.00 | 1.34 | 1.15 |
-| Supply power | at most 8 mW (tt) | 3.90 mW | | | |
-| 32 MHz rejection | at least 20 dB (tt) | 24.2 dB | | | |
-| Cutoff error in mismatch, 20 seeds | at most 6% (tt) | 1.35% worst | | | |
-| OTA offset, mean plus or minus 3 sigma, 20 seeds | within 5 mV (tt) | -3.6 to 3.8 mV | | | |
-| Model cutoff against transistors | at most 3% | not built | | | |
+Every figure below comes from the run `signoff run signoff/biquad.toml`. The source column says what was simulated. Extracted means the OTA from its extracted layout (Magic, capacitance only) with the capacitor banks, bias cell and filter resistors from their schematics with junction areas, estimated wire loads between blocks and MIM bottom plates. Model means the Verilog-A model (model/biquad.va) with the parameters that the `model` bench fits to the extracted runs. Corners are tt (1.8 V, 27 C), ss (1.62 V, -20 C, high res and cap), ff (1.98 V, 85 C, low res and cap) and ss_low_passives (1.62 V, -20 C, ss transistors with low res and cap).
 
-The drawn OTA passes `signoff run signoff/ota.toml` (SIGNOFF PASS) with zero DRC errors in the kit's KLayout deck and Magic's full rules, an LVS match against cells/ota.spice, 14,215 um^2 (119 x 119 um), and the offset row above on the OTA alone. Outside CI, `make crossings` (doc/crossings.md) runs the short benches at nine crossings of process, supply, temperature and passives, and `make overload` (doc/overload.md) drives 200 uA peak for 1 us at ss, ff, ss_low_passives and the crossings. Every locked row that those benches print is met at every crossing, and the filter recovers within 0.6 us everywhere.
+| Row | Limit | tt | ss | ff | ss_low_passives | Source |
+|---|---|---|---|---|---|---|
+| Best trim code | | 3 | 1 | 7 | 7 | extracted |
+| Cutoff error at the best code | at most 6% | 0.36% | 4.84% | 2.65% | 4.66% | extracted |
+| Passband peaking | at most 1 dB | 0.01 dB | 0.02 dB | 0.00 dB | 0.00 dB | extracted |
+| Transimpedance, untrimmed | 84 to 88 dBOhm | 86.01 | 86.88 | 84.97 | 84.37 | extracted |
+| Phase margin, OTA 1 | at least 55 deg | 63.8 | 67.1 | 61.9 | 65.5 | extracted |
+| Phase margin, OTA 2 | at least 55 deg | 73.3 | 80.6 | 67.4 | 74.0 | extracted |
+| CMFB phase margin, OTA 1 | at least 45 deg | 53.9 | 55.5 | 52.3 | 50.9 | extracted |
+| CMFB phase margin, OTA 2 | at least 45 deg | 58.8 | 58.5 | 57.8 | 54.7 | extracted |
+| Start-up, worst case | at most 5 us | 0.41 us | 0.56 us | 0.38 us | 0.50 us | extracted |
+| HD3, 1 MHz, 20 uA peak | at most -55 dBc | -87.9 | -85.1 | -88.2 | -88.5 | extracted |
+| Fundamental transimpedance | 84 to 88 dBOhm | 86.01 | 86.89 | 84.97 | 84.37 | extracted |
+| Input noise at 1 MHz | at most 3.5 pA/rtHz | 1.14 | 1.00 | 1.34 | 1.15 | extracted |
+| Supply power | at most 8 mW (tt) | 3.90 mW | | | | extracted |
+| 32 MHz rejection | at least 20 dB (tt) | 24.2 dB | | | | extracted |
+| Model cutoff against transistors | at most 3% | 0.06% | 0.03% | 0.10% | 0.07% | model against extracted |
+| Cutoff error in mismatch, 20 seeds | at most 6% (tt) | 1.35% worst | | | | extracted |
+| OTA offset, mean plus or minus 3 sigma, 20 seeds | within 5 mV (tt) | -3.6 to 3.8 mV | | | | extracted |
+
+The drawn OTA passes `signoff run signoff/ota.toml` (SIGNOFF PASS) with zero DRC errors in the kit's KLayout deck and Magic's full rules, an LVS match against cells/ota.spice, 14,215 um^2 (119 x 119 um), and the offset row above on the OTA alone.
+
+Records too long for CI are make targets whose results are committed:
+
+| Target | Record | Source |
+|---|---|---|
+| `make crossings` | doc/crossings.md, the short benches at nine crossings of process, supply, temperature and passives, every locked row met | extracted |
+| `make overload` | doc/overload.md, 200 uA peak for 1 us at 12 corners, recovery within 0.6 us everywhere | extracted |
+| `make calibration` | doc/calibration.md, the best trim code over the kit's continuous res and cap spread from -20 to 85 C, worst error 5.35% | model, fitted to extracted runs |
+| `make noise-spectrum` | doc/noise_spectrum.md, input and output noise from 100 kHz to 100 MHz | model and extracted |
 
 ![Differential transimpedance](doc/response.png)
 
-The plot is drawn by `make plots` (doc/plot_response.py, which needs matplotlib) from the cutoff bench of the same run.
+The plots are drawn by `make plots` (doc/plot_response.py and doc/plot_noise.py, which need matplotlib) from the runs of `make test` and `make noise-spectrum`. doc/datasheet.md shows them all.
 
 ![OTA layout](doc/ota_layout.png)
 
 The layout picture is drawn by `make layout-plot` (doc/plot_layout.py, which needs the klayout Python module) from build/layout/ota.gds.
-
-The Verilog-A model, its cutoff row, the second circuit fault and the datasheet are not built yet, and `signoff/pending` lists them.
 
 ## Use
 
@@ -58,20 +67,21 @@ Two commands do all the set-up on a fresh machine:
 
 ```
 make sim     # runs the biquad's benches at tt and prints their figures
-make test    # draws and extracts the OTA, runs the measurement tests, then signoff run on every configuration in signoff/
+make test    # draws and extracts the OTA, compiles the model, runs the measurement tests, then signoff run on every configuration in signoff/
 ```
 
-The project needs the SKY130 PDK under `$PDK_ROOT`, ngspice, Magic, netgen, KLayout, Python 3 with NumPy and pytest, and `signoff`, the project's sign-off tool. A configuration is signed off only when the last line of `signoff run` reads SIGNOFF PASS. While items stand in `signoff/pending` the verdict is SIGNOFF OPEN. `.ci/run` installs the Python packages, runs `make test`, prints the pending list and its own wall time, and fails on SIGNOFF FAIL.
+The project needs the SKY130 PDK under `$PDK_ROOT`, ngspice, OpenVAF, Magic, netgen, KLayout, Python 3 with NumPy and pytest, and `signoff`, the project's sign-off tool. A configuration is signed off only when the last line of `signoff run` reads SIGNOFF PASS. While items stand in `signoff/pending` the verdict is SIGNOFF OPEN. `.ci/run` installs the Python packages, runs `make test`, prints the pending list and its own wall time, and fails on SIGNOFF FAIL.
 
 ## Layout of the repository
 
 | Path | Contents |
 |---|---|
 | cells/ | ota, capbank and bias (the leaf cells) and biquad (the level above) |
+| model/ | the biquad's Verilog-A model (`make model`, output in build/model/) |
 | layout/ | the Magic script that draws the OTA (`make layout`, output in build/layout/) |
-| corners/ | the crossing and overload runs outside CI (`make crossings`, `make overload`) |
+| corners/ | the crossing, overload, calibration and noise records outside CI |
 | benches/ | ngspice decks and the Python command benches |
 | meas/ | measurement code shared by the benches |
 | tests/ | pytest tests, test inputs (cases/) and planted faults (faults/) |
 | signoff/ | the filter's and the drawn OTA's configurations, the locked limits and the pending list |
-| doc/ | design notes, design review table and design failures |
+| doc/ | datasheet, design notes, design review table, design failures and the records |

@@ -52,3 +52,7 @@ The operating point of the extracted OTA did not converge from zero. Every corne
 ## Sense resistor drawn as one segment
 
 The shortened sense resistor was first drawn as a single segment. The layout script placed its terminal contacts for a snake, so they landed beside the generator's own contacts and gave 12 mcon spacing errors. It is now a three-segment snake like the other resistors, and its extracted length is 12.99 um.
+
+## Model bench stopped by a second capbank definition
+
+The first run of the `model` bench, which lists the OTA, capbank and bias cells, failed in ngspice with "7 formal but 1 actual params" on the capbank. signoff's netlist already held the three cells, and the fixture included cells/capbank.spice and cells/bias.spice again. ngspice reported that it ignored the second definition and then could not evaluate the bank's internal parameters on any instance. The fixture now includes from cells/ only the blocks that signoff's netlist does not define.
