@@ -113,7 +113,7 @@ def characterise(env):
 def model_card(params, fit=None, name="filter"):
     """A .model line for the fitted parameters; fit replaces the best code's response fit."""
     fit, noise = fit or params["fit"], params["noise"]
-    return (f".model {name} biquad rt={fit['gain']:.9g} f0={fit['f0']:.9g} q={fit['q']:.9g}"
+    return (f".model {name} biquad rt={fit['gain']:.9g} w0={2 * math.pi * fit['f0']:.9g} q={fit['q']:.9g}"
             f" vcm={0.33 * params['vdd']:.6g} rin={params['rin']:.6g} cin={params['cin']:.6g}"
             f" in={noise['current']:.6g} en={noise['voltage']:.6g}")
 

@@ -333,7 +333,7 @@ def noise():
                      f"| {rms(table) * 1e6:.0f} | {rms(measured[corner]) * 1e6:.0f} |")
     lines += ["", "The model's input noise is white current plus voltage noise through the input node's admittance, "
               "so it rises with frequency as the transistors' does. Above the cutoff the transistor input noise "
-              "also carries the OTAs' own roll-off, which the model does not have.", ""]
+              "rises faster, because the OTAs' loop gain falls there and the model has no OTAs.", ""]
     (ROOT / "doc/noise_spectrum.md").write_text("\n".join(lines))
     print("\n".join(lines[-(len(CORNERS) + 4):-3]))
 

@@ -1,4 +1,3 @@
-`include "constants.vams"
 `include "disciplines.vams"
 
 module biquad(inp, inn, outp, outn);
@@ -9,7 +8,7 @@ module biquad(inp, inn, outp, outn);
 
     // FILTER
     parameter real rt = 20e3 from (0:inf);      // passband transimpedance, Ohm
-    parameter real f0 = 8e6 from (0:inf);       // natural frequency, Hz
+    parameter real w0 = 5.0265e7 from (0:inf);  // natural frequency, rad/s (8 MHz)
     parameter real q = 0.707 from (0:inf);
 
     // PORTS
@@ -26,11 +25,9 @@ module biquad(inp, inn, outp, outn);
     // ngspice's current tolerances.
     parameter real cstate = 1e-12 from (0:inf);
 
-    real w0, iin, rseries;
+    real iin, rseries;
 
     analog begin
-        w0 = `M_TWO_PI * f0;
-
         // INPUTS
         // The input voltage noise is a Norton source across a series resistance far
         // below rin. It drives current through every admittance on the input node,

@@ -6,6 +6,7 @@ Every figure below names its source:
 
 - **extracted** means a run with the OTA extracted from its layout (Magic, capacitance only), and the capacitor banks, bias cell and resistors from their schematics with junction areas and estimated wire loads;
 - **schematic** means a run on the schematics alone;
+- **netlist** means a value set in the cells' netlists;
 - **model** means a run of the Verilog-A model (model/biquad.va);
 - **hand** means a hand calculation from the figures it quotes.
 
@@ -52,9 +53,9 @@ The input impedance that the transducer sees is low and inductive below the cuto
 | Quantity | Value | Source |
 |---|---|---|
 | Supply power at tt, bias included | 3.90 mW (2.16 mA) | extracted, `power` bench |
-| Bias current | 20 uA into ibias, 10 uA to each OTA | schematic (bias cell) |
-| vcm divider current | 14 uA at ss to 21 uA at ff | schematic, design notes |
-| Output common mode | 0.33 vdd, 0.53 to 0.65 V | schematic (bias cell) |
+| Bias current | 20 uA into ibias, 10 uA to each OTA | netlist (bias cell) |
+| vcm divider current | 14 uA at ss to 21 uA at ff | schematic, from the run named in doc/design_notes.md |
+| Output common mode | 0.33 vdd, 0.53 to 0.65 V | netlist (bias cell divider) |
 
 ## Trim
 
@@ -110,7 +111,7 @@ model/biquad.va holds the filter as two integrator states written with `ddt()`:
 
 Its ports are inp, inn, outp and outn. Each input is a virtual ground of resistance rin at vcm, loaded by the feedback conductance 1/rt and the first integrator's capacitance cin. The noise is a white input current (in) plus an input voltage noise (en) in series with the virtual ground. The voltage noise drives current through every admittance on the input node, the transducer's 10 pF per side included, so the model's input noise rises with frequency as the transistors' does. A white current alone would read about 5 times (14 dB) low at 8 MHz.
 
-The `model` bench fits the parameters at each corner and compares the model with the transistors at the same trim code. Gain, f0 and Q come from a fit to the magnitude between 0.3 and 1.5 f0 (meas/fit.py), never from the phase, which the OTA loops move. in and en come from the transistor .noise at 1 and 8 MHz. `make model` compiles the model with OpenVAF into build/model/, and the bench loads it with `pre_osdi`.
+The parameters are rt, w0 (given below as f0 = w0 / 2 pi), q, rin, cin, in and en. The `model` bench fits them at each corner and compares the model with the transistors at the same trim code. Gain, f0 and Q come from a fit to the magnitude between 0.3 and 1.5 f0 (meas/fit.py), never from the phase, which the OTA loops move. in and en come from the transistor .noise at 1 and 8 MHz. `make model` compiles the model with OpenVAF into build/model/, and the bench loads it with `pre_osdi`.
 
 | Corner | Code | rt (dBOhm) | f0 (MHz) | Q | rin (Ohm) | cin (pF) | in (pA/rtHz) | en (nV/rtHz) | -3 dB, transistors | -3 dB, model | Error |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -130,7 +131,7 @@ The fitted parameters are those of the extracted runs, the model column is a mod
 | Trim calibration over the continuous RC spread | `make calibration` | worst best-code error 5.35% (doc/calibration.md) | model, fitted to extracted runs |
 | Output noise, 100 kHz to 100 MHz | `make noise-spectrum` | 237 uV rms at tt from the model against 255 uV rms from the transistors (doc/noise_spectrum.md) | model and extracted |
 
-The crossing and overload records were made with the circuit of this release. The model's output noise is 6 to 10% below the transistors' over the whole band, because it has no OTA roll-off above the cutoff. In band, up to 8 MHz, the two agree within 1%.
+The crossing and overload records were made with the circuit of this release. The model's output noise is 6 to 10% below the transistors' over the whole band. Above the cutoff the transistor filter's input noise rises faster than the model's, because the OTAs' loop gain falls there and the model has no OTAs. In band, up to 8 MHz, the two agree within 1%.
 
 ## Changes from the transmitter baseband
 
@@ -142,7 +143,7 @@ The circuit follows the Tow-Thomas active-RC low-pass of the transmitter baseban
 
 **1.8 V supply.** SKY130's core devices are 1.8 V devices, and the thick-oxide devices are avoided because the kit gives a fully-on nfet_g5v0d10v5 negative thermal noise. At 1.62 V the input and CMFB pairs are LVT PMOS devices with their n-wells on the common source, and every filter node sits at 0.33 vdd. The least saturation margin of the OTA tails and pairs is then 73 mV at ss (extracted, `operating`), and HD3 is -85.1 dBc there at 20 uA peak (extracted, `distortion`).
 
-**Damping across the second integrator's capacitor.** The classic loop puts Rq across C1, on the input node. There it would be about 2.3 kOhm and add 1.9 pA/rtHz by itself (hand, from the design plan's values). Across C2 its noise reaches the input scaled by w C1 R2, 0.12 at 1 MHz (hand), and the input noise stays at 1.14 pA/rtHz at tt (extracted, `noise`). The output offset is OTA 1's alone rather than about five times it (hand).
+**Damping across the second integrator's capacitor.** The classic loop puts Rq across C1, on the input node. For Q = 0.707 with C1 at 6 pF it would be about 2.3 kOhm there and add 1.9 pA/rtHz by itself (hand). Across C2 its noise reaches the input scaled by w C1 R2, 0.12 at 1 MHz (hand), and the input noise stays at 1.14 pA/rtHz at tt (extracted, `noise`). The output offset is OTA 1's alone rather than about five times it (hand).
 
 ## Mismatch
 

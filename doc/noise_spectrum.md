@@ -11,4 +11,4 @@ The Verilog-A model runs .noise from 100 kHz to 100 MHz at 50 points a decade wi
 | ff | 7 | 1.34 / 2.74 / 5.07 / 12.37 | 1.34 / 2.74 / 5.07 / 12.73 | 249 | 275 |
 | ss_low_passives | 7 | 1.15 / 2.23 / 4.07 / 9.90 | 1.15 / 2.24 / 4.07 / 10.07 | 205 | 221 |
 
-The model's input noise is white current plus voltage noise through the input node's admittance, so it rises with frequency as the transistors' does. Above the cutoff the transistor input noise also carries the OTAs' own roll-off, which the model does not have.
+The model's input noise is white current plus voltage noise through the input node's admittance, so it rises with frequency as the transistors' does. Above the cutoff the transistor input noise rises faster, because the OTAs' loop gain falls there and the model has no OTAs.
