@@ -53,24 +53,17 @@ def surroundings(source_ac=1, transducer="dc 0 ac {ac}", suffix=""):
 
     suffix goes on every node and element name, for decks that hold many filters.
     """
-    lines = [
-        f"Iin inn inp {transducer.format(ac=source_ac)}",
-        f"Cinp inp 0 {TRANSDUCER_F:g}",
-        f"Cinn inn 0 {TRANSDUCER_F:g}",
-        "Vnext vnext 0 {0.33*vdd}",
-        "Rloadp outp vnext 10k",
-        "Rloadn outn vnext 10k",
-        "Cloadp outp 0 1p",
-        "Cloadn outn 0 1p",
+    s = suffix
+    return [
+        f"Iin{s} inn{s} inp{s} {transducer.format(ac=source_ac)}",
+        f"Cinp{s} inp{s} 0 {TRANSDUCER_F:g}",
+        f"Cinn{s} inn{s} 0 {TRANSDUCER_F:g}",
+        f"Vnext{s} vnext{s} 0 {{0.33*vdd}}",
+        f"Rloadp{s} outp{s} vnext{s} 10k",
+        f"Rloadn{s} outn{s} vnext{s} 10k",
+        f"Cloadp{s} outp{s} 0 1p",
+        f"Cloadn{s} outn{s} 0 1p",
     ]
-    if not suffix:
-        return lines
-    named = []
-    for line in lines:
-        name, first, second, value = line.split(" ", 3)
-        nodes = [node if node == "0" else node + suffix for node in (first, second)]
-        named.append(" ".join([name + suffix, *nodes, value]))
-    return named
 
 
 def fixture(code=3, source_ac=1, transducer="dc 0 ac {ac}", guess=True):

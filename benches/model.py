@@ -118,16 +118,22 @@ def model_card(params, fit=None, name="filter"):
             f" in={noise['current']:.6g} en={noise['voltage']:.6g}")
 
 
-def simulate_model(env, params):
+def model_filter(params, fit=None, suffix=""):
+    """One model instance with its own card, transducer and next-stage load."""
+    return [model_card(params, fit, name=f"filter{suffix}"), *surroundings(suffix=suffix),
+            f"Nfilter{suffix} inp{suffix} inn{suffix} outp{suffix} outn{suffix} filter{suffix}"]
+
+
+def run_model(env, name, params, filters, control):
+    """Run a deck of model instances (lines from model_filter) in env's folder."""
     if not OSDI.is_file():
         raise SimulationError(f"{OSDI.relative_to(ROOT)} is missing (make model)")
-    body = "\n".join([
-        model_card(params),
-        f".param vdd={params['vdd']}",
-        *surroundings(),
-        "Nfilter inp inn outp outn filter",
-    ])
-    run(env, "model", body, MODEL_ANALYSIS, includes="", preload=[f"pre_osdi {OSDI}"])
+    body = "\n".join([f".param vdd={params['vdd']}", *filters])
+    return run(env, name, body, control, includes="", preload=[f"pre_osdi {OSDI}"])
+
+
+def simulate_model(env, params):
+    run_model(env, "model", params, model_filter(params), MODEL_ANALYSIS)
     freq, response = read_response(env["dir"] / "model_ac.txt")
     return f3db(freq, response), noise_points(env["dir"] / "model_noise.txt")
 

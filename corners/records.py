@@ -12,11 +12,11 @@ sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
 
 import numpy as np  # noqa: E402
 
-from common import surroundings  # noqa: E402
+from common import run  # noqa: E402
 from meas.response import at_frequency, f3db  # noqa: E402
-from meas.spice import SimulationError, check_log, read_table  # noqa: E402
+from meas.spice import SimulationError, read_table  # noqa: E402
 from meas.trim import CODES, best_code  # noqa: E402
-from model import OSDI, model_card  # noqa: E402
+from model import model_filter, run_model  # noqa: E402
 
 CONFIG = "signoff/biquad.toml"
 OUT = ROOT / "build/records"
@@ -33,27 +33,29 @@ NOISE_SWEEP = "dec 50 100k 100meg"
 BAND = (100e3, 100e6)
 
 
-def ngspice(deck_path, text):
-    deck_path.parent.mkdir(parents=True, exist_ok=True)
-    deck_path.write_text(text)
-    log = deck_path.with_suffix(".log")
-    result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=deck_path.parent,
-                            stdout=log.open("w"), stderr=subprocess.STDOUT, timeout=1800)
-    if result.returncode != 0:
-        raise SimulationError(f"{log}: ngspice exited with {result.returncode}")
-    return check_log(log)
+def folder(name):
+    """A run folder under build/records, in the form that the benches' run() takes."""
+    path = OUT / name
+    path.mkdir(parents=True, exist_ok=True)
+    return {"dir": path}
 
 
 # MODEL PARAMETERS FROM THE CORNER RUNS
 
-def characterise_corner(corner):
-    out = OUT / "model" / corner
-    command = ["signoff", "sim", CONFIG, "model", "--corner", corner, "--samples", "0", "-j", "1", "--out", str(out)]
+def bench_run(bench, corner):
+    """One signoff sim of a bench at a corner, no mismatch; returns the run's own folder."""
+    out = OUT / f"{bench}_bench" / corner
+    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0", "-j", "1", "--out", str(out)]
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=1800)
-    if result.returncode != 0 or not re.search(rf"^model {corner}: cutoff_error_pct=", result.stdout, re.M):
-        raise SimulationError(f"model bench at {corner} failed: {(result.stdout + result.stderr).strip()[-400:]}")
-    params = json.loads((out / "spec/model" / corner / "model_params.json").read_text())
-    params["folder"] = str(out / "spec/model" / corner)
+    if result.returncode != 0 or not re.search(rf"^{bench} {corner}: ", result.stdout, re.M):
+        raise SimulationError(f"{bench} bench at {corner} failed: {(result.stdout + result.stderr).strip()[-400:]}")
+    return out / "spec" / bench / corner
+
+
+def characterise_corner(corner):
+    run_folder = bench_run("model", corner)
+    params = json.loads((run_folder / "model_params.json").read_text())
+    params["folder"] = str(run_folder)
     return params
 
 
@@ -78,12 +80,13 @@ def biquad_parts():
 
 
 def passive_deck(header, side, temp, parts):
+    """Header, circuit and control lines of one passive run."""
     text, count = re.subn(r"parameters_(res|cap)_nom\.spice", rf"parameters_\1_{side}.spice", header)
     text, temps = re.subn(r"^\.temp\s+\S+", f".temp {temp}", text, flags=re.M)
     if count != 2 or temps != 1:
         raise SimulationError("the tt header does not have the expected res, cap and temperature lines")
 
-    lines = [f"* passives {side} {temp}", text, f".include {ROOT}/cells/capbank.spice", ".param vdd=1.8"]
+    lines = [f".include {ROOT}/cells/capbank.spice", ".param vdd=1.8"]
     for name in ("rfb", "r2", "rq"):
         lines += [f"V{name} {name} 0 dc 1", f"X{name} {name} 0 0 sky130_fd_pr__res_high_po_1p41 l={parts[name]}"]
     measures = []
@@ -105,7 +108,7 @@ def passive_deck(header, side, temp, parts):
     for tag in measures:
         control += [f"let {tag} = -imag(i(v{tag}))/(2*pi*1e6)", f'echo "bank {tag} $step $&{tag}"']
     control.append("end")
-    return "\n".join(lines + [".control", "set num_threads=1", *control, ".endc", ".end", ""])
+    return text, "\n".join(lines), "\n".join(control)
 
 
 def passives(header):
@@ -114,7 +117,8 @@ def passives(header):
     resistors, banks = {}, {}
     for side, sign in (("low", -1), ("high", 1)):
         for temp in TEMPS:
-            log = ngspice(OUT / "passives" / f"{side}_{temp}.sp", passive_deck(header, side, temp, parts))
+            includes, body, control = passive_deck(header, side, temp, parts)
+            log = run(folder("passives"), f"{side}_{temp}", body, control, includes=includes)
             for step, *values in re.findall(r"^resistors (\S+) (\S+) (\S+) (\S+)$", log, re.M):
                 resistors[(sign * float(step), temp)] = dict(zip(("rfb", "r2", "rq"), map(float, values)))
             if temp == 27:
@@ -148,18 +152,13 @@ def scaled(fit, resistors, banks, code, point, base=(0.0, 0.0, 27)):
 
 def model_cutoffs(params, cases, name):
     """-3 dB frequency of the model for each case, a dict of gain, f0 and q, in one ngspice run."""
-    lines = [f"* {name}", f".param vdd={params['vdd']}"]
-    for index, fit in enumerate(cases):
-        lines += [model_card(params, fit, name=f"filter_{index}"), *surroundings(suffix=f"_{index}"),
-                  f"N{index} inp_{index} inn_{index} outp_{index} outn_{index} filter_{index}"]
+    filters = [line for index, fit in enumerate(cases) for line in model_filter(params, fit, f"_{index}")]
     control = ["ac dec 100 100k 40meg"]
     control += [f"let z_{index} = v(outp_{index}) - v(outn_{index})" for index in range(len(cases))]
     chunks = [range(start, min(start + 32, len(cases))) for start in range(0, len(cases), 32)]
     for number, chunk in enumerate(chunks):
         control.append(f"wrdata {name}_{number}.txt " + " ".join(f"z_{index}" for index in chunk))
-    ngspice(OUT / "spread" / f"{name}.sp", "\n".join(
-        lines + [".control", f"pre_osdi {OSDI}", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-                 "option numdgt=12", *control, ".endc", ".end", ""]))
+    run_model(folder("spread"), name, params, filters, "\n".join(control))
 
     cutoffs = []
     for number, chunk in enumerate(chunks):
@@ -183,8 +182,6 @@ def spread(params, resistors, banks, base_corner):
 
 
 def calibration():
-    if not OSDI.is_file():
-        raise SimulationError("build/model/biquad.osdi is missing (make model)")
     params = characterise()
     header = (Path(params["tt"]["folder"]) / "header.spice").read_text()
     resistors, banks = passives(header)
@@ -273,23 +270,14 @@ def write_calibration(params, resistors, runs):
 # NOISE SPECTRUM
 
 def model_noise(params, corner):
-    lines = [f"* noise {corner}", f".param vdd={params['vdd']}", model_card(params), *surroundings(),
-             "Nfilter inp inn outp outn filter"]
     control = [f"noise v(outp,outn) Iin {NOISE_SWEEP}", "setplot previous",
                f"wrdata noise_{corner}.txt inoise_spectrum onoise_spectrum"]
-    ngspice(OUT / "noise" / f"model_{corner}.sp", "\n".join(
-        lines + [".control", f"pre_osdi {OSDI}", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-                 "option numdgt=12", *control, ".endc", ".end", ""]))
+    run_model(folder("noise"), f"model_{corner}", params, model_filter(params), "\n".join(control))
     return read_table(OUT / "noise" / f"noise_{corner}.txt")
 
 
 def transistor_noise(corner):
-    out = OUT / "noise_bench" / corner
-    command = ["signoff", "sim", CONFIG, "noise", "--corner", corner, "--samples", "0", "-j", "1", "--out", str(out)]
-    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=1800)
-    if result.returncode != 0:
-        raise SimulationError(f"noise bench at {corner} failed: {(result.stdout + result.stderr).strip()[-400:]}")
-    return read_table(out / "spec/noise" / corner / "noise.txt")
+    return read_table(bench_run("noise", corner) / "noise.txt")
 
 
 def rms(table):
@@ -300,8 +288,6 @@ def rms(table):
 
 
 def noise():
-    if not OSDI.is_file():
-        raise SimulationError("build/model/biquad.osdi is missing (make model)")
     params = characterise()
     with ThreadPoolExecutor(WORKERS) as pool:
         measured = dict(zip(CORNERS, pool.map(transistor_noise, CORNERS)))
