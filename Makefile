@@ -3,15 +3,21 @@ SHELL := /bin/bash
 PYTHON ?= python3
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-SIM_BENCHES := transimpedance cutoff distortion noise function power stability startup model
+FILTER_BENCHES := cutoff transimpedance stability startup distortion noise power function model operating
+SIM_BENCHES := $(FILTER_BENCHES) $(addsuffix _16,$(FILTER_BENCHES)) offset
+JOBS ?= $(shell nproc)
 
 .PHONY: sim test pytest signoff plots layout layout-plot extract model crossings overload calibration noise-spectrum
 
-# Typical corner only, no mismatch, on the drawn OTA
+# Typical corner only, both ranges, no mismatch, on the drawn OTA
 sim: layout model
-	@for bench in $(SIM_BENCHES); do \
-	  signoff sim signoff/biquad.toml $$bench --corner tt --samples 0 | grep -E "^$$bench tt:"; \
-	done
+	@mkdir -p build
+	@status=0; \
+	signoff sim signoff/biquad.toml $(SIM_BENCHES) --corner tt --samples 0 -j $(JOBS) --out build/sim \
+	  > build/sim.log 2>&1 || status=$$?; \
+	cat build/sim/spec/table.md; \
+	grep -E "^Not a sign-off" build/sim.log || true; \
+	exit $$status
 
 test: pytest signoff
 

@@ -1,3 +1,4 @@
+import argparse
 import math
 import os
 import re
@@ -12,11 +13,24 @@ import numpy as np  # noqa: E402
 
 from meas.response import f3db  # noqa: E402
 from meas.spice import SimulationError, check_log, read_table  # noqa: E402
-from meas.trim import CODES, best_code  # noqa: E402
+from meas.trim import CODES, TARGET_HZ, best_code  # noqa: E402
 
 
-def environment():
-    """Corner settings that signoff passes to a command bench."""
+# RANGES
+# The range pin at 0 V gives the 8 MHz range, at vdd the 16 MHz range.
+RANGES = {8: 8e6, 16: 16e6}
+
+
+def bench_range(argv=None):
+    """The cutoff range in MHz that a bench is asked for, 8 unless --range says 16."""
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--range", type=int, choices=sorted(RANGES), default=8, dest="range_mhz")
+    return parser.parse_args(argv).range_mhz
+
+
+def environment(argv=None):
+    """Corner settings that signoff passes to a command bench, with the bench's range."""
+    range_mhz = bench_range(argv)
     try:
         return {
             "dir": Path(os.environ["SIGNOFF_DIR"]),
@@ -24,6 +38,8 @@ def environment():
             "netlist": os.environ["SIGNOFF_NETLIST"],
             "vdd": float(os.environ["SIGNOFF_VDD"]),
             "corner": os.environ["SIGNOFF_CORNER"],
+            "range_mhz": range_mhz,
+            "target_hz": RANGES[range_mhz],
         }
     except KeyError as missing:
         raise SimulationError(f"not run by signoff: {missing} is unset")
@@ -66,8 +82,8 @@ def surroundings(source_ac=1, transducer="dc 0 ac {ac}", suffix=""):
     ]
 
 
-def fixture(code=3, source_ac=1, transducer="dc 0 ac {ac}", guess=True):
-    """The biquad with its transducer, trim drivers, bias source and next-stage load."""
+def fixture(code=3, source_ac=1, transducer="dc 0 ac {ac}", guess=True, range_mhz=8):
+    """The biquad with its transducer, trim and range drivers, bias source and next-stage load."""
     lines = [
         f".param code={code}",
         ".param b0={code - 2*floor(code/2)}",
@@ -82,8 +98,13 @@ def fixture(code=3, source_ac=1, transducer="dc 0 ac {ac}", guess=True):
             f"Vtrim{bit} trim{bit}_drive 0 dc {{vdd*b{bit}}} pulse(0 {{vdd*b{bit}}} 0 1n 1n 1 2)",
             f"Rtrim{bit} trim{bit}_drive trim{bit} 1k",
         ]
+    level = {8: "0", 16: "{vdd}"}[range_mhz]
+    lines += [
+        f"Vrange range_drive 0 dc {level} pulse(0 {level} 0 1n 1n 1 2)",
+        "Rrange range_drive range 1k",
+    ]
     lines += surroundings(source_ac, transducer)
-    lines.append("Xdut inp inn outp outn trim0 trim1 trim2 ibias vdd vss biquad")
+    lines.append("Xdut inp inn outp outn trim0 trim1 trim2 range ibias vdd vss biquad")
 
     # The extracted OTA's operating point does not converge from zero at ff and -20 C.
     # Starting every filter node at vcm lets gmin stepping find it.
@@ -144,8 +165,8 @@ def search_control(codes=CODES, sweep=SEARCH_SWEEP):
     return "\n".join(lines)
 
 
-def pick_control():
-    """Set the circuit to the code that meas.trim picks from the search files.
+def pick_control(target=TARGET_HZ):
+    """Set the circuit to the code nearest target that meas.trim picks from the search files.
 
     ngspice cannot read a number from a text file, so the pick is written as a
     one-point rawfile and loaded. When the pick fails, trim_code stays -1 in the
@@ -153,7 +174,7 @@ def pick_control():
     """
     return "\n".join([
         "let trim_code = -1",
-        f"shell {sys.executable} {ROOT}/benches/common.py pick",
+        f"shell {sys.executable} {ROOT}/benches/common.py pick {target:g}",
         f"load {PICK_FILE}",
         "if trim_code < 0",
         "  echo Error: no trim code was picked",
@@ -173,11 +194,11 @@ def read_response(path):
     return np.real(table["frequency"]), table["zdiff"]
 
 
-def search(folder, codes=CODES):
+def search(folder, codes=CODES, target=TARGET_HZ):
     """Return the best code, its error in percent and every code's -3 dB frequency."""
     folder = Path(folder)
     cutoffs = {code: f3db(*read_response(folder / f"search_code{code}.txt")) for code in codes}
-    code, error = best_code(cutoffs, codes)
+    code, error = best_code(cutoffs, codes, target)
     return code, error, cutoffs
 
 
@@ -199,16 +220,16 @@ def check_operating_point(log):
 def searched_code(env, log):
     """Best code of the search, checked against the code that the analysis used."""
     check_operating_point(log)
-    code, error, cutoffs = search(env["dir"])
+    code, error, cutoffs = search(env["dir"], target=env["target_hz"])
     used = analysis_code(log)
     if used != code:
         raise SimulationError(f"the analysis ran at code {used}, the search picked {code}")
     return code, error, cutoffs
 
 
-def _write_pick(folder):
+def _write_pick(folder, target):
     (folder / PICK_FILE).unlink(missing_ok=True)
-    code, _, _ = search(folder)
+    code, _, _ = search(folder, target=target)
     (folder / PICK_FILE).write_text("\n".join([
         "Title: trim pick",
         "Date: none",
@@ -236,6 +257,7 @@ def report(figures):
 
 
 def main(measure):
+    """Run a bench's measure(env) and print its figures; --range 16 selects the 16 MHz range."""
     try:
         report(measure(environment()))
     except SimulationError as error:
@@ -244,10 +266,10 @@ def main(measure):
 
 
 if __name__ == "__main__":
-    if sys.argv[1:] != ["pick"]:
-        sys.exit(f"usage: {sys.argv[0]} pick")
+    if len(sys.argv) != 3 or sys.argv[1] != "pick" or not re.fullmatch(r"[0-9.e+]+", sys.argv[2]):
+        sys.exit(f"usage: {sys.argv[0]} pick TARGET_HZ")
     try:
-        _write_pick(Path.cwd())
+        _write_pick(Path.cwd(), float(sys.argv[2]))
     except SimulationError as error:
         print(f"Error: trim pick failed: {error}", file=sys.stderr)
         sys.exit(1)

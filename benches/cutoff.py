@@ -3,8 +3,8 @@ from meas.response import peaking_db
 
 
 def measure(env):
-    check_operating_point(run(env, "cutoff", fixture(), search_control()))
-    code, error, cutoffs = search(env["dir"])
+    check_operating_point(run(env, "cutoff", fixture(range_mhz=env["range_mhz"]), search_control()))
+    code, error, cutoffs = search(env["dir"], target=env["target_hz"])
     freq, response = read_response(env["dir"] / f"search_code{code}.txt")
 
     figures = [

@@ -64,8 +64,8 @@ def noise_points(path):
 
 def characterise(env):
     """Fit the transistor filter at its best code, and every code of the search."""
-    body = fixture() + PROBE.format(cfix=first_bank_cfix())
-    log = run(env, "filter", body, search_control() + pick_control() + ANALYSIS)
+    body = fixture(range_mhz=env["range_mhz"]) + PROBE.format(cfix=first_bank_cfix())
+    log = run(env, "filter", body, search_control() + pick_control(env["target_hz"]) + ANALYSIS)
     code, _, _ = searched_code(env, log)
     if "Using KLU" in log:
         raise SimulationError("KLU gives wrong .noise results, so the sparse solver must be used")

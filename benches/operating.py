@@ -45,7 +45,7 @@ def main():
         raise SimulationError("no tail or pair found by its nets in the ota")
 
     control = "op\nshow m : " + " ".join(PARAMETERS)
-    log = run(env, "operating", fixture(code=3), control)
+    log = run(env, "operating", fixture(code=3, range_mhz=env["range_mhz"]), control)
     devices = parse_show(log)
 
     # ROWS

@@ -47,7 +47,7 @@ def main():
 
     # The trim drivers step from code 0 to code 3 just after t=0, so the burst waits
     # BURST_START for the filter to settle from that step.
-    log = run(env, "overload", fixture(code=3, source_ac=0, transducer=burst()), control())
+    log = run(env, "overload", fixture(code=3, source_ac=0, transducer=burst(), range_mhz=env["range_mhz"]), control())
     check_operating_point(log)
 
     # SETTLING

@@ -138,7 +138,7 @@ def main():
     (folder / "ota_loop.spice").write_text(ota_text)
     (folder / "biquad_loop.spice").write_text(biquad_with_breaks((ROOT / "cells/biquad.spice").read_text()))
 
-    bench = fixture(code=CODES[0], source_ac=0, transducer="dc 0").splitlines()
+    bench = fixture(code=CODES[0], source_ac=0, transducer="dc 0", range_mhz=env["range_mhz"]).splitlines()
     dut = [k for k, line in enumerate(bench) if line.split()[:1] == ["Xdut"] and line.split()[-1] == "biquad"]
     if len(dut) != 1:
         raise SimulationError("the fixture has no single Xdut biquad line")

@@ -17,8 +17,8 @@ CASES = {
 
 
 def ramped(bench):
-    """The fixture with its supply, bias, trim drivers and next-stage ground on a ramp."""
-    sources = dict.fromkeys(("Vdd", "Ibias", "Vnext", "Vtrim0", "Vtrim1", "Vtrim2"))
+    """The fixture with its supply, bias, trim and range drivers and next-stage ground on a ramp."""
+    sources = dict.fromkeys(("Vdd", "Ibias", "Vnext", "Vtrim0", "Vtrim1", "Vtrim2", "Vrange"))
     lines = bench.splitlines()
     for k, line in enumerate(lines):
         tokens = line.split()
@@ -59,7 +59,7 @@ def main():
     # The .ic holds every filter node at vdd while the operating point is solved, with no
     # uic, and is released at t=0. With the supply at 0 V the same .ic holds them at 0 V,
     # which is where they sit anyway, so the ramp cases share the deck.
-    bench = ramped(fixture(code=3, source_ac=0, transducer="dc 0", guess=False))
+    bench = ramped(fixture(code=3, source_ac=0, transducer="dc 0", guess=False, range_mhz=env["range_mhz"]))
     held = " ".join(f"v({net})={{vdd*powered}}" for net in FILTER_NETS)
     body = "\n".join([".param tramp=1u powered=0", bench, f".ic {held}"])
 

@@ -1,4 +1,4 @@
-.subckt biquad inp inn outp outn trim0 trim1 trim2 ibias vdd vss
+.subckt biquad inp inn outp outn trim0 trim1 trim2 range ibias vdd vss
 
 * INTEGRATORS
 Xota1 inp inn v1p v1n vcm ibias1 vdd vss ota
@@ -22,6 +22,21 @@ Xr2n v1n yn vss sky130_fd_pr__res_high_po_1p41 l=13.5
 Xrqp outn yp vss sky130_fd_pr__res_high_po_1p41 l=26.5 ; 6.38 kOhm, Q tuned with the OTAs
 Xrqn outp yn vss sky130_fd_pr__res_high_po_1p41 l=26.5
 
+* 16 MHZ RANGE
+* range at vdd puts a branch across R2 and one across Rq. Each switch sits at its Y end,
+* where the source stays at vcm whatever the signal. The OTAs' excess phase grows with the
+* cutoff and the branches lower OTA 2's feedback factor, so R2 falls to an eighth and Rq to
+* under a third, not the quarter and half of ideal OTAs. Both were tuned for a flat code 3
+* at 16.0 MHz, tt.
+Xr2fp v1p r2fp vss sky130_fd_pr__res_high_po_5p73 l=7.4 ; 0.49 kOhm, wide so the heads stay a small share
+Xr2fn v1n r2fn vss sky130_fd_pr__res_high_po_5p73 l=7.4
+Xs2fp r2fp range yp vss sky130_fd_pr__nfet_01v8_lvt w=200 l=0.15 ad=58 as=58 pd=400.58 ps=400.58 ; 7.7 Ohm at ss and -20 C, 1.8% of the branch at low res
+Xs2fn r2fn range yn vss sky130_fd_pr__nfet_01v8_lvt w=200 l=0.15 ad=58 as=58 pd=400.58 ps=400.58
+Xrqfp outn rqfp vss sky130_fd_pr__res_high_po_1p41 l=7.48 ; 2.0 kOhm, Q tuned with the OTAs
+Xrqfn outp rqfn vss sky130_fd_pr__res_high_po_1p41 l=7.48
+Xsqfp rqfp range yp vss sky130_fd_pr__nfet_01v8_lvt w=48 l=0.15 ad=13.92 as=13.92 pd=96.58 ps=96.58 ; 32 Ohm at ss and -20 C, 1.9% of the branch at low res
+Xsqfn rqfn range yn vss sky130_fd_pr__nfet_01v8_lvt w=48 l=0.15 ad=13.92 as=13.92 pd=96.58 ps=96.58
+
 * WIRE LOADS
 Cwinp inp vss 50f
 Cwinn inn vss 50f
@@ -38,4 +53,9 @@ Cwib ibias vss 20f
 Cwt0 trim0 vss 20f
 Cwt1 trim1 vss 20f
 Cwt2 trim2 vss 20f
+Cwrange range vss 20f
+Cwr2fp r2fp vss 20f
+Cwr2fn r2fn vss 20f
+Cwrqfp rqfp vss 20f
+Cwrqfn rqfn vss 20f
 .ends

@@ -111,6 +111,51 @@ def test_pick_sets_the_code(tmp_path):
     assert "picked = 2" in log
 
 
+def test_pick_for_the_16mhz_range(tmp_path):
+    from benches.common import pick_control
+    from test_trim import FALLING, write_response
+
+    for code, f0 in FALLING.items():
+        write_response(tmp_path / f"search_code{code}.txt", 2 * f0)
+    deck = tmp_path / "pick.sp"
+    deck.write_text("\n".join([
+        "* pick",
+        ".param code=0",
+        "Vcode set 0 {code}",
+        "Rcode set 0 1k",
+        ".control",
+        "set num_threads=1",
+        "op",
+        pick_control(16e6),
+        "op",
+        "echo picked = $&v(set)",
+        ".endc",
+        ".end",
+        "",
+    ]))
+    log = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True).stdout
+    assert "analysis_code = 2" in log
+    assert "picked = 2" in log
+
+
+# BENCH RANGE
+
+def test_bench_range():
+    from benches.common import bench_range
+
+    assert bench_range([]) == 8
+    assert bench_range(["--range", "16"]) == 16
+    assert bench_range(["--range", "8"]) == 8
+
+
+@pytest.mark.parametrize("argv", [["--range", "12"], ["--range"], ["--range", "sixteen"], ["16"]])
+def test_bench_range_refuses(argv):
+    from benches.common import bench_range
+
+    with pytest.raises(SystemExit):
+        bench_range(argv)
+
+
 def test_pick_fails_without_search(tmp_path):
     from benches.common import pick_control
 

@@ -123,3 +123,15 @@ def test_search_real_valued_file(tmp_path):
     (tmp_path / "search_code1.txt").write_text(" frequency           zdiff\n 1e6  2e3\n 2e6  1e3\n")
     with pytest.raises(SimulationError, match="complex"):
         search(tmp_path)
+
+
+def test_search_for_the_16mhz_range(tmp_path):
+    doubled = {code: 2 * f0 for code, f0 in FALLING.items()}
+    for code, f0 in doubled.items():
+        write_response(tmp_path / f"search_code{code}.txt", f0)
+    code, error, _ = search(tmp_path, target=16e6)
+    assert code == 2
+    assert error == pytest.approx(0.25, abs=0.05)
+
+    # the 8 MHz target on the same files lands at the slow end
+    assert search(tmp_path)[0] == 7

@@ -1,0 +1,33 @@
+import numpy as np
+
+from common import check_operating_point, fixture, main, run
+from meas.spice import SimulationError, read_table
+
+SETTLED = (1e-6, 2e-6)
+
+# Idle current from a transient, since a failed operating point would pass unseen.
+ANALYSIS = f"""
+save i(vdd)
+tran 1n {SETTLED[1]:g}
+let supply = -i(vdd)
+wrdata supply.txt supply
+"""
+
+
+def average(time, value, start, stop):
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise SimulationError(f"fewer than two points between {start:g} and {stop:g} s")
+    return float(np.trapezoid(value[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
+
+
+def measure(env):
+    check_operating_point(run(env, "power", fixture(code=3, source_ac=0, range_mhz=env["range_mhz"]), ANALYSIS))
+    table = read_table(env["dir"] / "supply.txt")
+    if "time" not in table or "supply" not in table:
+        raise SimulationError("supply.txt has no time or supply")
+    current = average(table["time"], table["supply"], *SETTLED)
+    return [("supply_mw", current * env["vdd"] * 1e3), ("supply_ma", current * 1e3)]
+
+
+main(measure)
