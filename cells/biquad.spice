@@ -30,11 +30,11 @@ Xrqn outp yn vss sky130_fd_pr__res_high_po_1p41 l=26.5
 * at 16.0 MHz, tt.
 Xr2fp v1p r2fp vss sky130_fd_pr__res_high_po_5p73 l=7.4 ; 0.49 kOhm, wide so the heads stay a small share
 Xr2fn v1n r2fn vss sky130_fd_pr__res_high_po_5p73 l=7.4
-Xs2fp r2fp range yp vss sky130_fd_pr__nfet_01v8_lvt w=200 l=0.15 ad=58 as=58 pd=400.58 ps=400.58 ; 7.7 Ohm at ss and -20 C, 1.8% of the branch at low res
+Xs2fp r2fp range yp vss sky130_fd_pr__nfet_01v8_lvt w=200 l=0.15 ad=58 as=58 pd=400.58 ps=400.58 ; 7.5 Ohm at ss and -20 C, 1.8% of the branch at low res
 Xs2fn r2fn range yn vss sky130_fd_pr__nfet_01v8_lvt w=200 l=0.15 ad=58 as=58 pd=400.58 ps=400.58
 Xrqfp outn rqfp vss sky130_fd_pr__res_high_po_1p41 l=7.48 ; 2.0 kOhm, Q tuned with the OTAs
 Xrqfn outp rqfn vss sky130_fd_pr__res_high_po_1p41 l=7.48
-Xsqfp rqfp range yp vss sky130_fd_pr__nfet_01v8_lvt w=48 l=0.15 ad=13.92 as=13.92 pd=96.58 ps=96.58 ; 32 Ohm at ss and -20 C, 1.9% of the branch at low res
+Xsqfp rqfp range yp vss sky130_fd_pr__nfet_01v8_lvt w=48 l=0.15 ad=13.92 as=13.92 pd=96.58 ps=96.58 ; 31 Ohm at ss and -20 C, 1.9% of the branch at low res
 Xsqfn rqfn range yn vss sky130_fd_pr__nfet_01v8_lvt w=48 l=0.15 ad=13.92 as=13.92 pd=96.58 ps=96.58
 
 * WIRE LOADS

@@ -92,3 +92,13 @@ The plan was reviewed before any circuit was drawn. The reviewers worked concret
      - low
      - Removed. The extraction brings the real bottom-plate and wire capacitance.
      - ``lvs`` in signoff/ota.toml.
+   * - B2
+     - One trim table and one Rq cannot serve both ranges. The OTAs' excess phase roughly doubles at 16 MHz, so branches scaled from the 8 MHz values by hand put every code about 9% high with peaking.
+     - high
+     - Both branches were swept in simulation with the extracted OTA until code 3 gave 16.0 MHz with no peaking at tt. The R2 branch ended at 0.49 kOhm and the Rq branch at 2.0 kOhm, so R2 falls to an eighth and Rq to under a third rather than a quarter and a half, because the branches also lower OTA 2's feedback factor. The 16 MHz range has its own trim table.
+     - ``cutoff_16`` at the four corners and with 20 seeds at tt, ``stability_16`` at codes 0 and 7; ``make crossings`` in both ranges, with the 16 MHz trim table at every crossing including ss at 85 C (doc/crossings.md).
+   * - B4
+     - Halving C2 for the 16 MHz range needs a switch that is closed with range at 0 V. An NMOS needs an inverted range signal, which the IP does not have, and an LVT PMOS with only vcm of gate drive is 1.4 MOhm (10/0.35 um, ss, -20 C).
+     - high
+     - C1 and C2 stay. Each range branch is an NMOS switch at the Y end, closed by range at vdd, so no pin needs an inverse.
+     - ``cutoff``, ``stability``, ``distortion`` and every other filter bench in both ranges at the four corners, ``stability_16`` for OTA 1's loop with its 0.43 kOhm load.

@@ -1,4 +1,4 @@
-"""Draws doc/response.png and doc/input_impedance.png from the runs of `signoff run signoff/biquad.toml`."""
+"""Draws doc/response.png, doc/response_16.png and doc/input_impedance.png from the runs of `signoff run signoff/biquad.toml`."""
 import sys
 from pathlib import Path
 
@@ -16,30 +16,31 @@ import numpy as np  # noqa: E402
 from common import read_response, read_table, search  # noqa: E402
 from meas.response import magnitude_db  # noqa: E402
 
-RUNS = ROOT / "build/signoff/biquad/spec/cutoff"
+RUNS = ROOT / "build/signoff/biquad/spec"
 MODEL_RUNS = ROOT / "build/signoff/biquad/spec/model"
 CORNERS = ("tt", "ss", "ff", "ss_low_passives")
 
 
-def response():
+def response(range_mhz, bench, picture):
+    runs = RUNS / bench
     figure, (codes_axis, corners_axis) = plt.subplots(1, 2, figsize=(9, 3.6), sharey=True)
 
     # EVERY CODE AT TT
     for code in range(8):
-        freq, response = read_response(RUNS / "tt" / f"search_code{code}.txt")
+        freq, response = read_response(runs / "tt" / f"search_code{code}.txt")
         codes_axis.semilogx(freq / 1e6, magnitude_db(response), label=f"code {code}", linewidth=1)
     codes_axis.set_title("tt, every trim code")
 
     # BEST CODE AT EACH CORNER
     for corner in CORNERS:
-        code, error, _ = search(RUNS / corner)
-        freq, response = read_response(RUNS / corner / f"search_code{code}.txt")
+        code, error, _ = search(runs / corner, target=range_mhz * 1e6)
+        freq, response = read_response(runs / corner / f"search_code{code}.txt")
         corners_axis.semilogx(freq / 1e6, magnitude_db(response),
                               label=f"{corner}, code {code} ({error:.1f}%)", linewidth=1)
     corners_axis.set_title("best code at each corner")
 
     for axis in (codes_axis, corners_axis):
-        axis.axvline(8, color="grey", linewidth=0.5)
+        axis.axvline(range_mhz, color="grey", linewidth=0.5)
         axis.set_xlim(0.1, 100)
         axis.set_ylim(40, 90)
         axis.set_xlabel("frequency (MHz)")
@@ -47,9 +48,9 @@ def response():
         axis.legend(fontsize=7)
     codes_axis.set_ylabel("transimpedance (dBOhm)")
 
-    figure.suptitle("Differential transimpedance, extracted OTA", fontsize=10)
+    figure.suptitle(f"Differential transimpedance, {range_mhz} MHz range, extracted OTA", fontsize=10)
     figure.tight_layout()
-    figure.savefig(ROOT / "doc/response.png", dpi=90)
+    figure.savefig(ROOT / "doc" / picture, dpi=90)
 
 
 def input_impedance():
@@ -72,5 +73,6 @@ def input_impedance():
 
 
 if __name__ == "__main__":
-    response()
+    response(8, "cutoff", "response.png")
+    response(16, "cutoff_16", "response_16.png")
     input_impedance()

@@ -14,6 +14,23 @@ The biquad is a fully differential Tow-Thomas loop. The transducer current enter
 
 C1, C2 and Rq were tuned at tt for a flat response with code 3 at 8.0 MHz. With the extracted OTA code 3 gives 8.03 MHz with 0.01 dB of peaking.
 
+## 16 MHz range
+
+The range pin at vdd closes two NMOS switches per side, each at the Y end of a resistor branch, where the switch's source stays at vcm whatever the signal. C1, C2 and Rfb are the same in both ranges, so the gain, OTA 1's feedback factor and the trim banks do not change.
+
+| Element, per side | Value | Device |
+|---|---|---|
+| R2 branch | 0.49 kOhm | res_high_po 5.73 x 7.4 um |
+| R2 branch switch | 7.5 Ohm at ss, -20 C | nfet_01v8_lvt 200/0.15 um |
+| Rq branch | 2.0 kOhm | res_high_po 1.41 x 7.48 um |
+| Rq branch switch | 31 Ohm at ss, -20 C | nfet_01v8_lvt 48/0.15 um |
+| R2 in the 16 MHz range | 0.43 kOhm | R2 and its branch in parallel |
+| Rq in the 16 MHz range | 1.53 kOhm | Rq and its branch in parallel |
+
+With ideal OTAs R2 would fall to a quarter and Rq to a half. Branches of that size gave 16.8 MHz with 1.0 dB of peaking at code 3, tt (doc/failures.md). The OTAs' excess phase doubles with the cutoff, and the low branch resistances also load Y, which lowers OTA 2's feedback factor and adds to its excess phase. A sweep of both branches on the extracted OTA found the flat cutoff rising only slowly as R2 falls, and code 3 reaches 16.0 MHz with 0.03 dB of peaking at an eighth of R2. The R2 branch is drawn 5.73 um wide so that its contact heads are a small share of its 0.49 kOhm.
+
+The switches were sized from their on-resistance with the gate at vdd and the source at 0.33 vdd (scratch testbench of the branches alone). At ss and -20 C they take 1.8% and 1.9% of their branches at low res, under the 2% budget. Open, the two switches add 0.17 pF to each Y node at tt (0.18 pF at ss), which lowers OTA 2's feedback factor in the 8 MHz range too and lifts its cutoff by 0.2% at tt. OTA 1 drives 0.43 kOhm into Y in the 16 MHz range. Its loop then crosses lower (about 65 MHz against 77 MHz at code 7, tt) and its phase margin rises.
+
 ## Trim ladder
 
 Each bank is Cfix plus 1, 2 and 4 units of 0.097 Cfix. The simulated -3 dB frequency of every code confirms the ladder at the four corners (MHz, the `cutoff` bench on the extracted OTA):
