@@ -12,7 +12,7 @@ from meas.response import at_frequency, f3db
 
 OSDI = ROOT / "build/model/biquad.osdi"
 SWEEP = "dec 100 100k 50meg"
-NOISE_HZ = (1e6, 8e6)
+LOW_NOISE_HZ = 1e6  # the high noise point is the range's own cutoff
 SOURCE_F = TRANSDUCER_F / 2  # differential
 
 # The first integrator's bank is rebuilt beside the filter and driven from an AC source,
@@ -23,25 +23,29 @@ Vprobe_bottom probe_bottom 0 dc {{0.33*vdd}}
 Xprobe probe_top probe_bottom trim0_drive trim1_drive trim2_drive vss capbank cfix={cfix}
 """
 
-ANALYSIS = f"""
-ac {SWEEP}
+ANALYSIS = """
+ac {sweep}
 let zdiff = v(outp) - v(outn)
 let zin = v(inp) - v(inn)
 let iprobe = i(vprobe)
 wrdata filter_ac.txt zdiff zin iprobe
-noise v(outp,outn) Iin lin 2 {NOISE_HZ[0]:g} {NOISE_HZ[1]:g}
+noise v(outp,outn) Iin lin 2 {low:g} {high:g}
 setplot previous
 wrdata filter_noise.txt inoise_spectrum
 """
 
-MODEL_ANALYSIS = f"""
-ac {SWEEP}
+MODEL_ANALYSIS = """
+ac {sweep}
 let zdiff = v(outp) - v(outn)
 wrdata model_ac.txt zdiff
-noise v(outp,outn) Iin lin 2 {NOISE_HZ[0]:g} {NOISE_HZ[1]:g}
+noise v(outp,outn) Iin lin 2 {low:g} {high:g}
 setplot previous
 wrdata model_noise.txt inoise_spectrum
 """
+
+
+def analysis(template, target):
+    return template.format(sweep=SWEEP, low=LOW_NOISE_HZ, high=target)
 
 
 def first_bank_cfix():
@@ -57,15 +61,16 @@ def noise_points(path):
     if "frequency" not in table or "inoise_spectrum" not in table:
         raise SimulationError(f"{path}: expected frequency and inoise_spectrum")
     points = list(zip(table["frequency"].real, table["inoise_spectrum"].real))
-    if len(points) != len(NOISE_HZ):
-        raise SimulationError(f"{path}: {len(points)} noise points, expected {len(NOISE_HZ)}")
+    if len(points) != 2:
+        raise SimulationError(f"{path}: {len(points)} noise points, expected 2")
     return [(float(frequency), float(density)) for frequency, density in points]
 
 
 def characterise(env):
     """Fit the transistor filter at its best code, and every code of the search."""
     body = fixture(range_mhz=env["range_mhz"]) + PROBE.format(cfix=first_bank_cfix())
-    log = run(env, "filter", body, search_control() + pick_control(env["target_hz"]) + ANALYSIS)
+    control = search_control() + pick_control(env["target_hz"]) + analysis(ANALYSIS, env["target_hz"])
+    log = run(env, "filter", body, control)
     code, _, _ = searched_code(env, log)
     if "Using KLU" in log:
         raise SimulationError("KLU gives wrong .noise results, so the sparse solver must be used")
@@ -82,7 +87,7 @@ def characterise(env):
     fit = fit_second_order(freq, response)
 
     # capacitance and input resistance at the low noise frequency
-    spot = NOISE_HZ[0]
+    spot = LOW_NOISE_HZ
     bank = at_frequency(freq, table["iprobe"].imag, spot) / (2 * math.pi * spot)
     first_capacitance = bank / 2  # differential
     rin = at_frequency(freq, table["zin"], spot) / 2
@@ -99,6 +104,8 @@ def characterise(env):
     return {
         "corner": env["corner"],
         "vdd": env["vdd"],
+        "range_mhz": env["range_mhz"],
+        "target_hz": env["target_hz"],
         "code": code,
         "f3db": f3db(freq, response),
         "fit": asdict(fit),
@@ -110,18 +117,31 @@ def characterise(env):
     }
 
 
+# The 16 MHz range has its own parameter set in the model, selected by the range pin.
+SUFFIX = {8: "", 16: "_16"}
+RANGE_LEVEL = {8: "0", 16: "{vdd}"}
+
+
 def model_card(params, fit=None, name="filter"):
-    """A .model line for the fitted parameters; fit replaces the best code's response fit."""
+    """A .model line with the fitted parameters of params' range; fit replaces the best code's response fit."""
+    if params.get("range_mhz") not in SUFFIX:
+        raise SimulationError(f"no model parameter set for range {params.get('range_mhz')!r}")
     fit, noise = fit or params["fit"], params["noise"]
-    return (f".model {name} biquad rt={fit['gain']:.9g} w0={2 * math.pi * fit['f0']:.9g} q={fit['q']:.9g}"
-            f" vcm={0.33 * params['vdd']:.6g} rin={params['rin']:.6g} cin={params['cin']:.6g}"
-            f" in={noise['current']:.6g} en={noise['voltage']:.6g}")
+    values = {"rt": fit["gain"], "w0": 2 * math.pi * fit["f0"], "q": fit["q"], "rin": params["rin"],
+              "cin": params["cin"], "in": noise["current"], "en": noise["voltage"]}
+    suffix = SUFFIX[params["range_mhz"]]
+    fitted = " ".join(f"{key}{suffix}={value:.9g}" for key, value in values.items())
+    return f".model {name} biquad vdd={params['vdd']:.6g} vcm={0.33 * params['vdd']:.6g} {fitted}"
 
 
 def model_filter(params, fit=None, suffix=""):
-    """One model instance with its own card, transducer and next-stage load."""
-    return [model_card(params, fit, name=f"filter{suffix}"), *surroundings(suffix=suffix),
-            f"Nfilter{suffix} inp{suffix} inn{suffix} outp{suffix} outn{suffix} filter{suffix}"]
+    """One model instance with its own card, range driver, transducer and next-stage load."""
+    s = suffix
+    level = RANGE_LEVEL[params["range_mhz"]]
+    return [model_card(params, fit, name=f"filter{s}"), *surroundings(suffix=s),
+            f"Vrange{s} range_drive{s} 0 dc {level}",
+            f"Rrange{s} range_drive{s} range{s} 1k",
+            f"Nfilter{s} inp{s} inn{s} outp{s} outn{s} range{s} filter{s}"]
 
 
 def run_model(env, name, params, filters, control):
@@ -129,11 +149,17 @@ def run_model(env, name, params, filters, control):
     if not OSDI.is_file():
         raise SimulationError(f"{OSDI.relative_to(ROOT)} is missing (make model)")
     body = "\n".join([f".param vdd={params['vdd']}", *filters])
-    return run(env, name, body, control, includes="", preload=[f"pre_osdi {OSDI}"])
+    log = run(env, name, body, control, includes="", preload=[f"pre_osdi {OSDI}"])
+
+    # ngspice warns about a parameter that the compiled model lacks and runs on with its default.
+    unknown = re.search(r"unrecognized parameter \((\w+)\)", log)
+    if unknown:
+        raise SimulationError(f"{OSDI.relative_to(ROOT)} has no parameter {unknown.group(1)} (make model)")
+    return log
 
 
 def simulate_model(env, params):
-    run_model(env, "model", params, model_filter(params), MODEL_ANALYSIS)
+    run_model(env, "model", params, model_filter(params), analysis(MODEL_ANALYSIS, params["target_hz"]))
     freq, response = read_response(env["dir"] / "model_ac.txt")
     return f3db(freq, response), noise_points(env["dir"] / "model_noise.txt")
 

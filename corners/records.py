@@ -1,4 +1,5 @@
 import argparse
+import functools
 import json
 import math
 import re
@@ -12,7 +13,7 @@ sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
 
 import numpy as np  # noqa: E402
 
-from common import run  # noqa: E402
+from common import RANGES, analysis_code, run  # noqa: E402
 from meas.response import at_frequency, f3db  # noqa: E402
 from meas.spice import SimulationError, read_table  # noqa: E402
 from meas.trim import CODES, best_code  # noqa: E402
@@ -21,7 +22,12 @@ from model import model_filter, run_model  # noqa: E402
 CONFIG = "signoff/biquad.toml"
 OUT = ROOT / "build/records"
 CORNERS = ("tt", "ss", "ff", "ss_low_passives")
-WORKERS = 4
+WORKERS = 2
+LIMIT_PCT = 6
+
+# Model and noise benches of each range
+MODEL_BENCH = {8: "model", 16: "model_16"}
+NOISE_BENCH = {8: "noise", 16: "noise_16"}
 
 # Steps of the kit's corner_factor, negative toward the low files
 SPREAD = tuple(step / 4 for step in range(-4, 5))
@@ -52,29 +58,44 @@ def bench_run(bench, corner):
     return out / "spec" / bench / corner
 
 
-def characterise_corner(corner):
-    run_folder = bench_run("model", corner)
+def characterise_corner(range_mhz, corner):
+    run_folder = bench_run(MODEL_BENCH[range_mhz], corner)
     params = json.loads((run_folder / "model_params.json").read_text())
+    if params.get("range_mhz") != range_mhz:
+        raise SimulationError(f"{run_folder}/model_params.json is not of the {range_mhz} MHz range")
     params["folder"] = str(run_folder)
     return params
 
 
-def characterise(corners=CORNERS):
+def characterise(range_mhz, corners=CORNERS):
     with ThreadPoolExecutor(WORKERS) as pool:
-        return dict(zip(corners, pool.map(characterise_corner, corners)))
+        return dict(zip(corners, pool.map(functools.partial(characterise_corner, range_mhz), corners)))
 
 
 # PASSIVES OVER THE KIT'S CONTINUOUS SPREAD
 
-def biquad_parts():
-    """Resistor lengths and bank cfix values of the filter, from cells/biquad.spice."""
-    text = (ROOT / "cells/biquad.spice").read_text()
+# Devices of the positive half, read from cells/biquad.spice. The range branches and
+# their switches are in parallel with R2 and Rq in the 16 MHz range.
+DEVICES = {"rfb": "Xrfbp", "r2": "Xr2p", "rq": "Xrqp",
+           "r2_branch": "Xr2fp", "r2_switch": "Xs2fp", "rq_branch": "Xrqfp", "rq_switch": "Xsqfp"}
+BANKS = {"c1": "Xc1p", "c2": "Xc2p"}
+RESISTORS = ("rfb", "r2", "rq")
+PASSIVE_VDD = 1.8
+
+
+def biquad_parts(text=None):
+    """Model and parameters of the filter's resistors and range switches, and the banks' cfix values."""
+    text = (ROOT / "cells/biquad.spice").read_text() if text is None else text
     parts = {}
-    for name, key, pattern in (("rfb", "Xrfbp", r"l=(\S+)"), ("r2", "Xr2p", r"l=(\S+)"), ("rq", "Xrqp", r"l=(\S+)"),
-                               ("c1", "Xc1p", r"cfix=(\S+)"), ("c2", "Xc2p", r"cfix=(\S+)")):
-        found = re.findall(rf"^{key}\s.*?\b{pattern}", text, re.M)
+    for name, key in DEVICES.items():
+        found = re.findall(rf"^{key}\s.*?\s(sky130_fd_pr__\S+)((?:[ \t]+\w+=[^\s;]+)+)", text, re.M)
         if len(found) != 1:
-            raise SimulationError(f"cells/biquad.spice has no single {key} with {pattern}")
+            raise SimulationError(f"cells/biquad.spice has no single {key} with a kit device and its sizes")
+        parts[name] = " ".join([found[0][0], *found[0][1].split()])
+    for name, key in BANKS.items():
+        found = re.findall(rf"^{key}\s.*?\bcfix=(\S+)", text, re.M)
+        if len(found) != 1:
+            raise SimulationError(f"cells/biquad.spice has no single {key} with a cfix")
         parts[name] = found[0]
     return parts
 
@@ -86,47 +107,97 @@ def passive_deck(header, side, temp, parts):
     if count != 2 or temps != 1:
         raise SimulationError("the tt header does not have the expected res, cap and temperature lines")
 
-    lines = [f".include {ROOT}/cells/capbank.spice", ".param vdd=1.8"]
-    for name in ("rfb", "r2", "rq"):
-        lines += [f"V{name} {name} 0 dc 1", f"X{name} {name} 0 0 sky130_fd_pr__res_high_po_1p41 l={parts[name]}"]
+    lines = [f".include {ROOT}/cells/capbank.spice", f".param vdd={PASSIVE_VDD:g}"]
+    for name in RESISTORS:
+        lines += [f"V{name} {name} 0 dc 1", f"X{name} {name} 0 0 {parts[name]}"]
+
+    # 16 MHz range networks
+    # Each is driven at vcm with the switch gate at vdd, as in the filter, so the
+    # switch's share comes from its own operating point.
+    vcm = 0.33 * PASSIVE_VDD
+    lines.append(f"Vrange range 0 dc {PASSIVE_VDD:g}")
+    for name in ("r2", "rq"):
+        network = f"{name}_16"
+        lines += [
+            f"V{network} {network} 0 dc {vcm:g} ac 1",
+            f"V{network}_y {network}_y 0 dc {vcm:g}",
+            f"X{network}_main {network} {network}_y 0 {parts[name]}",
+            f"X{network}_branch {network} {network}_mid 0 {parts[name + '_branch']}",
+            f"X{network}_switch {network}_mid range {network}_y 0 {parts[name + '_switch']}",
+        ]
+
     measures = []
-    for bank in ("c1", "c2"):
+    for bank in BANKS:
         for code in CODES:
             tag = f"{bank}_{code}"
-            bits = [f"{0.0 if not code >> bit & 1 else 1.8}" for bit in range(3)]
+            bits = [f"{0.0 if not code >> bit & 1 else PASSIVE_VDD}" for bit in range(3)]
             lines += [
-                f"V{tag} top_{tag} 0 dc 0.594 ac 1",
-                f"Vb{tag} bottom_{tag} 0 dc 0.594",
+                f"V{tag} top_{tag} 0 dc {vcm:g} ac 1",
+                f"Vb{tag} bottom_{tag} 0 dc {vcm:g}",
                 *[f"Vg{tag}_{bit} g{tag}_{bit} 0 dc {bits[bit]}" for bit in range(3)],
                 f"X{tag} top_{tag} bottom_{tag} g{tag}_0 g{tag}_1 g{tag}_2 0 capbank cfix={parts[bank]}",
             ]
             measures.append(tag)
 
     control = ["foreach step 0 0.25 0.5 0.75 1", "alterparam corner_factor = $step", "reset", "op"]
-    control += [f"let {name} = -1/i(v{name})" for name in ("rfb", "r2", "rq")]
+    control += [f"let {name} = -1/i(v{name})" for name in RESISTORS]
     control += ['echo "resistors $step $&rfb $&r2 $&rq"', "ac lin 1 1meg 1meg"]
+    control += [f"let {name}_16 = 1/real(-i(v{name}_16))" for name in ("r2", "rq")]
+    control.append('echo "range16 $step $&r2_16 $&rq_16"')
     for tag in measures:
         control += [f"let {tag} = -imag(i(v{tag}))/(2*pi*1e6)", f'echo "bank {tag} $step $&{tag}"']
     control.append("end")
     return text, "\n".join(lines), "\n".join(control)
 
 
+def read_passives(log, sign):
+    """Resistances of both ranges and bank capacitances from one passive run's log.
+
+    sign is -1 for a run on the low files and +1 for the high ones. Returns
+    {range: {step: {rfb, r2, rq}}} and {(step, bank, code): farads}.
+    """
+    def number(text):
+        try:
+            value = float(text)
+        except ValueError:
+            value = math.nan
+        if not (math.isfinite(value) and value > 0):
+            raise SimulationError(f"passive run gave {text}")
+        return value
+
+    ranged = {8: {}, 16: {}}
+    for step, *values in re.findall(r"^resistors (\S+) (\S+) (\S+) (\S+)$", log, re.M):
+        ranged[8][sign * float(step)] = dict(zip(RESISTORS, map(number, values)))
+    for step, r2, rq in re.findall(r"^range16 (\S+) (\S+) (\S+)$", log, re.M):
+        ranged[16][sign * float(step)] = {"r2": number(r2), "rq": number(rq)}
+    if set(ranged[8]) != set(ranged[16]):
+        raise SimulationError("the passive run printed the two ranges at different steps")
+    for step, values in ranged[16].items():
+        values["rfb"] = ranged[8][step]["rfb"]
+
+    banks = {}
+    for bank, code, step, value in re.findall(r"^bank (c\d)_(\d) (\S+) (\S+)$", log, re.M):
+        banks[(sign * float(step), bank, int(code))] = number(value)
+    return ranged, banks
+
+
+@functools.cache
 def passives(header):
-    """Resistances by (step, temperature) and bank capacitances by (step, bank, code)."""
+    """Resistances by range and (step, temperature), and bank capacitances by (step, bank, code)."""
     parts = biquad_parts()
-    resistors, banks = {}, {}
+    resistors, banks = {range_mhz: {} for range_mhz in RANGES}, {}
     for side, sign in (("low", -1), ("high", 1)):
         for temp in TEMPS:
             includes, body, control = passive_deck(header, side, temp, parts)
             log = run(folder("passives"), f"{side}_{temp}", body, control, includes=includes)
-            for step, *values in re.findall(r"^resistors (\S+) (\S+) (\S+) (\S+)$", log, re.M):
-                resistors[(sign * float(step), temp)] = dict(zip(("rfb", "r2", "rq"), map(float, values)))
+            ranged, found_banks = read_passives(log, sign)
+            for range_mhz in RANGES:
+                resistors[range_mhz].update({(step, temp): values for step, values in ranged[range_mhz].items()})
             if temp == 27:
-                for bank, code, step, value in re.findall(r"^bank (c\d)_(\d) (\S+) (\S+)$", log, re.M):
-                    banks[(sign * float(step), bank, int(code))] = float(value)
+                banks.update(found_banks)
     expected_r = {(step, temp) for step in SPREAD for temp in TEMPS}
-    expected_c = {(step, bank, code) for step in SPREAD for bank in ("c1", "c2") for code in CODES}
-    if set(resistors) != expected_r or set(banks) != expected_c:
+    expected_c = {(step, bank, code) for step in SPREAD for bank in BANKS for code in CODES}
+    if any(set(resistors[range_mhz]) != expected_r for range_mhz in RANGES) or set(banks) != expected_c:
         raise SimulationError("the passive runs did not print every step, temperature and code")
     return resistors, banks
 
@@ -153,7 +224,7 @@ def scaled(fit, resistors, banks, code, point, base=(0.0, 0.0, 27)):
 def model_cutoffs(params, cases, name):
     """-3 dB frequency of the model for each case, a dict of gain, f0 and q, in one ngspice run."""
     filters = [line for index, fit in enumerate(cases) for line in model_filter(params, fit, f"_{index}")]
-    control = ["ac dec 100 100k 40meg"]
+    control = ["ac dec 100 100k 100meg"]
     control += [f"let z_{index} = v(outp_{index}) - v(outn_{index})" for index in range(len(cases))]
     chunks = [range(start, min(start + 32, len(cases))) for start in range(0, len(cases), 32)]
     for number, chunk in enumerate(chunks):
@@ -167,7 +238,20 @@ def model_cutoffs(params, cases, name):
     return cutoffs
 
 
-def spread(params, resistors, banks, base_corner):
+def best_codes(cutoffs, points, target):
+    """Best code and its error in percent at each point, from {(point, code): -3 dB frequency}."""
+    return {point: best_code({code: cutoffs[(point, code)] for code in CODES}, target=target) for point in points}
+
+
+def worst(results, points=None):
+    """The point whose best-code error is largest, from {point: (code, error)}."""
+    points = list(results) if points is None else list(points)
+    if not points:
+        raise SimulationError("no points to take the worst of")
+    return max(points, key=lambda point: results[point][1])
+
+
+def spread(params, resistors, banks, base_corner, range_mhz):
     """Best code and its error at every point, with the base corner's fits moved there."""
     base = params[base_corner]
     points = [(res, cap, temp) for temp in TEMPS for res in SPREAD for cap in SPREAD]
@@ -176,73 +260,84 @@ def spread(params, resistors, banks, base_corner):
         keys = [(point, code) for point in points if point[2] == temp for code in CODES]
         cases = [scaled(base["codes"][str(code)], resistors, banks, code, point, CORNER_POINTS[base_corner])
                  for point, code in keys]
-        cutoffs.update(zip(keys, model_cutoffs(base, cases, f"{base_corner}_{temp}")))
-    results = {point: best_code({code: cutoffs[(point, code)] for code in CODES}) for point in points}
-    return cutoffs, results
+        cutoffs.update(zip(keys, model_cutoffs(base, cases, f"{range_mhz}_{base_corner}_{temp}")))
+    return cutoffs, best_codes(cutoffs, points, RANGES[range_mhz])
+
+
+def calibrate(range_mhz):
+    params = characterise(range_mhz)
+    header = (Path(params["tt"]["folder"]) / "header.spice").read_text()
+    resistors, banks = passives(header)
+    runs = {corner: spread(params, resistors[range_mhz], banks, corner, range_mhz) for corner in CORNERS}
+    return params, resistors[range_mhz], runs
+
+
+def each_range(record):
+    """record(range) for every range; a range that fails keeps its error in place of a result."""
+    outcomes = {}
+    for range_mhz in RANGES:
+        try:
+            outcomes[range_mhz] = record(range_mhz)
+        except SimulationError as error:
+            outcomes[range_mhz] = error
+    return outcomes
+
+
+def check_outcomes(outcomes):
+    failed = [f"{range_mhz} MHz range: {outcome}" for range_mhz, outcome in outcomes.items()
+              if isinstance(outcome, SimulationError)]
+    if failed:
+        raise SimulationError("; ".join(failed))
 
 
 def calibration():
-    params = characterise()
-    header = (Path(params["tt"]["folder"]) / "header.spice").read_text()
-    resistors, banks = passives(header)
-    runs = {corner: spread(params, resistors, banks, corner) for corner in CORNERS}
-    write_calibration(params, resistors, runs)
-    for corner, (_, results) in runs.items():
-        worst = max(results, key=lambda point: results[point][1])
-        print(f"{corner} transistors: worst best-code error {results[worst][1]:.2f}% at res step {worst[0]:+.2f}, "
-              f"cap step {worst[1]:+.2f}, {worst[2]} C")
+    outcomes = each_range(calibrate)
+    write_calibration(outcomes)
+    for range_mhz, outcome in outcomes.items():
+        if isinstance(outcome, SimulationError):
+            continue
+        for corner, (_, results) in outcome[2].items():
+            point = worst(results)
+            print(f"{range_mhz} MHz range, {corner} transistors: worst best-code error {results[point][1]:.2f}% "
+                  f"at res step {point[0]:+.2f}, cap step {point[1]:+.2f}, {point[2]} C")
+    check_outcomes(outcomes)
 
 
-def write_calibration(params, resistors, runs):
-    def worst_of(results, points=None):
-        points = points or list(results)
-        return max(points, key=lambda point: results[point][1])
+def overall_worst(runs):
+    """The base corner and point with the largest best-code error of all runs."""
+    corner = max(CORNERS, key=lambda name: runs[name][1][worst(runs[name][1])][1])
+    return corner, worst(runs[corner][1])
 
+
+def calibration_range(range_mhz, outcome):
+    lines = [f"## {range_mhz} MHz range", ""]
+    if isinstance(outcome, SimulationError):
+        return lines + [f"The run failed, so this range has no result: {outcome}", ""]
+
+    params, resistors, runs = outcome
+    target = RANGES[range_mhz]
     cutoffs, results = runs["tt"]
-    overall = max(CORNERS, key=lambda corner: runs[corner][1][worst_of(runs[corner][1])][1])
-    overall_point = worst_of(runs[overall][1])
-    lines = [
-        "# Trim calibration over the passive spread",
-        "",
-        "Generated by `make calibration` (corners/records.py). Do not edit by hand.",
-        "",
-        "The Verilog-A model (model/biquad.va) is run at every trim code with the gain, f0 and Q that the model "
-        "bench fits to each code of the transistor filter (extracted OTA) at a locked corner. Those fits are moved "
-        "over the kit's continuous res and cap spread and over temperature by the resistances and bank "
-        "capacitances that ngspice gives for the filter's own devices (res_high_po 1.41 um, the capbank cells) "
-        "at each step of the kit's corner factor, from low (-1) through typical (0) to high (+1). "
-        "The best code at each point is the one whose -3 dB frequency is nearest 8 MHz. "
-        f"The grid has {len(SPREAD)} res steps, {len(SPREAD)} cap steps and {len(TEMPS)} temperatures.",
-        "",
-        "Each run keeps the transistors, supply and OTA behaviour of the corner it was fitted at. "
-        "Moving a fit changes only the passives, so the OTAs' share of the response does not follow "
-        "the new time constants. The check against the transistor runs at the end shows the size of that.",
-        "",
-        f"Worst best-code error: **{runs[overall][1][overall_point][1]:.2f}%** (limit 6%), with {overall} "
-        f"transistors at res step {overall_point[0]:+.2f}, cap step {overall_point[1]:+.2f}, {overall_point[2]} C, "
-        f"code {runs[overall][1][overall_point][0]}.",
-        "",
-        "## Worst error for each transistor corner",
-        "",
-        "| Fitted at | Supply | Worst best-code error | At res, cap step, temperature | Code |",
-        "|---|---|---|---|---|",
-    ]
+    lines += ["### Worst error for each transistor corner", "",
+              "| Fitted at | Supply | Worst best-code error | At res, cap step, temperature | Code |",
+              "|---|---|---|---|---|"]
     for corner in CORNERS:
         corner_results = runs[corner][1]
-        point = worst_of(corner_results)
+        point = worst(corner_results)
         lines.append(f"| {corner} | {params[corner]['vdd']} V | {corner_results[point][1]:.2f}% "
                      f"| {point[0]:+.2f}, {point[1]:+.2f}, {point[2]} C | {corner_results[point][0]} |")
 
-    lines += ["", "## Worst error at each temperature, tt transistors", "",
-              "| Temperature | Rfb (kOhm), low to high res | Worst best-code error | At res, cap step | Code |",
-              "|---|---|---|---|---|"]
+    lines += ["", "### Worst error at each temperature, tt transistors", "",
+              "| Temperature | Rfb (kOhm), low to high res | R2 (kOhm), low to high res | Worst best-code error "
+              "| At res, cap step | Code |",
+              "|---|---|---|---|---|---|"]
     for temp in TEMPS:
-        point = worst_of(results, [point for point in results if point[2] == temp])
-        span = f"{resistors[(-1.0, temp)]['rfb'] / 1e3:.2f} to {resistors[(1.0, temp)]['rfb'] / 1e3:.2f}"
-        lines.append(f"| {temp} C | {span} | {results[point][1]:.2f}% | {point[0]:+.2f}, {point[1]:+.2f} "
-                     f"| {results[point][0]} |")
+        point = worst(results, [point for point in results if point[2] == temp])
+        spans = [f"{resistors[(-1.0, temp)][name] / 1e3:.3f} to {resistors[(1.0, temp)][name] / 1e3:.3f}"
+                 for name in ("rfb", "r2")]
+        lines.append(f"| {temp} C | {spans[0]} | {spans[1]} | {results[point][1]:.2f}% "
+                     f"| {point[0]:+.2f}, {point[1]:+.2f} | {results[point][0]} |")
 
-    lines += ["", "## Best code over the spread, tt transistors at 27 C", "",
+    lines += ["", "### Best code over the spread, tt transistors at 27 C", "",
               "Rows are res steps and columns cap steps. Each cell gives the best code and its error.", "",
               "| res \\ cap | " + " | ".join(f"{cap:+.2f}" for cap in SPREAD) + " |",
               "|---" * (len(SPREAD) + 1) + "|"]
@@ -250,10 +345,10 @@ def write_calibration(params, resistors, runs):
         cells = [f"{results[(res, cap, 27)][0]}, {results[(res, cap, 27)][1]:.1f}%" for cap in SPREAD]
         lines.append(f"| {res:+.2f} | " + " | ".join(cells) + " |")
 
-    lines += ["", "## Moved tt fit against the transistors at the locked corners", "",
+    lines += ["", "### Moved tt fit against the transistors at the locked corners", "",
               "The model's -3 dB frequency at each code, with the tt fit moved to the corner's passives and "
-              "temperature, against the transistor trim search of the model bench at that corner. The "
-              "difference is the corner's process and supply acting through the OTAs.", "",
+              f"temperature, against the transistor trim search of the {MODEL_BENCH[range_mhz]} bench at that "
+              "corner. The difference is the corner's process and supply acting through the OTAs.", "",
               "| Corner | Largest code error, moved tt fit against transistors | Best code, moved tt fit "
               "| Best code, transistors |",
               "|---|---|---|---|"]
@@ -261,23 +356,85 @@ def write_calibration(params, resistors, runs):
         measured = {int(code): fit["f3db"] for code, fit in params[corner]["codes"].items()}
         modelled = {code: cutoffs[(point, code)] for code in CODES}
         difference = max(abs(modelled[code] / measured[code] - 1) * 100 for code in CODES)
+        transistors = best_code(measured, target=target)
         lines.append(f"| {corner} | {difference:.2f}% | {results[point][0]} ({results[point][1]:.2f}%) "
-                     f"| {best_code(measured)[0]} ({best_code(measured)[1]:.2f}%) |")
-    lines += ["", f"Rfb at typical res and 27 C is {resistors[(0.0, 27)]['rfb'] / 1e3:.3f} kOhm.", ""]
+                     f"| {transistors[0]} ({transistors[1]:.2f}%) |")
+    typical = resistors[(0.0, 27)]
+    lines += ["", f"At typical res and 27 C, Rfb is {typical['rfb'] / 1e3:.3f} kOhm, R2 {typical['r2'] / 1e3:.3f} kOhm "
+              f"and Rq {typical['rq'] / 1e3:.3f} kOhm in this range.", ""]
+    return lines
+
+
+def write_calibration(outcomes):
+    parts = biquad_parts()
+
+    def device(name):
+        model, *sizes = parts[name].split()
+        drawn = [size for size in sizes if size.split("=")[0] in ("w", "l")]
+        return f"{model.removeprefix('sky130_fd_pr__')} ({', '.join(drawn)} um)"
+
+    lines = [
+        "# Trim calibration over the passive spread",
+        "",
+        "Generated by `make calibration` (corners/records.py). Do not edit by hand.",
+        "",
+        "The Verilog-A model (model/biquad.va) is run at every trim code with the gain, f0 and Q that the model "
+        "benches (model, model_16) fit to each code of the transistor filter (extracted OTA) at a locked corner, "
+        "in each range. Those fits are moved over the kit's continuous res and cap spread and over temperature "
+        "by the resistances and bank capacitances that ngspice gives for the filter's own devices at each step "
+        "of the kit's corner factor, from low (-1) through typical (0) to high (+1). "
+        "The best code at each point is the one whose -3 dB frequency is nearest the range's cutoff, 8 or 16 MHz. "
+        f"The grid has {len(SPREAD)} res steps, {len(SPREAD)} cap steps and {len(TEMPS)} temperatures.",
+        "",
+        f"In the 8 MHz range R2 is a single {device('r2')} and Rq a single {device('rq')}. In the 16 MHz range "
+        "each is measured as the network of the filter, that resistor in parallel with its range branch. The R2 "
+        f"branch is a {device('r2_branch')} in series with its switch, {device('r2_switch')}, and the Rq branch "
+        f"a {device('rq_branch')} in series with its switch, {device('rq_switch')}. Each network is driven at vcm "
+        f"({0.33 * PASSIVE_VDD:g} V) with the switch gate at {PASSIVE_VDD:g} V. These switches and those of the "
+        "banks are tt transistors at the grid's temperature.",
+        "",
+        "Each run keeps the transistors, supply and OTA behaviour of the corner it was fitted at. "
+        "Moving a fit changes only the passives, so the OTAs' share of the response does not follow "
+        "the new time constants. The check against the transistor runs at the end of each range shows "
+        "the size of that.",
+        "",
+        f"| Range | Worst best-code error | Limit {LIMIT_PCT}% | Transistors | At res, cap step, temperature | Code |",
+        "|---|---|---|---|---|---|",
+    ]
+    for range_mhz, outcome in outcomes.items():
+        if isinstance(outcome, SimulationError):
+            lines.append(f"| {range_mhz} MHz | run failed | not met | | | |")
+            continue
+        runs = outcome[2]
+        corner, point = overall_worst(runs)
+        code, error = runs[corner][1][point]
+        verdict = "met" if error <= LIMIT_PCT else "not met"
+        lines.append(f"| {range_mhz} MHz | {error:.2f}% | {verdict} | {corner} | {point[0]:+.2f}, {point[1]:+.2f}, "
+                     f"{point[2]} C | {code} |")
+    lines.append("")
+    for range_mhz, outcome in outcomes.items():
+        lines += calibration_range(range_mhz, outcome)
     (ROOT / "doc/calibration.md").write_text("\n".join(lines))
 
 
 # NOISE SPECTRUM
 
-def model_noise(params, corner):
+def model_noise(params, range_mhz, corner):
+    name = f"{range_mhz}_{corner}"
     control = [f"noise v(outp,outn) Iin {NOISE_SWEEP}", "setplot previous",
-               f"wrdata noise_{corner}.txt inoise_spectrum onoise_spectrum"]
-    run_model(folder("noise"), f"model_{corner}", params, model_filter(params), "\n".join(control))
-    return read_table(OUT / "noise" / f"noise_{corner}.txt")
+               f"wrdata noise_{name}.txt inoise_spectrum onoise_spectrum"]
+    run_model(folder("noise"), f"model_{name}", params, model_filter(params), "\n".join(control))
+    return read_table(OUT / "noise" / f"noise_{name}.txt")
 
 
-def transistor_noise(corner):
-    return read_table(bench_run("noise", corner) / "noise.txt")
+def transistor_noise(range_mhz, code, corner):
+    """The noise bench's spectrum at a corner, checked to be at the model bench's code."""
+    bench = NOISE_BENCH[range_mhz]
+    run_folder = bench_run(bench, corner)
+    used = analysis_code((run_folder / "noise.log").read_text(errors="replace"))
+    if used != code[corner]:
+        raise SimulationError(f"{bench} at {corner} ran at code {used}, the model bench at {code[corner]}")
+    return read_table(run_folder / "noise.txt")
 
 
 def rms(table):
@@ -287,49 +444,98 @@ def rms(table):
     return math.sqrt(float(np.sum((power[1:] + power[:-1]) / 2 * np.diff(freq[inside]))))
 
 
-def noise():
-    params = characterise()
-    with ThreadPoolExecutor(WORKERS) as pool:
-        measured = dict(zip(CORNERS, pool.map(transistor_noise, CORNERS)))
+def spots(range_mhz):
+    """Spot frequencies of the noise table: 1 MHz, half the cutoff, the cutoff and 2.5 times it."""
+    target = RANGES[range_mhz]
+    return (1e6, target / 2, target, 2.5 * target)
 
+
+def noise_range(range_mhz):
+    params = characterise(range_mhz)
+    codes = {corner: params[corner]["code"] for corner in CORNERS}
+    with ThreadPoolExecutor(WORKERS) as pool:
+        measured = dict(zip(CORNERS, pool.map(functools.partial(transistor_noise, range_mhz, codes), CORNERS)))
+    return {corner: (params[corner], model_noise(params[corner], range_mhz, corner), measured[corner])
+            for corner in CORNERS}
+
+
+def noise_table(range_mhz, outcome):
+    lines = [f"## {range_mhz} MHz range", ""]
+    if isinstance(outcome, SimulationError):
+        return lines + [f"The run failed, so this range has no result: {outcome}", ""]
+
+    frequencies = spots(range_mhz)
+    named = " / ".join(f"{frequency / 1e6:g}" for frequency in frequencies)
+    lines += [f"| Corner | Code | Input noise at {named} MHz, model (pA/rtHz) | Same, transistors "
+              "| Output noise, model (uV rms) | Output noise, transistors (uV rms) |",
+              "|---|---|---|---|---|---|"]
+
+    def densities(data):
+        return " / ".join(f"{at_frequency(data['frequency'].real, data['inoise_spectrum'].real, spot) * 1e12:.2f}"
+                          for spot in frequencies)
+
+    for corner, (params, modelled, measured) in outcome.items():
+        lines.append(f"| {corner} | {params['code']} | {densities(modelled)} | {densities(measured)} "
+                     f"| {rms(modelled) * 1e6:.0f} | {rms(measured) * 1e6:.0f} |")
+
+    def difference(spot):
+        return [100 * (at_frequency(measured["frequency"].real, measured["inoise_spectrum"].real, spot)
+                       / at_frequency(modelled["frequency"].real, modelled["inoise_spectrum"].real, spot) - 1)
+                for _, modelled, measured in outcome.values()]
+
+    in_band = max(abs(value) for spot in frequencies[:3] for value in difference(spot))
+    output = [100 * (rms(measured) / rms(modelled) - 1) for _, modelled, measured in outcome.values()]
+    lines += ["", f"Up to the cutoff the transistors' input noise is within {in_band:.1f}% of the model's. "
+              f"At {frequencies[3] / 1e6:g} MHz it is {percent_words(difference(frequencies[3]))} the model's, "
+              f"and their output noise over the band is {percent_words(output)} the model's."]
+    return lines + [""]
+
+
+def percent_words(values):
+    """Signed percentages as words, such as "2.1 to 4.0% above" or "1.0% below to 0.5% above"."""
+    low, high = min(values), max(values)
+    if low >= 0:
+        return f"{low:.1f} to {high:.1f}% above"
+    if high < 0:
+        return f"{-high:.1f} to {-low:.1f}% below"
+    return f"{-low:.1f}% below to {high:.1f}% above"
+
+
+def noise():
+    outcomes = each_range(noise_range)
     lines = [
         "# Output noise spectrum, 100 kHz to 100 MHz",
         "",
         "Generated by `make noise-spectrum` (corners/records.py). Do not edit by hand.",
         "",
         "The Verilog-A model runs .noise from 100 kHz to 100 MHz at 50 points a decade with the parameters "
-        "that the model bench fits at each corner (white input current and input voltage noise, fitted to "
-        "the transistor filter at 1 and 8 MHz). The transistor columns come from the noise bench at the same "
-        "corner (extracted OTA, 20 points a decade). Input noise is referred to the differential transducer "
-        "current, with the transducer's 10 pF per side on the inputs. Output noise is integrated over the whole band.",
+        "that the model bench of each range (model, model_16) fits at each corner. Its noise is a white input "
+        "current and an input voltage noise, fitted to the transistor filter at 1 MHz and at the range's cutoff, "
+        "8 or 16 MHz. The transistor columns come from the noise bench of the same range (noise, noise_16) at the "
+        "same corner and code (extracted OTA, 20 points a decade). Input noise is referred to the differential "
+        "transducer current, with the transducer's 10 pF per side on the inputs. Output noise is integrated over "
+        "the whole band.",
         "",
-        "| Corner | Code | Input noise at 1 / 4 / 8 / 20 MHz, model (pA/rtHz) | Same, transistors "
-        "| Output noise, model (uV rms) | Output noise, transistors (uV rms) |",
-        "|---|---|---|---|---|---|",
     ]
-    for corner in CORNERS:
-        table = model_noise(params[corner], corner)
-        spots = (1e6, 4e6, 8e6, 20e6)
-
-        def densities(data):
-            return " / ".join(f"{at_frequency(data['frequency'].real, data['inoise_spectrum'].real, spot) * 1e12:.2f}"
-                              for spot in spots)
-
-        lines.append(f"| {corner} | {params[corner]['code']} | {densities(table)} | {densities(measured[corner])} "
-                     f"| {rms(table) * 1e6:.0f} | {rms(measured[corner]) * 1e6:.0f} |")
-    lines += ["", "The model's input noise is white current plus voltage noise through the input node's admittance, "
-              "so it rises with frequency as the transistors' does. Above the cutoff the transistor input noise "
-              "rises faster, because the OTAs' loop gain falls there and the model has no OTAs.", ""]
+    for range_mhz, outcome in outcomes.items():
+        lines += noise_table(range_mhz, outcome)
+    lines += ["The model's input noise is white current plus voltage noise through the input node's admittance, "
+              "so it rises with frequency as the transistors' does. Above the cutoff the two part, because the "
+              "OTAs' loop gain falls there and the model has no OTAs.", ""]
     (ROOT / "doc/noise_spectrum.md").write_text("\n".join(lines))
-    print("\n".join(lines[-(len(CORNERS) + 4):-3]))
+    print("\n".join(lines[7:-2]))
+    check_outcomes(outcomes)
 
 
 def main():
+    global OUT
     parser = argparse.ArgumentParser()
     parser.add_argument("record", choices=("calibration", "noise"))
-    record = parser.parse_args().record
+    parser.add_argument("--out", type=Path, default=OUT, help="run folder, build/records unless given")
+    arguments = parser.parse_args()
+    OUT = arguments.out.resolve()
     try:
-        calibration() if record == "calibration" else noise()
+        calibration() if arguments.record == "calibration" else noise()
     except SimulationError as error:
         sys.exit(f"records: {error}")
 
