@@ -38,7 +38,7 @@ plots:
 	$(PYTHON) doc/plot_response.py
 	$(PYTHON) doc/plot_noise.py
 
-# Outside CI: the crossing corners and the overload case, no mismatch
+# Outside CI: the crossing corners and the overload case in both ranges, no mismatch
 crossings:
 	$(PYTHON) -m pytest -q tests/test_crossings.py
 	$(PYTHON) corners/crossings.py crossings
@@ -52,13 +52,13 @@ model:
 	@mkdir -p build/model
 	openvaf model/biquad.va -o build/model/biquad.osdi
 
-# Outside CI: records made with the model, its parameters from the model bench at each locked corner
+# Outside CI: records made with the model in both ranges, fitted by the model benches at each locked corner
 calibration: layout model
-	$(PYTHON) -m pytest -q tests/test_fit.py tests/test_trim.py tests/test_records.py
+	$(PYTHON) -m pytest -q tests/test_fit.py tests/test_trim.py tests/test_model.py tests/test_records.py
 	$(PYTHON) corners/records.py calibration
 
 noise-spectrum: layout model
-	$(PYTHON) -m pytest -q tests/test_fit.py tests/test_records.py
+	$(PYTHON) -m pytest -q tests/test_fit.py tests/test_model.py tests/test_records.py
 	$(PYTHON) corners/records.py noise
 
 # Magic draws the OTA from the kit's device generators

@@ -13,14 +13,19 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
 
 import overload  # noqa: E402
-from meas.settle import UNSETTLED_US  # noqa: E402
+from meas.settle import UNSETTLED_US, worst  # noqa: E402
+from meas.spice import SimulationError  # noqa: E402
+from meas.trim import CODES, best_code  # noqa: E402
 
 CONFIG = "corners/crossings.toml"
 LIMITS = "signoff/biquad.limits.toml"
+PROJECT = "signoff/biquad.toml"
 OUT = "build/crossings"
 WORKERS = 4  # other jobs share the 8 cores
 
 CROSSING_BENCHES = ("cutoff", "transimpedance", "stability", "startup", "noise", "distortion", "offset")
+OTA_ALONE = ("offset",)  # no range pin, so no 16 MHz twin
+RANGE_SUFFIX = {8: "", 16: "_16"}
 OVERLOAD_CORNERS = ("ss", "ff", "ss_low_passives")
 FIGURE = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
 
@@ -32,6 +37,24 @@ class Run:
     figures: dict = field(default_factory=dict)
     failure: str = ""
     seconds: float = 0.0
+
+
+@dataclass
+class Range:
+    mhz: int
+    benches: tuple
+    rows: list
+    source: str  # where the rows' bounds come from, for the page
+
+    @property
+    def suffix(self):
+        return RANGE_SUFFIX[self.mhz]
+
+
+def range_benches(mhz):
+    if mhz == 8:
+        return CROSSING_BENCHES
+    return tuple(bench + RANGE_SUFFIX[mhz] for bench in CROSSING_BENCHES if bench not in OTA_ALONE)
 
 
 # RUNS
@@ -102,7 +125,7 @@ def load(path):
 
 
 def judged_rows(limits, benches):
-    """Locked rows whose figure comes from one of the benches, one per figure and bounds."""
+    """Rows whose figure comes from one of the benches, one per figure and bounds."""
     rows, seen = [], set()
     for row in limits.get("spec", []):
         if "min" not in row and "max" not in row:
@@ -142,8 +165,8 @@ def corner_table(corners):
 
 # CROSSINGS
 
-def crossings_page(corners, rows, runs):
-    names = [corner["name"] for corner in corners]
+def results_table(names, rows, runs):
+    """Each row's value at each corner, with the missed limits and the absent figures."""
     table = ["| Row | Figure | Limit | " + " | ".join(names) + " |",
              "|---|---|---|" + "---|" * len(names)]
     failures, missed, judged, gating = [], [], 0, 0
@@ -164,13 +187,85 @@ def crossings_page(corners, rows, runs):
                     cells.append(f"{value:.5g} met")
                 else:
                     unit = f" {row['unit']}" if "unit" in row else ""
-                    missed.append(f"{row['name']} at {name}: {value:.5g}{unit} against {bounds(row)}")
+                    stretch = ", a stretch row that gates nothing" if row.get("stretch") else ""
+                    missed.append(f"{row['name']} at {name}: {value:.5g}{unit} against {bounds(row)}{stretch}")
                     gating += 0 if row.get("stretch") else 1
                     cells.append(f"**{value:.5g} missed**")
         label = f"{row['name']} (stretch)" if row.get("stretch") else row["name"]
         table.append(f"| {label} | {row['figure']} | {bounds(row)} | " + " | ".join(cells) + " |")
+    return table, failures, missed, judged, gating
+
+
+def trim_table(names, runs, bench, target_mhz):
+    """Every code's -3 dB frequency at each corner, the bench's pick in bold."""
+    table = ["| Corner | " + " | ".join(f"Code {code}" for code in CODES) + " | Best code | Error |",
+             "|---|" + "---|" * (len(CODES) + 2)]
+    failures = []
+    for name in names:
+        run = runs[(bench, name)]
+        if run.failure:
+            table.append(f"| {name} |" + " |" * len(CODES) + " | failed to run |")
+            continue
+        wanted = [f"f3db_code{code}_mhz" for code in CODES] + ["code", "error_pct"]
+        absent = [figure for figure in wanted if figure not in run.figures]
+        if absent:
+            failures.append(f"{bench} at {name} printed no {', '.join(absent)}.")
+            table.append(f"| {name} |" + " |" * len(CODES) + " | no figure |")
+            continue
+        frequencies = {code: run.figures[f"f3db_code{code}_mhz"] for code in CODES}
+        picked = run.figures["code"]
+        try:
+            nearest, _ = best_code(frequencies, target=target_mhz)
+        except SimulationError as error:
+            failures.append(f"{bench} at {name} printed no usable trim table: {error}")
+            table.append(f"| {name} |" + " |" * len(CODES) + " | no figure |")
+            continue
+        if picked != nearest:
+            failures.append(f"{bench} at {name} picked code {picked:g}, but code {nearest} is nearest "
+                            f"{target_mhz:g} MHz in its own trim table.")
+        cells = [f"**{frequencies[code]:.2f}**" if code == picked else f"{frequencies[code]:.2f}"
+                 for code in CODES]
+        table.append(f"| {name} | " + " | ".join(cells) + f" | {picked:g} | {run.figures['error_pct']:.2f}% |")
+    return table, failures
+
+
+def range_section(names, band, runs):
+    table, failures, missed, judged, gating = results_table(names, band.rows, runs)
+    trim, trim_failures = trim_table(names, runs, "cutoff" + band.suffix, band.mhz)
+    failures += trim_failures
+    covered = {row["figure"].split(".")[0] for row in band.rows}
+    failures += [f"No row in {band.source} judges the {bench} bench." for bench in band.benches
+                 if bench not in covered]
+    lines = [
+        f"## {band.mhz} MHz range",
+        "",
+        f"Each value is judged against the bounds of its row in {band.source}. "
+        f"{len(missed)} of {judged} values missed their limit.",
+        "",
+        *table,
+        "",
+        f"The trim table below gives each code's -3 dB frequency in MHz from the cutoff{band.suffix} runs. "
+        f"The code that the bench picked, the one nearest {band.mhz} MHz, is in bold, and the error is "
+        f"its distance from {band.mhz} MHz.",
+        "",
+        *trim,
+        "",
+    ]
+    return lines, failures, missed, gating
+
+
+def crossings_page(corners, bands, runs):
+    names = [corner["name"] for corner in corners]
+    sections, failures, missed, gating = [], [], [], 0
+    for band in bands:
+        lines, band_failures, band_missed, band_gating = range_section(names, band, runs)
+        sections += lines
+        failures += band_failures
+        missed += band_missed
+        gating += band_gating
     failures = [f"{run.bench} at {run.corner} failed to run: {run.failure}"
                 for run in runs.values() if run.failure] + failures
+    twins = ", ".join(bench for band in bands if band.mhz == 16 for bench in band.benches)
 
     lines = [
         "This file is generated by `make crossings` (corners/crossings.py) and is rewritten on every run.",
@@ -180,60 +275,98 @@ def crossings_page(corners, rows, runs):
         "The locked corners move supply, temperature and passives together with the transistors. "
         "The specification's ranges (1.62 to 1.98 V, -20 to 85 C, every process and passive corner) "
         "also allow the crossings below. The cutoff, transimpedance, stability, startup, noise, "
-        "distortion and offset benches are run once at each of them on the extracted OTA, with the "
-        "capacitor banks, bias and resistors from their schematics and no mismatch, by `signoff sim corners/crossings.toml BENCH --corner NAME --samples 0`. "
+        "distortion and offset benches are run once at each of them in the 8 MHz range (range pin at 0 V), "
+        f"and their twins {twins} in the 16 MHz range (range pin at vdd). The offset bench holds the OTA "
+        "alone, so it has no twin. Every run is on the extracted OTA, with the capacitor banks, bias and "
+        "resistors from their schematics and no mismatch, by "
+        "`signoff sim corners/crossings.toml BENCH --corner NAME --samples 0`. "
         "The configuration is kept out of signoff/, so CI does not run these corners.",
         "",
         *corner_table(corners),
         "",
-        "## Results",
+        *sections,
+        "## Notes",
         "",
-        "Each value is judged against the bounds of its row in the locked limits. "
-        f"{len(missed)} of {judged} values missed their limit, and {len(failures)} runs or figures failed.",
-        "",
-        *table,
-        "",
-        "Note that offset_mismatch bounds the mean plus and minus three sigma over 20 mismatch "
+        "The offset_mismatch row bounds the mean plus and minus three sigma over 20 mismatch "
         "samples at tt. Without mismatch the bench gives the systematic offset alone, which is "
         "shown against the same bounds. A stretch row gates nothing, and a start-up time of "
         f"{UNSETTLED_US:g} us means the filter never settled within its record.",
         "",
-        *(["The values that missed their limit are:", "", *(f"- {entry}" for entry in missed), ""]
-          if missed else []),
         "## Failures",
         "",
     ]
-    lines += [f"- {failure}" for failure in failures] or ["Every bench ran and printed every figure."]
-    return "\n".join(lines) + "\n", gating + len(failures)
+    if failures:
+        lines += ["These runs or figures failed:", "", *(f"- {entry}" for entry in failures), ""]
+    if missed:
+        lines += ["These values missed their limit:", "", *(f"- {entry}" for entry in missed), ""]
+    if not failures and not missed:
+        lines += ["Every bench ran, printed every figure and met every limit.", ""]
+    return "\n".join(lines).rstrip("\n") + "\n", gating + len(failures)
 
 
 # OVERLOAD
 
-def overload_page(corners, runs):
+OVERLOAD_BENCHES = {mhz: "overload" + suffix for mhz, suffix in RANGE_SUFFIX.items()}
+OVERLOAD_FIGURES = ("recover_us", "settle_before_us", "burst_peak_diff_v")
+
+
+def overload_table(corners, runs, bench):
+    """Recovery at each corner, the runs that failed, the corners that never recovered and the slowest."""
     table = ["| Corner | Transistors | Supply | Temperature | Resistors and capacitors "
              "| Recovery | Settled before the burst | Peak differential output | Result |",
              "|---|---|---|---|---|---|---|---|---|"]
-    failures, unrecovered = [], 0
+    failures, unrecovered, recoveries = [], [], {}
     for corner in corners:
-        run = runs[("overload", corner["name"])]
-        described = (f"| {corner['name']} | {corner['process']} | {corner['vdd']} V | "
+        name = corner["name"]
+        run = runs[(bench, name)]
+        described = (f"| {name} | {corner['process']} | {corner['vdd']} V | "
                      f"{corner['temp']} C | {passives(corner)} |")
-        absent = [name for name in ("recover_us", "settle_before_us", "burst_peak_diff_v")
-                  if name not in run.figures]
+        absent = [figure for figure in OVERLOAD_FIGURES if figure not in run.figures]
         if run.failure or absent:
             reason = run.failure or f"printed no {', '.join(absent)}"
-            failures.append(f"overload at {corner['name']} failed to run: {reason}")
+            failures.append(f"{bench} at {name} failed to run: {reason}")
             table.append(described + " | | | | failed to run |")
             continue
         recover = run.figures["recover_us"]
         before = run.figures["settle_before_us"]
-        if recover >= UNSETTLED_US or before >= UNSETTLED_US:
-            unrecovered += 1
-            result = "**never recovered**" if recover >= UNSETTLED_US else "**not settled before the burst**"
+        recoveries[name] = recover
+        if recover >= UNSETTLED_US:
+            unrecovered.append(f"{bench} at {name} never recovered from the burst.")
+            result = "**never recovered**"
+        elif before >= UNSETTLED_US:
+            unrecovered.append(f"{bench} at {name} had not settled before the burst.")
+            result = "**not settled before the burst**"
         else:
             result = "recovered"
         table.append(described + f" {recover:.4g} us | {before:.4g} us | "
                      f"{run.figures['burst_peak_diff_v']:.3g} V | {result} |")
+    slowest = worst(recoveries) if recoveries else None
+    return table, failures, unrecovered, slowest
+
+
+def overload_page(corners, runs, ranges=(8, 16)):
+    sections, failures, unrecovered = [], [], []
+    for mhz in ranges:
+        bench = OVERLOAD_BENCHES[mhz]
+        table, band_failures, band_unrecovered, slowest = overload_table(corners, runs, bench)
+        failures += band_failures
+        unrecovered += band_unrecovered
+        if slowest is None:
+            summary = "No corner printed a recovery time."
+        elif slowest[1] >= UNSETTLED_US:
+            summary = f"The filter never recovered at {slowest[0]}."
+        else:
+            summary = f"The slowest recovery is {slowest[1]:.4g} us, at {slowest[0]}."
+        sections += [
+            f"## {mhz} MHz range",
+            "",
+            f"The {bench} bench sets the range pin to {'0 V' if mhz == 8 else 'vdd'}. {summary} "
+            f"{len(band_unrecovered)} of {len(corners)} corners never recovered or were not settled "
+            f"before the burst, and {len(band_failures)} runs failed.",
+            "",
+            *table,
+            "",
+        ]
 
     lines = [
         "This file is generated by `make overload` (corners/crossings.py) and is rewritten on every run.",
@@ -251,24 +384,21 @@ def overload_page(corners, runs):
         f"{overload.RECORD * 1e6:g} us record. "
         f"A filter that has not recovered by then reads {UNSETTLED_US:g} us.",
         "",
-        "The bench (benches/overload.py) runs on the extracted OTA without mismatch, by `signoff sim "
-        "corners/crossings.toml overload --corner NAME --samples 0`, at the locked corners "
+        "The bench (benches/overload.py) runs in both ranges on the extracted OTA, with the capacitor "
+        "banks, bias and resistors from their schematics and no mismatch, by `signoff sim "
+        "corners/crossings.toml BENCH --corner NAME --samples 0` with BENCH "
+        f"{' or '.join(OVERLOAD_BENCHES[mhz] for mhz in ranges)}. It runs at the locked corners "
         f"{', '.join(OVERLOAD_CORNERS)} and at every crossing corner of doc/crossings.md. "
-        "The specification has no row for overload recovery, so the table gives the times and marks "
-        "a filter that never recovered. It is kept out of signoff/, so CI does not run it.",
+        "The specification has no row for overload recovery, so the tables give the times and mark "
+        "a filter that never recovered. The configuration is kept out of signoff/, so CI does not run it.",
         "",
-        "## Results",
-        "",
-        f"{unrecovered} of {len(corners)} corners never recovered or were not settled before the burst, "
-        f"and {len(failures)} runs failed.",
-        "",
-        *table,
-        "",
+        *sections,
         "## Failures",
         "",
     ]
-    lines += [f"- {failure}" for failure in failures] or ["Every run printed its figures."]
-    return "\n".join(lines) + "\n", unrecovered + len(failures)
+    entries = failures + unrecovered
+    lines += [f"- {entry}" for entry in entries] or ["Every run printed its figures, and the filter recovered everywhere."]
+    return "\n".join(lines) + "\n", len(entries)
 
 
 # MAIN
@@ -284,12 +414,16 @@ def main():
     started = time.monotonic()
 
     if target == "crossings":
-        rows = judged_rows(limits, CROSSING_BENCHES)
-        runs = simulate_all(CROSSING_BENCHES, [corner["name"] for corner in crossings])
-        page, faults = crossings_page(crossings, rows, runs)
+        sources = ((8, limits, "the locked limits"),
+                   (16, load(PROJECT), f"{PROJECT}, where the project's own rows carry the specification's limits"))
+        bands = [Range(mhz, range_benches(mhz), judged_rows(rows, range_benches(mhz)), source)
+                 for mhz, rows, source in sources]
+        benches = [bench for band in bands for bench in band.benches]
+        runs = simulate_all(benches, [corner["name"] for corner in crossings])
+        page, faults = crossings_page(crossings, bands, runs)
     else:
         corners = [locked[name] for name in OVERLOAD_CORNERS] + crossings
-        runs = simulate_all(["overload"], [corner["name"] for corner in corners])
+        runs = simulate_all(OVERLOAD_BENCHES.values(), [corner["name"] for corner in corners])
         page, faults = overload_page(corners, runs)
 
     document = ROOT / "doc" / f"{target}.md"
