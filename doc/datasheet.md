@@ -1,6 +1,6 @@
 # Receive anti-alias biquad, datasheet
 
-The biquad is the receive anti-alias front end of one ultrasound channel on SKY130. It takes the transducer's differential current straight into the first integrator's virtual ground and gives a differential voltage with 20 kOhm (86 dBOhm) of passband transimpedance and a second-order Butterworth response at 8 MHz. A 3-bit pin trims both integrator capacitors together, so the cutoff can be set within 6% of 8 MHz over the kit's whole RC spread. The circuit runs from 1.62 to 1.98 V over -20 to 85 C.
+The biquad is the receive anti-alias front end of one ultrasound channel on SKY130. It takes the transducer's differential current straight into the first integrator's virtual ground and gives a differential voltage with 20 kOhm (86 dBOhm) of passband transimpedance and a second-order Butterworth response at 8 MHz. With the range pin at vdd the same filter has its cutoff at 16 MHz. A 3-bit pin trims both integrator capacitors together, so the cutoff can be set within 6% of 8 or 16 MHz over the kit's whole RC spread. The circuit runs from 1.62 to 1.98 V over -20 to 85 C.
 
 Every figure below names its source:
 
@@ -26,14 +26,14 @@ Unless another run is named, figures come from `signoff run signoff/biquad.toml`
                |
             [bias] --- vcm = 0.33 vdd, 10 uA to each OTA
                |
-  transducer   |   C1 bank, 4.4 pF + 3-bit        C2 bank, 1.5 pF + 3-bit, || Rq 6.4k
-  10 pF/side   v   +-----||-----+                 +-----||------+
- inp/inn ---> X± --[ OTA 1 ]--> v1± ---R2 3.4k---> Y± --[ OTA 2 ]--> outp/outn ---> next stage
-               ^                                                        |
-               +------------------- Rfb 10.0k (per side) ---------------+
+  transducer   |   C1 bank, 4.4 pF + 3-bit         C2 bank, 1.5 pF + 3-bit, || Rq 6.4k
+  10 pF/side   v   +-----||-----+                  +-----||------+   (|| 2.0k at range = vdd)
+ inp/inn ---> X± --[ OTA 1 ]--> v1± ---R2 3.4k----> Y± --[ OTA 2 ]--> outp/outn ---> next stage
+               ^                  (|| 0.49k at range = vdd)               |
+               +------------------- Rfb 10.0k (per side) -----------------+
 ```
 
-Every element is per side. C1 runs from v1- to X+, R2 from v1+ to Y+, C2 and Rq from outn to Y+ and Rfb from outn to X+, with the mirror image on the other half. The loop's third inversion is this crossing of wires. Both OTAs are the same drawn cell, a two-stage Miller design with current-reuse feed-forward, a resistive common-mode sense with a differential-pair error amplifier, and an anti-latch path. doc/design_notes.md gives the sizes and the reasons for them.
+Every element is per side. C1 runs from v1- to X+, R2 from v1+ to Y+, C2 and Rq from outn to Y+ and Rfb from outn to X+, with the mirror image on the other half. The loop's third inversion is this crossing of wires. In the 16 MHz range a 0.49 kOhm branch lies across each R2 and a 2.0 kOhm branch across each Rq, each closed by an NMOS switch at its Y end. Both OTAs are the same drawn cell, a two-stage Miller design with current-reuse feed-forward, a resistive common-mode sense with a differential-pair error amplifier, and an anti-latch path. doc/design_notes.md gives the sizes and the reasons for them.
 
 ## Pins
 
@@ -41,7 +41,8 @@ Every element is per side. C1 runs from v1- to X+, R2 from v1+ to Y+, C2 and Rq 
 |---|---|---|---|
 | inp, inn | input | held at vcm, 0.33 vdd | transducer current, differential; positive current into inp raises outp - outn |
 | outp, outn | output | common mode 0.33 vdd | 0.2 V peak per side at 20 uA peak input; the benches load each side with 10 kOhm to vcm and 1 pF |
-| trim2, trim1, trim0 | input | 0 V or vdd | trim code 4 trim2 + 2 trim1 + trim0, static |
+| trim2, trim1, trim0 | input | 0 V or vdd | trim code 4 trim2 + 2 trim1 + trim0, static, same meaning in both ranges |
+| range | input | 0 V or vdd | 0 V gives the 8 MHz range, vdd the 16 MHz range, static; 0.39 pF of switch gates at 0 V and 0.73 pF at vdd (tt, schematic) |
 | ibias | input | diode-connected NMOS | 20 uA flowing into the pin |
 | vdd | supply | 1.62 to 1.98 V | |
 | vss | supply | 0 V | substrate and every bottom plate |
@@ -63,44 +64,98 @@ Each bank is a fixed MIM capacitor plus binary units of 0.097 of it, switched on
 
 | Code | C1 bank (pF) | C2 bank (pF) | -3 dB at tt (MHz) | at ss | at ff | at ss_low_passives |
 |---|---|---|---|---|---|---|
-| 0 | 4.632 | 1.535 | 10.75 | 8.45 | 14.13 | 15.10 |
-| 1 | 5.034 | 1.668 | 9.66 | **7.61** | 12.69 | 13.58 |
-| 2 | 5.436 | 1.801 | 8.77 | 6.92 | 11.50 | 12.33 |
-| 3 | 5.838 | 1.934 | **8.03** | 6.34 | 10.51 | 11.27 |
-| 4 | 6.240 | 2.067 | 7.40 | 5.85 | 9.66 | 10.38 |
-| 5 | 6.642 | 2.200 | 6.86 | 5.43 | 8.95 | 9.61 |
-| 6 | 7.044 | 2.333 | 6.40 | 5.07 | 8.33 | 8.95 |
-| 7 | 7.446 | 2.466 | 5.99 | 4.76 | **7.79** | **8.37** |
+| 0 | 4.632 | 1.535 | 10.79 | 8.48 | 14.20 | 15.19 |
+| 1 | 5.034 | 1.668 | 9.70 | **7.63** | 12.74 | 13.65 |
+| 2 | 5.436 | 1.801 | 8.80 | 6.94 | 11.54 | 12.38 |
+| 3 | 5.838 | 1.934 | **8.05** | 6.35 | 10.54 | 11.31 |
+| 4 | 6.240 | 2.067 | 7.41 | 5.86 | 9.69 | 10.41 |
+| 5 | 6.642 | 2.200 | 6.88 | 5.44 | 8.97 | 9.64 |
+| 6 | 7.044 | 2.333 | 6.41 | 5.08 | 8.35 | 8.97 |
+| 7 | 7.446 | 2.466 | 6.00 | 4.76 | **7.80** | **8.39** |
 
-The best code at each corner is in bold. A trim search in every bench picks the code whose -3 dB frequency is nearest 8 MHz, and every figure below was taken at that code unless it says otherwise. The code is a static setting.
+The best code at each corner is in bold. A trim search in every bench picks the code whose -3 dB frequency is nearest the range's cutoff, and every figure below was taken at that code unless it says otherwise. The code is a static setting.
 
-Over the kit's continuous spread the worst best-code error is 5.35% (model, `make calibration`, doc/calibration.md). That run moves the transistor fits of each locked corner over 9 res steps, 9 cap steps and 5 temperatures from -20 to 85 C. The worst point is tt transistors at high cap, res 3/4 of the way to high, 85 C, at code 1. The same run shows that moving the tt fit to another corner's passives misses the transistor -3 dB by up to 4.1% at ss_low_passives, because the OTAs' share of the response follows the process and supply. For that reason the table of each transistor corner is given separately there.
+The 16 MHz range has its own trim table, from the `cutoff_16` bench (extracted). The banks are the same, so the steps are nearly the same ratios, but the OTAs take a larger share of the response and the best codes differ.
 
-## Results at the CI corners
+| Code | -3 dB at tt (MHz) | at ss | at ff | at ss_low_passives |
+|---|---|---|---|---|
+| 0 | 20.87 | **16.62** | 25.98 | 27.29 |
+| 1 | 19.09 | 15.04 | 24.12 | 25.42 |
+| 2 | 17.47 | 13.65 | 22.36 | 23.65 |
+| 3 | **16.01** | 12.45 | 20.73 | 22.01 |
+| 4 | 14.72 | 11.40 | 19.23 | 20.48 |
+| 5 | 13.58 | 10.50 | 17.86 | 19.08 |
+| 6 | 12.58 | 9.71 | 16.62 | 17.79 |
+| 7 | 11.68 | 9.02 | **15.49** | **16.64** |
+
+At ss the 16 MHz range needs code 0 and at ff and ss_low_passives code 7, so the ends of the trim are in use at three of the four corners. At the nine crossings of doc/crossings.md the best 16 MHz code is 0 or 7 at seven of them and the worst error is 3.07% (ff_high_passives_cold, code 0).
+
+Over the kit's continuous spread the worst best-code error is 5.38% in the 8 MHz range and 4.78% in the 16 MHz range (model, `make calibration`, doc/calibration.md). That run moves the transistor fits of each locked corner over 9 res steps, 9 cap steps and 5 temperatures from -20 to 85 C in each range. The worst 8 MHz point is ff transistors at high res and cap, 85 C, at code 0, and the worst 16 MHz point is ss transistors at high cap, res 3/4 of the way to high, 27 C, also at code 0. The same run shows that moving the tt fit to another corner's passives misses the transistor -3 dB by up to 4.3% (8 MHz) and 5.1% (16 MHz) at ss_low_passives, because the OTAs' share of the response follows the process and supply. For that reason the table of each transistor corner is given separately there.
+
+## Results at the CI corners, 8 MHz range
 
 | Row of the specification | Limit | tt | ss | ff | ss_low_passives | Source |
 |---|---|---|---|---|---|---|
 | Trim code used | | 3 | 1 | 7 | 7 | extracted |
-| Cutoff error at the best code | at most 6% | 0.36% | 4.84% | 2.65% | 4.66% | extracted, `cutoff` |
+| Cutoff error at the best code | at most 6% | 0.59% | 4.60% | 2.47% | 4.88% | extracted, `cutoff` |
 | Passband peaking | under 1 dB | 0.01 dB | 0.02 dB | 0.00 dB | 0.00 dB | extracted, `cutoff` |
 | Passband transimpedance, untrimmed (code 3) | 84 to 88 dBOhm | 86.01 | 86.88 | 84.97 | 84.37 | extracted, `transimpedance` |
-| Phase margin, OTA 1 loop, worst code | at least 55 deg | 63.8 | 67.1 | 61.9 | 65.5 | extracted, `stability` |
-| Phase margin, OTA 2 loop, worst code | at least 55 deg | 73.3 | 80.6 | 67.4 | 74.0 | extracted, `stability` |
-| Phase margin, OTA 1 CMFB, worst code | at least 45 deg | 53.9 | 55.5 | 52.3 | 50.9 | extracted, `stability` |
-| Phase margin, OTA 2 CMFB, worst code | at least 45 deg | 58.8 | 58.5 | 57.8 | 54.7 | extracted, `stability` |
-| Start-up, worst of three cases | at most 5 us | 0.41 us | 0.56 us | 0.38 us | 0.50 us | extracted, `startup` |
+| Phase margin, OTA 1 loop, worst code | at least 55 deg | 63.2 | 66.5 | 61.3 | 64.9 | extracted, `stability` |
+| Phase margin, OTA 2 loop, worst code | at least 55 deg | 72.8 | 79.8 | 67.2 | 73.4 | extracted, `stability` |
+| Phase margin, OTA 1 CMFB, worst code | at least 45 deg | 53.7 | 55.3 | 52.0 | 50.6 | extracted, `stability` |
+| Phase margin, OTA 2 CMFB, worst code | at least 45 deg | 58.7 | 58.6 | 57.7 | 54.6 | extracted, `stability` |
+| Start-up, worst of three cases | at most 5 us | 0.41 us | 0.55 us | 0.38 us | 0.49 us | extracted, `startup` |
 | HD3, 1 MHz, 20 uA peak | at most -55 dBc | -87.9 | -85.1 | -88.2 | -88.5 | extracted, `distortion` |
 | HD3, stretch | at most -65 dBc | met | met | met | met | extracted, `distortion` |
 | Large-signal transimpedance at 1 MHz | 84 to 88 dBOhm | 86.01 | 86.89 | 84.97 | 84.37 | extracted, `distortion` |
 | Input noise at 1 MHz | at most 3.5 pA/rtHz | 1.14 | 1.00 | 1.34 | 1.15 | extracted, `noise` |
 | Supply power | at most 8 mW, tt | 3.90 mW | | | | extracted, `power` |
-| 32 MHz tone against 1 MHz tone | at least 20 dB, tt | 24.2 dB | | | | extracted, `function` |
-| Model cutoff against transistors | at most 3% | 0.06% | 0.03% | 0.10% | 0.07% | model against extracted, `model` |
-| Cutoff error in mismatch, 20 seeds | at most 6%, tt | 1.35% worst | | | | extracted, `cutoff` |
+| 32 MHz tone against 1 MHz tone | at least 20 dB, tt | 24.1 dB | | | | extracted, `function` |
+| Model cutoff against transistors | at most 3% | 0.06% | 0.04% | 0.10% | 0.07% | model against extracted, `model` |
+| Cutoff error in mismatch, 20 seeds | at most 6%, tt | 1.59% worst | | | | extracted, `cutoff` |
 | OTA offset, mean plus and minus 3 sigma, 20 seeds | within 5 mV, tt | -3.64 to 3.84 mV | | | | extracted, `offset` in `signoff run signoff/ota.toml` |
 | Saturation margin of OTA tails and pairs (project row) | at least 50 mV | 268 mV | 73 mV | 172 mV | 73 mV | extracted, `operating` |
 
-The stability figures are the lower of codes 0 and 7, with the transducer attached. Start-up is the worst of a 1 us supply ramp, a 100 us ramp and a start from every node at vdd. The thinnest margins are the OTA 1 CMFB at ss_low_passives (50.9 deg against 45) and the cutoff error at ss (4.84% against 6%), where code 1 sits near the middle of two steps.
+The stability figures are the lower of codes 0 and 7, with the transducer attached. Start-up is the worst of a 1 us supply ramp, a 100 us ramp and a start from every node at vdd. The thinnest margins are the OTA 1 CMFB at ss_low_passives (50.6 deg against 45) and the cutoff error at ss_low_passives (4.88% against 6%), where code 7 is the top of the trim.
+
+Since the range branches were added, their open switches load each Y node with 0.17 pF (tt, schematic). That lowers OTA 2's feedback factor a little and raises every 8 MHz code by about 0.2%, so the cutoff error at tt went from 0.36% to 0.59% and at ss_low_passives from 4.66% to 4.88%. Every 8 MHz row is still met.
+
+## Results at the CI corners, 16 MHz range
+
+These are the project's own rows (signoff/biquad.toml), run by the same benches with `--range 16` and held to the specification's limits.
+
+| Row | Limit | tt | ss | ff | ss_low_passives | Source |
+|---|---|---|---|---|---|---|
+| Trim code used | | 3 | 0 | 7 | 7 | extracted |
+| Cutoff error at the best code | at most 6% of 16 MHz | 0.08% | 3.89% | 3.22% | 3.97% | extracted, `cutoff_16` |
+| Passband peaking | under 1 dB | 0.03 dB | 0.20 dB | 0.00 dB | 0.00 dB | extracted, `cutoff_16` |
+| Passband transimpedance, untrimmed (code 3) | 84 to 88 dBOhm | 85.99 | 86.87 | 84.94 | 84.36 | extracted, `transimpedance_16` |
+| Phase margin, OTA 1 loop, worse of codes 0 and 7 | at least 55 deg | 74.7 | 75.9 | 75.9 | 78.3 | extracted, `stability_16` |
+| Phase margin, OTA 2 loop, worse of codes 0 and 7 | at least 55 deg | 93.3 | 98.6 | 88.9 | 95.0 | extracted, `stability_16` |
+| Phase margin, OTA 1 CMFB | at least 45 deg | 54.0 | 54.7 | 53.2 | 51.1 | extracted, `stability_16` |
+| Phase margin, OTA 2 CMFB | at least 45 deg | 60.6 | 60.8 | 59.9 | 57.3 | extracted, `stability_16` |
+| Start-up, worst of three cases | at most 5 us | 0.38 us | 0.53 us | 0.36 us | 0.48 us | extracted, `startup_16` |
+| HD3, 1 MHz, 20 uA peak | at most -55 dBc | -72.0 | -70.8 | -71.8 | -71.5 | extracted, `distortion_16` |
+| HD3, stretch | at most -65 dBc | met | met | met | met | extracted, `distortion_16` |
+| Large-signal transimpedance at 1 MHz | 84 to 88 dBOhm | 85.99 | 86.88 | 84.94 | 84.36 | extracted, `distortion_16` |
+| Input noise at 1 MHz | at most 3.5 pA/rtHz | 1.11 | 0.96 | 1.31 | 1.13 | extracted, `noise_16` |
+| Supply power | at most 8 mW, tt | 3.90 mW | | | | extracted, `power_16` |
+| 64 MHz tone against 1 MHz tone | at least 20 dB, tt | 24.5 dB | | | | extracted, `function_16` |
+| Model cutoff against transistors | at most 3% | 0.24% | 0.13% | 0.46% | 0.28% | model against extracted, `model_16` |
+| Cutoff error in mismatch, 20 seeds | at most 6%, tt | 1.45% worst | | | | extracted, `cutoff_16` |
+| Saturation margin of OTA tails and pairs | at least 50 mV | 268 mV | 73 mV | 172 mV | 73 mV | extracted, `operating_16` |
+
+HD3 is 14 to 17 dB worse than in the 8 MHz range but at least 5.8 dB inside the stretch limit. OTA 1 drives 0.43 kOhm into Y in this range, and at 20 uA peak each of its outputs swings 58 mV and carries 130 uA peak through R2 and its branch, about a third of its 380 uA output bias (extracted, a scratch rerun of the `distortion_16` deck at tt with v1 and Y saved). The lower load and the lower feedback factor of OTA 2 bring both differential loops' crossings down (OTA 1 from 77 to 65 MHz, OTA 2 from 132 to 96 MHz at code 7, tt), so their phase margins rise. Input noise at 1 MHz falls a little because R2's and Rq's share is scaled by w C1 R2.
+
+## Why R2 and Rq carry the range
+
+With ideal OTAs w0^2 = 1/(Rfb R2 C1 C2) and Q = w0 Rq C2. Any pair of changes that doubles w0 at the same Q would do on paper. We switch R2 and Rq and keep the capacitors, for three reasons:
+
+- Rfb sets the transimpedance, so it stays.
+- Halving C1 would lower OTA 1's feedback factor from about 0.35 to 0.21 at code 3, with the transducer's 10 pF on X, and its loop crossing by the same 40%, from 60 to 77 MHz over the codes to about 36 to 46 MHz (hand, from the `stability` figures), under three times a 16 MHz cutoff.
+- Halving either capacitor needs a switch that is closed with the range pin at 0 V. An NMOS switch then needs an inverted range signal, which the IP does not have, since it has no logic. An LVT PMOS switch with its gate at 0 V has only vcm of gate drive on a virtual ground. At 10/0.35 um it is 1.4 MOhm at ss and -20 C (32 kOhm with its n-well on the source), against 154 Ohm for a 10/0.15 um LVT NMOS with vdd on its gate (scratch testbench of one device).
+
+A resistor branch needs only an NMOS switch closed by range at vdd. Placed at the Y end, the switch's source sits at vcm whatever the signal, so its on-resistance does not move with the signal, and it is 1.8 to 1.9% of its branch at ss and -20 C. The price is the switches' capacitance on Y in both ranges and a larger share of OTA 1's output current in the 16 MHz range.
 
 ## Verilog-A model
 
@@ -109,29 +164,33 @@ model/biquad.va holds the filter as two integrator states written with `ddt()`:
 - dv1/dt = w0 (rt iin - v2)
 - dv2/dt = w0 (v1 - v2 / q)
 
-Its ports are inp, inn, outp and outn. Each input is a virtual ground of resistance rin at vcm, loaded by the feedback conductance 1/rt and the first integrator's capacitance cin. The noise is a white input current (in) plus an input voltage noise (en) in series with the virtual ground. The voltage noise drives current through every admittance on the input node, the transducer's 10 pF per side included, so the model's input noise rises with frequency as the transistors' does. A white current alone would read about 5 times (14 dB) low at 8 MHz.
+Its ports are inp, inn, outp, outn and range. Each input is a virtual ground of resistance rin at vcm, loaded by the feedback conductance 1/rt and the first integrator's capacitance cin. The noise is a white input current (in) plus an input voltage noise (en) in series with the virtual ground. The voltage noise drives current through every admittance on the input node, the transducer's 10 pF per side included, so the model's input noise rises with frequency as the transistors' does. A white current alone would read about 5 times (14 dB) low at 8 MHz.
 
-The parameters are rt, w0 (given below as f0 = w0 / 2 pi), q, rin, cin, in and en. The `model` bench fits them at each corner and compares the model with the transistors at the same trim code. Gain, f0 and Q come from a fit to the magnitude between 0.3 and 1.5 f0 (meas/fit.py), never from the phase, which the OTA loops move. in and en come from the transistor .noise at 1 and 8 MHz. `make model` compiles the model with OpenVAF into build/model/, and the bench loads it with `pre_osdi`.
+The model holds one set of parameters for each range, rt, w0 (given below as f0 = w0 / 2 pi), q, rin, cin, in and en for 8 MHz and the same names with the suffix _16 for 16 MHz. A voltage on the range pin above half of the parameter vdd selects the 16 MHz set. The `model` and `model_16` benches fit their own range's set at each corner and compare the model with the transistors at the same trim code. Gain, f0 and Q come from a fit to the magnitude between 0.3 and 1.5 f0 (meas/fit.py), never from the phase, which the OTA loops move. in and en come from the transistor .noise at 1 MHz and at the range's cutoff, 8 or 16 MHz. `make model` compiles the model with OpenVAF into build/model/, and the benches load it with `pre_osdi`.
 
-| Corner | Code | rt (dBOhm) | f0 (MHz) | Q | rin (Ohm) | cin (pF) | in (pA/rtHz) | en (nV/rtHz) | -3 dB, transistors | -3 dB, model | Error |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 3 | 86.01 | 7.864 | 0.722 | 27.1 | 2.92 | 0.88 | 10.2 | 8.031 MHz | 8.026 MHz | 0.06% |
-| ss | 1 | 86.88 | 7.363 | 0.732 | 31.3 | 2.83 | 0.78 | 9.2 | 7.612 MHz | 7.609 MHz | 0.03% |
-| ff | 7 | 84.98 | 7.827 | 0.703 | 25.3 | 3.28 | 0.99 | 11.8 | 7.791 MHz | 7.783 MHz | 0.10% |
-| ss_low_passives | 7 | 84.38 | 8.342 | 0.710 | 21.2 | 3.28 | 0.87 | 9.5 | 8.373 MHz | 8.368 MHz | 0.07% |
+| Range | Corner | Code | rt (dBOhm) | f0 (MHz) | Q | rin (Ohm) | cin (pF) | in (pA/rtHz) | en (nV/rtHz) | -3 dB, transistors | -3 dB, model | Error |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| 8 MHz | tt | 3 | 86.01 | 7.881 | 0.722 | 27.1 | 2.92 | 0.88 | 10.2 | 8.050 MHz | 8.045 MHz | 0.06% |
+| 8 MHz | ss | 1 | 86.88 | 7.380 | 0.732 | 31.4 | 2.83 | 0.78 | 9.2 | 7.632 MHz | 7.630 MHz | 0.04% |
+| 8 MHz | ff | 7 | 84.98 | 7.840 | 0.704 | 25.3 | 3.28 | 0.99 | 11.8 | 7.806 MHz | 7.798 MHz | 0.10% |
+| 8 MHz | ss_low_passives | 7 | 84.38 | 8.359 | 0.710 | 21.2 | 3.28 | 0.87 | 9.5 | 8.392 MHz | 8.386 MHz | 0.07% |
+| 16 MHz | tt | 3 | 86.00 | 15.423 | 0.735 | 36.4 | 2.92 | 0.93 | 8.6 | 16.017 MHz | 15.978 MHz | 0.24% |
+| 16 MHz | ss | 0 | 86.87 | 14.943 | 0.798 | 35.6 | 2.60 | 0.82 | 7.6 | 16.620 MHz | 16.598 MHz | 0.13% |
+| 16 MHz | ff | 7 | 84.97 | 15.875 | 0.689 | 42.5 | 3.28 | 1.06 | 10.0 | 15.492 MHz | 15.421 MHz | 0.46% |
+| 16 MHz | ss_low_passives | 7 | 84.38 | 16.513 | 0.711 | 31.4 | 3.28 | 0.93 | 8.0 | 16.633 MHz | 16.587 MHz | 0.28% |
 
-The fitted parameters are those of the extracted runs, the model column is a model run. The fit's residual over its band is at most 0.003 dB, and the model's input noise matches the transistors' at both fit frequencies to better than 0.001%. The model has no supply, clipping, slew or common-mode behaviour, so it serves small-signal records only.
+The fitted parameters are those of the extracted runs, the model columns are model runs. The fit's residual over its band is at most 0.003 dB in the 8 MHz range and 0.007 dB in the 16 MHz range, where the response is less purely second order. The model's input noise matches the transistors' at both fit frequencies to better than 0.001%. The model has no supply, clipping, slew or common-mode behaviour, so it serves small-signal records only.
 
 ## Records outside CI
 
 | Record | Make target | Result | Source |
 |---|---|---|---|
-| Crossings (9 corners of process, supply, temperature and passives) | `make crossings` | every locked row met, 117 values (doc/crossings.md) | extracted |
-| Overload, 200 uA peak for 1 us, 12 corners | `make overload` | recovers within 0.23 to 0.56 us everywhere (doc/overload.md) | extracted |
-| Trim calibration over the continuous RC spread | `make calibration` | worst best-code error 5.35% (doc/calibration.md) | model, fitted to extracted runs |
-| Output noise, 100 kHz to 100 MHz | `make noise-spectrum` | 237 uV rms at tt from the model against 255 uV rms from the transistors (doc/noise_spectrum.md) | model and extracted |
+| Crossings (9 corners of process, supply, temperature and passives) | `make crossings` | every row met in both ranges, 117 values at 8 MHz and 108 at 16 MHz, with the 16 MHz trim table at each crossing (doc/crossings.md) | extracted |
+| Overload, 200 uA peak for 1 us at code 3, 12 corners | `make overload` | recovers within 0.23 to 0.57 us (8 MHz) and 0.44 to 0.81 us (16 MHz) everywhere (doc/overload.md) | extracted |
+| Trim calibration over the continuous RC spread | `make calibration` | worst best-code error 5.38% (8 MHz) and 4.78% (16 MHz) (doc/calibration.md) | model, fitted to extracted runs |
+| Output noise, 100 kHz to 100 MHz | `make noise-spectrum` | at tt 238 uV rms from the model against 258 uV rms from the transistors (8 MHz), 520 against 519 uV rms (16 MHz) (doc/noise_spectrum.md) | model and extracted |
 
-The crossing and overload records were made with the circuit of this release. The model's output noise is 6 to 10% below the transistors' over the whole band. Above the cutoff the transistor filter's input noise rises faster than the model's, because the OTAs' loop gain falls there and the model has no OTAs. In band, up to 8 MHz, the two agree within 1%.
+The crossing and overload records were made with the circuit of this release. In the 8 MHz range the model's output noise is 7 to 11% below the transistors' over the whole band, because above the cutoff the transistor filter's input noise rises faster than the model's. In the 16 MHz range the two agree within 1.3% over the band, and at 40 MHz the transistors' input noise is 3 to 5% below the model's. Up to the cutoff they agree within 0.5% (8 MHz) and 1.6% (16 MHz). The overload bench holds code 3 in both ranges, which at 16 MHz puts the cutoff anywhere from 12.4 to 22.0 MHz over the locked corners.
 
 ## Changes from the transmitter baseband
 
@@ -147,11 +206,11 @@ The circuit follows the Tow-Thomas active-RC low-pass of the transmitter baseban
 
 ## Mismatch
 
-The `cutoff` bench runs 20 fixed seeds at tt with the trim search in each. The worst cutoff error is 1.35% (sample 16), against 0.36% without mismatch (extracted). The `offset` bench of `signoff run signoff/ota.toml` runs the drawn OTA alone with its CMFB. Its input offset is -3.64 to 3.84 mV as mean plus and minus 3 sigma over 20 seeds (extracted), inside the 5 mV limit but above the 3.5 mV design target.
+The `cutoff` and `cutoff_16` benches run 20 fixed seeds at tt with the trim search in each. The worst cutoff error is 1.59% at 8 MHz (sample 16) and 1.45% at 16 MHz (sample 11), against 0.59% and 0.08% without mismatch (extracted). The `offset` bench of `signoff run signoff/ota.toml` runs the drawn OTA alone with its CMFB. Its input offset is -3.64 to 3.84 mV as mean plus and minus 3 sigma over 20 seeds (extracted), inside the 5 mV limit but above the 3.5 mV design target.
 
 ## Area
 
-The drawn OTA is 119.4 by 119.1 um, 14,215 um^2 (extracted layout, `signoff run signoff/ota.toml`), so the two OTAs take 28,430 um^2. The banks, resistors and bias cell are not drawn. Their MIM plates at code 7 hold 19.8 pF, about 9,900 um^2 at 2 fF/um^2 (hand, from the schematic values), and the res_high_po resistors about 400 um^2 of body (hand).
+The drawn OTA is 119.4 by 119.1 um, 14,215 um^2 (extracted layout, `signoff run signoff/ota.toml`), so the two OTAs take 28,430 um^2. The banks, resistors and bias cell are not drawn. Their MIM plates at code 7 hold 19.8 pF, about 9,900 um^2 at 2 fF/um^2 (hand, from the schematic values), and the res_high_po resistors about 500 um^2 of body with the range branches (hand). The four range switches take about 500 um of gate width at 0.15 um.
 
 ![OTA layout](ota_layout.png)
 
@@ -159,9 +218,13 @@ The layout picture is drawn by `make layout-plot` (doc/plot_layout.py) from buil
 
 ## Plots
 
-![Differential transimpedance](response.png)
+![Differential transimpedance, 8 MHz range](response.png)
 
-Response at every trim code at tt, and at the best code at each corner (extracted, `cutoff` bench of the CI run). Drawn by `make plots` (doc/plot_response.py).
+Response at every trim code at tt, and at the best code at each corner, 8 MHz range (extracted, `cutoff` bench of the CI run). Drawn by `make plots` (doc/plot_response.py).
+
+![Differential transimpedance, 16 MHz range](response_16.png)
+
+The same for the 16 MHz range (extracted, `cutoff_16` bench of the CI run).
 
 ![Input impedance](input_impedance.png)
 
@@ -169,13 +232,14 @@ Differential input impedance from 1 to 50 MHz at the best code (extracted, `mode
 
 ![Input-referred noise](noise.png)
 
-Input-referred noise from 100 kHz to 100 MHz at the best code, with 10 pF per side on the inputs (extracted, `noise` bench, and model, both from `make noise-spectrum`). Drawn by `make plots` (doc/plot_noise.py).
+Input-referred noise from 100 kHz to 100 MHz at the best code in both ranges, with 10 pF per side on the inputs (extracted, `noise` and `noise_16` benches, and model, all from `make noise-spectrum`). Drawn by `make plots` (doc/plot_noise.py).
 
 ## Not run
 
-- The capacitor banks, resistors and bias cell have no layout. Their wiring and the banks' bottom plates are estimates in the schematics.
+- The capacitor banks, resistors, range switches and bias cell have no layout. Their wiring and the banks' bottom plates are estimates in the schematics, and the switches' junctions are those of single-finger devices.
 - Extraction is capacitance only. Wire resistance in the OTA is not simulated.
-- Mismatch runs only at tt, with 20 seeds. There is no mismatch run of the trim ladder at the other corners.
+- Mismatch runs only at tt, with 20 seeds in each range. There is no mismatch run of the trim ladders at the other corners.
 - No row covers supply rejection, common-mode rejection or group delay, and none was run.
 - The model has no large-signal behaviour, so the overload and start-up records are transistor runs only.
-- The 16 MHz range that the specification mentions for later is not designed.
+- The range pin is static. Switching it under signal was not simulated, and the overload record holds code 3 in both ranges rather than each corner's best code.
+- The range switches in the calibration record's passive runs are tt devices at every corner, which the record states.

@@ -25,11 +25,11 @@ The range pin at vdd closes two NMOS switches per side, each at the Y end of a r
 | Rq branch | 2.0 kOhm | res_high_po 1.41 x 7.48 um |
 | Rq branch switch | 31 Ohm at ss, -20 C | nfet_01v8_lvt 48/0.15 um |
 | R2 in the 16 MHz range | 0.43 kOhm | R2 and its branch in parallel |
-| Rq in the 16 MHz range | 1.53 kOhm | Rq and its branch in parallel |
+| Rq in the 16 MHz range | 1.54 kOhm | Rq and its branch in parallel |
 
 With ideal OTAs R2 would fall to a quarter and Rq to a half. Branches of that size gave 16.8 MHz with 1.0 dB of peaking at code 3, tt (doc/failures.md). The OTAs' excess phase doubles with the cutoff, and the low branch resistances also load Y, which lowers OTA 2's feedback factor and adds to its excess phase. A sweep of both branches on the extracted OTA found the flat cutoff rising only slowly as R2 falls, and code 3 reaches 16.0 MHz with 0.03 dB of peaking at an eighth of R2. The R2 branch is drawn 5.73 um wide so that its contact heads are a small share of its 0.49 kOhm.
 
-The switches were sized from their on-resistance with the gate at vdd and the source at 0.33 vdd (scratch testbench of the branches alone). At ss and -20 C they take 1.8% and 1.9% of their branches at low res, under the 2% budget. Open, the two switches add 0.17 pF to each Y node at tt (0.18 pF at ss), which lowers OTA 2's feedback factor in the 8 MHz range too and lifts its cutoff by 0.2% at tt. OTA 1 drives 0.43 kOhm into Y in the 16 MHz range. Its loop then crosses lower (about 65 MHz against 77 MHz at code 7, tt) and its phase margin rises.
+The switches were sized from their on-resistance with the gate at vdd and the source at 0.33 vdd (scratch testbench of the branches alone). At ss and -20 C they take 1.8% and 1.9% of their branches at low res, under the 2% budget. Open, the two switches add 0.17 pF to each Y node at tt (0.18 pF at ss), which lowers OTA 2's feedback factor in the 8 MHz range too and lifts its cutoff by 0.2% at tt. OTA 1 drives 0.43 kOhm into Y in the 16 MHz range. Its loop then crosses lower (about 65 MHz against 77 MHz at code 7, tt) and its phase margin rises. At 20 uA peak and tt, v1 swings 58 mV per side around 0.592 V and Y moves by 1.5 mV, so 130 uA peak flows from each OTA 1 output into R2 and its branch, a third of its 380 uA output bias (a rerun of the `distortion_16` deck with v1 and Y saved). In the 8 MHz range the same output current is about 31 uA (hand, from R2 over Rq). We take that fourfold current to be the main reason HD3 falls from -88 to -72 dBc between the ranges, though no run separated it from the other causes.
 
 ## Trim ladder
 
@@ -37,16 +37,16 @@ Each bank is Cfix plus 1, 2 and 4 units of 0.097 Cfix. The simulated -3 dB frequ
 
 | Code | tt | ss | ff | ss_low_passives |
 |---|---|---|---|---|
-| 0 | 10.75 | 8.45 | 14.13 | 15.10 |
-| 1 | 9.66 | **7.61** | 12.69 | 13.58 |
-| 2 | 8.77 | 6.92 | 11.50 | 12.33 |
-| 3 | **8.03** | 6.34 | 10.51 | 11.27 |
-| 4 | 7.40 | 5.85 | 9.66 | 10.38 |
-| 5 | 6.86 | 5.43 | 8.95 | 9.61 |
-| 6 | 6.40 | 5.07 | 8.33 | 8.95 |
-| 7 | 5.99 | 4.76 | **7.79** | **8.37** |
+| 0 | 10.79 | 8.48 | 14.20 | 15.19 |
+| 1 | 9.70 | **7.63** | 12.74 | 13.65 |
+| 2 | 8.80 | 6.94 | 11.54 | 12.38 |
+| 3 | **8.05** | 6.35 | 10.54 | 11.31 |
+| 4 | 7.41 | 5.86 | 9.69 | 10.41 |
+| 5 | 6.88 | 5.44 | 8.97 | 9.64 |
+| 6 | 6.41 | 5.08 | 8.35 | 8.97 |
+| 7 | 6.00 | 4.76 | **7.80** | **8.39** |
 
-The best codes are 3, 1, 7 and 7. The step between codes is 9 to 11% of frequency, because the OTAs lift the top codes slightly more than the capacitance ratio alone. At ss the best code leaves 4.8%, and at ss_low_passives the top code leaves 4.7%, so the slow corners have 1.2% of margin to the 6% limit. At the crossings (doc/crossings.md) the worst best-code error is 3.3%.
+The best codes are 3, 1, 7 and 7. The step between codes is 9 to 11% of frequency, because the OTAs lift the top codes slightly more than the capacitance ratio alone. At ss the best code leaves 4.6%, and at ss_low_passives the top code leaves 4.9%, so the slow corners have 1.1% of margin to the 6% limit. At the crossings (doc/crossings.md) the worst best-code error is 3.6%. The table is that of the circuit with the range branches, whose open switches lift every code by about 0.2%. The 16 MHz range has its own table in the datasheet.
 
 ## Trim switches
 
