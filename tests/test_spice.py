@@ -84,58 +84,47 @@ def test_missing_log(tmp_path):
 
 # TRIM PICK INSIDE NGSPICE
 
-def test_pick_sets_the_code(tmp_path):
+def run_pick(folder, scale, start_code, *target):
+    """Search files of the falling ladder times scale, then a deck that picks from them."""
     from benches.common import pick_control
     from test_trim import FALLING, write_response
 
     for code, f0 in FALLING.items():
-        write_response(tmp_path / f"search_code{code}.txt", f0)
-    deck = tmp_path / "pick.sp"
+        write_response(folder / f"search_code{code}.txt", scale * f0)
+    deck = folder / "pick.sp"
     deck.write_text("\n".join([
         "* pick",
-        ".param code=7",
+        f".param code={start_code}",
         "Vcode set 0 {code}",
         "Rcode set 0 1k",
         ".control",
         "set num_threads=1",
         "op",
-        pick_control(),
+        pick_control(*target),
         "op",
         "echo picked = $&v(set)",
         ".endc",
         ".end",
         "",
     ]))
-    log = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True).stdout
+    return subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True).stdout
+
+
+def test_pick_sets_the_code(tmp_path):
+    log = run_pick(tmp_path, 1, 7)
     assert "analysis_code = 2" in log
     assert "picked = 2" in log
 
 
 def test_pick_for_the_16mhz_range(tmp_path):
-    from benches.common import pick_control
-    from test_trim import FALLING, write_response
-
-    for code, f0 in FALLING.items():
-        write_response(tmp_path / f"search_code{code}.txt", 2 * f0)
-    deck = tmp_path / "pick.sp"
-    deck.write_text("\n".join([
-        "* pick",
-        ".param code=0",
-        "Vcode set 0 {code}",
-        "Rcode set 0 1k",
-        ".control",
-        "set num_threads=1",
-        "op",
-        pick_control(16e6),
-        "op",
-        "echo picked = $&v(set)",
-        ".endc",
-        ".end",
-        "",
-    ]))
-    log = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True).stdout
+    log = run_pick(tmp_path, 2, 0, 16e6)
     assert "analysis_code = 2" in log
     assert "picked = 2" in log
+
+
+def test_pick_for_16mhz_files_at_the_8mhz_target(tmp_path):
+    log = run_pick(tmp_path, 2, 0)
+    assert "analysis_code = 7" in log
 
 
 # BENCH RANGE
