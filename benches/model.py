@@ -149,13 +149,7 @@ def run_model(env, name, params, filters, control):
     if not OSDI.is_file():
         raise SimulationError(f"{OSDI.relative_to(ROOT)} is missing (make model)")
     body = "\n".join([f".param vdd={params['vdd']}", *filters])
-    log = run(env, name, body, control, includes="", preload=[f"pre_osdi {OSDI}"])
-
-    # ngspice warns about a parameter that the compiled model lacks and runs on with its default.
-    unknown = re.search(r"unrecognized parameter \((\w+)\)", log)
-    if unknown:
-        raise SimulationError(f"{OSDI.relative_to(ROOT)} has no parameter {unknown.group(1)} (make model)")
-    return log
+    return run(env, name, body, control, includes="", preload=[f"pre_osdi {OSDI}"])
 
 
 def simulate_model(env, params):

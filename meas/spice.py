@@ -50,8 +50,10 @@ def read_table(path):
     return table
 
 
+# ngspice only warns about a model or instance parameter it does not know and runs on
+# with the default, so that warning fails a run too.
 _ERROR = re.compile(r"^\s*(error|fatal)\b|singular matrix|timestep too small|no convergence"
-                    r"|simulation\(s\) aborted", re.I | re.M)
+                    r"|simulation\(s\) aborted|unrecognized parameter", re.I | re.M)
 
 
 def check_log(path):

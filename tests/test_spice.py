@@ -62,6 +62,7 @@ def test_garbled_file(tmp_path, text):
     "Warning: singular matrix:  check node outp",
     "noise simulation(s) aborted",
     "Fatal error: out of memory",
+    "unrecognized parameter (bogus) - ignored",
 ])
 def test_log_errors(tmp_path, line):
     path = tmp_path / "run.log"
