@@ -45,13 +45,16 @@ def environment(argv=None):
         raise SimulationError(f"not run by signoff: {missing} is unset")
 
 
+BLOCKS = ("ota", "capbank", "bias", "clamp")
+
+
 def netlist(env):
     # The blocks that a bench lists in cell come from signoff, so a drawn OTA replaces
     # the schematic here too. The others are read from cells/, because ngspice keeps
     # the first of two definitions and then fails on the second one's parameters.
     given = Path(env["netlist"]).read_text(errors="replace")
     lines = [f".include {env['header']}", f".include {env['netlist']}"]
-    for block in ("ota", "capbank", "bias"):
+    for block in BLOCKS:
         if not re.search(rf"^\s*\.subckt\s+{block}\s", given, re.M | re.I):
             lines.append(f".include {ROOT}/cells/{block}.spice")
     lines.append(f".include {ROOT}/cells/biquad.spice")
@@ -64,7 +67,7 @@ FILTER_NETS = ("inp", "inn", "outp", "outn", "xdut.v1p", "xdut.v1n", "xdut.yp", 
 TRANSDUCER_F = 10e-12  # each side
 
 
-def surroundings(source_ac=1, transducer="dc 0 ac {ac}", suffix=""):
+def surroundings(source_ac=1, transducer="dc 0 ac {ac}", suffix="", next_stage="{0.33*vdd}"):
     """The transducer at the inputs and the next stage at the outputs.
 
     suffix goes on every node and element name, for decks that hold many filters.
@@ -74,7 +77,7 @@ def surroundings(source_ac=1, transducer="dc 0 ac {ac}", suffix=""):
         f"Iin{s} inn{s} inp{s} {transducer.format(ac=source_ac)}",
         f"Cinp{s} inp{s} 0 {TRANSDUCER_F:g}",
         f"Cinn{s} inn{s} 0 {TRANSDUCER_F:g}",
-        f"Vnext{s} vnext{s} 0 {{0.33*vdd}}",
+        f"Vnext{s} vnext{s} 0 {next_stage}",
         f"Rloadp{s} outp{s} vnext{s} 10k",
         f"Rloadn{s} outn{s} vnext{s} 10k",
         f"Cloadp{s} outp{s} 0 1p",
@@ -82,8 +85,15 @@ def surroundings(source_ac=1, transducer="dc 0 ac {ac}", suffix=""):
     ]
 
 
-def fixture(code=3, source_ac=1, transducer="dc 0 ac {ac}", guess=True, range_mhz=8):
-    """The biquad with its transducer, trim and range drivers, bias source and next-stage load."""
+POWERED = "dc 0 pulse(0 0 0 1n 1n 1 2)"
+
+
+def fixture(code=3, source_ac=1, transducer="dc 0 ac {ac}", guess=True, range_mhz=8,
+            pd=POWERED, next_stage="{0.33*vdd}"):
+    """The biquad with its transducer, trim, range and pd drivers, bias source and next-stage load.
+
+    pd is the source of the pd driver, at 0 V unless a bench powers the filter down.
+    """
     lines = [
         f".param code={code}",
         ".param b0={code - 2*floor(code/2)}",
@@ -102,9 +112,11 @@ def fixture(code=3, source_ac=1, transducer="dc 0 ac {ac}", guess=True, range_mh
     lines += [
         f"Vrange range_drive 0 dc {level} pulse(0 {level} 0 1n 1n 1 2)",
         "Rrange range_drive range 1k",
+        f"Vpd pd_drive 0 {pd}",
+        "Rpd pd_drive pd 1k",
     ]
-    lines += surroundings(source_ac, transducer)
-    lines.append("Xdut inp inn outp outn trim0 trim1 trim2 range ibias vdd vss biquad")
+    lines += surroundings(source_ac, transducer, next_stage=next_stage)
+    lines.append("Xdut inp inn outp outn trim0 trim1 trim2 range pd ibias vdd vss biquad")
 
     # The extracted OTA's operating point does not converge from zero at ff and -20 C.
     # Starting every filter node at vcm lets gmin stepping find it.

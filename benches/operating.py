@@ -13,6 +13,9 @@ OTAS = ("xota1", "xota2")
 TAILS = {"tail", "ctail"}
 PAIR_GATES = {"inp", "inn", "cms", "vcm"}
 
+# Power-down switches work in triode or off, so they are left out of the saturation count.
+SWITCH_GATES = {"pd"}
+
 
 def critical(device):
     if "vdd" in device.ends and device.ends & TAILS:
@@ -40,7 +43,8 @@ def parse_show(text):
 def main():
     env = environment()
     transistors = {device.name: device for device in subckt_transistors(Path(env["netlist"]).read_text(), "ota")}
-    active = {name: device for name, device in transistors.items() if not device.shorted}
+    active = {name: device for name, device in transistors.items()
+              if not device.shorted and device.gate not in SWITCH_GATES}
     if not any(critical(device) for device in active.values()):
         raise SimulationError("no tail or pair found by its nets in the ota")
 

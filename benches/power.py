@@ -1,6 +1,5 @@
-import numpy as np
-
 from common import check_operating_point, fixture, main, run
+from meas.levels import average
 from meas.spice import SimulationError, read_table
 
 SETTLED = (1e-6, 2e-6)
@@ -12,13 +11,6 @@ tran 1n {SETTLED[1]:g}
 let supply = -i(vdd)
 wrdata supply.txt supply
 """
-
-
-def average(time, value, start, stop):
-    inside = (time >= start) & (time <= stop)
-    if np.count_nonzero(inside) < 2:
-        raise SimulationError(f"fewer than two points between {start:g} and {stop:g} s")
-    return float(np.trapezoid(value[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
 
 
 def measure(env):

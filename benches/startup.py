@@ -8,17 +8,19 @@ from meas.settle import microseconds, read_record, settle_time, worst
 from meas.spice import SimulationError
 
 # CASES
-# name: (ramp time, supply up at t=0, record after the ramp, maximum step)
+# name: (ramp time, supply up at t=0, filter nodes held at vdd until t=0, record after the ramp,
+# maximum step). allzero is the state that power-down leaves, with vdd already up.
 CASES = {
-    "ramp1us": (1e-6, 0, 20e-6, 20e-9),
-    "ramp100us": (100e-6, 0, 20e-6, 50e-9),
-    "allvdd": (1e-6, 1, 20e-6, 20e-9),
+    "ramp1us": (1e-6, 0, 0, 20e-6, 20e-9),
+    "ramp100us": (100e-6, 0, 0, 20e-6, 50e-9),
+    "allvdd": (1e-6, 1, 1, 20e-6, 20e-9),
+    "allzero": (1e-6, 1, 0, 20e-6, 20e-9),
 }
 
 
 def ramped(bench):
-    """The fixture with its supply, bias, trim and range drivers and next-stage ground on a ramp."""
-    sources = dict.fromkeys(("Vdd", "Ibias", "Vnext", "Vtrim0", "Vtrim1", "Vtrim2", "Vrange"))
+    """The fixture with its supply, bias, trim, range and pd drivers and next-stage ground on a ramp."""
+    sources = dict.fromkeys(("Vdd", "Ibias", "Vnext", "Vtrim0", "Vtrim1", "Vtrim2", "Vrange", "Vpd"))
     lines = bench.splitlines()
     for k, line in enumerate(lines):
         tokens = line.split()
@@ -38,11 +40,12 @@ def ramped(bench):
 
 def control():
     lines = []
-    for case, (ramp, powered, record, step) in CASES.items():
+    for case, (ramp, powered, held, record, step) in CASES.items():
         stop = ramp * (1 - powered) + record
         lines += [
             f"alterparam tramp={ramp}",
             f"alterparam powered={powered}",
+            f"alterparam held={held}",
             "reset",
             "save v(xdut.v1p) v(xdut.v1n) v(outp) v(outn)",
             f"tran 10n {stop} 0 {step}",
@@ -56,12 +59,12 @@ def main():
     vdd = env["vdd"]
 
     # DECK
-    # The .ic holds every filter node at vdd while the operating point is solved, with no
-    # uic, and is released at t=0. With the supply at 0 V the same .ic holds them at 0 V,
-    # which is where they sit anyway, so the ramp cases share the deck.
+    # The .ic holds every filter node at vdd or at 0 V while the operating point is solved,
+    # with no uic, and is released at t=0. With the supply at 0 V the nodes sit at 0 V anyway,
+    # so the ramp cases share the deck.
     bench = ramped(fixture(code=3, source_ac=0, transducer="dc 0", guess=False, range_mhz=env["range_mhz"]))
-    held = " ".join(f"v({net})={{vdd*powered}}" for net in FILTER_NETS)
-    body = "\n".join([".param tramp=1u powered=0", bench, f".ic {held}"])
+    held = " ".join(f"v({net})={{vdd*held}}" for net in FILTER_NETS)
+    body = "\n".join([".param tramp=1u powered=0 held=0", bench, f".ic {held}"])
 
     started = time.monotonic()
     log = run(env, "startup", body, control())
@@ -70,7 +73,7 @@ def main():
 
     # SETTLING
     times = {}
-    for case, (ramp, powered, record, _) in CASES.items():
+    for case, (ramp, powered, _, record, _) in CASES.items():
         start = ramp * (1 - powered)
         t, v1p, v1n, outp, outn = read_record(env["dir"] / f"startup_{case}.txt")
         times[case] = settle_time(t, v1p, v1n, outp, outn, vdd, start, start + record)

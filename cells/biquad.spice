@@ -1,11 +1,14 @@
-.subckt biquad inp inn outp outn trim0 trim1 trim2 range ibias vdd vss
+.subckt biquad inp inn outp outn trim0 trim1 trim2 range pd ibias vdd vss
 
 * INTEGRATORS
-Xota1 inp inn v1p v1n vcm ibias1 vdd vss ota
-Xota2 yp yn outp outn vcm ibias2 vdd vss ota
+Xota1 inp inn v1p v1n vcm vlatch pd ibias1 vdd vss ota
+Xota2 yp yn outp outn vcm vlatch pd ibias2 vdd vss ota
 
 * BIAS
-Xbias ibias vcm ibias1 ibias2 vdd vss bias
+Xbias ibias vcm vlatch ibias1 ibias2 pd vdd vss bias
+
+* INPUT PROTECTION
+Xclamp inp inn vlatch pd vdd vss clamp
 
 * INTEGRATING CAPACITORS
 * Values tuned with the OTAs for a flat code 3 at 8.0 MHz, tt.
@@ -47,6 +50,8 @@ Cwv1n v1n vss 20f
 Cwoutp outp vss 20f
 Cwoutn outn vss 20f
 Cwvcm vcm vss 20f
+Cwvlatch vlatch vss 50f
+Cwpd pd vss 50f
 Cwib1 ibias1 vss 20f
 Cwib2 ibias2 vss 20f
 Cwib ibias vss 20f

@@ -1,4 +1,4 @@
-.subckt ota inp inn outp outn vcm ibias vdd vss
+.subckt ota inp inn outp outn vcm vlatch pd ibias vdd vss
 
 * BIAS MIRROR
 Xmbias ibias ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58  ; unit 10 uA reference
@@ -65,8 +65,12 @@ Xci7 cmz vss sky130_fd_pr__cap_mim_m3_1 w=23.8 l=23.8
 Xci8 cmz vss sky130_fd_pr__cap_mim_m3_1 w=23.8 l=23.8
 
 * ANTI-LATCH
-Xral1 vdd vlatch vss sky130_fd_pr__res_high_po_0p35 l=120 ; 0.44 vdd, about vcm + 0.2 V
-Xral2 vlatch vss vss sky130_fd_pr__res_high_po_0p35 l=94
+* The gate bias vlatch, about vcm + 0.2 V, comes from the bias cell's divider, which stops in power-down.
 Xmalp gp vlatch tail tail sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58  ; off in normal operation, pair length for Vth tracking
 Xmaln gn vlatch tail tail sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58  ; matched to Xmalp
+
+* POWER-DOWN
+* With the OTA's reference stopped, Xmbn still leaks about 0.2 uA at ff and 85 C, which the
+* bn and bt mirrors would multiply into the tail. The pull-down holds bn at vss instead.
+Xmpdb bn pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; closed in power-down
 .ends

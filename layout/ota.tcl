@@ -23,6 +23,7 @@ set fet(fix)   {nfet_01v8     9.3    3    2  2}
 set fet(steer) {nfet_01v8_lvt 10     1.5  2  2}
 set fet(bnd)   {nfet_01v8     2.33   3    1  1}
 set fet(cmir)  {nfet_01v8_lvt 4      2    1  2}
+set fet(pulldown) {nfet_01v8     1      0.15 1  1}
 
 # Poly resistors: total length as extracted, number of snake segments
 #              model  L     segments
@@ -30,8 +31,6 @@ set res(feed)  {0p35  107   8}
 set res(sense) {0p35  13    3}
 set res(zero)  {5p73  4     1}
 set res(cmz)   {0p35  2.8   2}
-set res(top)   {0p35  120   22}
-set res(bot)   {0p35  94    18}
 
 # MIM plates, side in um
 set cap(miller) 18.5
@@ -457,7 +456,8 @@ set ynr [expr {$yline(cmfb) + 0.8}]
 ring p -$nhalf $ynb $nhalf $ynr s
 
 # CMFB AMPLIFIER AND BIAS MIRROR
-# The CMFB pair sits in its own well (body ctail) west of the NMOS mirror and bias diodes.
+# The CMFB pair sits in its own well (body ctail) west of the NMOS mirror and bias diodes,
+# and the power-down pull-down on bn closes the mirror row.
 # Gates are on the south side here, and the rows share the cmfb and cmref heights.
 
 set ycm [expr {$ynb - 4.5}]
@@ -473,6 +473,8 @@ foreach name $mgroup kind $mkinds x $mx i {0 1 2 3 4 5} {
     fet m_$i $kind $x [expr {$ycm - 0.5 + $wf / 2.0}] s
     dict set ::dev(m_$i) role $name
 }
+set xpd [expr {[lindex $mx end] + ([width bnd] + [width pulldown]) / 2.0 + 0.8}]
+fet m_6 pulldown $xpd [expr {$ycm - 0.5 + [lindex $fet(pulldown) 1] / 2.0}] s
 set cw [width cin]
 set cx [rowx [list $cw $cw $cw $cw] 0.8 [expr {[lindex $mx 0] - [width cmir] / 2.0 - 9.0}]]
 foreach name $ngroup x $cx i {0 1 2 3} {
@@ -484,8 +486,8 @@ set ycmfb [expr {$ycm + 1.1}]
 # Mirror: sources and cmfb drains up, cmref drains on a strap at the row centre
 set mtop [expr {$ycm + 2.6}]
 set mleft [expr {[lindex $mx 0] - [width cmir] / 2.0 - 1.0}]
-set mright [expr {[lindex $mx end] + [width bnd] / 2.0 + 1.0}]
-foreach i {0 1 2 3 4 5} {sdext m_$i s $mtop}
+set mright [expr {$xpd + [width pulldown] / 2.0 + 1.0}]
+foreach i {0 1 2 3 4 5 6} {sdext m_$i s $mtop}
 hwire m2 $ycmfb [expr {[lindex $cx 0] - 1.0}] [expr {$mright + 2.0}] 0.5
 foreach i {0 3} {
     sdext m_$i d $ycmfb
@@ -505,6 +507,15 @@ sdstrap m_4 d $ycm 0.4
 via 1 $xbn $ycm
 vwire m2 $xbn $ycm $ymg 0.3
 via 1 $xbn $ymg
+
+# Pull-down drain to the bn diode, gate out to the east on metal2
+set xpdd [stripe m_6 0]
+hwire m2 $ycm $xbn $xpdd 0.4
+via 1 $xpdd $ycm
+set ypdg [gatestrap m_6]
+via 1 $xpd $ypdg
+set xpdpin [expr {$mright + 2.0}]
+hwire m2 $ypdg $xpd $xpdpin
 ring p $mleft [expr {$ymg - 0.8}] $mright $mtop n
 
 # CMFB pair: sources to the ctail ring, cms and vcm lines south of the gates
@@ -626,10 +637,8 @@ for {set j 0} {$j < $nyc} {incr j} {
 }
 hwire m4 $yarray [expr {-$arrayhalf + 5.0}] [expr {$arrayhalf + 2.5}] 0.6
 
-# Divider for the anti-latch gates and the CMFB zero resistor beside the amplifier
+# CMFB zero resistor beside the mirror
 set yn2 [expr {($ybottom + $mtop) / 2.0 + 0.3}]
-resistor ral2 bot [expr {$cleft - 9.6}] $yn2
-resistor ral1 top [expr {$cleft - 27.9}] $yn2
 resistor rcz cmz [expr {$mright + 8.3}] $yn2 180
 
 # Side columns: feed resistor at the top, sense resistor outside, zero resistor below
@@ -703,7 +712,7 @@ vwire m3 $xbt2 $ych $ycm
 via 2 $xbt2 $ycm
 
 # cmfb: load gate line, mirror line and the zero resistor
-set xcf [expr {$mright + 4.8}]
+set xcf [expr {[dv [lindex $loads end] x] + 0.2}]
 hwire m2 $ycmfb [lindex $cx 0] [expr {[lindex [dict get $::dev(rcz) a] 0] + 0.1}] 0.5
 vwire m3 $xcf $yline(cmfb) $ycmfb
 via 2 $xcf $yline(cmfb)
@@ -751,36 +760,6 @@ foreach side {p n} {
     stack $x [expr {$ycms4 - 1.2}] 1 4
 }
 hwire m4 $ycms4 [lindex [dict get $::dev(rsp) a] 0] [lindex [dict get $::dev(rsn) a] 0] 0.6
-
-# vlatch: divider tap to the anti-latch gate lines
-set ydiv [expr {$yn2 - 3.3 - 0.4}]
-lassign [rterm ral1 b] x1 y1
-lassign [rterm ral2 a] x2 y2
-vwire m1 $x1 $y1 $ydiv 0.3
-vwire m1 $x2 $y2 $ydiv 0.3
-hwire m1 $ydiv $xs(vlatch) $x2 0.3
-vwire m3 $xs(vlatch) $yline(2,vlatch) [expr {$ydiv + 1.0}]
-via 2 $xs(vlatch) [expr {$ydiv + 1.0}]
-vwire m2 $xs(vlatch) $ydiv [expr {$ydiv + 1.0}] 0.4
-via 1 $xs(vlatch) $ydiv
-
-# Lower divider end to the substrate ring on local interconnect
-lassign [dict get $::dev(ral2) b] x y
-rect li [expr {$x - 0.085}] [expr {$yn2 - 3.33}] [expr {$x + 0.085}] $y
-
-# vdd: top rail along the west edge to the divider
-set xvdd [expr {-$xcol - 8.4}]
-hwire m1 $ypt -$vhalf $xvdd 0.5
-via 1 $xvdd $ypt
-via 2 $xvdd [expr {$ypt - 0.6}]
-vwire m2 $xvdd $ypt [expr {$ypt - 0.6}] 0.4
-vwire m3 $xvdd [expr {$ypt - 0.6}] [expr {$ydiv + 1.0}]
-via 2 $xvdd [expr {$ydiv + 1.0}]
-vwire m2 $xvdd $ydiv [expr {$ydiv + 1.0}] 0.4
-via 1 $xvdd $ydiv
-lassign [rterm ral1 a] x y
-vwire m1 $x $y $ydiv 0.3
-hwire m1 $ydiv $xvdd $x 0.3
 
 # Per side, mirrored. Vias never sit under a MIM plate, so bottom plates are reached by
 # metal3 tabs from below and by the metal3 bridge between the Miller and sense plates.
@@ -857,10 +836,8 @@ foreach side {p n} s {-1 1} {
         hwire m1 [dv $name y] $x $edge 0.3
     }
 }
-foreach name {ral1 ral2 rcz} {
-    set x [expr {[dv $name x] + [dv $name side]}]
-    vwire m1 $x [dv $name y] $ynb 0.3
-}
+set x [expr {[dv rcz x] + [dv rcz side]}]
+vwire m1 $x [dv rcz y] $ynb 0.3
 
 # PORTS AND NET LABELS
 
@@ -870,6 +847,8 @@ foreach {name layer x y} [list \
         outp m3 $xs(outp) $ymid \
         outn m3 $xe(outn) $ymid \
         vcm m2 [expr {$cleft - 1.5}] $yline(vcm) \
+        vlatch m3 $xs(vlatch) $ymid \
+        pd m2 $xpdpin $ypdg \
         ibias m1 0 $yibias \
         vdd m1 0 $ypt \
         vss m1 0 $ynb] {
@@ -887,8 +866,7 @@ foreach {name layer x y} [list \
         cms m2 [lindex $cx 0] $yline(cms) \
         cmz m4 0 $yarray \
         fgp m1 [dv v_lp x] $ypg \
-        fgn m1 [dv v_ln x] $ypg \
-        vlatch m3 $xs(vlatch) $ymid] {
+        fgn m1 [dv v_ln x] $ypg] {
     pin $name $layer $x $y
 }
 
