@@ -3,11 +3,11 @@ SHELL := /bin/bash
 PYTHON ?= python3
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-FILTER_BENCHES := cutoff transimpedance stability startup distortion noise power function model operating
-SIM_BENCHES := $(FILTER_BENCHES) $(addsuffix _16,$(FILTER_BENCHES)) offset
+FILTER_BENCHES := cutoff transimpedance stability startup distortion noise power function model operating powerdown burst
+SIM_BENCHES := $(FILTER_BENCHES) $(addsuffix _16,$(FILTER_BENCHES)) offset clamp
 JOBS ?= $(shell nproc)
 
-.PHONY: sim test pytest signoff plots layout layout-plot extract model crossings overload calibration noise-spectrum
+.PHONY: sim test pytest signoff plots layout layout-plot extract model crossings overload ratings protection calibration noise-spectrum
 
 # Typical corner only, both ranges, no mismatch, on the drawn OTA
 sim: layout model
@@ -44,8 +44,17 @@ crossings:
 	$(PYTHON) corners/crossings.py crossings
 
 overload:
-	$(PYTHON) -m pytest -q tests/test_crossings.py tests/test_settle.py
+	$(PYTHON) -m pytest -q tests/test_crossings.py tests/test_settle.py tests/test_levels.py
 	$(PYTHON) corners/crossings.py overload
+
+# Outside CI: the burst swept in amplitude for the input pair's rating, and the clamp's cost in HD3 and noise
+ratings: layout model
+	$(PYTHON) -m pytest -q tests/test_crossings.py tests/test_levels.py
+	$(PYTHON) corners/ratings.py
+
+protection: layout model
+	$(PYTHON) -m pytest -q tests/test_crossings.py tests/test_spectrum.py
+	$(PYTHON) corners/protection.py
 
 # OpenVAF compiles the biquad's Verilog-A model for the model bench
 model:

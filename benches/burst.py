@@ -1,4 +1,5 @@
 import math
+import os
 import sys
 
 import numpy as np
@@ -11,8 +12,9 @@ from meas.spice import SimulationError, read_table
 
 # BURSTS
 # A transmit burst leaking through the T/R switch, once in each polarity, from the settled
-# filter at the code that the trim search picks.
-PEAK_A = 1e-3
+# filter at the code that the trim search picks. The amplitude sweep of the ratings record
+# sets peak_ma with signoff's --at.
+PEAK_A = float(os.environ.get("SIGNOFF_PEAK_MA", "1")) * 1e-3
 WIDTH = 200e-9
 EDGE = 5e-9
 STARTS = (5e-6, 15e-6)

@@ -21,16 +21,27 @@ from meas.trim import CODES, TARGET_HZ, best_code  # noqa: E402
 RANGES = {8: 8e6, 16: 16e6}
 
 
+def bench_options(argv=None):
+    """The bench's range in MHz (8 unless --range says 16), and whether to leave the clamp out.
+
+    --without-clamp serves the record that compares the filter with and without its input
+    protection. It removes the instance from a copy of the biquad in the run folder only.
+    """
+    parser = argparse.ArgumentParser(allow_abbrev=False)
+    parser.add_argument("--range", type=int, choices=sorted(RANGES), default=8, dest="range_mhz")
+    parser.add_argument("--without-clamp", action="store_true", dest="without_clamp")
+    options = parser.parse_args(argv)
+    return options.range_mhz, options.without_clamp
+
+
 def bench_range(argv=None):
     """The cutoff range in MHz that a bench is asked for, 8 unless --range says 16."""
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--range", type=int, choices=sorted(RANGES), default=8, dest="range_mhz")
-    return parser.parse_args(argv).range_mhz
+    return bench_options(argv)[0]
 
 
 def environment(argv=None):
-    """Corner settings that signoff passes to a command bench, with the bench's range."""
-    range_mhz = bench_range(argv)
+    """Corner settings that signoff passes to a command bench, with the bench's options."""
+    range_mhz, without_clamp = bench_options(argv)
     try:
         return {
             "dir": Path(os.environ["SIGNOFF_DIR"]),
@@ -40,6 +51,7 @@ def environment(argv=None):
             "corner": os.environ["SIGNOFF_CORNER"],
             "range_mhz": range_mhz,
             "target_hz": RANGES[range_mhz],
+            "without_clamp": without_clamp,
         }
     except KeyError as missing:
         raise SimulationError(f"not run by signoff: {missing} is unset")
@@ -57,8 +69,24 @@ def netlist(env):
     for block in BLOCKS:
         if not re.search(rf"^\s*\.subckt\s+{block}\s", given, re.M | re.I):
             lines.append(f".include {ROOT}/cells/{block}.spice")
-    lines.append(f".include {ROOT}/cells/biquad.spice")
+    lines.append(f".include {biquad(env)}")
     return "\n".join(lines)
+
+
+CLAMP_LINE = re.compile(r"^Xclamp\s.*\bclamp[ \t]*$", re.M | re.I)
+
+
+def biquad(env):
+    """Path of the biquad netlist, or of a copy without its clamp instance."""
+    path = ROOT / "cells" / "biquad.spice"
+    if not env.get("without_clamp"):
+        return path
+    text, count = CLAMP_LINE.subn("", path.read_text())
+    if count != 1:
+        raise SimulationError(f"cells/biquad.spice has {count} clamp instances, expected 1")
+    copy = Path(env["dir"]) / "biquad_without_clamp.spice"
+    copy.write_text(text)
+    return copy
 
 
 FILTER_NETS = ("inp", "inn", "outp", "outn", "xdut.v1p", "xdut.v1n", "xdut.yp", "xdut.yn")

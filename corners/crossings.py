@@ -23,8 +23,9 @@ PROJECT = "signoff/biquad.toml"
 OUT = "build/crossings"
 WORKERS = 4  # other jobs share the 8 cores
 
-CROSSING_BENCHES = ("cutoff", "transimpedance", "stability", "startup", "noise", "distortion", "offset")
-OTA_ALONE = ("offset",)  # no range pin, so no 16 MHz twin
+CROSSING_BENCHES = ("cutoff", "transimpedance", "stability", "startup", "noise", "distortion", "powerdown",
+                    "burst", "offset", "clamp")
+BLOCK_ALONE = ("offset", "clamp")  # no range pin, so no 16 MHz twin
 RANGE_SUFFIX = {8: "", 16: "_16"}
 OVERLOAD_CORNERS = ("ss", "ff", "ss_low_passives")
 FIGURE = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
@@ -54,7 +55,7 @@ class Range:
 def range_benches(mhz):
     if mhz == 8:
         return CROSSING_BENCHES
-    return tuple(bench + RANGE_SUFFIX[mhz] for bench in CROSSING_BENCHES if bench not in OTA_ALONE)
+    return tuple(bench + RANGE_SUFFIX[mhz] for bench in CROSSING_BENCHES if bench not in BLOCK_ALONE)
 
 
 # RUNS
@@ -274,10 +275,10 @@ def crossings_page(corners, bands, runs):
         "",
         "The locked corners move supply, temperature and passives together with the transistors. "
         "The specification's ranges (1.62 to 1.98 V, -20 to 85 C, every process and passive corner) "
-        "also allow the crossings below. The cutoff, transimpedance, stability, startup, noise, "
-        "distortion and offset benches are run once at each of them in the 8 MHz range (range pin at 0 V), "
-        f"and their twins {twins} in the 16 MHz range (range pin at vdd). The offset bench holds the OTA "
-        "alone, so it has no twin. Every run is on the extracted OTA, with the capacitor banks, bias and "
+        f"also allow the crossings below. The {', '.join(bands[0].benches)} benches are run once at each of "
+        f"them in the 8 MHz range (range pin at 0 V), and their twins {twins} in the 16 MHz range (range pin "
+        "at vdd). The offset and clamp benches hold the OTA or the clamp alone, so they have no twin. "
+        "Every run is on the extracted OTA, with the capacitor banks, bias, clamp and "
         "resistors from their schematics and no mismatch, by "
         "`signoff sim corners/crossings.toml BENCH --corner NAME --samples 0`. "
         "The configuration is kept out of signoff/, so CI does not run these corners.",
@@ -307,6 +308,7 @@ def crossings_page(corners, bands, runs):
 # OVERLOAD
 
 OVERLOAD_BENCHES = {mhz: "overload" + suffix for mhz, suffix in RANGE_SUFFIX.items()}
+TRANSMIT_BENCHES = {mhz: tuple(name + suffix for name in ("burst", "powerdown")) for mhz, suffix in RANGE_SUFFIX.items()}
 OVERLOAD_FIGURES = ("recover_us", "settle_before_us", "burst_peak_diff_v")
 
 
@@ -344,7 +346,27 @@ def overload_table(corners, runs, bench):
     return table, failures, unrecovered, slowest
 
 
-def overload_page(corners, runs, ranges=(8, 16)):
+def transmit_section(corners, runs, rows, ranges):
+    """Burst and power-down rows at the overload corners, judged like the crossings."""
+    names = [corner["name"] for corner in corners]
+    lines, failures, missed = [], [], []
+    for mhz in ranges:
+        benches = TRANSMIT_BENCHES[mhz]
+        table, band_failures, band_missed, judged, _ = results_table(names, judged_rows(rows, benches), runs)
+        failures += band_failures
+        missed += band_missed
+        lines += [
+            f"### {mhz} MHz range",
+            "",
+            f"{len(band_missed)} of {judged} values missed their limit.",
+            "",
+            *table,
+            "",
+        ]
+    return lines, failures, missed
+
+
+def overload_page(corners, runs, ranges=(8, 16), rows=None):
     sections, failures, unrecovered = [], [], []
     for mhz in ranges:
         bench = OVERLOAD_BENCHES[mhz]
@@ -393,10 +415,24 @@ def overload_page(corners, runs, ranges=(8, 16)):
         "a filter that never recovered. The configuration is kept out of signoff/, so CI does not run it.",
         "",
         *sections,
-        "## Failures",
-        "",
     ]
-    entries = failures + unrecovered
+    missed = []
+    if rows is not None:
+        transmit, transmit_failures, missed = transmit_section(corners, runs, rows, ranges)
+        failures += [f"{run.bench} at {run.corner} failed to run: {run.failure}" for run in runs.values()
+                     if run.failure and run.bench in sum(TRANSMIT_BENCHES.values(), ())] + transmit_failures
+        lines += [
+            "## Transmit burst and power-down",
+            "",
+            "The burst and powerdown benches and their 16 MHz twins run at the same corners. The burst "
+            "bench drives 1 mA for 200 ns of each polarity into the settled filter, and the powerdown "
+            "bench holds pd at vdd and then wakes the filter. Each value is judged against its row in "
+            f"{PROJECT}.",
+            "",
+            *transmit,
+        ]
+    lines += ["## Failures", ""]
+    entries = failures + unrecovered + missed
     lines += [f"- {entry}" for entry in entries] or ["Every run printed its figures, and the filter recovered everywhere."]
     return "\n".join(lines) + "\n", len(entries)
 
@@ -413,9 +449,11 @@ def main():
     crossings = load(CONFIG)["corner"]
     started = time.monotonic()
 
+    project = load(PROJECT)
     if target == "crossings":
-        sources = ((8, limits, "the locked limits"),
-                   (16, load(PROJECT), f"{PROJECT}, where the project's own rows carry the specification's limits"))
+        sources = ((8, {"spec": limits["spec"] + project["spec"]},
+                    f"the locked limits or, for the project's own rows, {PROJECT}"),
+                   (16, project, f"{PROJECT}, where the project's own rows carry the specification's limits"))
         bands = [Range(mhz, range_benches(mhz), judged_rows(rows, range_benches(mhz)), source)
                  for mhz, rows, source in sources]
         benches = [bench for band in bands for bench in band.benches]
@@ -423,8 +461,9 @@ def main():
         page, faults = crossings_page(crossings, bands, runs)
     else:
         corners = [locked[name] for name in OVERLOAD_CORNERS] + crossings
-        runs = simulate_all(OVERLOAD_BENCHES.values(), [corner["name"] for corner in corners])
-        page, faults = overload_page(corners, runs)
+        benches = [*OVERLOAD_BENCHES.values(), *sum(TRANSMIT_BENCHES.values(), ())]
+        runs = simulate_all(benches, [corner["name"] for corner in corners])
+        page, faults = overload_page(corners, runs, rows=project)
 
     document = ROOT / "doc" / f"{target}.md"
     document.write_text(page)

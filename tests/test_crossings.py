@@ -84,10 +84,10 @@ def test_bounds_and_judgement():
     assert not meets(-math.inf, low)
 
 
-def test_ranges_have_twins_except_offset():
-    assert range_benches(8)[-1] == "offset"
+def test_ranges_have_twins_except_the_blocks_alone():
+    assert range_benches(8)[-2:] == ("offset", "clamp")
     assert range_benches(16) == ("cutoff_16", "transimpedance_16", "stability_16", "startup_16",
-                                 "noise_16", "distortion_16")
+                                 "noise_16", "distortion_16", "powerdown_16", "burst_16")
 
 
 def test_each_range_reads_its_own_rows():
@@ -201,6 +201,34 @@ def test_slowest_recovery_in_both_orders():
     assert "The slowest recovery is 0.47 us, at ff_cold." in sixteen
     assert "Every run printed its figures, and the filter recovered everywhere." in page
     assert faults == 0
+
+
+TRANSMIT_ROWS = {"spec": [
+    {"name": "burst_difference", "figure": "burst.difference_v", "max": 0.9, "unit": "V"},
+    {"name": "wake_16", "figure": "powerdown_16.wake_us", "max": 2, "unit": "us"},
+]}
+
+
+def test_transmit_rows_are_judged_in_the_overload_page():
+    runs = overload_runs((0.56, 0.29), (0.31, 0.47))
+    for name, value in (("ss_hot", 0.95), ("ff_cold", 0.67)):
+        runs[("burst", name)] = Run("burst", name, figures={"difference_v": value})
+        runs[("powerdown_16", name)] = Run("powerdown_16", name, figures={"wake_us": 0.6})
+    page, faults = overload_page(CORNERS, runs, ranges=(8, 16), rows=TRANSMIT_ROWS)
+    assert "**0.95 missed**" in page and "0.67 met" in page
+    assert "- burst_difference at ss_hot: 0.95 V against at most 0.9 V" in page.split("## Failures")[1]
+    assert faults == 1
+
+
+def test_failed_transmit_run_is_listed():
+    runs = overload_runs((0.56, 0.29), (0.31, 0.47))
+    for name in ("ss_hot", "ff_cold"):
+        runs[("burst", name)] = Run("burst", name, figures={"difference_v": 0.7})
+        runs[("powerdown_16", name)] = Run("powerdown_16", name, figures={"wake_us": 0.6})
+    runs[("powerdown_16", "ff_cold")] = Run("powerdown_16", "ff_cold", failure="signoff exited with 1: no convergence")
+    page, faults = overload_page(CORNERS, runs, ranges=(8, 16), rows=TRANSMIT_ROWS)
+    assert "- powerdown_16 at ff_cold failed to run: signoff exited with 1: no convergence" in page
+    assert faults == 1
 
 
 def test_unrecovered_overload_is_marked():
