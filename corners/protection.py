@@ -1,12 +1,11 @@
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path[:0] = [str(ROOT), str(ROOT / "corners")]
 
-from crossings import LIMITS, WORKERS, load, simulate  # noqa: E402
+from crossings import LIMITS, load, simulate_all  # noqa: E402
 
 HD3_CHANGE_DB = 1.0
 NOISE_CHANGE_PCT = 2.0
@@ -69,10 +68,7 @@ def main():
     benches = [bench + suffix + variant for suffix in RANGES.values() for bench, _ in PAIRS
                for variant in ("", "_without_clamp")]
     started = time.monotonic()
-    jobs = [(bench, corner) for bench in benches for corner in corners]
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        runs = {(run.bench, run.corner): run for run in pool.map(lambda job: simulate(*job), jobs)}
-    text, faults = page(corners, runs)
+    text, faults = page(corners, simulate_all(benches, corners))
     document = ROOT / "doc" / "protection.md"
     document.write_text(text)
     print(f"{document.relative_to(ROOT)}: {faults} missed or failed, {time.monotonic() - started:.0f} s")

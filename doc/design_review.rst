@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn. The reviewers worked concrete cases by hand and against the kit's model files, and a second reading of the plan added two cases on the sign-off benches. The first circuit was then reviewed from its netlists, operating points and waveforms, with its benches rerun at the crossings (rows R1 to R3). Each fault below was fixed in the plan or in the circuit, and each names the run that now covers it.
+The plan was reviewed before any circuit was drawn. The reviewers worked concrete cases by hand and against the kit's model files, and a second reading of the plan added two cases on the sign-off benches. The first circuit was then reviewed from its netlists, operating points and waveforms, with its benches rerun at the crossings (rows R1 to R3). The plan for the 16 MHz range, power-down and input protection was reviewed against the built circuit (rows B1 to B5). Each fault below was fixed in the plan or in the circuit, and each names the run that now covers it.
 
 .. list-table::
    :header-rows: 1
@@ -102,3 +102,18 @@ The plan was reviewed before any circuit was drawn. The reviewers worked concret
      - high
      - C1 and C2 stay. Each range branch is an NMOS switch at the Y end, closed by range at vdd, so no pin needs an inverse.
      - ``cutoff``, ``stability``, ``distortion`` and every other filter bench in both ranges at the four corners, ``stability_16`` for OTA 1's loop with its 0.43 kOhm load.
+   * - B1
+     - A 1 mA, 200 ns transmit burst through the T/R switch charges the 10 pF per side by volts. The kit's diodes to the rails, limited to 0.2 pF, drop about 0.8 V at 1 mA, so the inputs would reach about -0.9 V and vdd + 0.95 V and the input pair's gate-drain about 2.4 V.
+     - high
+     - The clamp cell carries the burst between the inputs through anti-parallel diode-connected LVT NMOS units (40 um each way). Small kit diodes to vdd and vss are a backstop for common-mode current, and an LVT NMOS from vdd with its gate at 0.44 vdd catches each input above vss when C1 pulls both inputs down after OTA 1's outputs. The clamp adds 114 to 119 fF on each input and conducts 1.2 nA with 10 mV across it at ff and 85 C.
+     - ``burst`` and ``burst_16`` at the four corners (input difference, rails, recovery), ``clamp`` with its rows at every corner and at 85 C, ``make ratings`` (doc/ratings.md) for the largest safe burst, ``make protection`` (doc/protection.md) for HD3 and noise with and without the clamp, and the planted fault tests/faults/one_way_clamp.patch.
+   * - B3
+     - With pd at vdd each OTA's anti-latch divider still ran 8.3 uA from vdd to vss, 16.7 uA at tt against a 1 uA budget.
+     - high
+     - The anti-latch bias comes from the bias cell's divider, whose vcm chain now has a tap at 0.44 vdd and a long standard PMOS header on pd. The OTA lost its own divider and gained a vlatch port and a pull-down on bn, and was redrawn and signed again. The bias cell's sinks are held off through a 107 kOhm gate resistor. Supply current with pd at vdd, less the reference, is 23 nA at tt and 7.1 uA at ff.
+     - ``powerdown`` and ``powerdown_16`` at the four corners; ``signoff run signoff/ota.toml`` (DRC, LVS and offset on the changed OTA).
+   * - B5
+     - With pd at vdd every device is off and the filter nodes would settle at leakage-set levels. The bench's load into vcm hides it.
+     - medium
+     - NMOS switches in the clamp cell hold both inputs at vss in power-down, and Rfb, R2 and Rq take every other node there. The powerdown bench unpowers the next stage as well. The startup bench has a fourth case that starts from every filter node at 0 V with vdd up.
+     - ``powerdown`` and ``powerdown_16`` (highest filter node at most 29 mV, at ff) and the wake-up rows; ``startup`` and ``startup_16`` with the fourth case at the four corners.

@@ -82,7 +82,7 @@ The same positive path makes the large-signal common-mode response hysteretic at
 
 ### Anti-latch
 
-Two LVT PMOS devices (40/1 um, the pair's length so that their thresholds track) connect the tail node to the first-stage outputs, with their gates at 0.44 vdd from a res_high_po divider. That is about 0.2 V above vcm over the supply range. In normal operation they carry 0.7 uA each. With the inputs near vdd they take the tail current and push it into the first-stage outputs, which turns the drivers on. The `startup` bench starts the filter with every node at vdd at every corner and settles in under 0.6 us.
+Two LVT PMOS devices (40/1 um, the pair's length so that their thresholds track) connect the tail node to the first-stage outputs, with their gates at 0.44 vdd (net `vlatch`, a port). The bias cell's divider makes that level for both OTAs, about 0.2 V above vcm over the supply range. Each OTA had a divider of its own until power-down was added, and those two ran 17 uA that pd could not stop. In normal operation they carry 0.7 uA each. With the inputs near vdd they take the tail current and push it into the first-stage outputs, which turns the drivers on. The `startup` bench starts the filter with every node at vdd at every corner and settles in under 0.6 us.
 
 ### Operating point at ss
 
@@ -99,7 +99,7 @@ The least margin of the tails and pairs at the locked corners is 73 mV, on the C
 
 ## Layout
 
-The OTA is drawn by layout/ota.tcl in Magic from the kit's device generators (`make layout`, 2 to 3 s). It is 119 x 119 um (14,215 um^2).
+The OTA is drawn by layout/ota.tcl in Magic from the kit's device generators (`make layout`, 2 to 3 s). It is 118.9 x 119.4 um (14,182 um^2 as signoff measures it).
 
 ![OTA layout](ota_layout.png)
 
@@ -108,13 +108,42 @@ The OTA is drawn by layout/ota.tcl in Magic from the kit's device generators (`m
 - The fixed and steered NMOS loads are interdigitated in the row below, beside the drivers. The CMFB pair (its own n-well on `ctail`) and its mirror are each laid out ABBA.
 - The two halves are mirror images about the vertical axis. Every device group has its own guard ring.
 - The eight 1.15 pF CMFB integrating plates fill the bottom half.
+- The power-down pull-down on bn (nfet_01v8, 1/0.15 um) sits beside the bn diode inside the mirror's guard ring, with its gate brought out east as port `pd`.
 
-Every port and the inner nets that the benches probe or break (`cmfb`, `tail`, `ctail`, `gp`, `gn`, `cms`, `cmz` and others) are labelled on metal, so the extracted netlist keeps their names. `signoff run signoff/ota.toml` gives zero DRC errors in the kit's KLayout deck and in Magic's full rules, and an LVS match with 46 devices after parallel units are merged and dummies dropped. The planted layout fault (tests/faults/split_gn_tap.patch) splits net `gn` and is caught by LVS.
+Every port and the inner nets that the benches probe or break (`cmfb`, `tail`, `ctail`, `gp`, `gn`, `cms`, `cmz` and others) are labelled on metal, so the extracted netlist keeps their names. `signoff run signoff/ota.toml` gives zero DRC errors in the kit's KLayout deck and in Magic's full rules, and an LVS match with 48 devices after parallel units are merged and dummies dropped. The planted layout fault (tests/faults/split_gn_tap.patch) splits net `gn` and is caught by LVS.
 
 ## Bias
 
-The bias cell takes the 20 uA bench current into two 4/2 um nfet_01v8 units and sinks 10 uA for each OTA through two more units. The vcm divider is res_high_po 0.69 um (about 104 kOhm in all) with 4 pF of MIM decoupling. It draws 14 uA at ss and 21 uA at ff.
+The bias cell takes the 20 uA bench current into two 4/2 um nfet_01v8 units and sinks 10 uA for each OTA through two more units. The sinks' gates reach the diode through 107 kOhm, which carries no current in operation. One res_high_po 0.69 um chain (about 104 kOhm in all) gives vcm at 0.33 vdd and vlatch at 0.44 vdd for both OTAs, with 4 pF of MIM decoupling on vcm. It draws 14 uA at ss and 21 uA at ff. At tt the operating point puts vcm at 0.3306 vdd and vlatch at 0.4409 vdd (a rerun of the `power` deck of the CI run with `op`).
+
+## Power-down
+
+pd at vdd stops every current in the filter except the bench's 20 uA reference.
+
+| Device | Cell | Action with pd at vdd |
+|---|---|---|
+| Xpo, nfet_01v8 1/0.15 um | bias | holds the sinks' gates at vss, and the 107 kOhm resistor takes about 6 uA of the reference from the diode |
+| Xph, pfet_01v8 20/0.5 um | bias | opens the divider, so vcm and vlatch fall to 0 V |
+| Xmpdb, nfet_01v8 1/0.15 um | ota | holds bn at vss, so the leakage of the bias mirror Xmbn is not multiplied into the tail |
+| Xhp, Xhn, nfet_01v8 4/0.15 um | clamp | hold both inputs at vss |
+
+The divider header is a standard PMOS at L = 0.5 um because a short one leaks tens of nA per micron at ff and 85 C. With its gate at 0 V it is about 0.3% of the chain. With the inputs held at vss and no current left, Rfb, R2 and Rq take every filter node to 0 V. What remains is leakage, and at ff and 85 C most of it is the output loads' (LVT PMOS at L = 0.5 um with their gates at vdd), which lifts the outputs to 29 mV through Rfb and the unpowered next stage. doc/failures.md gives the header that was tried on the loads and why it was left out.
+
+On waking, the sinks' gates charge through 107 kOhm in about 20 ns and vcm through the divider's 23 kOhm into 4 pF in about 0.1 us (hand). The filter then starts as from the startup bench's fourth case, every node at 0 V with vdd up, and settles in 0.58 to 0.69 us at the four corners in both ranges (extracted, `powerdown` and `powerdown_16`).
+
+## Input protection
+
+The clamp cell sits between inp and inn and holds:
+
+| Group | Devices | Purpose |
+|---|---|---|
+| Differential clamp | 4 + 4 nfet_01v8_lvt 10/0.15 um, diode-connected, one set each way | carries a burst from one input to the other |
+| Common-mode catch | 2 + 2 nfet_01v8_lvt 10/0.5 um from vdd, gates at vlatch | holds each input above vss when C1 pulls both down |
+| Rail backstop | 2 x 2 um pd2nw and pw2nd diodes on each input | common-mode current beyond the rails |
+| Power-down hold | nfet_01v8 4/0.15 um to vss on each input | holds the inputs at vss while pd is at vdd |
+
+A burst of 1 mA is far beyond what OTA 1 can take, so its loop opens. The clamp then sets the difference between the inputs at 0.66 to 0.80 V. The common-mode catch is needed because OTA 1's common-mode feedback pulls its high output down during the burst while the low one stays at 0 V, and the fall of both couples through C1 into both inputs (doc/failures.md). In operation the clamp units see under 8 mV and the catch devices sit 0.11 vdd below their gates, so both are far below threshold. The clamp adds 114 to 119 fF on each input with a differential drive, about 1% of the X node's capacitance, and OTA 1's phase margin did not move by more than 0.1 deg.
 
 ## Power and noise
 
-Supply power at tt is 3.90 mW with the extracted OTA, bench bias included. The input-referred noise at 1 MHz is 1.14 pA/rtHz at tt and 1.34 pA/rtHz at ff, where the feedback resistors alone give about 1 pA/rtHz.
+Supply power at tt is 3.86 mW with the extracted OTA, bench bias included. It was 3.90 mW before the OTAs' own anti-latch dividers, 17 uA in all, were replaced by the tap on the bias divider. The input-referred noise at 1 MHz is 1.14 pA/rtHz at tt and 1.34 pA/rtHz at ff, where the feedback resistors alone give about 1 pA/rtHz.

@@ -68,3 +68,19 @@ With a 1.41 um wide R2 branch of 0.67 to 0.78 kOhm and a 70 um switch, the branc
 ## Transimpedance sweep with one point
 
 The `transimpedance` bench first ran `ac lin 2 100k 110k`, and ngspice wrote a single point, which the response check rejects. The bench now sweeps a decade from 100 kHz and reads the first point.
+
+## Power-down leakage mirrored into the tail
+
+The first power-down build stopped the bias cell's sinks and the divider and nothing else. At ff and 85 C it drew 9.6 uA from the supply, less the reference, against the 10 uA row (schematic, `powerdown` bench). With the OTA's reference stopped, its bias mirror Xmbn still leaks about 0.2 uA with its gate at vdd, and the bn and bt mirrors multiply that into the 240 um tail. An NMOS on bn, closed by pd, now holds that chain off, and the figure is 7.1 uA on the extracted OTA. Most of what is left is the output loads' leakage, 68 nA/um for an LVT PMOS at L = 0.5 um with its gate at vdd.
+
+A header in the output loads' sources, 400 um of pfet_01v8 closed by pd, brought the figure to 0.85 uA at ff, because its drop turns the loads' gates above their sources. It was taken out again. It cost 5.5% of the loads' current at tt through its 10 Ohm, and the row is met without it.
+
+## False diode current at the operating point
+
+The first `clamp` run read 296 nA of leakage into each input at tt, the same at 27 and 85 C. Removing one element at a time traced it to the backstop diodes. The kit's diode subcircuits give the diode an internal series resistance of 600 pOhm, so ngspice solves an internal node through a conductance near 1e12 S, and round-off appears as nanoamperes wherever another device shares the node. The diodes now set rs_int=0, as the kit's own ESD wrappers do, and the leakage reads 1.6 pA at tt.
+
+## Inputs pulled below vss in a burst
+
+With the clamp alone, the 1 mA burst at ss_low_passives (code 7) took inn to -43 mV on the schematic and -9.6 mV on the extracted OTA, against a row that keeps the inputs inside the rails. The waveforms showed both of OTA 1's outputs going low together near the end of the burst, after its common-mode feedback had driven the high side down. C1 (7.4 pF at code 7) then pulled both inputs down after them. Wider clamp units did little, since the difference between the inputs was not the cause. 60 and 80 um each way gave -30 and -22 mV on the schematic at 144 and 189 fF per input.
+
+We added a common-mode catch, an LVT NMOS from vdd to each input. With its gate at vcm it turned on too late at ss and -20 C (-8 mV). With its gate at vlatch (0.44 vdd) and L = 0.15 um it held the inputs up but leaked 337 nA into each input at ff and 85 C and raised the input noise by 4%. At L = 0.5 um it leaks 5.7 nA there, the noise moves by 0.06%, and the lowest input in the burst is +45 mV at ss_low_passives.
