@@ -166,15 +166,25 @@ def corner_table(corners):
 
 # CROSSINGS
 
+def bound_at(row, name):
+    """Whether a row binds at a corner: a row that names its corners binds only there."""
+    return name in row.get("corners", [name])
+
+
 def results_table(names, rows, runs):
     """Each row's value at each corner, with the missed limits and the absent figures."""
     table = ["| Row | Figure | Limit | " + " | ".join(names) + " |",
              "|---|---|---|" + "---|" * len(names)]
     failures, missed, judged, gating = [], [], 0, 0
     for row in rows:
+        if not any(bound_at(row, name) for name in names):
+            continue
         bench, figure = row["figure"].split(".")
         cells = []
         for name in names:
+            if not bound_at(row, name):
+                cells.append("not bound here")
+                continue
             run = runs[(bench, name)]
             if run.failure:
                 cells.append("failed to run")

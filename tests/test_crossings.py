@@ -220,6 +220,24 @@ def test_transmit_rows_are_judged_in_the_overload_page():
     assert faults == 1
 
 
+def test_rows_bound_to_named_corners_are_left_out_elsewhere():
+    rows = {"spec": [
+        {"name": "pd_current", "figure": "powerdown.current_ua", "max": 10, "unit": "uA"},
+        {"name": "pd_current_typical", "figure": "powerdown.current_ua", "max": 1, "unit": "uA", "corners": ["tt"]},
+        {"name": "pd_level", "figure": "powerdown.level_mv", "max": 50, "corners": ["tt", "ss_hot"]},
+    ]}
+    runs = {(bench, name): Run(bench, name, figures={"current_ua": 7.1, "level_mv": 60 if name == "ff_cold" else 20})
+            for bench in ("powerdown",) for name in ("ss_hot", "ff_cold")}
+    for name in ("ss_hot", "ff_cold"):
+        falling = {code: f / 2 for code, f in FALLING_16.items()}
+        runs[("cutoff", name)] = Run("cutoff", name, figures=cutoff(falling, 2, 0.25))
+    page, faults = crossings_page(CORNERS, [band(8, ("powerdown",), rows)], runs)
+    assert "pd_current_typical" not in page
+    assert "7.1 met" in page
+    assert "| pd_level | powerdown.level_mv | at most 50 | 20 met | not bound here |" in page
+    assert faults == 0
+
+
 def test_failed_transmit_run_is_listed():
     runs = overload_runs((0.56, 0.29), (0.31, 0.47))
     for name in ("ss_hot", "ff_cold"):

@@ -37,14 +37,14 @@ Each bank is Cfix plus 1, 2 and 4 units of 0.097 Cfix. The simulated -3 dB frequ
 
 | Code | tt | ss | ff | ss_low_passives |
 |---|---|---|---|---|
-| 0 | 10.79 | 8.48 | 14.20 | 15.19 |
-| 1 | 9.70 | **7.63** | 12.74 | 13.65 |
-| 2 | 8.80 | 6.94 | 11.54 | 12.38 |
-| 3 | **8.05** | 6.35 | 10.54 | 11.31 |
-| 4 | 7.41 | 5.86 | 9.69 | 10.41 |
+| 0 | 10.80 | 8.48 | 14.20 | 15.20 |
+| 1 | 9.70 | **7.63** | 12.75 | 13.66 |
+| 2 | 8.80 | 6.94 | 11.55 | 12.38 |
+| 3 | **8.05** | 6.36 | 10.54 | 11.32 |
+| 4 | 7.42 | 5.86 | 9.69 | 10.42 |
 | 5 | 6.88 | 5.44 | 8.97 | 9.64 |
 | 6 | 6.41 | 5.08 | 8.35 | 8.97 |
-| 7 | 6.00 | 4.76 | **7.80** | **8.39** |
+| 7 | 6.00 | 4.76 | **7.81** | **8.39** |
 
 The best codes are 3, 1, 7 and 7. The step between codes is 9 to 11% of frequency, because the OTAs lift the top codes slightly more than the capacitance ratio alone. At ss the best code leaves 4.6%, and at ss_low_passives the top code leaves 4.9%, so the slow corners have 1.1% of margin to the 6% limit. At the crossings (doc/crossings.md) the worst best-code error is 3.6%. The table is that of the circuit with the range branches, whose open switches lift every code by about 0.2%. The 16 MHz range has its own table in the datasheet.
 

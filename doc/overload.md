@@ -8,42 +8,79 @@ The bench (benches/overload.py) runs in both ranges on the extracted OTA, with t
 
 ## 8 MHz range
 
-The overload bench sets the range pin to 0 V. The slowest recovery is 0.5632 us, at ss_hot. 0 of 12 corners never recovered or were not settled before the burst, and 0 runs failed.
+The overload bench sets the range pin to 0 V. The slowest recovery is 0.2951 us, at ss_hot. 0 of 12 corners never recovered or were not settled before the burst, and 0 runs failed.
 
 | Corner | Transistors | Supply | Temperature | Resistors and capacitors | Recovery | Settled before the burst | Peak differential output | Result |
 |---|---|---|---|---|---|---|---|---|
-| ss | ss | 1.62 V | -20 C | high | 0.4532 us | 0.002118 us | 1.26 V | recovered |
-| ff | ff | 1.98 V | 85 C | low | 0.2447 us | 0.001777 us | 1.46 V | recovered |
-| ss_low_passives | ss | 1.62 V | -20 C | low | 0.3153 us | 0.001941 us | 1.17 V | recovered |
-| ss_hot | ss | 1.62 V | 85 C | high | 0.5632 us | 0.002245 us | 1.25 V | recovered |
-| ff_low_vdd | ff | 1.62 V | 85 C | low | 0.3322 us | 0.001589 us | 1.19 V | recovered |
-| ff_cold | ff | 1.98 V | -20 C | low | 0.2295 us | 0.001742 us | 1.51 V | recovered |
-| ss_low_passives_hot | ss | 1.62 V | 85 C | low | 0.2708 us | 0.002013 us | 1.17 V | recovered |
-| ff_high_passives_cold | ff | 1.98 V | -20 C | high | 0.3504 us | 0.00187 us | 1.56 V | recovered |
-| ff_high_passives_hot | ff | 1.98 V | 85 C | high | 0.5326 us | 0.001929 us | 1.55 V | recovered |
-| ss_typical_passives | ss | 1.62 V | -20 C | typical | 0.2938 us | 0.002019 us | 1.21 V | recovered |
-| ss_low_passives_room | ss | 1.62 V | 27 C | low | 0.2642 us | 0.001938 us | 1.16 V | recovered |
-| tt_high_passives_warm | tt | 1.8 V | 40 C | high | 0.4598 us | 0.002013 us | 1.41 V | recovered |
+| ss | ss | 1.62 V | -20 C | high | 0.2792 us | 0.002176 us | 1.25 V | recovered |
+| ff | ff | 1.98 V | 85 C | low | 0.1823 us | 0.001832 us | 1.41 V | recovered |
+| ss_low_passives | ss | 1.62 V | -20 C | low | 0.1961 us | 0.001942 us | 1.17 V | recovered |
+| ss_hot | ss | 1.62 V | 85 C | high | 0.2951 us | 0.002307 us | 1.29 V | recovered |
+| ff_low_vdd | ff | 1.62 V | 85 C | low | 0.1956 us | 0.001604 us | 1.2 V | recovered |
+| ff_cold | ff | 1.98 V | -20 C | low | 0.1521 us | 0.001796 us | 1.45 V | recovered |
+| ss_low_passives_hot | ss | 1.62 V | 85 C | low | 0.2028 us | 0.002018 us | 1.18 V | recovered |
+| ff_high_passives_cold | ff | 1.98 V | -20 C | high | 0.2619 us | 0.00199 us | 1.55 V | recovered |
+| ff_high_passives_hot | ff | 1.98 V | 85 C | high | 0.2738 us | 0.002052 us | 1.54 V | recovered |
+| ss_typical_passives | ss | 1.62 V | -20 C | typical | 0.209 us | 0.002043 us | 1.2 V | recovered |
+| ss_low_passives_room | ss | 1.62 V | 27 C | low | 0.191 us | 0.001939 us | 1.16 V | recovered |
+| tt_high_passives_warm | tt | 1.8 V | 40 C | high | 0.2791 us | 0.0021 us | 1.43 V | recovered |
 
 ## 16 MHz range
 
-The overload_16 bench sets the range pin to vdd. The slowest recovery is 0.8074 us, at ff_high_passives_hot. 0 of 12 corners never recovered or were not settled before the burst, and 0 runs failed.
+The overload_16 bench sets the range pin to vdd. The slowest recovery is 0.5251 us, at ss. 0 of 12 corners never recovered or were not settled before the burst, and 0 runs failed.
 
 | Corner | Transistors | Supply | Temperature | Resistors and capacitors | Recovery | Settled before the burst | Peak differential output | Result |
 |---|---|---|---|---|---|---|---|---|
-| ss | ss | 1.62 V | -20 C | high | 0.7465 us | 0.002136 us | 1.15 V | recovered |
-| ff | ff | 1.98 V | 85 C | low | 0.5639 us | 0.002396 us | 1.09 V | recovered |
-| ss_low_passives | ss | 1.62 V | -20 C | low | 0.5577 us | 0.002061 us | 0.935 V | recovered |
-| ss_hot | ss | 1.62 V | 85 C | high | 0.7937 us | 0.002395 us | 1.1 V | recovered |
-| ff_low_vdd | ff | 1.62 V | 85 C | low | 0.499 us | 0.002073 us | 0.87 V | recovered |
-| ff_cold | ff | 1.98 V | -20 C | low | 0.443 us | 0.002018 us | 1.28 V | recovered |
-| ss_low_passives_hot | ss | 1.62 V | 85 C | low | 0.5951 us | 0.002387 us | 0.839 V | recovered |
-| ff_high_passives_cold | ff | 1.98 V | -20 C | high | 0.5562 us | 0.001996 us | 1.52 V | recovered |
-| ff_high_passives_hot | ff | 1.98 V | 85 C | high | 0.8074 us | 0.002294 us | 1.35 V | recovered |
-| ss_typical_passives | ss | 1.62 V | -20 C | typical | 0.6582 us | 0.002088 us | 1.04 V | recovered |
-| ss_low_passives_room | ss | 1.62 V | 27 C | low | 0.6204 us | 0.002193 us | 0.91 V | recovered |
-| tt_high_passives_warm | tt | 1.8 V | 40 C | high | 0.7883 us | 0.002214 us | 1.28 V | recovered |
+| ss | ss | 1.62 V | -20 C | high | 0.5251 us | 0.002151 us | 1.27 V | recovered |
+| ff | ff | 1.98 V | 85 C | low | 0.2728 us | 0.002425 us | 1.29 V | recovered |
+| ss_low_passives | ss | 1.62 V | -20 C | low | 0.4218 us | 0.00203 us | 1.11 V | recovered |
+| ss_hot | ss | 1.62 V | 85 C | high | 0.4066 us | 0.002412 us | 1.2 V | recovered |
+| ff_low_vdd | ff | 1.62 V | 85 C | low | 0.2674 us | 0.002055 us | 1.02 V | recovered |
+| ff_cold | ff | 1.98 V | -20 C | low | 0.2381 us | 0.002054 us | 1.35 V | recovered |
+| ss_low_passives_hot | ss | 1.62 V | 85 C | low | 0.3486 us | 0.002342 us | 1.07 V | recovered |
+| ff_high_passives_cold | ff | 1.98 V | -20 C | high | 0.3886 us | 0.002063 us | 1.6 V | recovered |
+| ff_high_passives_hot | ff | 1.98 V | 85 C | high | 0.3366 us | 0.002372 us | 1.5 V | recovered |
+| ss_typical_passives | ss | 1.62 V | -20 C | typical | 0.4584 us | 0.002081 us | 1.21 V | recovered |
+| ss_low_passives_room | ss | 1.62 V | 27 C | low | 0.3677 us | 0.002142 us | 1.13 V | recovered |
+| tt_high_passives_warm | tt | 1.8 V | 40 C | high | 0.4066 us | 0.002264 us | 1.42 V | recovered |
+
+## Transmit burst and power-down
+
+The burst and powerdown benches and their 16 MHz twins run at the same corners. The burst bench drives 1 mA for 200 ns of each polarity into the settled filter, and the powerdown bench holds pd at vdd and then wakes the filter. Each value is judged against its row in signoff/biquad.toml.
+
+### 8 MHz range
+
+3 of 84 values missed their limit.
+
+| Row | Figure | Limit | ss | ff | ss_low_passives | ss_hot | ff_low_vdd | ff_cold | ss_low_passives_hot | ff_high_passives_cold | ff_high_passives_hot | ss_typical_passives | ss_low_passives_room | tt_high_passives_warm |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| pd_current | powerdown.current_ua | at most 10 uA | 0.000291 met | 7.073 met | 0.0002911 met | 0.1021 met | 6.062 met | 0.00795 met | 0.1021 met | 0.007951 met | 7.062 met | 0.000291 met | 0.002049 met | 0.05972 met |
+| pd_current_typical | powerdown.current_ua | at most 1 uA | 0.000291 met | **7.073 missed** | 0.0002911 met | 0.1021 met | **6.062 missed** | 0.00795 met | 0.1021 met | 0.007951 met | **7.062 missed** | 0.000291 met | 0.002049 met | 0.05972 met |
+| pd_level | powerdown.level_mv | at most 50 mV | 5.725e-05 met | 29.46 met | 0.0005 met | 0.5049 met | 25.22 met | 0.03105 met | 0.4066 met | 0.04014 met | 36.35 met | 0.0002178 met | 0.007386 met | 0.2943 met |
+| wake | powerdown.wake_us | at most 2 us | 0.6873 met | 0.5859 met | 0.6488 met | 0.7705 met | 0.6245 met | 0.5787 met | 0.7097 met | 0.5687 met | 0.5484 met | 0.6682 met | 0.7246 met | 0.6791 met |
+| burst_difference | burst.difference_v | at most 0.9 V | 0.8034 met | 0.6746 met | 0.8015 met | 0.7803 met | 0.6646 met | 0.6996 met | 0.7792 met | 0.7009 met | 0.6763 met | 0.8027 met | 0.7901 met | 0.7468 met |
+| burst_rails | burst.rail_margin_mv | at least 0 mV | 92.7 met | 315.3 met | 45.26 met | 163.9 met | 204.6 met | 298.1 met | 126.9 met | 294.3 met | 327 met | 74.57 met | 87.7 met | 232.5 met |
+| burst_recovery | burst.recover_us | at most 2 us | 0.3058 met | 0.2353 met | 0.2437 met | 0.3127 met | 0.244 met | 0.2308 met | 0.2445 met | 0.2764 met | 0.2918 met | 0.2765 met | 0.2432 met | 0.2965 met |
+
+### 16 MHz range
+
+3 of 84 values missed their limit.
+
+| Row | Figure | Limit | ss | ff | ss_low_passives | ss_hot | ff_low_vdd | ff_cold | ss_low_passives_hot | ff_high_passives_cold | ff_high_passives_hot | ss_typical_passives | ss_low_passives_room | tt_high_passives_warm |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| pd_current_16 | powerdown_16.current_ua | at most 10 uA | 0.0002911 met | 7.207 met | 0.000291 met | 0.1022 met | 6.161 met | 0.007951 met | 0.1022 met | 0.007951 met | 7.27 met | 0.000291 met | 0.002049 met | 0.05977 met |
+| pd_current_typical_16 | powerdown_16.current_ua | at most 1 uA | 0.0002911 met | **7.207 missed** | 0.000291 met | 0.1022 met | **6.161 missed** | 0.007951 met | 0.1022 met | 0.007951 met | **7.27 missed** | 0.000291 met | 0.002049 met | 0.05977 met |
+| pd_level_16 | powerdown_16.level_mv | at most 50 mV | 0.002361 met | 18.79 met | 0.001395 met | 0.298 met | 16.04 met | 0.02048 met | 0.2537 met | 0.02282 met | 22.34 met | 0.001654 met | 0.005131 met | 0.1731 met |
+| wake_16 | powerdown_16.wake_us | at most 2 us | 0.6751 met | 0.5781 met | 0.6409 met | 0.7527 met | 0.6155 met | 0.5805 met | 0.7025 met | 0.5604 met | 0.545 met | 0.658 met | 0.7214 met | 0.677 met |
+| burst_difference_16 | burst_16.difference_v | at most 0.9 V | 0.8018 met | 0.6605 met | 0.8016 met | 0.7762 met | 0.6542 met | 0.6905 met | 0.7705 met | 0.6875 met | 0.6645 met | 0.7993 met | 0.7862 met | 0.7377 met |
+| burst_rails_16 | burst_16.rail_margin_mv | at least 0 mV | 96.97 met | 269.4 met | 73.11 met | 148.3 met | 177.2 met | 237.2 met | 122.6 met | 263.6 met | 293.4 met | 86.12 met | 94.58 met | 209.2 met |
+| burst_recovery_16 | burst_16.recover_us | at most 2 us | 0.4556 met | 0.3151 met | 0.4367 met | 0.366 met | 0.3053 met | 0.3026 met | 0.3805 met | 0.3952 met | 0.3049 met | 0.4423 met | 0.4167 met | 0.3752 met |
 
 ## Failures
 
-Every run printed its figures, and the filter recovered everywhere.
+- pd_current_typical at ff: 7.073 uA against at most 1 uA
+- pd_current_typical at ff_low_vdd: 6.062 uA against at most 1 uA
+- pd_current_typical at ff_high_passives_hot: 7.062 uA against at most 1 uA
+- pd_current_typical_16 at ff: 7.207 uA against at most 1 uA
+- pd_current_typical_16 at ff_low_vdd: 6.161 uA against at most 1 uA
+- pd_current_typical_16 at ff_high_passives_hot: 7.27 uA against at most 1 uA
