@@ -92,7 +92,7 @@ The 16 MHz range has its own trim table, from the `cutoff_16` bench (extracted).
 
 At ss the 16 MHz range needs code 0 and at ff and ss_low_passives code 7, so the ends of the trim are in use at three of the four corners. At the nine crossings of doc/crossings.md the best 16 MHz code is 0 or 7 at seven of them and the worst error is 3.07% (ff_high_passives_cold, code 0).
 
-Over the kit's continuous spread the worst best-code error is 5.38% in the 8 MHz range and 4.78% in the 16 MHz range (model, `make calibration`, doc/calibration.md). That run moves the transistor fits of each locked corner over 9 res steps, 9 cap steps and 5 temperatures from -20 to 85 C in each range. The worst 8 MHz point is ff transistors at high res and cap, 85 C, at code 0, and the worst 16 MHz point is ss transistors at high cap, res 3/4 of the way to high, 27 C, also at code 0. The same run shows that moving the tt fit to another corner's passives misses the transistor -3 dB by up to 4.3% (8 MHz) and 5.1% (16 MHz) at ss_low_passives, because the OTAs' share of the response follows the process and supply. For that reason the table of each transistor corner is given separately there.
+Over the kit's continuous spread the worst best-code error is 5.43% in the 8 MHz range and 4.80% in the 16 MHz range (model, `make calibration`, doc/calibration.md). That run moves the transistor fits of each locked corner over 9 res steps, 9 cap steps and 5 temperatures from -20 to 85 C in each range. The worst 8 MHz point is ff transistors at high res and cap, 85 C, at code 0, and the worst 16 MHz point is ss transistors at high cap, res 3/4 of the way to high, 27 C, also at code 0. The same run shows that moving the tt fit to another corner's passives misses the transistor -3 dB by up to 4.3% (8 MHz) and 5.0% (16 MHz) at ss_low_passives, because the OTAs' share of the response follows the process and supply. For that reason the table of each transistor corner is given separately there.
 
 ## Results at the CI corners, 8 MHz range
 
@@ -193,7 +193,16 @@ The `burst` bench settles the filter at the code that its trim search picks and 
 
 The rows on the input difference, the rails (as the lowest input's distance from vss and the highest's from vdd) and the recovery are the project's own. The lowest input is closest to vss at ss_low_passives, where code 7 gives C1 its largest value.
 
-PROTECTION_COST
+The clamp costs nothing measurable in the specification's rows. `make protection` (doc/protection.md) runs the distortion and noise benches at the four corners in both ranges on the filter as built and on a copy without the clamp cell, which also removes the power-down hold switches.
+
+| Range | HD3 change, with against without | Noise change at 1 MHz | Source |
+|---|---|---|---|
+| 8 MHz | +0.01 dB at every corner | +0.09 to +0.22% | extracted, `make protection` |
+| 16 MHz | +0.02 dB at every corner | +0.09 to +0.23% | extracted, `make protection` |
+
+Both are far inside the bounds of 1 dB and 2%. The noise rises most at ff and 85 C, where the catch devices leak about 6 nA into each input.
+
+RATINGS
 
 ## Why R2 and Rq carry the range
 
@@ -235,10 +244,10 @@ The fitted parameters are those of the extracted runs, the model columns are mod
 |---|---|---|---|
 | Crossings (9 corners of process, supply, temperature and passives) | `make crossings` | every row met in both ranges, 117 values at 8 MHz and 108 at 16 MHz, with the 16 MHz trim table at each crossing (doc/crossings.md) | extracted |
 | Overload, 200 uA peak for 1 us at code 3, 12 corners | `make overload` | recovers within 0.23 to 0.57 us (8 MHz) and 0.44 to 0.81 us (16 MHz) everywhere (doc/overload.md) | extracted |
-| Trim calibration over the continuous RC spread | `make calibration` | worst best-code error 5.38% (8 MHz) and 4.78% (16 MHz) (doc/calibration.md) | model, fitted to extracted runs |
-| Output noise, 100 kHz to 100 MHz | `make noise-spectrum` | at tt 238 uV rms from the model against 258 uV rms from the transistors (8 MHz), 520 against 519 uV rms (16 MHz) (doc/noise_spectrum.md) | model and extracted |
+| Trim calibration over the continuous RC spread | `make calibration` | worst best-code error 5.43% (8 MHz) and 4.80% (16 MHz) (doc/calibration.md) | model, fitted to extracted runs |
+| Output noise, 100 kHz to 100 MHz | `make noise-spectrum` | at tt 239 uV rms from the model against 259 uV rms from the transistors (8 MHz), 522 against 522 uV rms (16 MHz) (doc/noise_spectrum.md) | model and extracted |
 
-The crossing and overload records were made with the circuit of this release. In the 8 MHz range the model's output noise is 7 to 11% below the transistors' over the whole band, because above the cutoff the transistor filter's input noise rises faster than the model's. In the 16 MHz range the two agree within 1.3% over the band, and at 40 MHz the transistors' input noise is 3 to 5% below the model's. Up to the cutoff they agree within 0.5% (8 MHz) and 1.6% (16 MHz). The overload bench holds code 3 in both ranges, which at 16 MHz puts the cutoff anywhere from 12.4 to 22.0 MHz over the locked corners.
+The crossing and overload records were made with the circuit of this release. In the 8 MHz range the model's output noise is 7 to 11% below the transistors' over the whole band, because above the cutoff the transistor filter's input noise rises faster than the model's. In the 16 MHz range the two agree within 1.3% over the band, and at 40 MHz the transistors' input noise is 2.8 to 5.4% below the model's. Up to the cutoff they agree within 0.5% (8 MHz) and 1.6% (16 MHz). The overload bench holds code 3 in both ranges, which at 16 MHz puts the cutoff anywhere from 12.4 to 22.0 MHz over the locked corners.
 
 ## Changes from the transmitter baseband
 

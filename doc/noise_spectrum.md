@@ -8,21 +8,21 @@ The Verilog-A model runs .noise from 100 kHz to 100 MHz at 50 points a decade wi
 
 | Corner | Code | Input noise at 1 / 4 / 8 / 20 MHz, model (pA/rtHz) | Same, transistors | Output noise, model (uV rms) | Output noise, transistors (uV rms) |
 |---|---|---|---|---|---|
-| tt | 3 | 1.14 / 2.28 / 4.20 / 10.23 | 1.14 / 2.29 / 4.20 / 10.55 | 238 | 258 |
-| ss | 1 | 1.00 / 2.02 / 3.73 / 9.09 | 1.00 / 2.03 / 3.73 / 9.42 | 214 | 229 |
-| ff | 7 | 1.34 / 2.74 / 5.07 / 12.38 | 1.34 / 2.74 / 5.07 / 12.79 | 250 | 278 |
-| ss_low_passives | 7 | 1.15 / 2.23 / 4.08 / 9.91 | 1.15 / 2.24 / 4.08 / 10.12 | 206 | 224 |
+| tt | 3 | 1.14 / 2.28 / 4.21 / 10.27 | 1.14 / 2.29 / 4.21 / 10.59 | 239 | 259 |
+| ss | 1 | 1.00 / 2.02 / 3.74 / 9.13 | 1.00 / 2.03 / 3.74 / 9.45 | 215 | 230 |
+| ff | 7 | 1.34 / 2.75 / 5.09 / 12.43 | 1.34 / 2.75 / 5.09 / 12.83 | 251 | 279 |
+| ss_low_passives | 7 | 1.16 / 2.24 / 4.09 / 9.94 | 1.16 / 2.25 / 4.09 / 10.16 | 207 | 225 |
 
-Up to the cutoff the transistors' input noise is within 0.5% of the model's. At 20 MHz it is 2.2 to 3.6% above the model's, and their output noise over the band is 7.0 to 11.3% above the model's.
+Up to the cutoff the transistors' input noise is within 0.5% of the model's. At 20 MHz it is 2.2 to 3.6% above the model's, and their output noise over the band is 6.9 to 11.2% above the model's.
 
 ## 16 MHz range
 
 | Corner | Code | Input noise at 1 / 8 / 16 / 40 MHz, model (pA/rtHz) | Same, transistors | Output noise, model (uV rms) | Output noise, transistors (uV rms) |
 |---|---|---|---|---|---|
-| tt | 3 | 1.11 / 3.58 / 6.94 / 17.20 | 1.11 / 3.63 / 6.94 / 16.48 | 520 | 519 |
-| ss | 0 | 0.96 / 3.03 / 5.85 / 14.49 | 0.96 / 3.07 / 5.85 / 14.08 | 486 | 481 |
-| ff | 7 | 1.31 / 4.33 / 8.41 / 20.84 | 1.31 / 4.39 / 8.41 / 19.71 | 558 | 565 |
-| ss_low_passives | 7 | 1.13 / 3.47 / 6.71 / 16.59 | 1.13 / 3.53 / 6.71 / 15.75 | 450 | 450 |
+| tt | 3 | 1.11 / 3.60 / 6.98 / 17.29 | 1.11 / 3.65 / 6.98 / 16.57 | 522 | 522 |
+| ss | 0 | 0.96 / 3.04 / 5.89 / 14.57 | 0.96 / 3.08 / 5.89 / 14.17 | 489 | 483 |
+| ff | 7 | 1.31 / 4.35 / 8.45 / 20.95 | 1.31 / 4.41 / 8.45 / 19.81 | 560 | 568 |
+| ss_low_passives | 7 | 1.13 / 3.49 / 6.74 / 16.68 | 1.13 / 3.55 / 6.74 / 15.83 | 452 | 452 |
 
 Up to the cutoff the transistors' input noise is within 1.6% of the model's. At 40 MHz it is 2.8 to 5.4% below the model's, and their output noise over the band is 1.1% below to 1.3% above the model's.
 
