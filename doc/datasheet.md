@@ -247,7 +247,7 @@ The fitted parameters are those of the extracted runs, the model columns are mod
 | Trim calibration over the continuous RC spread | `make calibration` | worst best-code error 5.43% (8 MHz) and 4.80% (16 MHz) (doc/calibration.md) | model, fitted to extracted runs |
 | Output noise, 100 kHz to 100 MHz | `make noise-spectrum` | at tt 239 uV rms from the model against 259 uV rms from the transistors (8 MHz), 522 against 522 uV rms (16 MHz) (doc/noise_spectrum.md) | model and extracted |
 
-The crossing and overload records were made with the circuit of this release. Overload recovery was 0.23 to 0.57 us and 0.44 to 0.81 us before the clamp, which now holds the inputs within 0.8 V of each other during the 200 uA overload as well. The closest power-down figure to its limit at these corners is the node level at ff_high_passives_hot, 36 mV against 50 mV. In the 8 MHz range the model's output noise is 7 to 11% below the transistors' over the whole band, because above the cutoff the transistor filter's input noise rises faster than the model's. In the 16 MHz range the two agree within 1.3% over the band, and at 40 MHz the transistors' input noise is 2.8 to 5.4% below the model's. Up to the cutoff they agree within 0.5% (8 MHz) and 1.6% (16 MHz). The overload bench holds code 3 in both ranges, which at 16 MHz puts the cutoff anywhere from 12.4 to 22.0 MHz over the locked corners.
+The crossing and overload records were made with the circuit of this release. Overload recovery was 0.23 to 0.57 us and 0.44 to 0.81 us in the last build. We take the clamp to be the main reason for the faster recovery, since it limits how far the inputs separate during the overload, but no run separated it from the other changes. The closest power-down figure to its limit at these corners is the node level at ff_high_passives_hot, 36 mV against 50 mV. In the 8 MHz range the model's output noise is 7 to 11% below the transistors' over the whole band, because above the cutoff the transistor filter's input noise rises faster than the model's. In the 16 MHz range the two agree within 1.3% over the band, and at 40 MHz the transistors' input noise is 2.8 to 5.4% below the model's. Up to the cutoff they agree within 0.5% (8 MHz) and 1.6% (16 MHz). The overload bench holds code 3 in both ranges, which at 16 MHz puts the cutoff anywhere from 12.4 to 22.0 MHz over the locked corners.
 
 ## Changes from the transmitter baseband
 
