@@ -57,7 +57,7 @@ Records too long for CI are make targets whose results are committed:
 
 | Target | Record | Source |
 |---|---|---|
-| `make crossings` | doc/crossings.md, the short benches at nine crossings of process, supply, temperature and passives in both ranges, with the 16 MHz trim table at each, every row met | extracted |
+| `make crossings` | doc/crossings.md, the short benches at nine crossings of process, supply, temperature and passives in both ranges with the power-down, burst and clamp benches, and the 16 MHz trim table at each, every row met | extracted |
 | `make overload` | doc/overload.md, 200 uA peak for 1 us at 12 corners in both ranges, recovery within 0.30 us (8 MHz) and 0.53 us (16 MHz) everywhere, with the burst and power-down rows met at every one of those corners | extracted |
 | `make calibration` | doc/calibration.md, the best trim code over the kit's continuous res and cap spread from -20 to 85 C, worst error 5.43% (8 MHz) and 4.80% (16 MHz) | model, fitted to extracted runs |
 | `make noise-spectrum` | doc/noise_spectrum.md, input and output noise from 100 kHz to 100 MHz in both ranges | model and extracted |

@@ -18,7 +18,7 @@ The locked corners move supply, temperature and passives together with the trans
 
 ## 8 MHz range
 
-Each value is judged against the bounds of its row in the locked limits or, for the project's own rows, signoff/biquad.toml. 0 of 177 values missed their limit.
+Each value is judged against the bounds of its row in the locked limits or, for the project's own rows, signoff/biquad.toml. 0 of 180 values missed their limit.
 
 | Row | Figure | Limit | ss_hot | ff_low_vdd | ff_cold | ss_low_passives_hot | ff_high_passives_cold | ff_high_passives_hot | ss_typical_passives | ss_low_passives_room | tt_high_passives_warm |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -34,9 +34,9 @@ Each value is judged against the bounds of its row in the locked limits or, for 
 | hd3_stretch (stretch) | distortion.hd3_dbc | at most -65 dBc | -79.516 met | -80.081 met | -92.938 met | -84.036 met | -91.576 met | -84.082 met | -87.091 met | -86.829 met | -86.031 met |
 | noise | noise.input_pa | at most 3.5 pA/rtHz | 1.1647 met | 1.3682 met | 1.134 met | 1.3669 met | 0.96731 met | 1.1474 met | 1.0584 met | 1.2572 met | 1.0822 met |
 | function_gain | distortion.gain_dbohm | 84 to 88 dBOhm | 87.362 met | 84.959 met | 84.506 met | 84.836 met | 87.026 met | 87.49 met | 85.764 met | 84.557 met | 87.203 met |
-| pd_current | powerdown.current_ua | at most 10 uA | 0.1021 met | 6.062 met | 0.00795 met | 0.1021 met | 0.007951 met | 7.062 met | 0.000291 met | 0.002049 met | failed to run |
-| pd_level | powerdown.level_mv | at most 50 mV | 0.5049 met | 25.22 met | 0.03105 met | 0.4066 met | 0.04014 met | 36.35 met | 0.0002178 met | 0.007386 met | failed to run |
-| wake | powerdown.wake_us | at most 2 us | 0.7705 met | 0.6245 met | 0.5787 met | 0.7097 met | 0.5687 met | 0.5484 met | 0.6682 met | 0.7246 met | failed to run |
+| pd_current | powerdown.current_ua | at most 10 uA | 0.1021 met | 6.062 met | 0.00795 met | 0.1021 met | 0.007951 met | 7.062 met | 0.000291 met | 0.002049 met | 0.05972 met |
+| pd_level | powerdown.level_mv | at most 50 mV | 0.5049 met | 25.22 met | 0.03105 met | 0.4066 met | 0.04014 met | 36.35 met | 0.0002178 met | 0.007386 met | 0.2943 met |
+| wake | powerdown.wake_us | at most 2 us | 0.7705 met | 0.6245 met | 0.5787 met | 0.7097 met | 0.5687 met | 0.5484 met | 0.6682 met | 0.7246 met | 0.6791 met |
 | clamp_capacitance | clamp.cap_dm_ff | at most 200 fF | 127.3 met | 121.46 met | 103.14 met | 127.3 met | 103.14 met | 119.05 met | 116.05 met | 119.9 met | 115.75 met |
 | clamp_leakage | clamp.leak_na | at most 10 nA | 0.1769 met | 0.83481 met | 0.0074565 met | 0.1769 met | 0.0074565 met | 1.2411 met | 0.00058076 met | 0.011649 met | 0.068429 met |
 | burst_difference | burst.difference_v | at most 0.9 V | 0.7803 met | 0.6646 met | 0.6996 met | 0.7792 met | 0.7009 met | 0.6763 met | 0.8027 met | 0.7901 met | 0.7468 met |
@@ -102,6 +102,4 @@ The offset_mismatch row bounds the mean plus and minus three sigma over 20 misma
 
 ## Failures
 
-These runs or figures failed:
-
-- powerdown at tt_high_passives_warm failed to run: signoff exited with 1: build/layout/ota.gds is not a readable layout: Unexpected end-of-file (position=479196, record number=37380, cell=sky130_fd_pr__pfet_01v8_lvt_P4H9B8), in file: /work/main/build/layout/ota.gds in Layout.read
+Every bench ran, printed every figure and met every limit.

@@ -90,7 +90,7 @@ The 16 MHz range has its own trim table, from the `cutoff_16` bench (extracted).
 | 6 | 12.58 | 9.71 | 16.63 | 17.80 |
 | 7 | 11.69 | 9.02 | **15.49** | **16.64** |
 
-At ss the 16 MHz range needs code 0 and at ff and ss_low_passives code 7, so the ends of the trim are in use at three of the four corners. At the nine crossings of doc/crossings.md the best 16 MHz code is 0 or 7 at seven of them and the worst error is 3.07% (ff_high_passives_cold, code 0).
+At ss the 16 MHz range needs code 0 and at ff and ss_low_passives code 7, so the ends of the trim are in use at three of the four corners. At the nine crossings of doc/crossings.md the best 16 MHz code is 0 or 7 at seven of them and the worst error is 3.11% (ff_high_passives_cold, code 0).
 
 Over the kit's continuous spread the worst best-code error is 5.43% in the 8 MHz range and 4.80% in the 16 MHz range (model, `make calibration`, doc/calibration.md). That run moves the transistor fits of each locked corner over 9 res steps, 9 cap steps and 5 temperatures from -20 to 85 C in each range. The worst 8 MHz point is ff transistors at high res and cap, 85 C, at code 0, and the worst 16 MHz point is ss transistors at high cap, res 3/4 of the way to high, 27 C, also at code 0. The same run shows that moving the tt fit to another corner's passives misses the transistor -3 dB by up to 4.3% (8 MHz) and 5.0% (16 MHz) at ss_low_passives, because the OTAs' share of the response follows the process and supply. For that reason the table of each transistor corner is given separately there.
 
@@ -242,7 +242,7 @@ The fitted parameters are those of the extracted runs, the model columns are mod
 
 | Record | Make target | Result | Source |
 |---|---|---|---|
-| Crossings (9 corners of process, supply, temperature and passives) | `make crossings` | every row met in both ranges, 117 values at 8 MHz and 108 at 16 MHz, with the 16 MHz trim table at each crossing (doc/crossings.md) | extracted |
+| Crossings (9 corners of process, supply, temperature and passives) | `make crossings` | every row met in both ranges, 180 values at 8 MHz and 162 at 16 MHz with the power-down, burst and clamp rows, and the 16 MHz trim table at each crossing (doc/crossings.md) | extracted |
 | Overload, 200 uA peak for 1 us at code 3, 12 corners, with the burst and power-down benches | `make overload` | recovers within 0.15 to 0.30 us (8 MHz) and 0.24 to 0.53 us (16 MHz) everywhere, and every burst and power-down row is met at all 12 corners (doc/overload.md) | extracted |
 | Trim calibration over the continuous RC spread | `make calibration` | worst best-code error 5.43% (8 MHz) and 4.80% (16 MHz) (doc/calibration.md) | model, fitted to extracted runs |
 | Output noise, 100 kHz to 100 MHz | `make noise-spectrum` | at tt 239 uV rms from the model against 259 uV rms from the transistors (8 MHz), 522 against 522 uV rms (16 MHz) (doc/noise_spectrum.md) | model and extracted |

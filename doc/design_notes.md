@@ -46,7 +46,7 @@ Each bank is Cfix plus 1, 2 and 4 units of 0.097 Cfix. The simulated -3 dB frequ
 | 6 | 6.41 | 5.08 | 8.35 | 8.97 |
 | 7 | 6.00 | 4.76 | **7.81** | **8.39** |
 
-The best codes are 3, 1, 7 and 7. The step between codes is 9 to 11% of frequency, because the OTAs lift the top codes slightly more than the capacitance ratio alone. At ss the best code leaves 4.6%, and at ss_low_passives the top code leaves 4.9%, so the slow corners have 1.1% of margin to the 6% limit. At the crossings (doc/crossings.md) the worst best-code error is 3.6%. The table is that of the circuit with the range branches, whose open switches lift every code by about 0.2%. The 16 MHz range has its own table in the datasheet.
+The best codes are 3, 1, 7 and 7. The step between codes is 9 to 11% of frequency, because the OTAs lift the top codes slightly more than the capacitance ratio alone. At ss the best code leaves 4.6%, and at ss_low_passives the top code leaves 4.9%, so the slow corners have 1.1% of margin to the 6% limit. At the crossings (doc/crossings.md) the worst best-code error is 3.65%. The table is that of the circuit with the range branches, whose open switches lift every code by about 0.2%, and with the clamp. The 16 MHz range has its own table in the datasheet.
 
 ## Trim switches
 
