@@ -59,6 +59,8 @@ Records too long for CI are make targets whose results are committed:
 |---|---|---|
 | `make crossings` | doc/crossings.md, the short benches at nine crossings of process, supply, temperature and passives in both ranges with the power-down, burst and clamp benches, and the 16 MHz trim table at each, every row met | extracted |
 | `make overload` | doc/overload.md, 200 uA peak for 1 us at 12 corners in both ranges, recovery within 0.30 us (8 MHz) and 0.53 us (16 MHz) everywhere, with the burst and power-down rows met at every one of those corners | extracted |
+| `make ratings` | doc/ratings.md, the burst bench swept from 1 to 32 mA at 13 corners in both ranges, no input-pair device above 1.98 V up to 16 mA | extracted |
+| `make protection` | doc/protection.md, HD3 and noise at the locked corners with and without the clamp cell, under 0.02 dB and 0.23% apart | extracted |
 | `make calibration` | doc/calibration.md, the best trim code over the kit's continuous res and cap spread from -20 to 85 C, worst error 5.43% (8 MHz) and 4.80% (16 MHz) | model, fitted to extracted runs |
 | `make noise-spectrum` | doc/noise_spectrum.md, input and output noise from 100 kHz to 100 MHz in both ranges | model and extracted |
 
