@@ -7,8 +7,8 @@ import numpy as np
 from common import environment, fixture, pick_control, run, search_control, searched_code
 
 from meas.levels import largest_difference
-from meas.settle import microseconds, read_record, settle_time
-from meas.spice import SimulationError, read_table
+from meas.settle import RECORD_VECTORS, microseconds, settle_time
+from meas.spice import SimulationError, read_table, real_vectors
 
 # BURSTS
 # A transmit burst leaking through the T/R switch, once in each polarity, from the settled
@@ -88,10 +88,8 @@ def main():
     code, _, _ = searched_code(env, log)
 
     table = read_table(env["dir"] / "burst.txt")
-    for net in dict.fromkeys([*INPUTS, *OUTPUTS, *pair_nets()]):
-        if f"v({net})" not in table or np.iscomplexobj(table[f"v({net})"]):
-            raise SimulationError(f"burst.txt has no real vector v({net})")
-    time = table["time"]
+    real_vectors(table, [f"v({net})" for net in dict.fromkeys([*INPUTS, *OUTPUTS, *pair_nets()])], "burst.txt")
+    time, v1p, v1n, outp, outn = real_vectors(table, RECORD_VECTORS, "burst.txt")
     inp, inn = table["v(inp)"], table["v(inn)"]
 
     # INPUTS
@@ -101,16 +99,15 @@ def main():
     device, where = stress(table)
 
     # RECOVERY
-    t, v1p, v1n, outp, outn = read_record(env["dir"] / "burst.txt")
     tolerances = dict(cm_tolerance=CM_TOLERANCE_V, diff_tolerance=DIFF_TOLERANCE_V)
     quiet = time <= STARTS[0]
-    before = settle_time(t[quiet], v1p[quiet], v1n[quiet], outp[quiet], outn[quiet], vdd, 0.0, STARTS[0], **tolerances)
+    before = settle_time(time[quiet], v1p[quiet], v1n[quiet], outp[quiet], outn[quiet], vdd, 0.0, STARTS[0], **tolerances)
     ends = [start + WIDTH + 2 * EDGE for start in STARTS]
     stops = [*STARTS[1:], ends[-1] + RECORD]
     recoveries = []
     for end, stop in zip(ends, stops):
         window = time <= stop
-        recoveries.append(settle_time(t[window], v1p[window], v1n[window], outp[window], outn[window],
+        recoveries.append(settle_time(time[window], v1p[window], v1n[window], outp[window], outn[window],
                                       vdd, end, stop, **tolerances))
 
     print(f"difference_v = {difference:.4g}")

@@ -1,13 +1,11 @@
 import math
 import sys
 
-import numpy as np
-
 from common import FILTER_NETS, check_operating_point, environment, fixture, run
 
 from meas.levels import average, highest
-from meas.settle import microseconds, read_record, settle_time
-from meas.spice import SimulationError, read_table
+from meas.settle import RECORD_VECTORS, microseconds, settle_time
+from meas.spice import SimulationError, read_table, real_vectors
 
 REFERENCE_A = 20e-6  # the bench's bias reference, which stays on in power-down
 
@@ -44,18 +42,14 @@ def main():
 
     # POWERED DOWN
     table = read_table(env["dir"] / "powerdown.txt")
-    names = ["time", "supply", *(f"v({net})" for net in FILTER_NETS), "v(xdut.vcm)"]
-    for name in names:
-        if name not in table or np.iscomplexobj(table[name]):
-            raise SimulationError(f"powerdown.txt has no real vector {name}")
-    time = table["time"]
+    real_vectors(table, ["supply", *(f"v({net})" for net in FILTER_NETS), "v(xdut.vcm)"], "powerdown.txt")
+    time, v1p, v1n, outp, outn = real_vectors(table, RECORD_VECTORS, "powerdown.txt")
     current = average(time, table["supply"], *AVERAGE) - REFERENCE_A
     node, level = highest(time, {net: table[f"v({net})"] for net in FILTER_NETS}, *AVERAGE)
     _, vcm = highest(time, {"vcm": table["v(xdut.vcm)"]}, *AVERAGE)
 
     # WAKE-UP
-    t, v1p, v1n, outp, outn = read_record(env["dir"] / "powerdown.txt")
-    wake = settle_time(t, v1p, v1n, outp, outn, vdd, WAKE, WAKE + RECORD)
+    wake = settle_time(time, v1p, v1n, outp, outn, vdd, WAKE, WAKE + RECORD)
 
     print(f"current_ua = {current * 1e6:.4g}")
     print(f"level_mv = {level * 1e3:.4g}")

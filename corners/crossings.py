@@ -111,10 +111,14 @@ def simulate(bench, corner):
     return run
 
 
-def simulate_all(benches, corners):
-    jobs = [(bench, corner) for bench in benches for corner in corners]
+def in_parallel(function, jobs):
+    """function(*job) for every job, WORKERS at a time, results in job order."""
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        runs = list(pool.map(lambda job: simulate(*job), jobs))
+        return list(pool.map(lambda job: function(*job), jobs))
+
+
+def simulate_all(benches, corners):
+    runs = in_parallel(simulate, [(bench, corner) for bench in benches for corner in corners])
     return {(run.bench, run.corner): run for run in runs}
 
 

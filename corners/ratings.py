@@ -2,13 +2,12 @@ import re
 import subprocess
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path[:0] = [str(ROOT), str(ROOT / "corners")]
 
-from crossings import CONFIG, LIMITS, WORKERS, corner_table, figures_of, load  # noqa: E402
+from crossings import CONFIG, LIMITS, corner_table, figures_of, in_parallel, load  # noqa: E402
 
 OUT = "build/ratings"
 RATING_V = 1.98  # the most that any input-pair device may see
@@ -119,8 +118,7 @@ def main():
     corners = limits["corner"] + load(CONFIG)["corner"]
     started = time.monotonic()
     jobs = [(bench, corner["name"]) for bench in BENCHES.values() for corner in corners]
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        runs = list(pool.map(lambda job: simulate(*job), jobs))
+    runs = in_parallel(simulate, jobs)
     results = {(bench, corner): (sweep, failure) for bench, corner, sweep, failure in runs}
     text, faults = page(corners, results)
     document = ROOT / "doc" / "ratings.md"

@@ -3,24 +3,12 @@ import math
 
 import numpy as np
 
-from meas.spice import SimulationError
-
-
-def _checked(time, *waves):
-    time = np.asarray(time, dtype=float)
-    waves = [np.asarray(wave, dtype=float) for wave in waves]
-    if time.ndim != 1 or len(time) < 2 or any(wave.shape != time.shape for wave in waves):
-        raise SimulationError("a level needs equal-length time and value vectors")
-    if not all(np.all(np.isfinite(x)) for x in (time, *waves)):
-        raise SimulationError("a record holds a non-finite value")
-    if np.any(np.diff(time) < 0):
-        raise SimulationError("a record goes back in time")
-    return time, waves
+from meas.spice import SimulationError, checked_record
 
 
 def average(time, value, start, stop):
     """Time average of value between start and stop, by the trapezoidal rule."""
-    time, (value,) = _checked(time, value)
+    time, (value,) = checked_record(time, (value,), "a level")
     inside = (time >= start) & (time <= stop)
     if np.count_nonzero(inside) < 2:
         raise SimulationError(f"fewer than two points between {start:g} and {stop:g} s")
@@ -32,7 +20,7 @@ def highest(time, waves, start, stop):
     if not waves:
         raise SimulationError("no waves to compare")
     names = list(waves)
-    time, values = _checked(time, *(waves[name] for name in names))
+    time, values = checked_record(time, [waves[name] for name in names], "a level")
     inside = (time >= start) & (time <= stop)
     if not inside.any():
         raise SimulationError(f"no point between {start:g} and {stop:g} s")
@@ -49,7 +37,7 @@ def largest_difference(time, terminals, pairs):
     if missing:
         raise SimulationError(f"no record of terminal {', '.join(missing)}")
     names = list(terminals)
-    _, values = _checked(time, *(terminals[name] for name in names))
+    _, values = checked_record(time, [terminals[name] for name in names], "a level")
     values = dict(zip(names, values))
     worst, where = -math.inf, None
     for first, second in pairs:

@@ -2,7 +2,7 @@ import math
 
 import numpy as np
 
-from meas.spice import SimulationError, read_table
+from meas.spice import SimulationError, checked_record, read_table, real_vectors
 
 CM_TOLERANCE = 0.05
 DIFF_TOLERANCE = 0.02
@@ -20,14 +20,7 @@ def settle_time(time, v1p, v1n, outp, outn, vdd, start, stop,
     returned. The record must reach stop, and the instant is interpolated between the last
     sample out of tolerance and the next.
     """
-    time = np.asarray(time, dtype=float)
-    waves = [np.asarray(wave, dtype=float) for wave in (v1p, v1n, outp, outn)]
-    if time.ndim != 1 or len(time) < 2 or any(wave.shape != time.shape for wave in waves):
-        raise SimulationError("settling needs equal-length time and voltage vectors")
-    if not all(np.all(np.isfinite(x)) for x in (time, *waves)):
-        raise SimulationError("settling record holds a non-finite value")
-    if np.any(np.diff(time) < 0):
-        raise SimulationError("settling record goes back in time")
+    time, waves = checked_record(time, (v1p, v1n, outp, outn), "settling")
     if not all(math.isfinite(tolerance) and tolerance > 0 for tolerance in (cm_tolerance, diff_tolerance)):
         raise SimulationError(f"settling tolerances must be positive, not {cm_tolerance} and {diff_tolerance}")
     if time[-1] < stop * (1 - 1e-9) or time[0] > start:
@@ -62,14 +55,12 @@ def settle_time(time, v1p, v1n, outp, outn, vdd, start, stop,
     return max(instant - start, 0.0)
 
 
+RECORD_VECTORS = ("time", "v(xdut.v1p)", "v(xdut.v1n)", "v(outp)", "v(outn)")
+
+
 def read_record(path):
     """Time and the four output voltages that the startup bench writes."""
-    table = read_table(path)
-    names = ("time", "v(xdut.v1p)", "v(xdut.v1n)", "v(outp)", "v(outn)")
-    for name in names:
-        if name not in table or np.iscomplexobj(table[name]):
-            raise SimulationError(f"{path}: no real vector {name}")
-    return [table[name] for name in names]
+    return real_vectors(read_table(path), RECORD_VECTORS, path)
 
 
 def worst(times):

@@ -50,6 +50,27 @@ def read_table(path):
     return table
 
 
+def real_vectors(table, names, source):
+    """The named real vectors of a wrdata table, in order; a missing or complex one fails."""
+    for name in names:
+        if name not in table or np.iscomplexobj(table[name]):
+            raise SimulationError(f"{source}: no real vector {name}")
+    return [table[name] for name in names]
+
+
+def checked_record(time, waves, what):
+    """time and waves as float arrays of one length, finite and in time order."""
+    time = np.asarray(time, dtype=float)
+    waves = [np.asarray(wave, dtype=float) for wave in waves]
+    if time.ndim != 1 or len(time) < 2 or any(wave.shape != time.shape for wave in waves):
+        raise SimulationError(f"{what} needs equal-length time and value vectors")
+    if not all(np.all(np.isfinite(x)) for x in (time, *waves)):
+        raise SimulationError(f"{what}: a record holds a non-finite value")
+    if np.any(np.diff(time) < 0):
+        raise SimulationError(f"{what}: a record goes back in time")
+    return time, waves
+
+
 # ngspice only warns about a model or instance parameter it does not know and runs on
 # with the default, so that warning fails a run too.
 _ERROR = re.compile(r"^\s*(error|fatal)\b|singular matrix|timestep too small|no convergence"
