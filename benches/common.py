@@ -17,21 +17,30 @@ from meas.trim import CODES, TARGET_HZ, best_code  # noqa: E402
 
 
 # RANGES
-# The range pin at 0 V gives the 8 MHz range, at vdd the 16 MHz range.
+# range at vdd and range_b at 0 V give the 16 MHz range, the reverse the 8 MHz range.
 RANGES = {8: 8e6, 16: 16e6}
+RANGE_PINS = {8: ("0", "{vdd}"), 16: ("{vdd}", "0")}
+# The two states in which range equals range_b are not allowed. A record drives them to
+# show that a wrong control word leaves the filter stable and starting.
+EQUAL_PINS = {"low": ("0", "0"), "high": ("{vdd}", "{vdd}")}
 
 
-def bench_options(argv=None):
-    """The bench's range in MHz (8 unless --range says 16), and whether to leave the clamp out.
+def bench_options(argv=None, equal_pins=False):
+    """The bench's range in MHz (8 unless --range says 16), whether to leave the clamp out,
+    and the equal range-pin state that --range-pins asks for (None unless given).
 
     --without-clamp serves the record that compares the filter with and without its input
     protection. It removes the instance from a copy of the biquad in the run folder only.
+    --range-pins drives range and range_b both low or both high, and is taken only by the
+    benches that equal_pins allows.
     """
     parser = argparse.ArgumentParser(allow_abbrev=False)
     parser.add_argument("--range", type=int, choices=sorted(RANGES), default=8, dest="range_mhz")
     parser.add_argument("--without-clamp", action="store_true", dest="without_clamp")
+    if equal_pins:
+        parser.add_argument("--range-pins", choices=sorted(EQUAL_PINS), dest="range_pins")
     options = parser.parse_args(argv)
-    return options.range_mhz, options.without_clamp
+    return options.range_mhz, options.without_clamp, getattr(options, "range_pins", None)
 
 
 def bench_range(argv=None):
@@ -39,9 +48,9 @@ def bench_range(argv=None):
     return bench_options(argv)[0]
 
 
-def environment(argv=None):
+def environment(argv=None, equal_pins=False):
     """Corner settings that signoff passes to a command bench, with the bench's options."""
-    range_mhz, without_clamp = bench_options(argv)
+    range_mhz, without_clamp, range_pins = bench_options(argv, equal_pins)
     try:
         return {
             "dir": Path(os.environ["SIGNOFF_DIR"]),
@@ -52,6 +61,7 @@ def environment(argv=None):
             "range_mhz": range_mhz,
             "target_hz": RANGES[range_mhz],
             "without_clamp": without_clamp,
+            "range_pins": range_pins,
         }
     except KeyError as missing:
         raise SimulationError(f"not run by signoff: {missing} is unset")
@@ -117,10 +127,11 @@ POWERED = "dc 0 pulse(0 0 0 1n 1n 1 2)"
 
 
 def fixture(code=3, source_ac=1, transducer="dc 0 ac {ac}", guess=True, range_mhz=8,
-            pd=POWERED, next_stage="{0.33*vdd}"):
+            pd=POWERED, next_stage="{0.33*vdd}", range_pins=None):
     """The biquad with its transducer, trim, range and pd drivers, bias source and next-stage load.
 
     pd is the source of the pd driver, at 0 V unless a bench powers the filter down.
+    range_pins names an equal state of range and range_b, which then replaces range_mhz's.
     """
     lines = [
         f".param code={code}",
@@ -136,15 +147,18 @@ def fixture(code=3, source_ac=1, transducer="dc 0 ac {ac}", guess=True, range_mh
             f"Vtrim{bit} trim{bit}_drive 0 dc {{vdd*b{bit}}} pulse(0 {{vdd*b{bit}}} 0 1n 1n 1 2)",
             f"Rtrim{bit} trim{bit}_drive trim{bit} 1k",
         ]
-    level = {8: "0", 16: "{vdd}"}[range_mhz]
+    levels = RANGE_PINS[range_mhz] if range_pins is None else EQUAL_PINS[range_pins]
+    for pin, level in zip(("range", "range_b"), levels):
+        lines += [
+            f"V{pin} {pin}_drive 0 dc {level} pulse(0 {level} 0 1n 1n 1 2)",
+            f"R{pin} {pin}_drive {pin} 1k",
+        ]
     lines += [
-        f"Vrange range_drive 0 dc {level} pulse(0 {level} 0 1n 1n 1 2)",
-        "Rrange range_drive range 1k",
         f"Vpd pd_drive 0 {pd}",
         "Rpd pd_drive pd 1k",
     ]
     lines += surroundings(source_ac, transducer, next_stage=next_stage)
-    lines.append("Xdut inp inn outp outn trim0 trim1 trim2 range pd ibias vdd vss biquad")
+    lines.append("Xdut inp inn outp outn trim0 trim1 trim2 range range_b pd ibias vdd vss biquad")
 
     # The extracted OTA's operating point does not converge from zero at ff and -20 C.
     # Starting every filter node at vcm lets gmin stepping find it.
@@ -296,10 +310,13 @@ def report(figures):
         print(f"{name} = {value:.6g}")
 
 
-def main(measure):
-    """Run a bench's measure(env) and print its figures; --range 16 selects the 16 MHz range."""
+def main(measure, equal_pins=False):
+    """Run a bench's measure(env) and print its figures; --range 16 selects the 16 MHz range.
+
+    equal_pins lets the bench take --range-pins.
+    """
     try:
-        report(measure(environment()))
+        report(measure(environment(equal_pins=equal_pins)))
     except SimulationError as error:
         print(f"{Path(sys.argv[0]).stem}: {error}", file=sys.stderr)
         sys.exit(1)

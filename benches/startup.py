@@ -20,7 +20,7 @@ CASES = {
 
 def ramped(bench):
     """The fixture with its supply, bias, trim, range and pd drivers and next-stage ground on a ramp."""
-    sources = dict.fromkeys(("Vdd", "Ibias", "Vnext", "Vtrim0", "Vtrim1", "Vtrim2", "Vrange", "Vpd"))
+    sources = dict.fromkeys(("Vdd", "Ibias", "Vnext", "Vtrim0", "Vtrim1", "Vtrim2", "Vrange", "Vrange_b", "Vpd"))
     lines = bench.splitlines()
     for k, line in enumerate(lines):
         tokens = line.split()
@@ -55,14 +55,15 @@ def control():
 
 
 def main():
-    env = environment()
+    env = environment(equal_pins=True)
     vdd = env["vdd"]
 
     # DECK
     # The .ic holds every filter node at vdd or at 0 V while the operating point is solved,
     # with no uic, and is released at t=0. With the supply at 0 V the nodes sit at 0 V anyway,
     # so the ramp cases share the deck.
-    bench = ramped(fixture(code=3, source_ac=0, transducer="dc 0", guess=False, range_mhz=env["range_mhz"]))
+    bench = ramped(fixture(code=3, source_ac=0, transducer="dc 0", guess=False, range_mhz=env["range_mhz"],
+                    range_pins=env["range_pins"]))
     held = " ".join(f"v({net})={{vdd*held}}" for net in FILTER_NETS)
     body = "\n".join([".param tramp=1u powered=0 held=0", bench, f".ic {held}"])
 

@@ -75,10 +75,11 @@ def characterise(range_mhz, corners=CORNERS):
 # PASSIVES OVER THE KIT'S CONTINUOUS SPREAD
 
 # Devices of the positive half, read from cells/biquad.spice. The range branches and
-# their switches are in parallel with R2 and Rq in the 16 MHz range.
+# their switches are in parallel with R2 and Rq in the 16 MHz range. C2 is two equal half
+# banks, so one half gives the capacitance ratio that both ranges scale by.
 DEVICES = {"rfb": "Xrfbp", "r2": "Xr2p", "rq": "Xrqp",
-           "r2_branch": "Xr2fp", "r2_switch": "Xs2fp", "rq_branch": "Xrqfp", "rq_switch": "Xsqfp"}
-BANKS = {"c1": "Xc1p", "c2": "Xc2p"}
+           "r2_branch": "Xr2bp", "r2_switch": "Xs2rp", "rq_branch": "Xrqbp", "rq_switch": "Xsqbp"}
+BANKS = {"c1": "Xc1p", "c2": "Xc2ap"}
 RESISTORS = ("rfb", "r2", "rq")
 PASSIVE_VDD = 1.8
 

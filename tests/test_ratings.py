@@ -126,10 +126,15 @@ def test_protection_page_lists_a_missing_figure():
 def test_bench_options():
     from common import bench_options
 
-    assert bench_options([]) == (8, False)
-    assert bench_options(["--range", "16", "--without-clamp"]) == (16, True)
+    assert bench_options([]) == (8, False, None)
+    assert bench_options(["--range", "16", "--without-clamp"]) == (16, True, None)
+    assert bench_options(["--range-pins", "high"], equal_pins=True) == (8, False, "high")
     with pytest.raises(SystemExit):
         bench_options(["--without"])
+    with pytest.raises(SystemExit):
+        bench_options(["--range-pins", "high"])  # a bench that does not take the equal states
+    with pytest.raises(SystemExit):
+        bench_options(["--range-pins", "middle"], equal_pins=True)
 
 
 def test_copy_without_the_clamp(tmp_path):

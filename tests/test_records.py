@@ -52,7 +52,7 @@ def test_filter_parts_are_read():
     assert set(parts) == {"rfb", "r2", "rq", "r2_branch", "r2_switch", "rq_branch", "rq_switch", "c1", "c2"}
     for name in ("rfb", "r2", "rq", "r2_branch", "rq_branch"):
         assert parts[name].startswith("sky130_fd_pr__res_high_po_")
-    assert parts["r2_branch"].startswith("sky130_fd_pr__res_high_po_5p73 l=")
+    assert parts["r2_branch"].startswith("sky130_fd_pr__res_high_po_1p41 l=")
     for name in ("r2_switch", "rq_switch"):
         assert parts[name].startswith("sky130_fd_pr__nfet_01v8_lvt w=")
         assert ";" not in parts[name]
@@ -60,8 +60,8 @@ def test_filter_parts_are_read():
 
 def test_missing_range_switch_fails():
     text = (Path(__file__).parent.parent / "cells/biquad.spice").read_text()
-    without = "\n".join(line for line in text.splitlines() if not line.startswith("Xs2fp "))
-    with pytest.raises(SimulationError, match="Xs2fp"):
+    without = "\n".join(line for line in text.splitlines() if not line.startswith("Xs2rp "))
+    with pytest.raises(SimulationError, match="Xs2rp"):
         biquad_parts(without)
 
 
@@ -69,8 +69,8 @@ def test_range_networks_in_the_deck():
     header = ".temp 27\n.include parameters_res_nom.spice\n.include parameters_cap_nom.spice\n"
     _, body, control = passive_deck(header, "low", 27, biquad_parts())
     assert "Vrange range 0 dc 1.8" in body.splitlines()
-    assert "Xr2_16_switch r2_16_mid range r2_16_y 0 sky130_fd_pr__nfet_01v8_lvt w=200" in body
-    assert "Xrq_16_branch rq_16 rq_16_mid 0 sky130_fd_pr__res_high_po_1p41 l=7.48" in body
+    assert "Xr2_16_switch r2_16_mid range r2_16_y 0 sky130_fd_pr__nfet_01v8_lvt w=60" in body
+    assert "Xrq_16_branch rq_16 rq_16_mid 0 sky130_fd_pr__res_high_po_1p41 l=45.2" in body
     assert 'echo "range16 $step $&r2_16 $&rq_16"' in control
 
 

@@ -146,6 +146,22 @@ def test_bench_range_refuses(argv):
         bench_range(argv)
 
 
+@pytest.mark.parametrize("range_mhz, range_pins, levels", [
+    (8, None, ("0", "{vdd}")),
+    (16, None, ("{vdd}", "0")),
+    (8, "low", ("0", "0")),
+    (16, "high", ("{vdd}", "{vdd}")),
+])
+def test_range_pin_drivers(range_mhz, range_pins, levels):
+    from benches.common import fixture
+
+    lines = fixture(range_mhz=range_mhz, range_pins=range_pins).splitlines()
+    for pin, level in zip(("range", "range_b"), levels):
+        assert f"V{pin} {pin}_drive 0 dc {level} pulse(0 {level} 0 1n 1n 1 2)" in lines
+        assert f"R{pin} {pin}_drive {pin} 1k" in lines
+    assert "Xdut inp inn outp outn trim0 trim1 trim2 range range_b pd ibias vdd vss biquad" in lines
+
+
 def test_pick_fails_without_search(tmp_path):
     from benches.common import pick_control
 

@@ -84,3 +84,19 @@ The first `clamp` run read 296 nA of leakage into each input at tt, the same at 
 With the clamp alone, the 1 mA burst at ss_low_passives (code 7) took inn to -43 mV on the schematic and -9.6 mV on the extracted OTA, against a row that keeps the inputs inside the rails. The waveforms showed both of OTA 1's outputs going low together near the end of the burst, after its common-mode feedback had driven the high side down. C1 (7.4 pF at code 7) then pulled both inputs down after them. Wider clamp units did little, since the difference between the inputs was not the cause. 60 and 80 um each way gave -30 and -22 mV on the schematic at 144 and 189 fF per input.
 
 We added a common-mode catch, an LVT NMOS from vdd to each input. With its gate at vcm it turned on too late at ss and -20 C (-8 mV). With its gate at vlatch (0.44 vdd) and L = 0.15 um it held the inputs up but leaked 337 nA into each input at ff and 85 C and raised the input noise by 4%. At L = 0.5 um it leaks 5.7 nA there, the noise moves by 0.06%, and the lowest input in the burst is +45 mV at ss_low_passives.
+
+## 16 MHz range peaking with C2 and R2 halved
+
+The range was rebuilt by halving C2 and R2. The first cut took C2 in two equal half banks and put a 3.37 kOhm branch, R2's own value, across R2, with no Rq branch. At tt code 3 gave 17.0 MHz with 0.71 dB of peaking (`cutoff_16`, extracted). OTA 2's input pair puts a large capacitance on Y, so halving C2 lowers OTA 2's feedback factor and its loop crossing, and the excess phase at 16 MHz raises Q and lowers w0. An Rq branch of 10.8 kOhm now takes Rq to 0.63 of its value in the 16 MHz range, and the R2 branch was cut to 1.81 kOhm to bring w0 back, so R2 falls to 0.35 of its value. Code 3 is flat at 16.0 MHz (0.02 dB) at tt. The R2 branch is still four times the first build's 0.43 kOhm.
+
+## R2 branch switch over its share
+
+The R2 branch's first switch, 32 um, is 47 Ohm at ss and -20 C, 2.3% of the 2.0 kOhm branch at high res, against the 2% bound. It is now 60 um: 25 Ohm, 1.7% of the branch at low res (scratch testbench of the branch and switch at ss, -20 C, with the source at vcm).
+
+## Half-bank hold that shorted Y in the disallowed state
+
+The idle C2 half's bottom node was first held at vss by an NMOS closed by range. With range and range_b both at vdd, that hold and the half's own switch join Y to vss through about 0.24 kOhm. Y sat at 87 mV, OTA 1's outputs sourced about 0.45 mA each, and the stability bench found no loop crossing for OTA 1 at code 0 (`stability_pins_high`, tt).
+
+The hold was then moved to vcm, which is Y's own DC level. In the same state Y joined vcm through about 0.26 kOhm, and vcm, a 34.5 kOhm divider tap, followed the outputs' common mode instead of setting it. The common-mode loops lost their reference, and the operating point settled with every node near 26 mV.
+
+The hold is now a PMOS from the node to vdd, opened by range_b at 0 V. Its source is at vdd, so it has the full supply for Vsg, and with range_b at vdd it is off whatever range does. In both disallowed states the filter is stable and starts at the four corners (`make range-pins`, doc/range_pins.md).
