@@ -3,7 +3,8 @@ from meas.response import peaking_db
 
 
 def measure(env):
-    check_operating_point(run(env, "cutoff", fixture(range_mhz=env["range_mhz"]), search_control()))
+    bench = fixture(range_mhz=env["range_mhz"], range_pins=env["range_pins"])
+    check_operating_point(run(env, "cutoff", bench, search_control()))
     code, error, cutoffs = search(env["dir"], target=env["target_hz"])
     freq, response = read_response(env["dir"] / f"search_code{code}.txt")
 
@@ -14,7 +15,9 @@ def measure(env):
         ("f3db_mhz", cutoffs[code] / 1e6),
     ]
     figures += [(f"f3db_code{other}_mhz", cutoffs[other] / 1e6) for other in sorted(cutoffs)]
+    for other in sorted(cutoffs):
+        figures.append((f"peaking_code{other}_db", peaking_db(*read_response(env["dir"] / f"search_code{other}.txt"))))
     return figures
 
 
-main(measure)
+main(measure, equal_pins=True)

@@ -130,7 +130,7 @@ def check_common_mode(path, vdd):
 
 
 def main():
-    env = environment()
+    env = environment(equal_pins=True)
     folder = env["dir"]
 
     # NETLISTS
@@ -138,7 +138,8 @@ def main():
     (folder / "ota_loop.spice").write_text(ota_text)
     (folder / "biquad_loop.spice").write_text(biquad_with_breaks((ROOT / "cells/biquad.spice").read_text()))
 
-    bench = fixture(code=CODES[0], source_ac=0, transducer="dc 0", range_mhz=env["range_mhz"]).splitlines()
+    bench = fixture(code=CODES[0], source_ac=0, transducer="dc 0", range_mhz=env["range_mhz"],
+                    range_pins=env["range_pins"]).splitlines()
     dut = [k for k, line in enumerate(bench) if line.split()[:1] == ["Xdut"] and line.split()[-1] == "biquad"]
     if len(dut) != 1:
         raise SimulationError("the fixture has no single Xdut biquad line")
