@@ -269,6 +269,29 @@ def range_section(names, band, runs):
     return lines, failures, missed, gating
 
 
+HD3_GAP_DB = 3  # the 16 MHz range's HD3 is expected within this of the 8 MHz range's
+HD3_BENCHES = ("distortion", "distortion_16")
+
+
+def hd3_table(names, runs):
+    """HD3 of both ranges side by side at each corner, the corners where they differ by more
+    than HD3_GAP_DB, and the corners with no figure."""
+    table = ["| Corner | 8 MHz range | 16 MHz range | 16 less 8 |", "|---|---|---|---|"]
+    wider, absent = [], []
+    for name in names:
+        values = [runs[(bench, name)].figures.get("hd3_dbc") for bench in HD3_BENCHES]
+        if None in values:
+            table.append(f"| {name} | | | no figure |")
+            absent.append(f"HD3 of both ranges at {name}: a distortion run printed no hd3_dbc.")
+            continue
+        gap = values[1] - values[0]
+        table.append(f"| {name} | {values[0]:.1f} dBc | {values[1]:.1f} dBc | {gap:+.1f} dB |")
+        if abs(gap) > HD3_GAP_DB:
+            wider.append(f"HD3 of the 16 MHz range at {name} is {gap:+.1f} dB from the 8 MHz range's, "
+                         f"more than the {HD3_GAP_DB} dB expected.")
+    return table, wider, absent
+
+
 def crossings_page(corners, bands, runs):
     names = [corner["name"] for corner in corners]
     sections, failures, missed, gating = [], [], [], 0
@@ -280,6 +303,20 @@ def crossings_page(corners, bands, runs):
         gating += band_gating
     failures = [f"{run.bench} at {run.corner} failed to run: {run.failure}"
                 for run in runs.values() if run.failure] + failures
+    hd3, wider = [], []
+    if set(HD3_BENCHES) <= {bench for band in bands for bench in band.benches}:
+        hd3, wider, absent = hd3_table(names, runs)
+        failures += absent
+    sections += [] if not hd3 else [
+        "## HD3 of both ranges",
+        "",
+        "HD3 at 1 MHz and 20 uA peak, from the distortion and distortion_16 runs above, side by side. "
+        f"The 16 MHz range is expected within {HD3_GAP_DB} dB of the 8 MHz range; a wider gap is listed "
+        "under Failures but does not count as a missed limit.",
+        "",
+        *hd3,
+        "",
+    ]
     twins = ", ".join(bench for band in bands if band.mhz == 16 for bench in band.benches)
 
     lines = [
@@ -290,8 +327,8 @@ def crossings_page(corners, bands, runs):
         "The locked corners move supply, temperature and passives together with the transistors. "
         "The specification's ranges (1.62 to 1.98 V, -20 to 85 C, every process and passive corner) "
         f"also allow the crossings below. The {', '.join(bands[0].benches)} benches are run once at each of "
-        f"them in the 8 MHz range (range pin at 0 V), and their twins {twins} in the 16 MHz range (range pin "
-        "at vdd). The offset and clamp benches hold the OTA or the clamp alone, so they have no twin. "
+        f"them in the 8 MHz range (range at 0 V, range_b at vdd), and their twins {twins} in the 16 MHz range "
+        "(range at vdd, range_b at 0 V). The offset and clamp benches hold the OTA or the clamp alone, so they have no twin. "
         "Every run is on the extracted OTA, with the capacitor banks, bias, clamp and "
         "resistors from their schematics and no mismatch, by "
         "`signoff sim corners/crossings.toml BENCH --corner NAME --samples 0`. "
@@ -314,7 +351,9 @@ def crossings_page(corners, bands, runs):
         lines += ["These runs or figures failed:", "", *(f"- {entry}" for entry in failures), ""]
     if missed:
         lines += ["These values missed their limit:", "", *(f"- {entry}" for entry in missed), ""]
-    if not failures and not missed:
+    if wider:
+        lines += ["These gaps in HD3 are wider than expected:", "", *(f"- {entry}" for entry in wider), ""]
+    if not failures and not missed and not wider:
         lines += ["Every bench ran, printed every figure and met every limit.", ""]
     return "\n".join(lines).rstrip("\n") + "\n", gating + len(failures)
 
@@ -396,7 +435,7 @@ def overload_page(corners, runs, ranges=(8, 16), rows=None):
         sections += [
             f"## {mhz} MHz range",
             "",
-            f"The {bench} bench sets the range pin to {'0 V' if mhz == 8 else 'vdd'}. {summary} "
+            f"The {bench} bench sets {'range to 0 V and range_b to vdd' if mhz == 8 else 'range to vdd and range_b to 0 V'}. {summary} "
             f"{len(band_unrecovered)} of {len(corners)} corners never recovered or were not settled "
             f"before the burst, and {len(band_failures)} runs failed.",
             "",

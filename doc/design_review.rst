@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn. The reviewers worked concrete cases by hand and against the kit's model files, and a second reading of the plan added two cases on the sign-off benches. The first circuit was then reviewed from its netlists, operating points and waveforms, with its benches rerun at the crossings (rows R1 to R3). The plan for the 16 MHz range, power-down and input protection was reviewed against the built circuit (rows B1 to B5). Each fault below was fixed in the plan or in the circuit, and each names the run that now covers it.
+The plan was reviewed before any circuit was drawn. The reviewers worked concrete cases by hand and against the kit's model files, and a second reading of the plan added two cases on the sign-off benches. The first circuit was then reviewed from its netlists, operating points and waveforms, with its benches rerun at the crossings (rows R1 to R3). The plan for the 16 MHz range, power-down and input protection was reviewed against the built circuit (rows B1 to B5), and the 16 MHz range as first built was reviewed against its netlist and records and run at 15 corners in both ranges (row D1). Each fault below was fixed in the plan or in the circuit, and each names the run that now covers it.
 
 .. list-table::
    :header-rows: 1
@@ -95,13 +95,13 @@ The plan was reviewed before any circuit was drawn. The reviewers worked concret
    * - B2
      - One trim table and one Rq cannot serve both ranges. The OTAs' excess phase roughly doubles at 16 MHz, so branches scaled from the 8 MHz values by hand put every code about 9% high with peaking.
      - high
-     - Both branches were swept in simulation with the extracted OTA until code 3 gave 16.0 MHz with no peaking at tt. The R2 branch ended at 0.49 kOhm and the Rq branch at 2.0 kOhm, so R2 falls to an eighth and Rq to under a third rather than a quarter and a half, because the branches also lower OTA 2's feedback factor. The 16 MHz range has its own trim table.
+     - Both branches were swept in simulation with the extracted OTA until code 3 gave 16.0 MHz with no peaking at tt. The R2 branch ended at 0.49 kOhm and the Rq branch at 2.0 kOhm, so R2 falls to an eighth and Rq to under a third rather than a quarter and a half, because the branches also lower OTA 2's feedback factor. The 16 MHz range has its own trim table. These branch values belong to the first build of the range, which D1 replaced.
      - ``cutoff_16`` at the four corners and with 20 seeds at tt, ``stability_16`` at codes 0 and 7; ``make crossings`` in both ranges, with the 16 MHz trim table at every crossing including ss at 85 C (doc/crossings.md).
    * - B4
      - Halving C2 for the 16 MHz range needs a switch that is closed with range at 0 V. An NMOS needs an inverted range signal, which the IP does not have, and an LVT PMOS with only vcm of gate drive is 1.4 MOhm (10/0.35 um, ss, -20 C).
      - high
-     - C1 and C2 stay. Each range branch is an NMOS switch at the Y end, closed by range at vdd, so no pin needs an inverse.
-     - ``cutoff``, ``stability``, ``distortion`` and every other filter bench in both ranges at the four corners, ``stability_16`` for OTA 1's loop with its 0.43 kOhm load.
+     - First fix: C1 and C2 stayed, and each range branch was an NMOS switch at the Y end, closed by range at vdd. Revised with D1: the chip's control supplies range_b, the complement of range, beside it, and the IP still holds no logic. The C2 half that must be joined in the 8 MHz range takes an NMOS closed by range_b (10/0.15 um, 152 Ohm at ss and -20 C). Its bottom node is held in the 16 MHz range by a PMOS from vdd opened by range_b at 0 V (72/0.35 um, 123 Ohm), which has the full supply for Vsg. A hold closed by range would short Y to its rail with both pins high (doc/failures.md).
+     - ``cutoff``, ``stability``, ``distortion`` and every other filter bench in both ranges at the four corners; ``make range-pins`` (doc/range_pins.md) for stability and start-up with range equal to range_b at the four corners; the planted fault tests/faults/r2_branch_on_range_b.patch.
    * - B1
      - A 1 mA, 200 ns transmit burst through the T/R switch charges the 10 pF per side by volts. The kit's diodes to the rails, limited to 0.2 pF, drop about 0.8 V at 1 mA, so the inputs would reach about -0.9 V and vdd + 0.95 V and the input pair's gate-drain about 2.4 V.
      - high
@@ -117,3 +117,8 @@ The plan was reviewed before any circuit was drawn. The reviewers worked concret
      - medium
      - NMOS switches in the clamp cell hold both inputs at vss in power-down, and Rfb, R2 and Rq take every other node there. The powerdown bench unpowers the next stage as well. The startup bench has a fourth case that starts from every filter node at 0 V with vdd up.
      - ``powerdown`` and ``powerdown_16`` (highest filter node at most 29 mV, at ff) and the wake-up rows; ``startup`` and ``startup_16`` with the fourth case at the four corners.
+   * - D1
+     - The first build of the 16 MHz range kept C2 and cut R2 to an eighth (0.43 kOhm), so OTA 1 carried 130 uA of its 380 uA at 20 uA in. HD3 fell from -88 dBc (8 MHz) to -71 dBc at the locked corners and -67.1 dBc at ff, 1.62 V, 85 C with low passives, 2 dB inside the stretch limit, and to -61 dBc with the bias at 0.75 of nominal. Q also moved with the trim code.
+     - high
+     - C2 is two half banks, each with half the fixed part and half of every unit, so every code keeps its ratio; the second half leaves Y in the 16 MHz range (B4 revised). R2 gets a 1.81 kOhm branch and Rq a 10.8 kOhm branch, each with an NMOS at its Y end closed by range. OTA 2's lower feedback factor with half of C2 raises Q, so Rq needs its branch and R2 falls to 0.35 of its value rather than a half. OTA 1 drives 1.17 kOhm in the 16 MHz range, 2.7 times the first build's load. HD3 in the 16 MHz range is -84.5 to -86.7 dBc at the locked corners, within 1.8 dB of the 8 MHz range's.
+     - every ``_16`` row at the four corners in ``signoff run signoff/biquad.toml``; HD3 of both ranges side by side at the locked corners (datasheet) and the crossings (``make crossings``, doc/crossings.md); ``make range-pins`` for range equal to range_b.

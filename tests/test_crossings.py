@@ -3,7 +3,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).parent.parent / "corners"))
-from crossings import (CONFIG, PROJECT, ROOT, Range, Run, bounds, crossings_page, judged_rows,  # noqa: E402
+from crossings import (CONFIG, PROJECT, ROOT, Range, Run, bounds, crossings_page, hd3_table, judged_rows,  # noqa: E402
                        load, meets, overload_page, parse, range_benches)
 
 LIMITS = {"spec": [
@@ -269,3 +269,25 @@ def test_unrecovered_overload_is_marked():
     page, faults = overload_page(CORNERS, runs)
     assert "No corner printed a recovery time." in page
     assert faults == 3
+
+
+def test_hd3_of_both_ranges_side_by_side():
+    runs = {}
+    for name, hd3_8, hd3_16 in (("ss_hot", -88.0, -86.5), ("ff_cold", -90.0, -85.0)):
+        runs[("distortion", name)] = Run("distortion", name, figures={"hd3_dbc": hd3_8})
+        runs[("distortion_16", name)] = Run("distortion_16", name, figures={"hd3_dbc": hd3_16})
+    table, wider, absent = hd3_table(["ss_hot", "ff_cold"], runs)
+    assert "| ss_hot | -88.0 dBc | -86.5 dBc | +1.5 dB |" in table
+    assert "| ff_cold | -90.0 dBc | -85.0 dBc | +5.0 dB |" in table
+    assert len(wider) == 1 and wider[0].startswith("HD3 of the 16 MHz range at ff_cold is +5.0 dB")
+    assert absent == []
+
+
+def test_hd3_without_a_figure_fails():
+    runs = {("distortion", name): Run("distortion", name, figures={"hd3_dbc": -88.0}) for name in ("ss_hot", "ff_cold")}
+    runs[("distortion_16", "ss_hot")] = Run("distortion_16", "ss_hot", figures={"hd3_dbc": -87.0})
+    runs[("distortion_16", "ff_cold")] = Run("distortion_16", "ff_cold", failure="signoff exited with 2")
+    table, wider, absent = hd3_table(["ss_hot", "ff_cold"], runs)
+    assert "| ff_cold | | | no figure |" in table
+    assert absent == ["HD3 of both ranges at ff_cold: a distortion run printed no hd3_dbc."]
+    assert wider == []
