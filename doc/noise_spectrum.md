@@ -8,10 +8,10 @@ The Verilog-A model runs .noise from 100 kHz to 100 MHz at 50 points a decade wi
 
 | Corner | Code | Input noise at 1 / 4 / 8 / 20 MHz, model (pA/rtHz) | Same, transistors | Output noise, model (uV rms) | Output noise, transistors (uV rms) |
 |---|---|---|---|---|---|
-| tt | 3 | 1.14 / 2.28 / 4.21 / 10.27 | 1.14 / 2.29 / 4.21 / 10.59 | 239 | 259 |
-| ss | 1 | 1.00 / 2.02 / 3.74 / 9.13 | 1.00 / 2.03 / 3.74 / 9.45 | 215 | 230 |
-| ff | 7 | 1.34 / 2.75 / 5.09 / 12.43 | 1.34 / 2.75 / 5.09 / 12.83 | 251 | 279 |
-| ss_low_passives | 7 | 1.16 / 2.24 / 4.09 / 9.94 | 1.16 / 2.25 / 4.09 / 10.16 | 207 | 225 |
+| tt | 3 | 1.14 / 2.28 / 4.21 / 10.27 | 1.14 / 2.29 / 4.21 / 10.59 | 238 | 258 |
+| ss | 1 | 1.00 / 2.02 / 3.74 / 9.13 | 1.00 / 2.03 / 3.74 / 9.45 | 214 | 228 |
+| ff | 7 | 1.34 / 2.75 / 5.09 / 12.43 | 1.34 / 2.75 / 5.09 / 12.83 | 250 | 278 |
+| ss_low_passives | 7 | 1.16 / 2.24 / 4.09 / 9.94 | 1.16 / 2.25 / 4.09 / 10.16 | 206 | 224 |
 
 Up to the cutoff the transistors' input noise is within 0.5% of the model's. At 20 MHz it is 2.2 to 3.6% above the model's, and their output noise over the band is 6.9 to 11.2% above the model's.
 
@@ -19,11 +19,11 @@ Up to the cutoff the transistors' input noise is within 0.5% of the model's. At 
 
 | Corner | Code | Input noise at 1 / 8 / 16 / 40 MHz, model (pA/rtHz) | Same, transistors | Output noise, model (uV rms) | Output noise, transistors (uV rms) |
 |---|---|---|---|---|---|
-| tt | 3 | 1.11 / 3.60 / 6.98 / 17.29 | 1.11 / 3.65 / 6.98 / 16.57 | 522 | 522 |
-| ss | 0 | 0.96 / 3.04 / 5.89 / 14.57 | 0.96 / 3.08 / 5.89 / 14.17 | 489 | 483 |
-| ff | 7 | 1.31 / 4.35 / 8.45 / 20.95 | 1.31 / 4.41 / 8.45 / 19.81 | 560 | 568 |
-| ss_low_passives | 7 | 1.13 / 3.49 / 6.74 / 16.68 | 1.13 / 3.55 / 6.74 / 15.83 | 452 | 452 |
+| tt | 3 | 1.12 / 3.70 / 7.19 / 17.83 | 1.12 / 3.75 / 7.19 / 17.29 | 544 | 542 |
+| ss | 0 | 0.96 / 3.13 / 6.07 / 15.03 | 0.96 / 3.17 / 6.07 / 14.80 | 512 | 503 |
+| ff | 7 | 1.31 / 4.47 / 8.70 / 21.57 | 1.31 / 4.53 / 8.70 / 20.62 | 586 | 591 |
+| ss_low_passives | 7 | 1.13 / 3.59 / 6.94 / 17.18 | 1.13 / 3.64 / 6.94 / 16.45 | 470 | 469 |
 
-Up to the cutoff the transistors' input noise is within 1.6% of the model's. At 40 MHz it is 2.8 to 5.4% below the model's, and their output noise over the band is 1.1% below to 1.3% above the model's.
+Up to the cutoff the transistors' input noise is within 1.4% of the model's. At 40 MHz it is 1.5 to 4.4% below the model's, and their output noise over the band is 1.7% below to 0.9% above the model's.
 
 The model's input noise is white current plus voltage noise through the input node's admittance, so it rises with frequency as the transistors' does. Above the cutoff the two part, because the OTAs' loop gain falls there and the model has no OTAs.

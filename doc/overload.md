@@ -8,41 +8,41 @@ The bench (benches/overload.py) runs in both ranges on the extracted OTA, with t
 
 ## 8 MHz range
 
-The overload bench sets the range pin to 0 V. The slowest recovery is 0.2951 us, at ss_hot. 0 of 12 corners never recovered or were not settled before the burst, and 0 runs failed.
+The overload bench sets range to 0 V and range_b to vdd. The slowest recovery is 0.2962 us, at ss_hot. 0 of 12 corners never recovered or were not settled before the burst, and 0 runs failed.
 
 | Corner | Transistors | Supply | Temperature | Resistors and capacitors | Recovery | Settled before the burst | Peak differential output | Result |
 |---|---|---|---|---|---|---|---|---|
-| ss | ss | 1.62 V | -20 C | high | 0.2792 us | 0.002176 us | 1.25 V | recovered |
-| ff | ff | 1.98 V | 85 C | low | 0.1823 us | 0.001832 us | 1.41 V | recovered |
-| ss_low_passives | ss | 1.62 V | -20 C | low | 0.1961 us | 0.001942 us | 1.17 V | recovered |
-| ss_hot | ss | 1.62 V | 85 C | high | 0.2951 us | 0.002307 us | 1.29 V | recovered |
-| ff_low_vdd | ff | 1.62 V | 85 C | low | 0.1956 us | 0.001604 us | 1.2 V | recovered |
-| ff_cold | ff | 1.98 V | -20 C | low | 0.1521 us | 0.001796 us | 1.45 V | recovered |
-| ss_low_passives_hot | ss | 1.62 V | 85 C | low | 0.2028 us | 0.002018 us | 1.18 V | recovered |
-| ff_high_passives_cold | ff | 1.98 V | -20 C | high | 0.2619 us | 0.00199 us | 1.55 V | recovered |
-| ff_high_passives_hot | ff | 1.98 V | 85 C | high | 0.2738 us | 0.002052 us | 1.54 V | recovered |
-| ss_typical_passives | ss | 1.62 V | -20 C | typical | 0.209 us | 0.002043 us | 1.2 V | recovered |
-| ss_low_passives_room | ss | 1.62 V | 27 C | low | 0.191 us | 0.001939 us | 1.16 V | recovered |
-| tt_high_passives_warm | tt | 1.8 V | 40 C | high | 0.2791 us | 0.0021 us | 1.43 V | recovered |
+| ss | ss | 1.62 V | -20 C | high | 0.2799 us | 0.02378 us | 1.25 V | recovered |
+| ff | ff | 1.98 V | 85 C | low | 0.1815 us | 0.01418 us | 1.41 V | recovered |
+| ss_low_passives | ss | 1.62 V | -20 C | low | 0.1949 us | 0.01728 us | 1.18 V | recovered |
+| ss_hot | ss | 1.62 V | 85 C | high | 0.2962 us | 0.02306 us | 1.29 V | recovered |
+| ff_low_vdd | ff | 1.62 V | 85 C | low | 0.1945 us | 0.01178 us | 1.2 V | recovered |
+| ff_cold | ff | 1.98 V | -20 C | low | 0.1524 us | 0.01367 us | 1.45 V | recovered |
+| ss_low_passives_hot | ss | 1.62 V | 85 C | low | 0.2025 us | 0.01566 us | 1.18 V | recovered |
+| ff_high_passives_cold | ff | 1.98 V | -20 C | high | 0.262 us | 0.01896 us | 1.55 V | recovered |
+| ff_high_passives_hot | ff | 1.98 V | 85 C | high | 0.2744 us | 0.02066 us | 1.54 V | recovered |
+| ss_typical_passives | ss | 1.62 V | -20 C | typical | 0.2094 us | 0.02028 us | 1.2 V | recovered |
+| ss_low_passives_room | ss | 1.62 V | 27 C | low | 0.1906 us | 0.01647 us | 1.16 V | recovered |
+| tt_high_passives_warm | tt | 1.8 V | 40 C | high | 0.2799 us | 0.0209 us | 1.43 V | recovered |
 
 ## 16 MHz range
 
-The overload_16 bench sets the range pin to vdd. The slowest recovery is 0.5251 us, at ss. 0 of 12 corners never recovered or were not settled before the burst, and 0 runs failed.
+The overload_16 bench sets range to vdd and range_b to 0 V. The slowest recovery is 0.3097 us, at ss_low_passives_room. 0 of 12 corners never recovered or were not settled before the burst, and 0 runs failed.
 
 | Corner | Transistors | Supply | Temperature | Resistors and capacitors | Recovery | Settled before the burst | Peak differential output | Result |
 |---|---|---|---|---|---|---|---|---|
-| ss | ss | 1.62 V | -20 C | high | 0.5251 us | 0.002151 us | 1.27 V | recovered |
-| ff | ff | 1.98 V | 85 C | low | 0.2728 us | 0.002425 us | 1.29 V | recovered |
-| ss_low_passives | ss | 1.62 V | -20 C | low | 0.4218 us | 0.00203 us | 1.11 V | recovered |
-| ss_hot | ss | 1.62 V | 85 C | high | 0.4066 us | 0.002412 us | 1.2 V | recovered |
-| ff_low_vdd | ff | 1.62 V | 85 C | low | 0.2674 us | 0.002055 us | 1.02 V | recovered |
-| ff_cold | ff | 1.98 V | -20 C | low | 0.2381 us | 0.002054 us | 1.35 V | recovered |
-| ss_low_passives_hot | ss | 1.62 V | 85 C | low | 0.3486 us | 0.002342 us | 1.07 V | recovered |
-| ff_high_passives_cold | ff | 1.98 V | -20 C | high | 0.3886 us | 0.002063 us | 1.6 V | recovered |
-| ff_high_passives_hot | ff | 1.98 V | 85 C | high | 0.3366 us | 0.002372 us | 1.5 V | recovered |
-| ss_typical_passives | ss | 1.62 V | -20 C | typical | 0.4584 us | 0.002081 us | 1.21 V | recovered |
-| ss_low_passives_room | ss | 1.62 V | 27 C | low | 0.3677 us | 0.002142 us | 1.13 V | recovered |
-| tt_high_passives_warm | tt | 1.8 V | 40 C | high | 0.4066 us | 0.002264 us | 1.42 V | recovered |
+| ss | ss | 1.62 V | -20 C | high | 0.2435 us | 0.002138 us | 1.36 V | recovered |
+| ff | ff | 1.98 V | 85 C | low | 0.1868 us | 0.001973 us | 1.41 V | recovered |
+| ss_low_passives | ss | 1.62 V | -20 C | low | 0.3037 us | 0.001961 us | 1.24 V | recovered |
+| ss_hot | ss | 1.62 V | 85 C | high | 0.2498 us | 0.002297 us | 1.34 V | recovered |
+| ff_low_vdd | ff | 1.62 V | 85 C | low | 0.1525 us | 0.001713 us | 1.19 V | recovered |
+| ff_cold | ff | 1.98 V | -20 C | low | 0.206 us | 0.001843 us | 1.5 V | recovered |
+| ss_low_passives_hot | ss | 1.62 V | 85 C | low | 0.2881 us | 0.00211 us | 1.18 V | recovered |
+| ff_high_passives_cold | ff | 1.98 V | -20 C | high | 0.2405 us | 0.001976 us | 1.71 V | recovered |
+| ff_high_passives_hot | ff | 1.98 V | 85 C | high | 0.1982 us | 0.002115 us | 1.62 V | recovered |
+| ss_typical_passives | ss | 1.62 V | -20 C | typical | 0.2894 us | 0.002053 us | 1.3 V | recovered |
+| ss_low_passives_room | ss | 1.62 V | 27 C | low | 0.3097 us | 0.001994 us | 1.25 V | recovered |
+| tt_high_passives_warm | tt | 1.8 V | 40 C | high | 0.2124 us | 0.002118 us | 1.52 V | recovered |
 
 ## Transmit burst and power-down
 
@@ -54,12 +54,12 @@ The burst and powerdown benches and their 16 MHz twins run at the same corners. 
 
 | Row | Figure | Limit | ss | ff | ss_low_passives | ss_hot | ff_low_vdd | ff_cold | ss_low_passives_hot | ff_high_passives_cold | ff_high_passives_hot | ss_typical_passives | ss_low_passives_room | tt_high_passives_warm |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| pd_current | powerdown.current_ua | at most 10 uA | 0.000291 met | 7.073 met | 0.0002911 met | 0.1021 met | 6.062 met | 0.00795 met | 0.1021 met | 0.007951 met | 7.062 met | 0.000291 met | 0.002049 met | 0.05972 met |
-| pd_level | powerdown.level_mv | at most 50 mV | 5.725e-05 met | 29.46 met | 0.0005 met | 0.5049 met | 25.22 met | 0.03105 met | 0.4066 met | 0.04014 met | 36.35 met | 0.0002178 met | 0.007386 met | 0.2943 met |
-| wake | powerdown.wake_us | at most 2 us | 0.6873 met | 0.5859 met | 0.6488 met | 0.7705 met | 0.6245 met | 0.5787 met | 0.7097 met | 0.5687 met | 0.5484 met | 0.6682 met | 0.7246 met | 0.6791 met |
-| burst_difference | burst.difference_v | at most 0.9 V | 0.8034 met | 0.6746 met | 0.8015 met | 0.7803 met | 0.6646 met | 0.6996 met | 0.7792 met | 0.7009 met | 0.6763 met | 0.8027 met | 0.7901 met | 0.7468 met |
-| burst_rails | burst.rail_margin_mv | at least 0 mV | 92.7 met | 315.3 met | 45.26 met | 163.9 met | 204.6 met | 298.1 met | 126.9 met | 294.3 met | 327 met | 74.57 met | 87.7 met | 232.5 met |
-| burst_recovery | burst.recover_us | at most 2 us | 0.3058 met | 0.2353 met | 0.2437 met | 0.3127 met | 0.244 met | 0.2308 met | 0.2445 met | 0.2764 met | 0.2918 met | 0.2765 met | 0.2432 met | 0.2965 met |
+| pd_current | powerdown.current_ua | at most 10 uA | 0.0002947 met | 7.146 met | 0.0002968 met | 0.1023 met | 6.11 met | 0.007973 met | 0.1023 met | 0.007981 met | 7.183 met | 0.000296 met | 0.002052 met | 0.0598 met |
+| pd_level | powerdown.level_mv | at most 50 mV | 0.007738 met | 29.8 met | 0.01578 met | 0.5709 met | 25.46 met | 0.0354 met | 0.4104 met | 0.1032 met | 37.05 met | 0.003422 met | 0.03231 met | 0.3537 met |
+| wake | powerdown.wake_us | at most 2 us | 0.6873 met | 0.5867 met | 0.6454 met | 0.7715 met | 0.6252 met | 0.5836 met | 0.711 met | 0.5671 met | 0.5513 met | 0.6692 met | 0.7249 met | 0.6822 met |
+| burst_difference | burst.difference_v | at most 0.9 V | 0.8034 met | 0.6741 met | 0.8016 met | 0.7803 met | 0.6653 met | 0.699 met | 0.7792 met | 0.6991 met | 0.6755 met | 0.8027 met | 0.79 met | 0.7468 met |
+| burst_rails | burst.rail_margin_mv | at least 0 mV | 92.85 met | 318.5 met | 45.39 met | 164.1 met | 205 met | 297.7 met | 127 met | 294.7 met | 327.8 met | 74.79 met | 87.62 met | 232.7 met |
+| burst_recovery | burst.recover_us | at most 2 us | 0.3075 met | 0.2354 met | 0.2443 met | 0.3139 met | 0.2442 met | 0.2309 met | 0.2449 met | 0.2782 met | 0.2931 met | 0.2764 met | 0.2433 met | 0.2977 met |
 
 ### 16 MHz range
 
@@ -67,12 +67,12 @@ The burst and powerdown benches and their 16 MHz twins run at the same corners. 
 
 | Row | Figure | Limit | ss | ff | ss_low_passives | ss_hot | ff_low_vdd | ff_cold | ss_low_passives_hot | ff_high_passives_cold | ff_high_passives_hot | ss_typical_passives | ss_low_passives_room | tt_high_passives_warm |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| pd_current_16 | powerdown_16.current_ua | at most 10 uA | 0.0002911 met | 7.207 met | 0.000291 met | 0.1022 met | 6.161 met | 0.007951 met | 0.1022 met | 0.007951 met | 7.27 met | 0.000291 met | 0.002049 met | 0.05977 met |
-| pd_level_16 | powerdown_16.level_mv | at most 50 mV | 0.002361 met | 18.79 met | 0.001395 met | 0.298 met | 16.04 met | 0.02048 met | 0.2537 met | 0.02282 met | 22.34 met | 0.001654 met | 0.005131 met | 0.1731 met |
-| wake_16 | powerdown_16.wake_us | at most 2 us | 0.6751 met | 0.5781 met | 0.6409 met | 0.7527 met | 0.6155 met | 0.5805 met | 0.7025 met | 0.5604 met | 0.545 met | 0.658 met | 0.7214 met | 0.677 met |
-| burst_difference_16 | burst_16.difference_v | at most 0.9 V | 0.8018 met | 0.6605 met | 0.8016 met | 0.7762 met | 0.6542 met | 0.6905 met | 0.7705 met | 0.6875 met | 0.6645 met | 0.7993 met | 0.7862 met | 0.7377 met |
-| burst_rails_16 | burst_16.rail_margin_mv | at least 0 mV | 96.97 met | 269.4 met | 73.11 met | 148.3 met | 177.2 met | 237.2 met | 122.6 met | 263.6 met | 293.4 met | 86.12 met | 94.58 met | 209.2 met |
-| burst_recovery_16 | burst_16.recover_us | at most 2 us | 0.4556 met | 0.3151 met | 0.4367 met | 0.366 met | 0.3053 met | 0.3026 met | 0.3805 met | 0.3952 met | 0.3049 met | 0.4423 met | 0.4167 met | 0.3752 met |
+| pd_current_16 | powerdown_16.current_ua | at most 10 uA | 0.008419 met | 7.206 met | 0.006501 met | 0.1148 met | 6.15 met | 0.01573 met | 0.112 met | 0.01796 met | 7.235 met | 0.007418 met | 0.009612 met | 0.0712 met |
+| pd_level_16 | powerdown_16.level_mv | at most 50 mV | 0.002832 met | 23.45 met | 0.002368 met | 0.4512 met | 19.99 met | 0.05681 met | 0.3594 met | 0.08089 met | 28.45 met | 0.002606 met | 0.03943 met | 0.2829 met |
+| wake_16 | powerdown_16.wake_us | at most 2 us | 0.6753 met | 0.5685 met | 0.6369 met | 0.7504 met | 0.6082 met | 0.5692 met | 0.695 met | 0.5624 met | 0.5422 met | 0.6545 met | 0.7121 met | 0.6213 met |
+| burst_difference_16 | burst_16.difference_v | at most 0.9 V | 0.8035 met | 0.6666 met | 0.8019 met | 0.7806 met | 0.6617 met | 0.6895 met | 0.7774 met | 0.6994 met | 0.6744 met | 0.8032 met | 0.7887 met | 0.7462 met |
+| burst_rails_16 | burst_16.rail_margin_mv | at least 0 mV | 103.7 met | 299.2 met | 48.97 met | 168.8 met | 197.8 met | 287 met | 131.2 met | 300.8 met | 315.6 met | 79.75 met | 86.42 met | 237.3 met |
+| burst_recovery_16 | burst_16.recover_us | at most 2 us | 0.2499 met | 0.2107 met | 0.3324 met | 0.2525 met | 0.2003 met | 0.2649 met | 0.258 met | 0.2253 met | 0.2271 met | 0.2832 met | 0.338 met | 0.2354 met |
 
 ## Failures
 
