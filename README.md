@@ -1,20 +1,64 @@
 # Receive anti-alias biquad
 
-This IP is the receive anti-alias front end for one channel of a SKY130 ultrasound imaging chip. The transducer's differential current goes straight into the first integrator of a fully differential Tow-Thomas biquad, which turns it into a differential voltage with 20 kOhm (86 dBOhm) of passband transimpedance and a second-order Butterworth response at 8 MHz, or at 16 MHz with the range pin at vdd. A 3-bit pin trims both integrator capacitors together in either range. The pd pin powers the filter down between frames and holds it at vss, and a clamp between the inputs carries transmit bursts that leak through the T/R switch. The circuit runs from 1.62 to 1.98 V over -20 to 85 C and is built from two identical two-stage OTAs, res_high_po resistors and cap_mim_m3_1 capacitors.
+This IP is the receive anti-alias front end for one channel of a SKY130 ultrasound imaging chip. The transducer's differential current goes straight into the first integrator of a fully differential Tow-Thomas biquad, which turns it into a differential voltage with 20 kOhm (86 dBOhm) of passband transimpedance and a second-order Butterworth response at 8 MHz, or at 16 MHz with the range pin at vdd and its complement range_b at 0 V. A 3-bit pin trims both integrator capacitors together in either range. The pd pin powers the filter down between frames and holds it at vss, and a clamp between the inputs carries transmit bursts that leak through the T/R switch. The circuit runs from 1.62 to 1.98 V over -20 to 85 C and is built from two identical two-stage OTAs, res_high_po resistors and cap_mim_m3_1 capacitors.
 
 ```
             ibias (20 uA)     pd (vdd: powered down)
                |
             [bias] --- vcm = 0.33 vdd, vlatch = 0.44 vdd, 10 uA to each OTA
                |
-  transducer   |   C1 bank, 4.4 pF + 3-bit         C2 bank, 1.5 pF + 3-bit, || Rq 6.4k
-  10 pF/side   v   +-----||-----+                  +-----||------+   (|| 2.0k at range = vdd)
+  transducer   |   C1 bank, 4.4 pF + 3-bit         C2: two half banks, 0.73 pF + 3-bit each, || Rq 6.4k
+  10 pF/side   v   +-----||-----+                  +-----||------+   (16 MHz: second half off, Rq || 10.8k)
  inp/inn ---> X± --[ OTA 1 ]--> v1± ---R2 3.4k----> Y± --[ OTA 2 ]--> outp/outn ---> next stage
-            |  ^                  (|| 0.49k at range = vdd)               |
+            |  ^                  (16 MHz: || 1.81k)                      |
          [clamp]+------------------ Rfb 10.0k (per side) -----------------+
+
+  range   (vdd: 16 MHz)  closes the R2 and Rq branch switches
+  range_b (vdd: 8 MHz)   joins the second C2 half to Y; at 0 V holds its bottom node at vdd
 ```
 
-Every element is per side, and the connections cross between the halves where the loop needs an inversion. Each OTA has its own common-mode feedback and an anti-latch path. The range pin closes an NMOS switch at the Y end of each range branch, so no switch needs an inverted range signal. With pd at vdd the bias cell's sinks and divider stop, every OTA mirror goes off, and NMOS switches in the clamp cell hold both inputs at vss, so Rfb, R2 and Rq take every filter node to 0 V. The clamp cell carries a differential burst from one input to the other through anti-parallel diode-connected transistors, with a common-mode catch and the kit's diodes to the rails behind them.
+Every element is per side, and the connections cross between the halves where the loop needs an inversion. Each OTA has its own common-mode feedback and an anti-latch path. The 16 MHz range halves C2 and cuts R2, so w0 doubles while C1 and Rfb stay. Each C2 is two half banks, and the second joins Y through an NMOS closed by range_b. A PMOS opened by range_b at 0 V holds the idle half's bottom node at vdd. The R2 and Rq branches each have an NMOS at their Y end closed by range. The chip's control supplies range and range_b as a complementary pair; the IP holds no logic, and with the two pins equal the filter is still stable and starts (`make range-pins`). With pd at vdd the bias cell's sinks and divider stop, every OTA mirror goes off, and NMOS switches in the clamp cell hold both inputs at vss, so Rfb, R2 and Rq take every filter node to 0 V. The clamp cell carries a differential burst from one input to the other through anti-parallel diode-connected transistors, with a common-mode catch and the kit's diodes to the rails behind them.
+
+## Pins
+
+| Pin | Level | Function |
+|---|---|---|
+| inp, inn | held at vcm, 0.33 vdd | transducer current, differential |
+| outp, outn | common mode 0.33 vdd | differential output, 0.2 V peak per side at 20 uA peak in |
+| trim2, trim1, trim0 | 0 V or vdd, static | trim code 4 trim2 + 2 trim1 + trim0, both banks together, either range |
+| range | 0 V or vdd, static | vdd: 16 MHz range; closes the R2 and Rq branches |
+| range_b | 0 V or vdd, static, the complement of range | vdd: 8 MHz range; joins the second C2 half to Y |
+| pd | 0 V or vdd, static | vdd: powered down, inputs held at vss |
+| ibias | 20 uA into the pin | bias reference |
+| vdd, vss | 1.62 to 1.98 V, 0 V | supply |
+
+The chip's control supplies range and range_b as a pair. The two states in which they are equal are not allowed; doc/range_pins.md shows that the filter is still stable and starts in them.
+
+## Trim
+
+Each range has its own trim table. The -3 dB frequency of every code at the four corners, with the code that the trim search picks in bold (extracted, `cutoff` and `cutoff_16` benches of `signoff run signoff/biquad.toml`):
+
+| Code | 8 MHz range, tt (MHz) | ss | ff | ss_low_passives |
+|---|---|---|---|---|
+| 0 | 10.76 | 8.45 | 14.16 | 15.13 |
+| 1 | 9.67 | **7.61** | 12.71 | 13.60 |
+| 2 | 8.77 | 6.92 | 11.52 | 12.33 |
+| 3 | **8.03** | 6.34 | 10.51 | 11.27 |
+| 4 | 7.40 | 5.85 | 9.67 | 10.37 |
+| 5 | 6.86 | 5.43 | 8.95 | 9.61 |
+| 6 | 6.39 | 5.07 | 8.33 | 8.94 |
+| 7 | 5.99 | 4.75 | **7.78** | **8.36** |
+
+| Code | 16 MHz range, tt (MHz) | ss | ff | ss_low_passives |
+|---|---|---|---|---|
+| 0 | 21.47 | **16.74** | 27.79 | 29.00 |
+| 1 | 19.39 | 15.02 | 25.44 | 26.66 |
+| 2 | 17.57 | 13.56 | 23.27 | 24.50 |
+| 3 | **15.99** | 12.32 | 21.31 | 22.53 |
+| 4 | 14.62 | 11.27 | 19.56 | 20.76 |
+| 5 | 13.43 | 10.37 | 18.01 | 19.17 |
+| 6 | 12.40 | 9.59 | 16.64 | 17.76 |
+| 7 | 11.51 | 8.91 | **15.42** | **16.50** |
 
 ## Results
 
@@ -25,29 +69,29 @@ Every figure below comes from the run `signoff run signoff/biquad.toml`. The sou
 | Row | Limit | 8 MHz tt | ss | ff | ss_low_passives | 16 MHz tt | ss | ff | ss_low_passives | Source |
 |---|---|---|---|---|---|---|---|---|---|---|
 | Best trim code | | 3 | 1 | 7 | 7 | 3 | 0 | 7 | 7 | extracted |
-| Cutoff error at the best code | at most 6% | 0.63% | 4.56% | 2.43% | 4.91% | 0.12% | 3.90% | 3.17% | 4.00% | extracted |
-| Passband peaking | at most 1 dB | 0.01 dB | 0.02 dB | 0.00 dB | 0.00 dB | 0.03 dB | 0.21 dB | 0.00 dB | 0.00 dB | extracted |
-| Transimpedance, untrimmed | 84 to 88 dBOhm | 86.01 | 86.88 | 84.97 | 84.37 | 85.99 | 86.87 | 84.94 | 84.36 | extracted |
-| Phase margin, OTA 1 | at least 55 deg | 63.2 | 66.5 | 61.4 | 64.9 | 74.8 | 75.9 | 76.0 | 78.4 | extracted |
-| Phase margin, OTA 2 | at least 55 deg | 72.8 | 79.7 | 67.2 | 73.5 | 93.2 | 98.5 | 88.8 | 94.9 | extracted |
-| CMFB phase margin, OTA 1 | at least 45 deg | 55.0 | 56.4 | 53.7 | 52.2 | 55.2 | 55.8 | 54.5 | 52.1 | extracted |
-| CMFB phase margin, OTA 2 | at least 45 deg | 59.8 | 59.6 | 58.9 | 55.9 | 61.1 | 61.3 | 60.5 | 57.9 | extracted |
-| Start-up, worst of four cases | at most 5 us | 0.43 us | 0.82 us | 0.39 us | 0.79 us | 0.43 us | 0.82 us | 0.37 us | 0.76 us | extracted |
-| HD3, 1 MHz, 20 uA peak | at most -55 dBc | -87.9 | -85.1 | -88.2 | -88.5 | -72.0 | -70.8 | -71.8 | -71.4 | extracted |
-| Fundamental transimpedance | 84 to 88 dBOhm | 86.01 | 86.89 | 84.97 | 84.37 | 85.99 | 86.88 | 84.94 | 84.36 | extracted |
-| Input noise at 1 MHz | at most 3.5 pA/rtHz | 1.14 | 1.00 | 1.34 | 1.16 | 1.11 | 0.96 | 1.31 | 1.13 | extracted |
+| Cutoff error at the best code | at most 6% | 0.34% | 4.89% | 2.70% | 4.53% | 0.05% | 4.60% | 3.61% | 3.15% | extracted |
+| Passband peaking | at most 1 dB | 0.01 dB | 0.02 dB | 0.00 dB | 0.00 dB | 0.02 dB | 0.20 dB | 0.00 dB | 0.00 dB | extracted |
+| Transimpedance, untrimmed | 84 to 88 dBOhm | 86.01 | 86.88 | 84.97 | 84.37 | 86.01 | 86.88 | 84.97 | 84.37 | extracted |
+| Phase margin, OTA 1 | at least 55 deg | 63.6 | 66.9 | 61.7 | 65.3 | 67.1 | 69.8 | 66.2 | 69.3 | extracted |
+| Phase margin, OTA 2 | at least 55 deg | 72.0 | 78.8 | 66.5 | 72.6 | 89.2 | 92.9 | 87.0 | 91.0 | extracted |
+| CMFB phase margin, OTA 1 | at least 45 deg | 55.2 | 56.6 | 53.9 | 52.4 | 54.8 | 56.0 | 53.7 | 52.0 | extracted |
+| CMFB phase margin, OTA 2 | at least 45 deg | 59.9 | 59.6 | 59.0 | 56.0 | 59.5 | 60.0 | 58.7 | 56.8 | extracted |
+| Start-up, worst of four cases | at most 5 us | 0.43 us | 0.82 us | 0.39 us | 0.79 us | 0.43 us | 0.81 us | 0.38 us | 0.76 us | extracted |
+| HD3, 1 MHz, 20 uA peak | at most -55 dBc | -87.9 | -85.1 | -88.3 | -88.5 | -86.3 | -84.5 | -86.6 | -86.7 | extracted |
+| Fundamental transimpedance | 84 to 88 dBOhm | 86.01 | 86.89 | 84.97 | 84.37 | 86.01 | 86.89 | 84.96 | 84.37 | extracted |
+| Input noise at 1 MHz | at most 3.5 pA/rtHz | 1.14 | 1.00 | 1.34 | 1.16 | 1.12 | 0.96 | 1.31 | 1.13 | extracted |
 | Supply power | at most 8 mW (tt) | 3.86 mW | | | | 3.86 mW | | | | extracted |
-| Rejection of a tone at 4 f0 (32 or 64 MHz) | at least 20 dB (tt) | 24.1 dB | | | | 24.5 dB | | | | extracted |
-| Model cutoff against transistors | at most 3% | 0.06% | 0.04% | 0.10% | 0.07% | 0.24% | 0.13% | 0.45% | 0.28% | model against extracted |
-| Cutoff error in mismatch, 20 seeds | at most 6% (tt) | 2.82% worst | | | | 1.55% worst | | | | extracted |
+| Rejection of a tone at 4 f0 (32 or 64 MHz) | at least 20 dB (tt) | 24.2 dB | | | | 24.6 dB | | | | extracted |
+| Model cutoff against transistors | at most 3% | 0.06% | 0.03% | 0.10% | 0.07% | 0.13% | 0.03% | 0.31% | 0.19% | model against extracted |
+| Cutoff error in mismatch, 20 seeds | at most 6% (tt) | 2.17% worst | | | | 2.55% worst | | | | extracted |
 | OTA offset, mean plus or minus 3 sigma, 20 seeds | within 5 mV (tt) | -3.04 to 3.18 mV | | | | same OTA | | | | extracted |
 | Saturation margin of OTA tails and pairs | at least 50 mV | 267 mV | 73 mV | 173 mV | 74 mV | 267 mV | 73 mV | 173 mV | 74 mV | extracted |
-| Supply current with pd at vdd, less the reference | at most 10 uA (1 uA at tt) | 23 nA | 0.29 nA | 7.07 uA | 0.29 nA | 23 nA | 0.29 nA | 7.21 uA | 0.29 nA | extracted |
-| Highest filter node while powered down | at most 50 mV | 0.10 mV | under 0.01 mV | 29.5 mV | under 0.01 mV | 0.06 mV | under 0.01 mV | 18.8 mV | under 0.01 mV | extracted |
-| Wake-up from pd falling | at most 2 us | 0.67 us | 0.69 us | 0.59 us | 0.65 us | 0.67 us | 0.68 us | 0.58 us | 0.64 us | extracted |
-| Input difference in a 1 mA, 200 ns burst | at most 0.9 V | 0.75 V | 0.80 V | 0.67 V | 0.80 V | 0.74 V | 0.80 V | 0.66 V | 0.80 V | extracted |
-| Inputs' distance from the rails in the burst | at least 0 mV | 221 mV | 93 mV | 315 mV | 45 mV | 189 mV | 97 mV | 269 mV | 73 mV | extracted |
-| Recovery from the burst | at most 2 us | 0.25 us | 0.31 us | 0.24 us | 0.24 us | 0.37 us | 0.46 us | 0.32 us | 0.44 us | extracted |
+| Supply current with pd at vdd, less the reference | at most 10 uA (1 uA at tt) | 23 nA | 0.29 nA | 7.15 uA | 0.30 nA | 33 nA | 8.42 nA | 7.21 uA | 6.50 nA | extracted |
+| Highest filter node while powered down | at most 50 mV | 0.12 mV | under 0.01 mV | 29.8 mV | 0.02 mV | 0.12 mV | under 0.01 mV | 23.4 mV | under 0.01 mV | extracted |
+| Wake-up from pd falling | at most 2 us | 0.67 us | 0.69 us | 0.59 us | 0.65 us | 0.66 us | 0.68 us | 0.57 us | 0.64 us | extracted |
+| Input difference in a 1 mA, 200 ns burst | at most 0.9 V | 0.75 V | 0.80 V | 0.67 V | 0.80 V | 0.75 V | 0.80 V | 0.67 V | 0.80 V | extracted |
+| Inputs' distance from the rails in the burst | at least 0 mV | 221 mV | 93 mV | 318 mV | 45 mV | 225 mV | 104 mV | 299 mV | 49 mV | extracted |
+| Recovery from the burst | at most 2 us | 0.25 us | 0.31 us | 0.24 us | 0.24 us | 0.22 us | 0.25 us | 0.21 us | 0.33 us | extracted |
 | Clamp capacitance on each input | at most 200 fF | 114 fF | 116 fF | 119 fF | 116 fF | same clamp | | | | schematic |
 | Clamp current, 10 mV across, 85 C | at most 10 nA | 0.46 nA | 0.18 nA | 1.2 nA | 0.18 nA | same clamp | | | | schematic |
 
@@ -57,12 +101,13 @@ Records too long for CI are make targets whose results are committed:
 
 | Target | Record | Source |
 |---|---|---|
-| `make crossings` | doc/crossings.md, the short benches at nine crossings of process, supply, temperature and passives in both ranges with the power-down, burst and clamp benches, and the 16 MHz trim table at each, every row met | extracted |
-| `make overload` | doc/overload.md, 200 uA peak for 1 us at 12 corners in both ranges, recovery within 0.30 us (8 MHz) and 0.53 us (16 MHz) everywhere, with the burst and power-down rows met at every one of those corners | extracted |
+| `make crossings` | doc/crossings.md, the short benches at nine crossings of process, supply, temperature and passives in both ranges with the power-down, burst and clamp benches, the 16 MHz trim table at each, and HD3 of both ranges side by side (16 MHz within 0.1 to 2.4 dB of 8 MHz), every row met | extracted |
+| `make overload` | doc/overload.md, 200 uA peak for 1 us at 12 corners in both ranges, recovery within 0.30 us (8 MHz) and 0.31 us (16 MHz) everywhere, with the burst and power-down rows met at every one of those corners | extracted |
 | `make ratings` | doc/ratings.md, the burst bench swept from 1 to 32 mA at 13 corners in both ranges, no input-pair device above 1.98 V up to 16 mA | extracted |
-| `make protection` | doc/protection.md, HD3 and noise at the locked corners with and without the clamp cell, under 0.02 dB and 0.23% apart | extracted |
-| `make calibration` | doc/calibration.md, the best trim code over the kit's continuous res and cap spread from -20 to 85 C, worst error 5.43% (8 MHz) and 4.80% (16 MHz) | model, fitted to extracted runs |
+| `make protection` | doc/protection.md, HD3 and noise at the locked corners with and without the clamp cell, 0.01 dB and at most 0.23% apart in both ranges | extracted |
+| `make calibration` | doc/calibration.md, the best trim code over the kit's continuous res and cap spread from -20 to 85 C, worst error 5.33% (8 MHz) and 5.37% (16 MHz) | model, fitted to extracted runs |
 | `make noise-spectrum` | doc/noise_spectrum.md, input and output noise from 100 kHz to 100 MHz in both ranges | model and extracted |
+| `make range-pins` | doc/range_pins.md, response, loop margins and start-up with range equal to range_b, both low and both high, at the four locked corners; stable and starting in both states, every margin and start-up row met | extracted |
 
 ![Differential transimpedance, 8 MHz range](doc/response.png)
 
@@ -92,8 +137,8 @@ The project needs the SKY130 PDK under `$PDK_ROOT`, ngspice, OpenVAF, Magic, net
 | cells/ | ota, capbank, bias and clamp (the leaf cells) and biquad (the level above) |
 | model/ | the biquad's Verilog-A model (`make model`, output in build/model/) |
 | layout/ | the Magic script that draws the OTA (`make layout`, output in build/layout/) |
-| corners/ | the crossing, overload, burst rating, protection cost, calibration and noise records outside CI |
-| benches/ | the Python command benches and the ngspice offset and clamp decks; each filter bench takes --range 16 |
+| corners/ | the crossing, overload, range-pin, burst rating, protection cost, calibration and noise records outside CI |
+| benches/ | the Python command benches and the ngspice offset and clamp decks; each filter bench takes --range 16, and cutoff, stability and startup also take --range-pins low or high |
 | meas/ | measurement code shared by the benches |
 | tests/ | pytest tests, test inputs (cases/) and planted faults (faults/) |
 | signoff/ | the filter's and the drawn OTA's configurations, the locked limits and the pending list |

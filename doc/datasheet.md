@@ -1,6 +1,6 @@
 # Receive anti-alias biquad, datasheet
 
-The biquad is the receive anti-alias front end of one ultrasound channel on SKY130. It takes the transducer's differential current straight into the first integrator's virtual ground and gives a differential voltage with 20 kOhm (86 dBOhm) of passband transimpedance and a second-order Butterworth response at 8 MHz. With the range pin at vdd the same filter has its cutoff at 16 MHz. A 3-bit pin trims both integrator capacitors together, so the cutoff can be set within 6% of 8 or 16 MHz over the kit's whole RC spread. The pd pin powers the filter down between frames with every filter node held at vss, and a clamp between the inputs carries the transmit bursts that leak through the T/R switch. The circuit runs from 1.62 to 1.98 V over -20 to 85 C.
+The biquad is the receive anti-alias front end of one ultrasound channel on SKY130. It takes the transducer's differential current straight into the first integrator's virtual ground and gives a differential voltage with 20 kOhm (86 dBOhm) of passband transimpedance and a second-order Butterworth response at 8 MHz. With range at vdd and its complement range_b at 0 V the same filter has its cutoff at 16 MHz. A 3-bit pin trims both integrator capacitors together, so the cutoff can be set within 6% of 8 or 16 MHz over the kit's whole RC spread. The pd pin powers the filter down between frames with every filter node held at vss, and a clamp between the inputs carries the transmit bursts that leak through the T/R switch. The circuit runs from 1.62 to 1.98 V over -20 to 85 C.
 
 Every figure below names its source:
 
@@ -26,14 +26,17 @@ Unless another run is named, figures come from `signoff run signoff/biquad.toml`
                |
             [bias] --- vcm = 0.33 vdd, vlatch = 0.44 vdd, 10 uA to each OTA
                |
-  transducer   |   C1 bank, 4.4 pF + 3-bit         C2 bank, 1.5 pF + 3-bit, || Rq 6.4k
-  10 pF/side   v   +-----||-----+                  +-----||------+   (|| 2.0k at range = vdd)
+  transducer   |   C1 bank, 4.4 pF + 3-bit         C2: two half banks, 0.73 pF + 3-bit each, || Rq 6.4k
+  10 pF/side   v   +-----||-----+                  +-----||------+   (16 MHz: second half off, Rq || 10.8k)
  inp/inn ---> X± --[ OTA 1 ]--> v1± ---R2 3.4k----> Y± --[ OTA 2 ]--> outp/outn ---> next stage
-            |  ^                  (|| 0.49k at range = vdd)               |
+            |  ^                  (16 MHz: || 1.81k)                      |
          [clamp]+------------------ Rfb 10.0k (per side) -----------------+
+
+  range   (vdd: 16 MHz)  closes the R2 and Rq branch switches
+  range_b (vdd: 8 MHz)   joins the second C2 half to Y; at 0 V holds its bottom node at vdd
 ```
 
-Every element is per side. C1 runs from v1- to X+, R2 from v1+ to Y+, C2 and Rq from outn to Y+ and Rfb from outn to X+, with the mirror image on the other half. The loop's third inversion is this crossing of wires. In the 16 MHz range a 0.49 kOhm branch lies across each R2 and a 2.0 kOhm branch across each Rq, each closed by an NMOS switch at its Y end. Both OTAs are the same drawn cell, a two-stage Miller design with current-reuse feed-forward, a resistive common-mode sense with a differential-pair error amplifier, and an anti-latch path whose gate bias (vlatch) comes from the bias cell. The clamp cell sits across the inputs. doc/design_notes.md gives the sizes and the reasons for them.
+Every element is per side. C1 runs from v1- to X+, R2 from v1+ to Y+, C2 and Rq from outn to Y+ and Rfb from outn to X+, with the mirror image on the other half. The loop's third inversion is this crossing of wires. C2 is two half banks. In the 16 MHz range the second half leaves Y and its bottom node is held at vdd, a 1.81 kOhm branch lies across each R2 and a 10.8 kOhm branch across each Rq, each branch closed by an NMOS switch at its Y end. Both OTAs are the same drawn cell, a two-stage Miller design with current-reuse feed-forward, a resistive common-mode sense with a differential-pair error amplifier, and an anti-latch path whose gate bias (vlatch) comes from the bias cell. The clamp cell sits across the inputs. doc/design_notes.md gives the sizes and the reasons for them.
 
 ## Pins
 
@@ -42,11 +45,14 @@ Every element is per side. C1 runs from v1- to X+, R2 from v1+ to Y+, C2 and Rq 
 | inp, inn | input | held at vcm, 0.33 vdd | transducer current, differential; positive current into inp raises outp - outn |
 | outp, outn | output | common mode 0.33 vdd | 0.2 V peak per side at 20 uA peak input; the benches load each side with 10 kOhm to vcm and 1 pF |
 | trim2, trim1, trim0 | input | 0 V or vdd | trim code 4 trim2 + 2 trim1 + trim0, static, same meaning in both ranges |
-| range | input | 0 V or vdd | 0 V gives the 8 MHz range, vdd the 16 MHz range, static; 0.39 pF of switch gates at 0 V and 0.73 pF at vdd (tt, schematic) |
+| range | input | 0 V or vdd | vdd with range_b at 0 V gives the 16 MHz range, static; 0.13 pF at 0 V and 0.23 pF at vdd |
+| range_b | input | 0 V or vdd | the complement of range, supplied with it by the chip's control: vdd with range at 0 V gives the 8 MHz range, static; 0.22 pF at vdd and 0.45 pF at 0 V |
 | pd | input | 0 V or vdd | vdd powers the filter down and holds every filter node at vss, static; 0 V for operation |
 | ibias | input | diode-connected NMOS | 20 uA flowing into the pin |
 | vdd | supply | 1.62 to 1.98 V | |
 | vss | supply | 0 V | substrate and every bottom plate |
+
+The pin capacitances of range and range_b are those of the switch gates and wiring in each range at tt (schematic switches, an AC run of the fixture at 1 MHz). The two states in which range equals range_b are not allowed; the filter is still stable and starts in them (doc/range_pins.md and the section below).
 
 The input impedance that the transducer sees is low and inductive below the cutoff. It is 43 to 63 Ohm differential at 1 MHz and peaks at 257 to 373 Ohm between 8.8 and 10.2 MHz (extracted, from the model bench's AC run at the best code). At 20 uA peak the inputs therefore move by less than 8 mV.
 
@@ -62,65 +68,65 @@ The input impedance that the transducer sees is low and inductive below the cuto
 
 ## Trim
 
-Each bank is a fixed MIM capacitor plus binary units of 0.097 of it, switched on their virtual-ground side by nfet_01v8_lvt devices. The capacitances are those of the banks at tt, typical cap and 27 C, from the passive runs of `make calibration` (schematic). The -3 dB frequencies are those of the `cutoff` bench at each corner (extracted).
+Each bank is a fixed MIM capacitor plus binary units of 0.097 of it, switched on their virtual-ground side by nfet_01v8_lvt devices. C2 is two equal half banks: the 8 MHz range uses both, twice the column below, and the 16 MHz range one. The capacitances are those of the banks at tt, typical cap and 27 C, from the passive runs of `make calibration` (schematic). The -3 dB frequencies are those of the `cutoff` bench at each corner (extracted).
 
-| Code | C1 bank (pF) | C2 bank (pF) | -3 dB at tt (MHz) | at ss | at ff | at ss_low_passives |
+| Code | C1 bank (pF) | C2, each half bank (pF) | -3 dB at tt (MHz) | at ss | at ff | at ss_low_passives |
 |---|---|---|---|---|---|---|
-| 0 | 4.632 | 1.535 | 10.80 | 8.48 | 14.20 | 15.20 |
-| 1 | 5.034 | 1.668 | 9.70 | **7.63** | 12.75 | 13.66 |
-| 2 | 5.436 | 1.801 | 8.80 | 6.94 | 11.55 | 12.38 |
-| 3 | 5.838 | 1.934 | **8.05** | 6.36 | 10.54 | 11.32 |
-| 4 | 6.240 | 2.067 | 7.42 | 5.86 | 9.69 | 10.42 |
-| 5 | 6.642 | 2.200 | 6.88 | 5.44 | 8.97 | 9.64 |
-| 6 | 7.044 | 2.333 | 6.41 | 5.08 | 8.35 | 8.97 |
-| 7 | 7.446 | 2.466 | 6.00 | 4.76 | **7.81** | **8.39** |
+| 0 | 4.632 | 0.768 | 10.76 | 8.45 | 14.16 | 15.13 |
+| 1 | 5.034 | 0.834 | 9.67 | **7.61** | 12.71 | 13.60 |
+| 2 | 5.436 | 0.901 | 8.77 | 6.92 | 11.52 | 12.33 |
+| 3 | 5.838 | 0.967 | **8.03** | 6.34 | 10.51 | 11.27 |
+| 4 | 6.240 | 1.034 | 7.40 | 5.85 | 9.67 | 10.37 |
+| 5 | 6.642 | 1.100 | 6.86 | 5.43 | 8.95 | 9.61 |
+| 6 | 7.044 | 1.167 | 6.39 | 5.07 | 8.33 | 8.94 |
+| 7 | 7.446 | 1.233 | 5.99 | 4.75 | **7.78** | **8.36** |
 
 The best code at each corner is in bold. A trim search in every bench picks the code whose -3 dB frequency is nearest the range's cutoff, and every figure below was taken at that code unless it says otherwise. The code is a static setting.
 
-The 16 MHz range has its own trim table, from the `cutoff_16` bench (extracted). The banks are the same, so the steps are nearly the same ratios, but the OTAs take a larger share of the response and the best codes differ.
+The 16 MHz range has its own trim table, from the `cutoff_16` bench (extracted). Both C2 halves hold every unit in proportion, so the capacitance ratios are the same in both ranges, but the OTAs take a larger share of the response and the best codes differ.
 
 | Code | -3 dB at tt (MHz) | at ss | at ff | at ss_low_passives |
 |---|---|---|---|---|
-| 0 | 20.86 | **16.62** | 25.95 | 27.26 |
-| 1 | 19.09 | 15.04 | 24.10 | 25.40 |
-| 2 | 17.47 | 13.66 | 22.35 | 23.64 |
-| 3 | **16.02** | 12.45 | 20.73 | 22.00 |
-| 4 | 14.73 | 11.41 | 19.23 | 20.48 |
-| 5 | 13.59 | 10.50 | 17.86 | 19.09 |
-| 6 | 12.58 | 9.71 | 16.63 | 17.80 |
-| 7 | 11.69 | 9.02 | **15.49** | **16.64** |
+| 0 | 21.47 | **16.74** | 27.79 | 29.00 |
+| 1 | 19.39 | 15.02 | 25.44 | 26.66 |
+| 2 | 17.57 | 13.56 | 23.27 | 24.50 |
+| 3 | **15.99** | 12.32 | 21.31 | 22.53 |
+| 4 | 14.62 | 11.27 | 19.56 | 20.76 |
+| 5 | 13.43 | 10.37 | 18.01 | 19.17 |
+| 6 | 12.40 | 9.59 | 16.64 | 17.76 |
+| 7 | 11.51 | 8.91 | **15.42** | **16.50** |
 
-At ss the 16 MHz range needs code 0 and at ff and ss_low_passives code 7, so the ends of the trim are in use at three of the four corners. At the nine crossings of doc/crossings.md the best 16 MHz code is 0 or 7 at seven of them and the worst error is 3.11% (ff_high_passives_cold, code 0).
+At ss the 16 MHz range needs code 0 and at ff and ss_low_passives code 7, so the ends of the trim are in use at three of the four corners, as in the range's first build. At the nine crossings of doc/crossings.md the worst 16 MHz error is 3.03% (ff_low_vdd, code 6) and the worst 8 MHz error 3.26% (ss_typical_passives, code 3).
 
-Over the kit's continuous spread the worst best-code error is 5.43% in the 8 MHz range and 4.80% in the 16 MHz range (model, `make calibration`, doc/calibration.md). That run moves the transistor fits of each locked corner over 9 res steps, 9 cap steps and 5 temperatures from -20 to 85 C in each range. The worst 8 MHz point is ff transistors at high res and cap, 85 C, at code 0, and the worst 16 MHz point is ss transistors at high cap, res 3/4 of the way to high, 27 C, also at code 0. The same run shows that moving the tt fit to another corner's passives misses the transistor -3 dB by up to 4.3% (8 MHz) and 5.0% (16 MHz) at ss_low_passives, because the OTAs' share of the response follows the process and supply. For that reason the table of each transistor corner is given separately there.
+Over the kit's continuous spread the worst best-code error is 5.33% in the 8 MHz range and 5.37% in the 16 MHz range (model, `make calibration`, doc/calibration.md). That run moves the transistor fits of each locked corner over 9 res steps, 9 cap steps and 5 temperatures from -20 to 85 C in each range. The worst 8 MHz point is tt transistors at high cap, res 3/4 of the way to high, 85 C, at code 1, and the worst 16 MHz point is ss transistors at high res, cap 3/4 of the way to high, 27 C, at code 0. The same run shows that moving the tt fit to another corner's passives misses the transistor -3 dB by up to 4.2% (8 MHz) and 6.0% (16 MHz) at ss_low_passives, because the OTAs' share of the response follows the process and supply. For that reason the table of each transistor corner is given separately there.
 
 ## Results at the CI corners, 8 MHz range
 
 | Row of the specification | Limit | tt | ss | ff | ss_low_passives | Source |
 |---|---|---|---|---|---|---|
-| Trim code used | | 3 | 1 | 7 | 7 | extracted |
-| Cutoff error at the best code | at most 6% | 0.63% | 4.56% | 2.43% | 4.91% | extracted, `cutoff` |
+| Trim code used |  | 3 | 1 | 7 | 7 | extracted |
+| Cutoff error at the best code | at most 6% | 0.34% | 4.89% | 2.70% | 4.53% | extracted, `cutoff` |
 | Passband peaking | under 1 dB | 0.01 dB | 0.02 dB | 0.00 dB | 0.00 dB | extracted, `cutoff` |
 | Passband transimpedance, untrimmed (code 3) | 84 to 88 dBOhm | 86.01 | 86.88 | 84.97 | 84.37 | extracted, `transimpedance` |
-| Phase margin, OTA 1 loop, worst code | at least 55 deg | 63.2 | 66.5 | 61.4 | 64.9 | extracted, `stability` |
-| Phase margin, OTA 2 loop, worst code | at least 55 deg | 72.8 | 79.7 | 67.2 | 73.5 | extracted, `stability` |
-| Phase margin, OTA 1 CMFB, worst code | at least 45 deg | 55.0 | 56.4 | 53.7 | 52.2 | extracted, `stability` |
-| Phase margin, OTA 2 CMFB, worst code | at least 45 deg | 59.8 | 59.6 | 58.9 | 55.9 | extracted, `stability` |
+| Phase margin, OTA 1 loop, worst code | at least 55 deg | 63.6 | 66.9 | 61.7 | 65.3 | extracted, `stability` |
+| Phase margin, OTA 2 loop, worst code | at least 55 deg | 72.0 | 78.8 | 66.5 | 72.6 | extracted, `stability` |
+| Phase margin, OTA 1 CMFB, worst code | at least 45 deg | 55.2 | 56.6 | 53.9 | 52.4 | extracted, `stability` |
+| Phase margin, OTA 2 CMFB, worst code | at least 45 deg | 59.9 | 59.6 | 59.0 | 56.0 | extracted, `stability` |
 | Start-up, worst of four cases | at most 5 us | 0.43 us | 0.82 us | 0.39 us | 0.79 us | extracted, `startup` |
-| HD3, 1 MHz, 20 uA peak | at most -55 dBc | -87.9 | -85.1 | -88.2 | -88.5 | extracted, `distortion` |
+| HD3, 1 MHz, 20 uA peak | at most -55 dBc | -87.9 | -85.1 | -88.3 | -88.5 | extracted, `distortion` |
 | HD3, stretch | at most -65 dBc | met | met | met | met | extracted, `distortion` |
 | Large-signal transimpedance at 1 MHz | 84 to 88 dBOhm | 86.01 | 86.89 | 84.97 | 84.37 | extracted, `distortion` |
 | Input noise at 1 MHz | at most 3.5 pA/rtHz | 1.14 | 1.00 | 1.34 | 1.16 | extracted, `noise` |
 | Supply power | at most 8 mW, tt | 3.86 mW | | | | extracted, `power` |
-| 32 MHz tone against 1 MHz tone | at least 20 dB, tt | 24.1 dB | | | | extracted, `function` |
-| Model cutoff against transistors | at most 3% | 0.06% | 0.04% | 0.10% | 0.07% | model against extracted, `model` |
-| Cutoff error in mismatch, 20 seeds | at most 6%, tt | 2.82% worst | | | | extracted, `cutoff` |
+| 32 MHz tone against 1 MHz tone | at least 20 dB, tt | 24.2 dB | | | | extracted, `function` |
+| Model cutoff against transistors | at most 3% | 0.06% | 0.03% | 0.10% | 0.07% | model against extracted, `model` |
+| Cutoff error in mismatch, 20 seeds | at most 6%, tt | 2.17% worst | | | | extracted, `cutoff` |
 | OTA offset, mean plus and minus 3 sigma, 20 seeds | within 5 mV, tt | -3.04 to 3.18 mV | | | | extracted, `offset` in `signoff run signoff/ota.toml` |
 | Saturation margin of OTA tails and pairs (project row) | at least 50 mV | 267 mV | 73 mV | 173 mV | 74 mV | extracted, `operating` |
 
-The stability figures are the lower of codes 0 and 7, with the transducer attached. Start-up is the worst of a 1 us supply ramp, a 100 us ramp, a start from every node at vdd and a start from every node at 0 V with vdd up, the state that power-down leaves. The last is the slowest at the slow corners (0.82 us at ss). The thinnest margins are the cutoff error at ss_low_passives (4.91% against 6%), where code 7 is the top of the trim, and the OTA 1 CMFB at ss_low_passives (52.2 deg against 45).
+The stability figures are the lower of codes 0 and 7, with the transducer attached. Start-up is the worst of a 1 us supply ramp, a 100 us ramp, a start from every node at vdd and a start from every node at 0 V with vdd up, the state that power-down leaves. The last is the slowest at the slow corners (0.82 us at ss). The thinnest margins are the cutoff error at ss (4.89% against 6%), where codes 0 and 1 straddle 8 MHz, and the OTA 1 CMFB at ss_low_passives (52.4 deg against 45).
 
-Since the range branches were added, their open switches load each Y node with 0.17 pF (tt, schematic). That lowers OTA 2's feedback factor a little and raises every 8 MHz code by about 0.2%, so the cutoff error at tt went from 0.36% to 0.59% and at ss_low_passives from 4.66% to 4.88%. Every 8 MHz row is still met. The clamp, the power-down devices and the divider moved into the bias cell changed the corner rows by at most 0.04 points of cutoff error, 0.1 deg of differential margin and 0.1 dB of HD3. The CMFB margins rose by 1.0 to 1.7 deg, which we have not traced to one change, and the supply power fell from 3.90 to 3.86 mW because the OTAs lost their own anti-latch dividers. The worst cutoff error in mismatch went from 1.59% to 2.82% (sample 11). The new devices take their own mismatch draws, so every sample differs from the last build's, and we did not separate that from the circuit change.
+Against the range's first build, the 8 MHz rows moved by little. The first build's open branch switches put 0.17 pF on each Y (tt, schematic). This build has smaller switches on Y (60 and 10 um branch switches, and the second C2 half's 10 um switch and off hold), and code 3 fell from 8.05 to 8.03 MHz at tt. The cutoff error went from 0.63% to 0.34% at tt, 4.56% to 4.89% at ss, 2.43% to 2.70% at ff and 4.91% to 4.53% at ss_low_passives, differential margins moved by at most 0.9 deg and HD3 by at most 0.1 dB. The worst cutoff error in mismatch went from 2.82% to 2.17% (sample 11). The new devices take their own mismatch draws, so every sample differs from the last build's, and we did not separate that from the circuit change.
 
 ## Results at the CI corners, 16 MHz range
 
@@ -128,26 +134,26 @@ These are the project's own rows (signoff/biquad.toml), run by the same benches 
 
 | Row | Limit | tt | ss | ff | ss_low_passives | Source |
 |---|---|---|---|---|---|---|
-| Trim code used | | 3 | 0 | 7 | 7 | extracted |
-| Cutoff error at the best code | at most 6% of 16 MHz | 0.12% | 3.90% | 3.17% | 4.00% | extracted, `cutoff_16` |
-| Passband peaking | under 1 dB | 0.03 dB | 0.21 dB | 0.00 dB | 0.00 dB | extracted, `cutoff_16` |
-| Passband transimpedance, untrimmed (code 3) | 84 to 88 dBOhm | 85.99 | 86.87 | 84.94 | 84.36 | extracted, `transimpedance_16` |
-| Phase margin, OTA 1 loop, worse of codes 0 and 7 | at least 55 deg | 74.8 | 75.9 | 76.0 | 78.4 | extracted, `stability_16` |
-| Phase margin, OTA 2 loop, worse of codes 0 and 7 | at least 55 deg | 93.2 | 98.5 | 88.8 | 94.9 | extracted, `stability_16` |
-| Phase margin, OTA 1 CMFB | at least 45 deg | 55.2 | 55.8 | 54.5 | 52.1 | extracted, `stability_16` |
-| Phase margin, OTA 2 CMFB | at least 45 deg | 61.1 | 61.3 | 60.5 | 57.9 | extracted, `stability_16` |
-| Start-up, worst of four cases | at most 5 us | 0.43 us | 0.82 us | 0.37 us | 0.76 us | extracted, `startup_16` |
-| HD3, 1 MHz, 20 uA peak | at most -55 dBc | -72.0 | -70.8 | -71.8 | -71.4 | extracted, `distortion_16` |
+| Trim code used |  | 3 | 0 | 7 | 7 | extracted |
+| Cutoff error at the best code | at most 6% of 16 MHz | 0.05% | 4.60% | 3.61% | 3.15% | extracted, `cutoff_16` |
+| Passband peaking | under 1 dB | 0.02 dB | 0.20 dB | 0.00 dB | 0.00 dB | extracted, `cutoff_16` |
+| Passband transimpedance, untrimmed (code 3) | 84 to 88 dBOhm | 86.01 | 86.88 | 84.97 | 84.37 | extracted, `transimpedance_16` |
+| Phase margin, OTA 1 loop, worse of codes 0 and 7 | at least 55 deg | 67.1 | 69.8 | 66.2 | 69.3 | extracted, `stability_16` |
+| Phase margin, OTA 2 loop, worse of codes 0 and 7 | at least 55 deg | 89.2 | 92.9 | 87.0 | 91.0 | extracted, `stability_16` |
+| Phase margin, OTA 1 CMFB | at least 45 deg | 54.8 | 56.0 | 53.7 | 52.0 | extracted, `stability_16` |
+| Phase margin, OTA 2 CMFB | at least 45 deg | 59.5 | 60.0 | 58.7 | 56.8 | extracted, `stability_16` |
+| Start-up, worst of four cases | at most 5 us | 0.43 us | 0.81 us | 0.38 us | 0.76 us | extracted, `startup_16` |
+| HD3, 1 MHz, 20 uA peak | at most -55 dBc | -86.3 | -84.5 | -86.6 | -86.7 | extracted, `distortion_16` |
 | HD3, stretch | at most -65 dBc | met | met | met | met | extracted, `distortion_16` |
-| Large-signal transimpedance at 1 MHz | 84 to 88 dBOhm | 85.99 | 86.88 | 84.94 | 84.36 | extracted, `distortion_16` |
-| Input noise at 1 MHz | at most 3.5 pA/rtHz | 1.11 | 0.96 | 1.31 | 1.13 | extracted, `noise_16` |
+| Large-signal transimpedance at 1 MHz | 84 to 88 dBOhm | 86.01 | 86.89 | 84.96 | 84.37 | extracted, `distortion_16` |
+| Input noise at 1 MHz | at most 3.5 pA/rtHz | 1.12 | 0.96 | 1.31 | 1.13 | extracted, `noise_16` |
 | Supply power | at most 8 mW, tt | 3.86 mW | | | | extracted, `power_16` |
-| 64 MHz tone against 1 MHz tone | at least 20 dB, tt | 24.5 dB | | | | extracted, `function_16` |
-| Model cutoff against transistors | at most 3% | 0.24% | 0.13% | 0.45% | 0.28% | model against extracted, `model_16` |
-| Cutoff error in mismatch, 20 seeds | at most 6%, tt | 1.55% worst | | | | extracted, `cutoff_16` |
+| 64 MHz tone against 1 MHz tone | at least 20 dB, tt | 24.6 dB | | | | extracted, `function_16` |
+| Model cutoff against transistors | at most 3% | 0.13% | 0.03% | 0.31% | 0.19% | model against extracted, `model_16` |
+| Cutoff error in mismatch, 20 seeds | at most 6%, tt | 2.55% worst | | | | extracted, `cutoff_16` |
 | Saturation margin of OTA tails and pairs | at least 50 mV | 267 mV | 73 mV | 173 mV | 74 mV | extracted, `operating_16` |
 
-HD3 is 14 to 17 dB worse than in the 8 MHz range but at least 5.8 dB inside the stretch limit. OTA 1 drives 0.43 kOhm into Y in this range, and at 20 uA peak each of its outputs swings 58 mV and carries 130 uA peak through R2 and its branch, about a third of its 380 uA output bias (extracted, a scratch rerun of the `distortion_16` deck at tt with v1 and Y saved). The lower load and the lower feedback factor of OTA 2 bring both differential loops' crossings down (OTA 1 from 77 to 65 MHz, OTA 2 from 132 to 96 MHz at code 7, tt), so their phase margins rise. Input noise at 1 MHz falls a little because R2's and Rq's share is scaled by w C1 R2.
+HD3 is within 1.1 to 1.8 dB of the 8 MHz range's at the locked corners and within 2.4 dB at the nine crossings (doc/crossings.md), where the range's first build was 14 to 17 dB worse. OTA 1 drives R2 and its branch, 1.18 kOhm, into Y in this range. At 20 uA peak each of its outputs swings 60 mV and carries about 50 uA peak through them, an eighth of its 380 uA output bias (extracted, a rerun of the `distortion_16` deck at code 3, tt, with v1 and Y saved). Half of C2 lowers OTA 2's feedback factor, so its loop crosses lower than in the 8 MHz range (87 against 133 MHz at code 7, tt) and its phase margin rises. OTA 1's crossing falls a little with its heavier load (73 against 77 MHz). Input noise at 1 MHz falls a little because R2's and Rq's share is scaled by w C1 R2. The section on the range below compares the two builds.
 
 ## Power-down
 
@@ -157,14 +163,14 @@ The `powerdown` bench solves the operating point with pd at vdd and the next sta
 
 | Row | Limit | tt | ss | ff | ss_low_passives | Source |
 |---|---|---|---|---|---|---|
-| Supply current with pd at vdd, less the reference, 8 MHz range | at most 10 uA, 1 uA at tt | 23 nA | 0.29 nA | 7.07 uA | 0.29 nA | extracted, `powerdown` |
-| Same, 16 MHz range | at most 10 uA, 1 uA at tt | 23 nA | 0.29 nA | 7.21 uA | 0.29 nA | extracted, `powerdown_16` |
-| Highest filter node while powered down, 8 MHz range | at most 50 mV | 0.10 mV | under 0.01 mV | 29.5 mV | under 0.01 mV | extracted, `powerdown` |
-| Same, 16 MHz range | at most 50 mV | 0.06 mV | under 0.01 mV | 18.8 mV | under 0.01 mV | extracted, `powerdown_16` |
+| Supply current with pd at vdd, less the reference, 8 MHz range | at most 10 uA, 1 uA at tt | 23 nA | 0.29 nA | 7.15 uA | 0.30 nA | extracted, `powerdown` |
+| Same, 16 MHz range | at most 10 uA, 1 uA at tt | 33 nA | 8.42 nA | 7.21 uA | 6.50 nA | extracted, `powerdown_16` |
+| Highest filter node while powered down, 8 MHz range | at most 50 mV | 0.12 mV | under 0.01 mV | 29.8 mV | 0.02 mV | extracted, `powerdown` |
+| Same, 16 MHz range | at most 50 mV | 0.12 mV | under 0.01 mV | 23.4 mV | under 0.01 mV | extracted, `powerdown_16` |
 | Wake-up, 8 MHz range | at most 2 us | 0.67 us | 0.69 us | 0.59 us | 0.65 us | extracted, `powerdown` |
-| Wake-up, 16 MHz range | at most 2 us | 0.67 us | 0.68 us | 0.58 us | 0.64 us | extracted, `powerdown_16` |
+| Wake-up, 16 MHz range | at most 2 us | 0.66 us | 0.68 us | 0.57 us | 0.64 us | extracted, `powerdown_16` |
 
-At ff and 85 C nearly all of the power-down current is the leakage of the OTAs' LVT PMOS output loads, whose gates sit at vdd, and it lifts the outputs to 29.5 mV through Rfb and the unpowered next stage. At the slow corners the current is at the level of ngspice's own conductances. The 20 uA reference flows in all states and is not counted. A header on the output loads' sources would take the ff figure under 1 uA but costs 5.5% of the loads' current in operation, so it was left out (doc/failures.md).
+At ff and 85 C nearly all of the power-down current is the leakage of the OTAs' LVT PMOS output loads, whose gates sit at vdd, and it lifts the outputs to 29.8 mV through Rfb and the unpowered next stage. At the slow corners the current is at the level of ngspice's own conductances. In the 16 MHz range the idle C2 half's bottom node sits at vdd, and its open switch leaks toward Y, which adds about 10 nA at tt and 8 nA at the slow corners. The 20 uA reference flows in all states and is not counted. A header on the output loads' sources would take the ff figure under 1 uA but costs 5.5% of the loads' current in operation, so it was left out (doc/failures.md).
 
 ## Input protection
 
@@ -181,15 +187,15 @@ The `burst` bench settles the filter at the code that its trim search picks and 
 | Burst figure | Limit | tt | ss | ff | ss_low_passives | Source |
 |---|---|---|---|---|---|---|
 | Peak input difference, 8 MHz range | at most 0.9 V | 0.75 V | 0.80 V | 0.67 V | 0.80 V | extracted, `burst` |
-| Same, 16 MHz range | at most 0.9 V | 0.74 V | 0.80 V | 0.66 V | 0.80 V | extracted, `burst_16` |
+| Same, 16 MHz range | at most 0.9 V | 0.75 V | 0.80 V | 0.67 V | 0.80 V | extracted, `burst_16` |
 | Highest input, 8 MHz range | under vdd | 1.08 V | 1.03 V | 1.11 V | 1.03 V | extracted, `burst` |
-| Same, 16 MHz range | under vdd | 1.01 V | 1.01 V | 1.00 V | 0.98 V | extracted, `burst_16` |
-| Lowest input, 8 MHz range | above vss | 221 mV | 93 mV | 315 mV | 45 mV | extracted, `burst` |
-| Same, 16 MHz range | above vss | 189 mV | 97 mV | 269 mV | 73 mV | extracted, `burst_16` |
+| Same, 16 MHz range | under vdd | 1.08 V | 1.04 V | 1.09 V | 1.03 V | extracted, `burst_16` |
+| Lowest input, 8 MHz range | above vss | 221 mV | 93 mV | 318 mV | 45 mV | extracted, `burst` |
+| Same, 16 MHz range | above vss | 225 mV | 104 mV | 299 mV | 49 mV | extracted, `burst_16` |
 | Pair stress, 8 MHz range | 1.8 V rating | 1.43 V | 1.48 V | 1.29 V | 1.47 V | extracted, `burst` |
-| Same, 16 MHz range | 1.8 V rating | 1.40 V | 1.48 V | 1.23 V | 1.44 V | extracted, `burst_16` |
+| Same, 16 MHz range | 1.8 V rating | 1.46 V | 1.48 V | 1.34 V | 1.47 V | extracted, `burst_16` |
 | Recovery, 8 MHz range | at most 2 us | 0.25 us | 0.31 us | 0.24 us | 0.24 us | extracted, `burst` |
-| Same, 16 MHz range | at most 2 us | 0.37 us | 0.46 us | 0.32 us | 0.44 us | extracted, `burst_16` |
+| Same, 16 MHz range | at most 2 us | 0.22 us | 0.25 us | 0.21 us | 0.33 us | extracted, `burst_16` |
 
 The rows on the input difference, the rails (as the lowest input's distance from vss and the highest's from vdd) and the recovery are the project's own. The lowest input is closest to vss at ss_low_passives, where code 7 gives C1 its largest value.
 
@@ -198,7 +204,7 @@ The clamp costs nothing measurable in the specification's rows. `make protection
 | Range | HD3 change, with against without | Noise change at 1 MHz | Source |
 |---|---|---|---|
 | 8 MHz | +0.01 dB at every corner | +0.09 to +0.22% | extracted, `make protection` |
-| 16 MHz | +0.02 dB at every corner | +0.09 to +0.23% | extracted, `make protection` |
+| 16 MHz | +0.01 dB at every corner | +0.09 to +0.23% | extracted, `make protection` |
 
 Both are far inside the bounds of 1 dB and 2%. The noise rises most at ff and 85 C, where the catch devices leak about 6 nA into each input.
 
@@ -211,15 +217,35 @@ Both are far inside the bounds of 1 dB and 2%. The noise rises most at ff and 85
 
 The burst rating is the largest peak of the sweep (1 to 32 mA) at which no input-pair device of either OTA sees more than 1.98 V between its gate, drain and source, at any of the four locked corners and nine crossings in either range. At 16 mA the worst pair stress is 1.68 V (16 MHz range, ss_low_passives_hot), and at 24 mA it passes 1.98 V at five corners, ss_hot among them. The stress rises by only 0.01 to 0.21 V from 1 to 12 mA and then climbs by about 0.3 V for each further 8 mA. The rating was not checked with pd at vdd or for longer bursts.
 
-## Why R2 and Rq carry the range
+## Why the range halves C2 and R2
 
-With ideal OTAs w0^2 = 1/(Rfb R2 C1 C2) and Q = w0 Rq C2. Any pair of changes that doubles w0 at the same Q would do on paper. We switch R2 and Rq and keep the capacitors, for three reasons:
+With ideal OTAs w0^2 = 1/(Rfb R2 C1 C2) and Q = w0 Rq C2. Halving C2 and R2 doubles w0 at the same Q, leaves Rq alone, and keeps every trim code's ratio. The other elements stay:
 
-- Rfb sets the transimpedance, so it stays.
-- Halving C1 would lower OTA 1's feedback factor from about 0.35 to 0.21 at code 3, with the transducer's 10 pF on X, and its loop crossing by the same 40%, from 60 to 77 MHz over the codes to about 36 to 46 MHz (hand, from the `stability` figures), under three times a 16 MHz cutoff.
-- Halving either capacitor needs a switch that is closed with the range pin at 0 V. An NMOS switch then needs an inverted range signal, which the IP does not have, since it has no logic. An LVT PMOS switch with its gate at 0 V has only vcm of gate drive on a virtual ground. At 10/0.35 um it is 1.4 MOhm at ss and -20 C (32 kOhm with its n-well on the source), against 154 Ohm for a 10/0.15 um LVT NMOS with vdd on its gate (scratch testbench of one device).
+- Rfb sets the transimpedance.
+- C1 sets OTA 1's feedback factor with the transducer's 10 pF on X. Halving it would take that factor from about 0.35 to 0.21 at code 3 and OTA 1's loop crossing from 60 to 77 MHz over the codes down to about 36 to 46 MHz (hand, from the `stability` figures), under three times a 16 MHz cutoff.
 
-A resistor branch needs only an NMOS switch closed by range at vdd. Placed at the Y end, the switch's source sits at vcm whatever the signal, so its on-resistance does not move with the signal, and it is 1.8 to 1.9% of its branch at ss and -20 C. The price is the switches' capacitance on Y in both ranges and a larger share of OTA 1's output current in the 16 MHz range.
+Halving C2 needs a switch that is closed in the 8 MHz range. An NMOS closed by range_b does that, with the chip's control supplying range_b beside range; the IP holds no logic. A PMOS on Y closed by range at 0 V would have only vcm of gate drive: at 10/0.35 um it is 1.4 MOhm at ss and -20 C (scratch testbench of one device, first build). The idle half's hold is a PMOS too, but from vdd, where its gate at 0 V gives it the full supply.
+
+The range's first build had no range_b. It kept both capacitors and cut R2 to an eighth and Rq to under a quarter with branches closed by range. This build halves C2, and OTA 2's excess phase then asks for an Rq branch as well and for R2 at 0.35 of its value rather than a half (design notes, 16 MHz range).
+
+| Figure, 16 MHz range | First build | This build | Source |
+|---|---|---|---|
+| R2 in the range, per side | 0.43 kOhm | 1.18 kOhm | netlist, typical res at 27 C (`make calibration`) |
+| Rq in the range, per side | 1.54 kOhm | 4.01 kOhm | same |
+| C2 in the range | 1.47 pF + trim | 0.73 pF + trim | netlist |
+| OTA 1's output current into R2 and its branch, 20 uA peak in, code 3, tt | 130 uA peak | 50 uA peak | extracted, a rerun of the `distortion_16` deck with v1 and Y saved |
+| HD3 at 1 MHz, 20 uA peak, locked corners | -70.8 to -72.0 dBc | -84.5 to -86.7 dBc | extracted, `distortion_16` |
+| Same, against the 8 MHz range at each locked corner | 14 to 17 dB worse | 1.1 to 1.8 dB worse | extracted, `distortion` and `distortion_16` |
+| HD3 at the nine crossings | -67.1 to -75.4 dBc | -79.7 to -90.8 dBc | extracted, `make crossings` |
+| Q over codes 0 to 7, tt | 0.885 to 0.635 | 0.872 to 0.643 | extracted, fits of each code's `cutoff_16` response |
+| Largest peaking over codes 0 to 7: tt, ss, ff, ss_low_passives | 0.62, 0.21, 1.39, 1.58 dB | 0.54, 0.20, 1.29, 1.42 dB | same |
+| Peaking at the best code, four corners | at most 0.21 dB | at most 0.20 dB | extracted, `cutoff_16` |
+
+The first build's figures come from the same benches run on its netlist at the four corners; its HD3 figures are those of its own CI run and crossing record. OTA 1 now carries about 13% of its output bias in this range rather than a third, and HD3 keeps the 8 MHz range's level.
+
+Q still moves with the trim code nearly as much as before. The OTAs' excess phase raises Q in proportion to w0, and code 0 has the highest w0, so the codes above the best one peak most: up to 1.42 dB at code 0 at ss_low_passives, where the best code is 7 with no peaking. The 8 MHz range shows the same trend at about a third of the size (Q 0.772 to 0.692 over the codes at tt). The change of load does not address it, and the peaking rows, which are judged at the best code, are met at every corner.
+
+Every switch is under 2% of its branch at ss and -20 C. The branch switches sit at the Y end, where their sources stay at vcm whatever the signal, and the second C2 half's switch sits between its bottom plate and Y, on the virtual-ground side like the trim switches (design notes).
 
 ## Verilog-A model
 
@@ -230,31 +256,43 @@ model/biquad.va holds the filter as two integrator states written with `ddt()`:
 
 Its ports are inp, inn, outp, outn and range. Each input is a virtual ground of resistance rin at vcm, loaded by the feedback conductance 1/rt and the first integrator's capacitance cin. The noise is a white input current (in) plus an input voltage noise (en) in series with the virtual ground. The voltage noise drives current through every admittance on the input node, the transducer's 10 pF per side included, so the model's input noise rises with frequency as the transistors' does. A white current alone would read about 5 times (14 dB) low at 8 MHz.
 
-The model holds one set of parameters for each range, rt, w0 (given below as f0 = w0 / 2 pi), q, rin, cin, in and en for 8 MHz and the same names with the suffix _16 for 16 MHz. A voltage on the range pin above half of the parameter vdd selects the 16 MHz set. The `model` and `model_16` benches fit their own range's set at each corner and compare the model with the transistors at the same trim code. Gain, f0 and Q come from a fit to the magnitude between 0.3 and 1.5 f0 (meas/fit.py), never from the phase, which the OTA loops move. in and en come from the transistor .noise at 1 MHz and at the range's cutoff, 8 or 16 MHz. `make model` compiles the model with OpenVAF into build/model/, and the benches load it with `pre_osdi`.
+The model holds one set of parameters for each range, rt, w0 (given below as f0 = w0 / 2 pi), q, rin, cin, in and en for 8 MHz and the same names with the suffix _16 for 16 MHz. A voltage on the range pin above half of the parameter vdd selects the 16 MHz set. The model has no range_b pin, so the states in which range equals range_b are transistor runs only. The `model` and `model_16` benches fit their own range's set at each corner and compare the model with the transistors at the same trim code. Gain, f0 and Q come from a fit to the magnitude between 0.3 and 1.5 f0 (meas/fit.py), never from the phase, which the OTA loops move. in and en come from the transistor .noise at 1 MHz and at the range's cutoff, 8 or 16 MHz. `make model` compiles the model with OpenVAF into build/model/, and the benches load it with `pre_osdi`.
 
 | Range | Corner | Code | rt (dBOhm) | f0 (MHz) | Q | rin (Ohm) | cin (pF) | in (pA/rtHz) | en (nV/rtHz) | -3 dB, transistors | -3 dB, model | Error |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 8 MHz | tt | 3 | 86.01 | 7.880 | 0.723 | 27.1 | 2.92 | 0.88 | 10.3 | 8.053 MHz | 8.048 MHz | 0.06% |
-| 8 MHz | ss | 1 | 86.88 | 7.379 | 0.733 | 31.4 | 2.83 | 0.78 | 9.2 | 7.635 MHz | 7.633 MHz | 0.04% |
-| 8 MHz | ff | 7 | 84.98 | 7.840 | 0.704 | 25.3 | 3.28 | 0.99 | 11.9 | 7.808 MHz | 7.801 MHz | 0.10% |
-| 8 MHz | ss_low_passives | 7 | 84.38 | 8.358 | 0.710 | 21.2 | 3.28 | 0.87 | 9.5 | 8.395 MHz | 8.389 MHz | 0.07% |
-| 16 MHz | tt | 3 | 86.00 | 15.407 | 0.736 | 36.3 | 2.92 | 0.93 | 8.7 | 16.023 MHz | 15.984 MHz | 0.24% |
-| 16 MHz | ss | 0 | 86.87 | 14.924 | 0.799 | 35.6 | 2.60 | 0.82 | 7.6 | 16.622 MHz | 16.600 MHz | 0.13% |
-| 16 MHz | ff | 7 | 84.97 | 15.861 | 0.690 | 42.3 | 3.28 | 1.06 | 10.0 | 15.500 MHz | 15.430 MHz | 0.45% |
-| 16 MHz | ss_low_passives | 7 | 84.38 | 16.499 | 0.712 | 31.4 | 3.28 | 0.93 | 8.0 | 16.639 MHz | 16.592 MHz | 0.28% |
+| 8 MHz | tt | 3 | 86.01 | 7.859 | 0.723 | 27.1 | 2.92 | 0.88 | 10.3 | 8.029 MHz | 8.024 MHz | 0.06% |
+| 8 MHz | ss | 1 | 86.88 | 7.336 | 0.734 | 31.3 | 2.83 | 0.78 | 9.2 | 7.608 MHz | 7.606 MHz | 0.03% |
+| 8 MHz | ff | 7 | 84.98 | 7.846 | 0.701 | 25.3 | 3.28 | 0.99 | 11.9 | 7.787 MHz | 7.779 MHz | 0.10% |
+| 8 MHz | ss_low_passives | 7 | 84.38 | 8.355 | 0.707 | 21.2 | 3.28 | 0.87 | 9.5 | 8.362 MHz | 8.357 MHz | 0.07% |
+| 16 MHz | tt | 3 | 86.02 | 15.483 | 0.731 | 20.5 | 2.92 | 0.92 | 8.9 | 15.994 MHz | 15.974 MHz | 0.13% |
+| 16 MHz | ss | 0 | 86.88 | 15.056 | 0.798 | 22.0 | 2.60 | 0.81 | 7.9 | 16.739 MHz | 16.734 MHz | 0.03% |
+| 16 MHz | ff | 7 | 84.99 | 15.956 | 0.683 | 21.6 | 3.28 | 1.05 | 10.3 | 15.430 MHz | 15.381 MHz | 0.31% |
+| 16 MHz | ss_low_passives | 7 | 84.39 | 16.637 | 0.701 | 16.9 | 3.28 | 0.92 | 8.2 | 16.509 MHz | 16.477 MHz | 0.19% |
 
-The fitted parameters are those of the extracted runs, the model columns are model runs. The fit's residual over its band is at most 0.003 dB in the 8 MHz range and 0.007 dB in the 16 MHz range, where the response is less purely second order. The model's input noise matches the transistors' at both fit frequencies to better than 0.001%. The model has no supply, clipping, slew or common-mode behaviour, so it serves small-signal records only.
+The fitted parameters are those of the extracted runs, the model columns are model runs. The fit's residual over its band is at most 0.003 dB in the 8 MHz range and 0.008 dB in the 16 MHz range, where the response is less purely second order. The model's input noise matches the transistors' at both fit frequencies to better than 0.001%. The model has no supply, clipping, slew or common-mode behaviour, so it serves small-signal records only.
 
 ## Records outside CI
 
 | Record | Make target | Result | Source |
 |---|---|---|---|
-| Crossings (9 corners of process, supply, temperature and passives) | `make crossings` | every row met in both ranges, 180 values at 8 MHz and 162 at 16 MHz with the power-down, burst and clamp rows, and the 16 MHz trim table at each crossing (doc/crossings.md) | extracted |
-| Overload, 200 uA peak for 1 us at code 3, 12 corners, with the burst and power-down benches | `make overload` | recovers within 0.15 to 0.30 us (8 MHz) and 0.24 to 0.53 us (16 MHz) everywhere, and every burst and power-down row is met at all 12 corners (doc/overload.md) | extracted |
-| Trim calibration over the continuous RC spread | `make calibration` | worst best-code error 5.43% (8 MHz) and 4.80% (16 MHz) (doc/calibration.md) | model, fitted to extracted runs |
-| Output noise, 100 kHz to 100 MHz | `make noise-spectrum` | at tt 239 uV rms from the model against 259 uV rms from the transistors (8 MHz), 522 against 522 uV rms (16 MHz) (doc/noise_spectrum.md) | model and extracted |
+| Crossings (9 corners of process, supply, temperature and passives) | `make crossings` | every row met in both ranges with the power-down, burst and clamp rows, the 16 MHz trim table at each crossing, and HD3 of the 16 MHz range within 0.1 to 2.4 dB of the 8 MHz range's (doc/crossings.md) | extracted |
+| Overload, 200 uA peak for 1 us at code 3, 12 corners, with the burst and power-down benches | `make overload` | recovers within 0.15 to 0.30 us (8 MHz) and 0.15 to 0.31 us (16 MHz) everywhere, and every burst and power-down row is met at all 12 corners (doc/overload.md) | extracted |
+| Trim calibration over the continuous RC spread | `make calibration` | worst best-code error 5.33% (8 MHz) and 5.37% (16 MHz) (doc/calibration.md) | model, fitted to extracted runs |
+| Output noise, 100 kHz to 100 MHz | `make noise-spectrum` | at tt 238 uV rms from the model against 258 uV rms from the transistors (8 MHz), 544 against 542 uV rms (16 MHz) (doc/noise_spectrum.md) | model and extracted |
+| Range and range_b equal, the two states that are not allowed, at the four locked corners | `make range-pins` | stable and starting in both states at every corner, every margin and start-up row met; response and margins below (doc/range_pins.md) | extracted |
 
-The crossing and overload records were made with the circuit of this release. Overload recovery was 0.23 to 0.57 us and 0.44 to 0.81 us in the last build. We take the clamp to be the main reason for the faster recovery, since it limits how far the inputs separate during the overload, but no run separated it from the other changes. The closest power-down figure to its limit at these corners is the node level at ff_high_passives_hot, 36 mV against 50 mV. In the 8 MHz range the model's output noise is 7 to 11% below the transistors' over the whole band, because above the cutoff the transistor filter's input noise rises faster than the model's. In the 16 MHz range the two agree within 1.3% over the band, and at 40 MHz the transistors' input noise is 2.8 to 5.4% below the model's. Up to the cutoff they agree within 0.5% (8 MHz) and 1.6% (16 MHz). The overload bench holds code 3 in both ranges, which at 16 MHz puts the cutoff anywhere from 12.4 to 22.0 MHz over the locked corners.
+The crossing, overload, calibration, noise-spectrum and range-pin records were made with the circuit of this release. Overload recovery in the 16 MHz range was 0.24 to 0.53 us in the range's first build and is 0.15 to 0.31 us now; no run separated the cause. The closest power-down figure to its limit at these corners is the node level at ff_high_passives_hot, 37 mV against 50 mV (doc/overload.md). In the 8 MHz range the model's output noise is 7 to 11% below the transistors' over the whole band, because above the cutoff the transistor filter's input noise rises faster than the model's. In the 16 MHz range the two agree within 1.7% over the band, and at 40 MHz the transistors' input noise is 1.5 to 4.4% below the model's. Up to the cutoff they agree within 0.5% (8 MHz) and 1.4% (16 MHz). The overload bench holds code 3 in both ranges, which at 16 MHz puts the cutoff anywhere from 12.3 to 22.5 MHz over the locked corners.
+
+## Range and range_b equal
+
+The two states in which range equals range_b are not allowed, but a wrong control word leaves the filter stable and starting. `make range-pins` (doc/range_pins.md) runs the cutoff, stability and startup benches in each state at the four corners (extracted). With both pins at 0 V the R2 and Rq branches are open and the second C2 half is off Y and not held; C2 is halved with R2 whole, so w0 rises by about the square root of two and Q falls by as much. With both pins at vdd both branches are closed and both C2 halves are on Y, and the hold is off.
+
+| State | -3 dB at code 3: tt, ss, ff, ss_low_passives | Peaking at code 3 | Least OTA loop margin | Least CMFB margin | Slowest start-up |
+|---|---|---|---|---|---|
+| range and range_b at 0 V | 7.58, 5.92, 10.13, 10.93 MHz | 0.00 dB | 61.8 deg (ff) | 52.4 deg (ss_low_passives) | 0.82 us (ss) |
+| range and range_b at vdd | 14.77, 11.65, 19.14, 20.29 MHz | 0.61 to 1.39 dB | 66.9 deg (ff) | 51.5 deg (ss_low_passives) | 0.81 us (ss) |
+
+The margins are the worse of codes 0 and 7, judged against the same limits as the allowed ranges (55 and 45 deg, 5 us), and all are met. doc/range_pins.md gives every code's -3 dB frequency at each corner.
 
 ## Changes from the transmitter baseband
 
@@ -270,11 +308,11 @@ The circuit follows the Tow-Thomas active-RC low-pass of the transmitter baseban
 
 ## Mismatch
 
-The `cutoff` and `cutoff_16` benches run 20 fixed seeds at tt with the trim search in each. The worst cutoff error is 2.82% at 8 MHz (sample 11) and 1.55% at 16 MHz (sample 7), against 0.63% and 0.12% without mismatch (extracted). The `offset` bench of `signoff run signoff/ota.toml` runs the drawn OTA alone with its CMFB. Its input offset is -3.04 to 3.18 mV as mean plus and minus 3 sigma over 20 seeds (extracted), inside the 5 mV limit and the 3.5 mV design target. The last build, with the anti-latch divider inside the OTA, read -3.64 to 3.84 mV. The redrawn cell has two more devices, so the seeds fall on different draws, and we did not separate that from the change of layout.
+The `cutoff` and `cutoff_16` benches run 20 fixed seeds at tt with the trim search in each. The worst cutoff error is 2.17% at 8 MHz (sample 11) and 2.55% at 16 MHz (sample 4), against 0.34% and 0.05% without mismatch (extracted). The `offset` bench of `signoff run signoff/ota.toml` runs the drawn OTA alone with its CMFB. Its input offset is -3.04 to 3.18 mV as mean plus and minus 3 sigma over 20 seeds (extracted), inside the 5 mV limit and the 3.5 mV design target. The last build, with the anti-latch divider inside the OTA, read -3.64 to 3.84 mV. The redrawn cell has two more devices, so the seeds fall on different draws, and we did not separate that from the change of layout.
 
 ## Area
 
-The drawn OTA is 118.9 by 119.4 um, 14,182 um^2 (extracted layout, `signoff run signoff/ota.toml`), so the two OTAs take 28,364 um^2. The banks, resistors, bias cell and clamp are not drawn. Their MIM plates at code 7 hold 19.8 pF, about 9,900 um^2 at 2 fF/um^2 (hand, from the schematic values), and the res_high_po resistors about 500 um^2 of body with the range branches (hand). The four range switches take about 500 um of gate width at 0.15 um, and the clamp about 100 um of gate width, most of it at 0.15 um.
+The drawn OTA is 118.9 by 119.4 um, 14,182 um^2 (extracted layout, `signoff run signoff/ota.toml`), so the two OTAs take 28,364 um^2. The banks, resistors, bias cell and clamp are not drawn. Their MIM plates at code 7 hold 19.8 pF, about 9,900 um^2 at 2 fF/um^2 (hand, from the schematic values), and the res_high_po resistors about 380 um^2 of body with the range branches (hand, from the schematic lengths and widths). The range devices take 160 um of NMOS gate width at 0.15 um and 144 um of PMOS gate width at 0.35 um, and the clamp about 100 um of gate width, most of it at 0.15 um.
 
 ![OTA layout](ota_layout.png)
 
@@ -307,5 +345,5 @@ Input-referred noise from 100 kHz to 100 MHz at the best code in both ranges, wi
 - The model has no large-signal behaviour and no pd pin, so the overload, start-up, power-down and burst figures are transistor runs only.
 - A burst with pd at vdd, which the hold switches would shunt to vss, was not run. Neither was a burst of other widths than 200 ns, nor one during wake-up.
 - The clamp's capacitance and leakage come from the clamp cell alone on its schematic, with single-finger junctions.
-- The range pin is static. Switching it under signal was not simulated, and the overload record holds code 3 in both ranges rather than each corner's best code.
+- The range pins are static. Switching them under signal was not simulated, and the overload record holds code 3 in both ranges rather than each corner's best code.
 - The range switches in the calibration record's passive runs are tt devices at every corner, which the record states.

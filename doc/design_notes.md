@@ -10,26 +10,34 @@ The biquad is a fully differential Tow-Thomas loop. The transducer current enter
 | R2, per side | 3.39 kOhm | res_high_po 1.41 x 13.5 um |
 | Rq, per side | 6.38 kOhm | res_high_po 1.41 x 26.5 um |
 | C1 bank | cfix 4.435 pF, Clsb 0.430 pF | capbank |
-| C2 bank | cfix 1.469 pF, Clsb 0.142 pF | capbank |
+| C2 bank | two half banks, each cfix 0.7345 pF and Clsb 0.071 pF (1.469 and 0.142 pF together) | capbank |
 
-C1, C2 and Rq were tuned at tt for a flat response with code 3 at 8.0 MHz. With the extracted OTA code 3 gives 8.03 MHz with 0.01 dB of peaking.
+C1, C2 and Rq were tuned at tt for a flat response with code 3 at 8.0 MHz. With the extracted OTA code 3 gives 8.03 MHz with 0.01 dB of peaking (`cutoff`, with the range devices of the 16 MHz range in place).
 
 ## 16 MHz range
 
-The range pin at vdd closes two NMOS switches per side, each at the Y end of a resistor branch, where the switch's source stays at vcm whatever the signal. C1, C2 and Rfb are the same in both ranges, so the gain, OTA 1's feedback factor and the trim banks do not change.
+With ideal OTAs w0^2 = 1/(Rfb R2 C1 C2) and Q = w0 Rq C2, so halving C2 and R2 doubles w0 at the same Q. The range does that. Rfb, which sets the gain, and C1, which sets OTA 1's feedback factor with the transducer's 10 pF, are the same in both ranges. Two pins select the range: range at vdd with range_b at 0 V gives 16 MHz, and the reverse 8 MHz. The chip's control supplies both; the IP holds no logic.
 
-| Element, per side | Value | Device |
-|---|---|---|
-| R2 branch | 0.49 kOhm | res_high_po 5.73 x 7.4 um |
-| R2 branch switch | 7.5 Ohm at ss, -20 C | nfet_01v8_lvt 200/0.15 um |
-| Rq branch | 2.0 kOhm | res_high_po 1.41 x 7.48 um |
-| Rq branch switch | 31 Ohm at ss, -20 C | nfet_01v8_lvt 48/0.15 um |
-| R2 in the 16 MHz range | 0.43 kOhm | R2 and its branch in parallel |
-| Rq in the 16 MHz range | 1.54 kOhm | Rq and its branch in parallel |
+| Element, per side | Value | Device | Pin |
+|---|---|---|---|
+| C2, first half | cfix 0.7345 pF + 3-bit | capbank | always on Y |
+| C2, second half | cfix 0.7345 pF + 3-bit | capbank | on Y with range_b at vdd |
+| Second-half switch | 152 Ohm at ss, -20 C | nfet_01v8_lvt 10/0.15 um | closed by range_b at vdd |
+| Second-half hold to vdd | 123 Ohm at ss, -20 C | pfet_01v8 72/0.35 um | closed by range_b at 0 V |
+| R2 branch | 1.81 kOhm with its switch, tt | res_high_po 1.41 x 6.58 um | |
+| R2 branch switch | 25 Ohm at ss, -20 C | nfet_01v8_lvt 60/0.15 um | closed by range at vdd |
+| Rq branch | 10.8 kOhm with its switch, tt | res_high_po 1.41 x 45.2 um | |
+| Rq branch switch | 152 Ohm at ss, -20 C | nfet_01v8_lvt 10/0.15 um | closed by range at vdd |
+| R2 in the 16 MHz range | 1.18 kOhm, 0.35 of R2 | R2 and its branch in parallel | |
+| Rq in the 16 MHz range | 4.01 kOhm, 0.63 of Rq | Rq and its branch in parallel | |
 
-With ideal OTAs R2 would fall to a quarter and Rq to a half. Branches of that size gave 16.8 MHz with 1.0 dB of peaking at code 3, tt (doc/failures.md). The OTAs' excess phase doubles with the cutoff, and the low branch resistances also load Y, which lowers OTA 2's feedback factor and adds to its excess phase. A sweep of both branches on the extracted OTA found the flat cutoff rising only slowly as R2 falls, and code 3 reaches 16.0 MHz with 0.03 dB of peaking at an eighth of R2. The R2 branch is drawn 5.73 um wide so that its contact heads are a small share of its 0.49 kOhm.
+Each C2 half has half of the fixed part and half of every unit, so every code keeps its ratio in both ranges. The second half's switch sits between its bottom node and Y, on the virtual-ground side like the trim switches. In the 16 MHz range its bottom node is held at vdd, so that it does not float on the output swing, and the half is then only a load on OTA 2's output. The hold takes range_b, not range. A hold closed by range, to vss or to vcm, joins Y to that node through two switches when both pins are high, and neither worked (doc/failures.md). The PMOS source sits at vdd, so it has the full supply for Vsg, unlike the PMOS on Y that finding B4 of the design review ruled out. At L = 0.35 um it leaks picoamperes at ff and 85 C, where 0.15 um leaks 10 nA per micron (scratch testbench of one device).
 
-The switches were sized from their on-resistance with the gate at vdd and the source at 0.33 vdd (scratch testbench of the branches alone). At ss and -20 C they take 1.8% and 1.9% of their branches at low res, under the 2% budget. Open, the two switches add 0.17 pF to each Y node at tt (0.18 pF at ss), which lowers OTA 2's feedback factor in the 8 MHz range too and lifts its cutoff by 0.2% at tt. OTA 1 drives 0.43 kOhm into Y in the 16 MHz range. Its loop then crosses lower (about 65 MHz against 77 MHz at code 7, tt) and its phase margin rises. At 20 uA peak and tt, v1 swings 58 mV per side around 0.592 V and Y moves by 1.5 mV, so 130 uA peak flows from each OTA 1 output into R2 and its branch, a third of its 380 uA output bias (a rerun of the `distortion_16` deck with v1 and Y saved). In the 8 MHz range the same output current is about 31 uA (hand, from R2 over Rq). We take that fourfold current to be the main reason HD3 falls from -88 to -72 dBc between the ranges, though no run separated it from the other causes.
+Halving C2 lowers OTA 2's feedback factor, because its input pair puts a large capacitance on Y. With R2's branch at R2's own value and no Rq branch, code 3 gave 17.0 MHz with 0.71 dB of peaking at tt (doc/failures.md). The Rq branch takes Q back down, and the R2 branch was then cut until code 3 gave 16.0 MHz with 0.02 dB of peaking at tt (extracted, `cutoff_16`). The range's first build cut R2 to an eighth, 0.43 kOhm. This one cuts it to 0.35 of its value, 1.18 kOhm, so OTA 1's load in the 16 MHz range is 2.7 times larger.
+
+Every switch was sized from its on-resistance with its gate at the supply and its source at vcm, or at vdd for the hold (scratch testbench of each device and branch at ss and -20 C). Each is under 2% of its branch: the branch switches 1.7% at low res, the second-half switch 0.9% of the half bank's reactance at code 7 and 8 MHz, and the hold 1.5% of it at 16 MHz. In the 8 MHz range the open range switches, the closed second-half switch and the off hold sit on Y and lower OTA 2's feedback factor a little; the C2 values were not retuned, and code 3 gives 8.03 MHz at tt.
+
+At 20 uA peak and tt, v1 swings 60 mV per side in the 16 MHz range, so about 50 uA peak flows from each OTA 1 output into R2 and its branch, against 130 uA in the first build, out of a 380 uA output bias (a rerun of the `distortion_16` deck at code 3 with v1 and Y saved). HD3 at 1 MHz is -84.5 to -86.7 dBc at the locked corners, within 1.8 dB of the 8 MHz range's, where the first build gave -70.8 to -72.0 dBc (extracted, `distortion` and `distortion_16`).
 
 ## Trim ladder
 
@@ -37,16 +45,16 @@ Each bank is Cfix plus 1, 2 and 4 units of 0.097 Cfix. The simulated -3 dB frequ
 
 | Code | tt | ss | ff | ss_low_passives |
 |---|---|---|---|---|
-| 0 | 10.80 | 8.48 | 14.20 | 15.20 |
-| 1 | 9.70 | **7.63** | 12.75 | 13.66 |
-| 2 | 8.80 | 6.94 | 11.55 | 12.38 |
-| 3 | **8.05** | 6.36 | 10.54 | 11.32 |
-| 4 | 7.42 | 5.86 | 9.69 | 10.42 |
-| 5 | 6.88 | 5.44 | 8.97 | 9.64 |
-| 6 | 6.41 | 5.08 | 8.35 | 8.97 |
-| 7 | 6.00 | 4.76 | **7.81** | **8.39** |
+| 0 | 10.76 | 8.45 | 14.16 | 15.13 |
+| 1 | 9.67 | **7.61** | 12.71 | 13.60 |
+| 2 | 8.77 | 6.92 | 11.52 | 12.33 |
+| 3 | **8.03** | 6.34 | 10.51 | 11.27 |
+| 4 | 7.40 | 5.85 | 9.67 | 10.37 |
+| 5 | 6.86 | 5.43 | 8.95 | 9.61 |
+| 6 | 6.39 | 5.07 | 8.33 | 8.94 |
+| 7 | 5.99 | 4.75 | **7.78** | **8.36** |
 
-The best codes are 3, 1, 7 and 7. The step between codes is 9 to 11% of frequency, because the OTAs lift the top codes slightly more than the capacitance ratio alone. At ss the best code leaves 4.6%, and at ss_low_passives the top code leaves 4.9%, so the slow corners have 1.1% of margin to the 6% limit. At the crossings (doc/crossings.md) the worst best-code error is 3.65%. The table is that of the circuit with the range branches, whose open switches lift every code by about 0.2%, and with the clamp. The 16 MHz range has its own table in the datasheet.
+The best codes are 3, 1, 7 and 7. The step between codes is 9 to 11% of frequency, because the OTAs lift the top codes slightly more than the capacitance ratio alone. At ss the best code leaves 4.9%, and at ss_low_passives the top code leaves 4.5%, so the slow corners have 1.1% of margin to the 6% limit. At the crossings (doc/crossings.md) the worst best-code error is 3.26%. The table is that of the circuit with both C2 halves joined, the open range switches on Y and the clamp. The 16 MHz range has its own table in the datasheet.
 
 ## Trim switches
 
@@ -55,9 +63,9 @@ Each unit capacitor has its own nfet_01v8_lvt switch (L = 0.15 um) on the virtua
 | Bank | Unit | Switch W | Ron at ss, -20 C | Ron x Cunit, typical C | Ron x Cunit, high C |
 |---|---|---|---|---|---|
 | C1 | 456 fF | 23.7 um | 63.6 Ohm | 29.0 ps | 32.7 ps |
-| C2 | 151 fF | 7.9 um | 194 Ohm | 29.3 ps | 33.4 ps |
+| C2, each half | 71 fF | 3.7 um | 442 Ohm | 31.5 ps | 35.9 ps |
 
-Both are under the 50 ps budget at the slow, cold corner. The fixed part of each bank is four plates because the kit's MIM generator stops at 30 um a side.
+The C2 row is that of one half bank, whose unit is half the first build's 142 fF; its products are a hand calculation from the nominal unit and the 14% rise of the other rows at high C. Both are under the 50 ps budget at the slow, cold corner. The fixed part of each bank is four plates because the kit's MIM generator stops at 30 um a side.
 
 ## OTA
 

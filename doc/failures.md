@@ -57,11 +57,11 @@ The shortened sense resistor was first drawn as a single segment. The layout scr
 
 The first run of the `model` bench, which lists the OTA, capbank and bias cells, failed in ngspice with "7 formal but 1 actual params" on the capbank. signoff's netlist already held the three cells, and the fixture included cells/capbank.spice and cells/bias.spice again. ngspice reported that it ignored the second definition and then could not evaluate the bank's internal parameters on any instance. The fixture now includes from cells/ only the blocks that signoff's netlist does not define.
 
-## 16 MHz range peaking at the ideal branch values
+## 16 MHz range peaking at the ideal branch values (first build of the range)
 
 The first 16 MHz branches were sized for ideal OTAs, a third of R2 (1.08 kOhm) across R2 and about Rq (6.26 kOhm) across Rq. At tt code 3 gave 16.8 MHz with 1.0 dB of peaking. The OTAs' excess phase doubles with the cutoff, and the low branch resistances also load node Y, so OTA 2's feedback factor falls and its own excess phase grows further. Both branches were then swept in simulation at tt for a flat code 3 at 16.0 MHz.
 
-## Flat response stuck near 15 MHz
+## Flat response stuck near 15 MHz (first build of the range)
 
 With a 1.41 um wide R2 branch of 0.67 to 0.78 kOhm and a 70 um switch, the branch pairs that kept the peaking under 0.02 dB gave only 14.7 to 14.9 MHz at code 3, tt. Each step down in R2 raised the peaking about as fast as the cutoff, so Rq had to follow it down. The switch width mattered (at the same branches, 20, 40 and 70 um gave 14.0, 14.7 and 14.9 MHz), and the flat cutoff rose slowly as R2 went further down. Code 3 is flat at 16.0 MHz (0.03 dB) with an R2 branch of 0.49 kOhm and a 200 um switch, whose on-resistance is 1.8% of the branch at ss, -20 C and low res. That branch is drawn 5.73 um wide and 7.4 um long so that its contact heads are a small share of it. The Rq branch is 2.0 kOhm with a 48 um switch. R2 in the 16 MHz range is therefore an eighth of its 8 MHz value rather than a quarter.
 
