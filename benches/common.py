@@ -37,10 +37,11 @@ def bench_options(argv=None, equal_pins=False):
     parser = argparse.ArgumentParser(allow_abbrev=False)
     parser.add_argument("--range", type=int, choices=sorted(RANGES), default=8, dest="range_mhz")
     parser.add_argument("--without-clamp", action="store_true", dest="without_clamp")
+    parser.set_defaults(range_pins=None)
     if equal_pins:
         parser.add_argument("--range-pins", choices=sorted(EQUAL_PINS), dest="range_pins")
     options = parser.parse_args(argv)
-    return options.range_mhz, options.without_clamp, getattr(options, "range_pins", None)
+    return options.range_mhz, options.without_clamp, options.range_pins
 
 
 def bench_range(argv=None):

@@ -16,7 +16,8 @@ def measure(env):
     ]
     figures += [(f"f3db_code{other}_mhz", cutoffs[other] / 1e6) for other in sorted(cutoffs)]
     for other in sorted(cutoffs):
-        figures.append((f"peaking_code{other}_db", peaking_db(*read_response(env["dir"] / f"search_code{other}.txt"))))
+        other_freq, other_response = read_response(env["dir"] / f"search_code{other}.txt")
+        figures.append((f"peaking_code{other}_db", peaking_db(other_freq, other_response)))
     return figures
 
 

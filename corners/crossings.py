@@ -27,6 +27,7 @@ CROSSING_BENCHES = ("cutoff", "transimpedance", "stability", "startup", "noise",
                     "burst", "offset", "clamp")
 BLOCK_ALONE = ("offset", "clamp")  # no range pin, so no 16 MHz twin
 RANGE_SUFFIX = {8: "", 16: "_16"}
+RANGE_PIN_LEVELS = {8: "range to 0 V and range_b to vdd", 16: "range to vdd and range_b to 0 V"}
 OVERLOAD_CORNERS = ("ss", "ff", "ss_low_passives")
 FIGURE = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
 
@@ -303,20 +304,20 @@ def crossings_page(corners, bands, runs):
         gating += band_gating
     failures = [f"{run.bench} at {run.corner} failed to run: {run.failure}"
                 for run in runs.values() if run.failure] + failures
-    hd3, wider = [], []
+    wider = []
     if set(HD3_BENCHES) <= {bench for band in bands for bench in band.benches}:
         hd3, wider, absent = hd3_table(names, runs)
         failures += absent
-    sections += [] if not hd3 else [
-        "## HD3 of both ranges",
-        "",
-        "HD3 at 1 MHz and 20 uA peak, from the distortion and distortion_16 runs above, side by side. "
-        f"The 16 MHz range is expected within {HD3_GAP_DB} dB of the 8 MHz range; a wider gap is listed "
-        "under Failures but does not count as a missed limit.",
-        "",
-        *hd3,
-        "",
-    ]
+        sections += [
+            "## HD3 of both ranges",
+            "",
+            "HD3 at 1 MHz and 20 uA peak, from the distortion and distortion_16 runs above, side by side. "
+            f"The 16 MHz range is expected within {HD3_GAP_DB} dB of the 8 MHz range; a wider gap is listed "
+            "under Failures but does not count as a missed limit.",
+            "",
+            *hd3,
+            "",
+        ]
     twins = ", ".join(bench for band in bands if band.mhz == 16 for bench in band.benches)
 
     lines = [
@@ -435,7 +436,7 @@ def overload_page(corners, runs, ranges=(8, 16), rows=None):
         sections += [
             f"## {mhz} MHz range",
             "",
-            f"The {bench} bench sets {'range to 0 V and range_b to vdd' if mhz == 8 else 'range to vdd and range_b to 0 V'}. {summary} "
+            f"The {bench} bench sets {RANGE_PIN_LEVELS[mhz]}. {summary} "
             f"{len(band_unrecovered)} of {len(corners)} corners never recovered or were not settled "
             f"before the burst, and {len(band_failures)} runs failed.",
             "",
