@@ -153,7 +153,16 @@ These are the project's own rows (signoff/biquad.toml), run by the same benches 
 | Cutoff error in mismatch, 20 seeds | at most 6%, tt | 2.55% worst | | | | extracted, `cutoff_16` |
 | Saturation margin of OTA tails and pairs | at least 50 mV | 267 mV | 73 mV | 173 mV | 74 mV | extracted, `operating_16` |
 
-HD3 is within 1.1 to 1.8 dB of the 8 MHz range's at the locked corners and within 2.4 dB at the nine crossings (doc/crossings.md), where the range's first build was 14 to 17 dB worse. OTA 1 drives R2 and its branch, 1.18 kOhm, into Y in this range. At 20 uA peak each of its outputs swings 60 mV and carries about 50 uA peak through them, an eighth of its 380 uA output bias (extracted, a rerun of the `distortion_16` deck at code 3, tt, with v1 and Y saved). Half of C2 lowers OTA 2's feedback factor, so its loop crosses lower than in the 8 MHz range (87 against 133 MHz at code 7, tt) and its phase margin rises. OTA 1's crossing falls a little with its heavier load (73 against 77 MHz). Input noise at 1 MHz falls a little because R2's and Rq's share is scaled by w C1 R2. The section on the range below compares the two builds.
+HD3 at 1 MHz and 20 uA peak in both ranges, at the code that each range's trim search picks:
+
+| Corner | HD3, 8 MHz range | HD3, 16 MHz range | 16 less 8 | Source |
+|---|---|---|---|---|
+| tt | -87.9 dBc | -86.3 dBc | +1.5 dB | extracted, `distortion` and `distortion_16` |
+| ss | -85.1 dBc | -84.5 dBc | +0.6 dB | extracted, `distortion` and `distortion_16` |
+| ff | -88.3 dBc | -86.6 dBc | +1.7 dB | extracted, `distortion` and `distortion_16` |
+| ss_low_passives | -88.5 dBc | -86.7 dBc | +1.8 dB | extracted, `distortion` and `distortion_16` |
+
+HD3 is within 0.6 to 1.8 dB of the 8 MHz range's at the locked corners and within 2.4 dB at the nine crossings (doc/crossings.md), where the range's first build was 14 to 17 dB worse. OTA 1 drives R2 and its branch, 1.18 kOhm, into Y in this range. At 20 uA peak each of its outputs swings 60 mV and carries about 50 uA peak through them, an eighth of its 380 uA output bias (extracted, a rerun of the `distortion_16` deck at code 3, tt, with v1 and Y saved). Half of C2 lowers OTA 2's feedback factor, so its loop crosses lower than in the 8 MHz range (87 against 133 MHz at code 7, tt) and its phase margin rises. OTA 1's crossing falls a little with its heavier load (73 against 77 MHz). Input noise at 1 MHz falls a little because R2's and Rq's share is scaled by w C1 R2. The section on the range below compares the two builds.
 
 ## Power-down
 
@@ -235,7 +244,7 @@ The range's first build had no range_b. It kept both capacitors and cut R2 to an
 | C2 in the range | 1.47 pF + trim | 0.73 pF + trim | netlist |
 | OTA 1's output current into R2 and its branch, 20 uA peak in, code 3, tt | 130 uA peak | 50 uA peak | extracted, a rerun of the `distortion_16` deck with v1 and Y saved |
 | HD3 at 1 MHz, 20 uA peak, locked corners | -70.8 to -72.0 dBc | -84.5 to -86.7 dBc | extracted, `distortion_16` |
-| Same, against the 8 MHz range at each locked corner | 14 to 17 dB worse | 1.1 to 1.8 dB worse | extracted, `distortion` and `distortion_16` |
+| Same, against the 8 MHz range at each locked corner | 14 to 17 dB worse | 0.6 to 1.8 dB worse | extracted, `distortion` and `distortion_16` |
 | HD3 at the nine crossings | -67.1 to -75.4 dBc | -79.7 to -90.8 dBc | extracted, `make crossings` |
 | Q over codes 0 to 7, tt | 0.885 to 0.635 | 0.872 to 0.643 | extracted, fits of each code's `cutoff_16` response |
 | Largest peaking over codes 0 to 7: tt, ss, ff, ss_low_passives | 0.62, 0.21, 1.39, 1.58 dB | 0.54, 0.20, 1.29, 1.42 dB | same |
