@@ -224,7 +224,7 @@ Both are far inside the bounds of 1 dB and 2%. The noise rises most at ff and 85
 | Differential burst into inp and inn, 200 ns, either polarity, powered | 16 mA peak | extracted, `make ratings` (doc/ratings.md) |
 | Supply | 1.98 V | the kit's 1.8 V devices |
 
-The burst rating is the largest peak of the sweep (1 to 32 mA) at which no input-pair device of either OTA sees more than 1.98 V between its gate, drain and source, at any of the four locked corners and nine crossings in either range. At 16 mA the worst pair stress is 1.68 V (16 MHz range, ss_low_passives_hot), and at 24 mA it passes 1.98 V at five corners, ss_hot among them. The stress rises by only 0.01 to 0.21 V from 1 to 12 mA and then climbs by about 0.3 V for each further 8 mA. The rating was not checked with pd at vdd or for longer bursts.
+The burst rating is the largest peak of the sweep (1 to 32 mA) at which no input-pair device of either OTA sees more than 1.98 V between its gate, drain and source, at any of the four locked corners and nine crossings in either range. At 16 mA the worst pair stress is 1.67 V (16 MHz range, ff_high_passives_hot), and at 24 mA it passes 1.98 V at two corners in the 8 MHz range and four in the 16 MHz range, ss_hot among them. The stress rises by only 0.01 to 0.21 V from 1 to 12 mA and then climbs by about 0.3 V for each further 8 mA. The rating was not checked with pd at vdd or for longer bursts.
 
 ## Why the range halves C2 and R2
 
