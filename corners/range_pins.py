@@ -12,7 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path[:0] = [str(ROOT), str(ROOT / "corners"), str(ROOT / "benches")]
 
 from common import EQUAL_PINS  # noqa: E402
-from crossings import LIMITS, bounds, load, meets, simulate_all  # noqa: E402
+from crossings import LIMITS, load, results_table, simulate_all  # noqa: E402
 from meas.trim import CODES  # noqa: E402
 
 CORNERS = ("tt", "ss", "ff", "ss_low_passives")
@@ -45,25 +45,15 @@ def response_table(runs, state):
 
 
 def judged_table(runs, state, rows):
-    """Margins and start-up at each corner against the rows of the allowed ranges."""
-    table = ["| Row | Limit | " + " | ".join(CORNERS) + " |", "|---|---|" + "---|" * len(CORNERS)]
-    failures, missed = [], []
-    for row in rows:
-        kind, figure = row["figure"].split(".")
-        bench = benches(state)[kind]
-        cells = []
-        for corner in CORNERS:
-            run = runs[(bench, corner)]
-            if run.failure or figure not in run.figures:
-                failures.append(f"{bench} at {corner}: {run.failure or 'printed no ' + figure}")
-                cells.append("failed to run")
-            elif meets(run.figures[figure], row):
-                cells.append(f"{run.figures[figure]:.4g} met")
-            else:
-                missed.append(f"{row['name']} at {corner}: {run.figures[figure]:.4g} against {bounds(row)}")
-                cells.append(f"**{run.figures[figure]:.4g} missed**")
-        table.append(f"| {row['name']} | {bounds(row)} | " + " | ".join(cells) + " |")
-    return table, failures, missed
+    """Margins and start-up at each corner against the rows of the allowed ranges, with the
+    runs that failed and the values that missed."""
+    names = benches(state)
+    state_rows = [{**row, "figure": f"{names[kind]}.{figure}"}
+                  for row in rows for kind, figure in [row["figure"].split(".")]]
+    table, absent, missed, _, _ = results_table(CORNERS, state_rows, runs)
+    failed = [f"{run.bench} at {run.corner}: {run.failure}" for run in runs.values()
+              if run.failure and run.bench in (names["stability"], names["startup"])]
+    return table, failed + absent, missed
 
 
 def page(runs, rows):

@@ -29,7 +29,7 @@ def test_every_state_met():
     assert faults == 0
     assert "## Range and range_b both at 0 V" in text and "## Range and range_b both at vdd" in text
     assert "| tt | 12.00 | 11.00 | 10.00 | 9.00 | 8.00 | 7.00 | 6.00 | 5.00 | 0.00 dB |" in text
-    assert "| pm_ota1 | at least 55 deg | 70 met | 70 met | 70 met | 70 met |" in text
+    assert "| pm_ota1 | stability_pins_low.pm_ota1_deg | at least 55 deg | 70 met | 70 met | 70 met | 70 met |" in text
     assert "Every run printed its figures and met every judged row." in text
 
 
@@ -38,7 +38,7 @@ def test_missed_margin_and_failed_run_are_listed():
     runs[("startup_pins_high", "ff")] = Run("startup_pins_high", "ff", failure="signoff exited with 2")
     text, faults = page(runs, ROWS)
     failures = text.split("## Failures")[1]
-    assert "- pm_ota1 at ss: 40 against at least 55 deg" in failures
+    assert "- pm_ota1 at ss: 40 deg against at least 55 deg" in failures
     assert "- startup_pins_high at ff: signoff exited with 2" in failures
     assert faults == 2 * len(CORNERS) + 1
 

@@ -19,47 +19,6 @@ This IP is the receive anti-alias front end for one channel of a SKY130 ultrasou
 
 Every element is per side, and the connections cross between the halves where the loop needs an inversion. Each OTA has its own common-mode feedback and an anti-latch path. The 16 MHz range halves C2 and cuts R2, so w0 doubles while C1 and Rfb stay. Each C2 is two half banks, and the second joins Y through an NMOS closed by range_b. A PMOS opened by range_b at 0 V holds the idle half's bottom node at vdd. The R2 and Rq branches each have an NMOS at their Y end closed by range. The chip's control supplies range and range_b as a complementary pair; the IP holds no logic, and with the two pins equal the filter is still stable and starts (`make range-pins`). With pd at vdd the bias cell's sinks and divider stop, every OTA mirror goes off, and NMOS switches in the clamp cell hold both inputs at vss, so Rfb, R2 and Rq take every filter node to 0 V. The clamp cell carries a differential burst from one input to the other through anti-parallel diode-connected transistors, with a common-mode catch and the kit's diodes to the rails behind them.
 
-## Pins
-
-| Pin | Level | Function |
-|---|---|---|
-| inp, inn | held at vcm, 0.33 vdd | transducer current, differential |
-| outp, outn | common mode 0.33 vdd | differential output, 0.2 V peak per side at 20 uA peak in |
-| trim2, trim1, trim0 | 0 V or vdd, static | trim code 4 trim2 + 2 trim1 + trim0, both banks together, either range |
-| range | 0 V or vdd, static | vdd: 16 MHz range; closes the R2 and Rq branches |
-| range_b | 0 V or vdd, static, the complement of range | vdd: 8 MHz range; joins the second C2 half to Y |
-| pd | 0 V or vdd, static | vdd: powered down, inputs held at vss |
-| ibias | 20 uA into the pin | bias reference |
-| vdd, vss | 1.62 to 1.98 V, 0 V | supply |
-
-The chip's control supplies range and range_b as a pair. The two states in which they are equal are not allowed; doc/range_pins.md shows that the filter is still stable and starts in them.
-
-## Trim
-
-Each range has its own trim table. The -3 dB frequency of every code at the four corners, with the code that the trim search picks in bold (extracted, `cutoff` and `cutoff_16` benches of `signoff run signoff/biquad.toml`):
-
-| Code | 8 MHz range, tt (MHz) | ss | ff | ss_low_passives |
-|---|---|---|---|---|
-| 0 | 10.76 | 8.45 | 14.16 | 15.13 |
-| 1 | 9.67 | **7.61** | 12.71 | 13.60 |
-| 2 | 8.77 | 6.92 | 11.52 | 12.33 |
-| 3 | **8.03** | 6.34 | 10.51 | 11.27 |
-| 4 | 7.40 | 5.85 | 9.67 | 10.37 |
-| 5 | 6.86 | 5.43 | 8.95 | 9.61 |
-| 6 | 6.39 | 5.07 | 8.33 | 8.94 |
-| 7 | 5.99 | 4.75 | **7.78** | **8.36** |
-
-| Code | 16 MHz range, tt (MHz) | ss | ff | ss_low_passives |
-|---|---|---|---|---|
-| 0 | 21.47 | **16.74** | 27.79 | 29.00 |
-| 1 | 19.39 | 15.02 | 25.44 | 26.66 |
-| 2 | 17.57 | 13.56 | 23.27 | 24.50 |
-| 3 | **15.99** | 12.32 | 21.31 | 22.53 |
-| 4 | 14.62 | 11.27 | 19.56 | 20.76 |
-| 5 | 13.43 | 10.37 | 18.01 | 19.17 |
-| 6 | 12.40 | 9.59 | 16.64 | 17.76 |
-| 7 | 11.51 | 8.91 | **15.42** | **16.50** |
-
 ## Results
 
 The datasheet (doc/datasheet.md) gives pins, both trim tables, every result with its source, the Verilog-A model's parameters in both ranges, the records made outside CI and the reasons for the design's changes from the transmitter baseband it comes from.
@@ -118,6 +77,47 @@ The plots are drawn by `make plots` (doc/plot_response.py and doc/plot_noise.py,
 ![OTA layout](doc/ota_layout.png)
 
 The layout picture is drawn by `make layout-plot` (doc/plot_layout.py, which needs the klayout Python module) from build/layout/ota.gds.
+
+## Pins
+
+| Pin | Level | Function |
+|---|---|---|
+| inp, inn | held at vcm, 0.33 vdd | transducer current, differential |
+| outp, outn | common mode 0.33 vdd | differential output, 0.2 V peak per side at 20 uA peak in |
+| trim2, trim1, trim0 | 0 V or vdd, static | trim code 4 trim2 + 2 trim1 + trim0, both banks together, either range |
+| range | 0 V or vdd, static | vdd: 16 MHz range; closes the R2 and Rq branches |
+| range_b | 0 V or vdd, static, the complement of range | vdd: 8 MHz range; joins the second C2 half to Y |
+| pd | 0 V or vdd, static | vdd: powered down, inputs held at vss |
+| ibias | 20 uA into the pin | bias reference |
+| vdd, vss | 1.62 to 1.98 V, 0 V | supply |
+
+The chip's control supplies range and range_b as a pair. The two states in which they are equal are not allowed; doc/range_pins.md shows that the filter is still stable and starts in them.
+
+## Trim
+
+Each range has its own trim table. The -3 dB frequency of every code at the four corners, with the code that the trim search picks in bold (extracted, `cutoff` and `cutoff_16` benches of `signoff run signoff/biquad.toml`):
+
+| Code | 8 MHz range, tt (MHz) | ss | ff | ss_low_passives |
+|---|---|---|---|---|
+| 0 | 10.76 | 8.45 | 14.16 | 15.13 |
+| 1 | 9.67 | **7.61** | 12.71 | 13.60 |
+| 2 | 8.77 | 6.92 | 11.52 | 12.33 |
+| 3 | **8.03** | 6.34 | 10.51 | 11.27 |
+| 4 | 7.40 | 5.85 | 9.67 | 10.37 |
+| 5 | 6.86 | 5.43 | 8.95 | 9.61 |
+| 6 | 6.39 | 5.07 | 8.33 | 8.94 |
+| 7 | 5.99 | 4.75 | **7.78** | **8.36** |
+
+| Code | 16 MHz range, tt (MHz) | ss | ff | ss_low_passives |
+|---|---|---|---|---|
+| 0 | 21.47 | **16.74** | 27.79 | 29.00 |
+| 1 | 19.39 | 15.02 | 25.44 | 26.66 |
+| 2 | 17.57 | 13.56 | 23.27 | 24.50 |
+| 3 | **15.99** | 12.32 | 21.31 | 22.53 |
+| 4 | 14.62 | 11.27 | 19.56 | 20.76 |
+| 5 | 13.43 | 10.37 | 18.01 | 19.17 |
+| 6 | 12.40 | 9.59 | 16.64 | 17.76 |
+| 7 | 11.51 | 8.91 | **15.42** | **16.50** |
 
 ## Use
 

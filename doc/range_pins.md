@@ -13,13 +13,13 @@ range at vdd with range_b at 0 V selects the 16 MHz range, and the reverse the 8
 | ff | 14.48 | 12.68 | 11.27 | 10.13 | 9.21 | 8.44 | 7.80 | 7.25 | 0.00 dB |
 | ss_low_passives | 15.52 | 13.64 | 12.14 | 10.93 | 9.94 | 9.11 | 8.41 | 7.82 | 0.00 dB |
 
-| Row | Limit | tt | ss | ff | ss_low_passives |
-|---|---|---|---|---|---|
-| pm_ota1 | at least 55 deg | 63.58 met | 66.87 met | 61.79 met | 65.31 met |
-| pm_ota2 | at least 55 deg | 74.97 met | 80.14 met | 71.07 met | 76.13 met |
-| pm_cmfb1 | at least 45 deg | 55.09 met | 56.46 met | 53.81 met | 52.35 met |
-| pm_cmfb2 | at least 45 deg | 59.12 met | 59.23 met | 58.26 met | 55.98 met |
-| startup | at most 5 us | 0.4275 met | 0.8188 met | 0.3932 met | 0.7857 met |
+| Row | Figure | Limit | tt | ss | ff | ss_low_passives |
+|---|---|---|---|---|---|---|
+| pm_ota1 | stability_pins_low.pm_ota1_deg | at least 55 deg | 63.58 met | 66.87 met | 61.79 met | 65.31 met |
+| pm_ota2 | stability_pins_low.pm_ota2_deg | at least 55 deg | 74.97 met | 80.14 met | 71.07 met | 76.13 met |
+| pm_cmfb1 | stability_pins_low.pm_cmfb1_deg | at least 45 deg | 55.09 met | 56.46 met | 53.81 met | 52.35 met |
+| pm_cmfb2 | stability_pins_low.pm_cmfb2_deg | at least 45 deg | 59.12 met | 59.23 met | 58.26 met | 55.98 met |
+| startup | startup_pins_low.settle_us | at most 5 us | 0.4275 met | 0.8188 met | 0.3932 met | 0.7857 met |
 
 ## Range and range_b both at vdd
 
@@ -30,13 +30,13 @@ range at vdd with range_b at 0 V selects the 16 MHz range, and the reverse the 8
 | ff | 24.42 | 22.45 | 20.70 | 19.14 | 17.75 | 16.53 | 15.44 | 14.49 | 1.28 dB |
 | ss_low_passives | 25.71 | 23.70 | 21.91 | 20.29 | 18.86 | 17.59 | 16.46 | 15.44 | 1.39 dB |
 
-| Row | Limit | tt | ss | ff | ss_low_passives |
-|---|---|---|---|---|---|
-| pm_ota1 | at least 55 deg | 67.79 met | 70.38 met | 66.88 met | 70.05 met |
-| pm_ota2 | at least 55 deg | 80.53 met | 86.12 met | 76.48 met | 82.55 met |
-| pm_cmfb1 | at least 45 deg | 54.51 met | 55.73 met | 53.29 met | 51.48 met |
-| pm_cmfb2 | at least 45 deg | 59.77 met | 59.65 met | 59.1 met | 56.71 met |
-| startup | at most 5 us | 0.4253 met | 0.8141 met | 0.3781 met | 0.7682 met |
+| Row | Figure | Limit | tt | ss | ff | ss_low_passives |
+|---|---|---|---|---|---|---|
+| pm_ota1 | stability_pins_high.pm_ota1_deg | at least 55 deg | 67.79 met | 70.38 met | 66.88 met | 70.05 met |
+| pm_ota2 | stability_pins_high.pm_ota2_deg | at least 55 deg | 80.53 met | 86.12 met | 76.48 met | 82.55 met |
+| pm_cmfb1 | stability_pins_high.pm_cmfb1_deg | at least 45 deg | 54.51 met | 55.73 met | 53.29 met | 51.48 met |
+| pm_cmfb2 | stability_pins_high.pm_cmfb2_deg | at least 45 deg | 59.77 met | 59.65 met | 59.1 met | 56.71 met |
+| startup | startup_pins_high.settle_us | at most 5 us | 0.4253 met | 0.8141 met | 0.3781 met | 0.7682 met |
 
 ## Failures
 
