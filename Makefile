@@ -75,10 +75,14 @@ noise-spectrum: layout model
 	$(PYTHON) -m pytest -q tests/test_fit.py tests/test_model.py tests/test_records.py
 	$(PYTHON) corners/records.py noise
 
-# Magic draws the OTA from the kit's device generators
-layout:
+# Magic draws each leaf from the kit's device generators; layout/draw.tcl holds the helpers they share
+LEAVES := $(filter-out draw,$(basename $(notdir $(wildcard layout/*.tcl))))
+
+layout: $(addprefix layout-,$(LEAVES))
+
+layout-%:
 	@mkdir -p build/layout
-	cd build/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc ../../layout/ota.tcl </dev/null
+	cd build/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc ../../layout/$*.tcl </dev/null
 
 extract: layout
 	signoff extract signoff/ota.toml ota
