@@ -68,7 +68,7 @@ def environment(argv=None, equal_pins=False):
         raise SimulationError(f"not run by signoff: {missing} is unset")
 
 
-BLOCKS = ("ota", "capbank", "bias", "clamp")
+BLOCKS = ("ota", "c1bank", "c2bank", "rnet", "bias", "clamp")
 
 
 def netlist(env):
