@@ -67,11 +67,11 @@ model:
 	openvaf model/biquad.va -o build/model/biquad.osdi
 
 # Outside CI: records made with the model in both ranges, fitted by the model benches at each locked corner
-calibration: layout model
+calibration: extract model
 	$(PYTHON) -m pytest -q tests/test_fit.py tests/test_trim.py tests/test_model.py tests/test_records.py
 	$(PYTHON) corners/records.py calibration
 
-noise-spectrum: layout model
+noise-spectrum: extract model
 	$(PYTHON) -m pytest -q tests/test_fit.py tests/test_model.py tests/test_records.py
 	$(PYTHON) corners/records.py noise
 
@@ -85,8 +85,8 @@ layout-%:
 	cd build/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc ../../layout/$*.tcl </dev/null
 
 extract: layout
-	signoff extract signoff/ota.toml ota
+	@for leaf in $(LEAVES); do signoff extract signoff/$$leaf.toml $$leaf; done
 
 # Needs the klayout Python module
 layout-plot: layout
-	$(or $(PYTHON_EXE),$(PYTHON)) doc/plot_layout.py
+	@for leaf in $(LEAVES); do $(or $(PYTHON_EXE),$(PYTHON)) doc/plot_layout.py $$leaf; done

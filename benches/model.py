@@ -15,12 +15,14 @@ SWEEP = "dec 100 100k 50meg"
 LOW_NOISE_HZ = 1e6  # the high noise point is the range's own cutoff
 SOURCE_F = TRANSDUCER_F / 2  # differential
 
-# The first integrator's bank is rebuilt beside the filter and driven from an AC source,
-# so its capacitance at the analysis code comes from the same kit corner.
+# The first integrator's bank cell is rebuilt beside the filter, its P side driven from an
+# AC source and its N side held, so its capacitance at the analysis code comes from the
+# same netlist and kit corner.
 PROBE = """
-Vprobe probe_top 0 dc {{0.33*vdd}} ac 1
-Vprobe_bottom probe_bottom 0 dc {{0.33*vdd}}
-Xprobe probe_top probe_bottom trim0_drive trim1_drive trim2_drive vss capbank cfix={cfix}
+Vprobe probe_top 0 dc {0.33*vdd} ac 1
+Vprobe_bottom probe_bottom 0 dc {0.33*vdd}
+Vprobe_held probe_held 0 dc {0.33*vdd}
+Xprobe probe_held probe_top probe_bottom probe_held trim0_drive trim1_drive trim2_drive vss c1bank
 """
 
 ANALYSIS = """
@@ -48,14 +50,6 @@ def analysis(template, target):
     return template.format(sweep=SWEEP, low=LOW_NOISE_HZ, high=target)
 
 
-def first_bank_cfix():
-    text = (ROOT / "cells/biquad.spice").read_text()
-    found = re.findall(r"^Xc1p\s.*\bcfix=(\S+)", text, re.M | re.I)
-    if len(found) != 1:
-        raise SimulationError("cells/biquad.spice has no single Xc1p with a cfix")
-    return found[0]
-
-
 def noise_points(path):
     table = read_table(path)
     if "frequency" not in table or "inoise_spectrum" not in table:
@@ -68,7 +62,7 @@ def noise_points(path):
 
 def characterise(env):
     """Fit the transistor filter at its best code, and every code of the search."""
-    body = fixture(range_mhz=env["range_mhz"]) + PROBE.format(cfix=first_bank_cfix())
+    body = fixture(range_mhz=env["range_mhz"]) + PROBE
     control = search_control() + pick_control(env["target_hz"]) + analysis(ANALYSIS, env["target_hz"])
     log = run(env, "filter", body, control)
     code, _, _ = searched_code(env, log)

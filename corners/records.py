@@ -74,69 +74,70 @@ def characterise(range_mhz, corners=CORNERS):
 
 # PASSIVES OVER THE KIT'S CONTINUOUS SPREAD
 
-# Devices of the positive half, read from cells/biquad.spice. The range branches and
-# their switches are in parallel with R2 and Rq in the 16 MHz range. C2 is two equal half
-# banks, so one half gives the capacitance ratio that both ranges scale by.
-DEVICES = {"rfb": "Xrfbp", "r2": "Xr2p", "rq": "Xrqp",
-           "r2_branch": "Xr2bp", "r2_switch": "Xs2rp", "rq_branch": "Xrqbp", "rq_switch": "Xsqbp"}
-BANKS = {"c1": "Xc1p", "c2": "Xc2ap"}
+# The passive leaves as the filter simulates them, from their extracted layouts. Each
+# quantity has an instance of its own with the other ports left on their resistors.
+LEAVES = ("c1bank", "c2bank", "rnet")
+BANKS = ("c1", "c2")
 RESISTORS = ("rfb", "r2", "rq")
 PASSIVE_VDD = 1.8
+RNET_PORTS = ("inp", "inn", "outp", "outn", "v1p", "v1n", "yp", "yn", "range", "vss")
 
 
-def biquad_parts(text=None):
-    """Model and parameters of the filter's resistors and range switches, and the banks' cfix values."""
-    text = (ROOT / "cells/biquad.spice").read_text() if text is None else text
-    parts = {}
-    for name, key in DEVICES.items():
-        found = re.findall(rf"^{key}\s.*?\s(sky130_fd_pr__\S+)((?:[ \t]+\w+=[^\s;]+)+)", text, re.M)
-        if len(found) != 1:
-            raise SimulationError(f"cells/biquad.spice has no single {key} with a kit device and its sizes")
-        parts[name] = " ".join([found[0][0], *found[0][1].split()])
-    for name, key in BANKS.items():
-        found = re.findall(rf"^{key}\s.*?\bcfix=(\S+)", text, re.M)
-        if len(found) != 1:
-            raise SimulationError(f"cells/biquad.spice has no single {key} with a cfix")
-        parts[name] = found[0]
-    return parts
+def leaf_netlists(folder=ROOT / "build/extracted"):
+    """Paths of the extracted passive leaves, which make extract writes."""
+    paths = [folder / f"{leaf}.spice" for leaf in LEAVES]
+    missing = [str(path) for path in paths if not path.is_file()]
+    if missing:
+        raise SimulationError(f"no extracted netlist {', '.join(missing)}: run make extract")
+    return paths
 
 
-def passive_deck(header, side, temp, parts):
+def rnet_instance(tag, **ports):
+    """An rnet instance whose unnamed ports get nodes of their own, its body at ground."""
+    nodes = [ports.get(port, "0" if port == "vss" else f"{tag}_{port}") for port in RNET_PORTS]
+    return f"X{tag} {' '.join(nodes)} rnet"
+
+
+def passive_deck(header, side, temp, netlists):
     """Header, circuit and control lines of one passive run."""
     text, count = re.subn(r"parameters_(res|cap)_nom\.spice", rf"parameters_\1_{side}.spice", header)
     text, temps = re.subn(r"^\.temp\s+\S+", f".temp {temp}", text, flags=re.M)
     if count != 2 or temps != 1:
         raise SimulationError("the tt header does not have the expected res, cap and temperature lines")
 
-    lines = [f".include {ROOT}/cells/capbank.spice", f".param vdd={PASSIVE_VDD:g}"]
-    for name in RESISTORS:
-        lines += [f"V{name} {name} 0 dc 1", f"X{name} {name} 0 0 {parts[name]}"]
+    vcm = 0.33 * PASSIVE_VDD
+    lines = [f".include {path}" for path in netlists]
+    lines += [f".param vdd={PASSIVE_VDD:g}", f"Vrange range 0 dc {PASSIVE_VDD:g}", f"Vheld held 0 dc {vcm:g}"]
+
+    # 8 MHz range resistors, P side, 1 V across at DC with the range switches open
+    for name, (high, low) in {"rfb": ("outn", "inp"), "r2": ("v1p", "yp"), "rq": ("outn", "yp")}.items():
+        lines += [f"V{name} {name} 0 dc 1", rnet_instance(name, **{high: name, low: "0", "range": "0"})]
 
     # 16 MHz range networks
     # Each is driven at vcm with the switch gate at vdd, as in the filter, so the
     # switch's share comes from its own operating point.
-    vcm = 0.33 * PASSIVE_VDD
-    lines.append(f"Vrange range 0 dc {PASSIVE_VDD:g}")
-    for name in ("r2", "rq"):
+    for name, high in (("r2", "v1p"), ("rq", "outn")):
         network = f"{name}_16"
-        lines += [
-            f"V{network} {network} 0 dc {vcm:g} ac 1",
-            f"V{network}_y {network}_y 0 dc {vcm:g}",
-            f"X{network}_main {network} {network}_y 0 {parts[name]}",
-            f"X{network}_branch {network} {network}_mid 0 {parts[name + '_branch']}",
-            f"X{network}_switch {network}_mid range {network}_y 0 {parts[name + '_switch']}",
-        ]
+        lines += [f"V{network} {network} 0 dc {vcm:g} ac 1", f"V{network}_y {network}_y 0 dc {vcm:g}",
+                  rnet_instance(network, **{high: network, "yp": f"{network}_y", "range": "range"})]
 
+    # Banks, P side at every code: C1 with its N side held, C2 with both halves joined
     measures = []
     for bank in BANKS:
         for code in CODES:
             tag = f"{bank}_{code}"
             bits = [f"{0.0 if not code >> bit & 1 else PASSIVE_VDD}" for bit in range(3)]
+            gates = " ".join(f"g{tag}_{bit}" for bit in range(3))
+            if bank == "c1":
+                cell = f"X{tag} held top_{tag} bottom_{tag} held {gates} 0 c1bank"
+            else:
+                cell = f"X{tag} held top_{tag} bottom_{tag} held_{tag} {gates} range range 0 c2bank"
+                lines.append(f"Vheld_{tag} held_{tag} 0 dc {vcm:g}")
             lines += [
                 f"V{tag} top_{tag} 0 dc {vcm:g} ac 1",
                 f"Vb{tag} bottom_{tag} 0 dc {vcm:g}",
                 *[f"Vg{tag}_{bit} g{tag}_{bit} 0 dc {bits[bit]}" for bit in range(3)],
-                f"X{tag} top_{tag} bottom_{tag} g{tag}_0 g{tag}_1 g{tag}_2 0 capbank cfix={parts[bank]}",
+                cell,
             ]
             measures.append(tag)
 
@@ -185,11 +186,11 @@ def read_passives(log, sign):
 @functools.cache
 def passives(header):
     """Resistances by range and (step, temperature), and bank capacitances by (step, bank, code)."""
-    parts = biquad_parts()
+    netlists = leaf_netlists()
     resistors, banks = {range_mhz: {} for range_mhz in RANGES}, {}
     for side, sign in (("low", -1), ("high", 1)):
         for temp in TEMPS:
-            includes, body, control = passive_deck(header, side, temp, parts)
+            includes, body, control = passive_deck(header, side, temp, netlists)
             log = run(folder("passives"), f"{side}_{temp}", body, control, includes=includes)
             ranged, found_banks = read_passives(log, sign)
             for range_mhz in RANGES:
@@ -367,13 +368,6 @@ def calibration_range(range_mhz, outcome):
 
 
 def write_calibration(outcomes):
-    parts = biquad_parts()
-
-    def device(name):
-        model, *sizes = parts[name].split()
-        drawn = [size for size in sizes if size.split("=")[0] in ("w", "l")]
-        return f"{model.removeprefix('sky130_fd_pr__')} ({', '.join(drawn)} um)"
-
     lines = [
         "# Trim calibration over the passive spread",
         "",
@@ -387,12 +381,10 @@ def write_calibration(outcomes):
         "The best code at each point is the one whose -3 dB frequency is nearest the range's cutoff, 8 or 16 MHz. "
         f"The grid has {len(SPREAD)} res steps, {len(SPREAD)} cap steps and {len(TEMPS)} temperatures.",
         "",
-        f"In the 8 MHz range R2 is a single {device('r2')} and Rq a single {device('rq')}. In the 16 MHz range "
-        "each is measured as the network of the filter, that resistor in parallel with its range branch. The R2 "
-        f"branch is a {device('r2_branch')} in series with its switch, {device('r2_switch')}, and the Rq branch "
-        f"a {device('rq_branch')} in series with its switch, {device('rq_switch')}. Each network is driven at vcm "
-        f"({0.33 * PASSIVE_VDD:g} V) with the switch gate at {PASSIVE_VDD:g} V. These switches and those of the "
-        "banks are tt transistors at the grid's temperature.",
+        "The resistors and banks are the extracted leaves that the filter runs on (rnet, c1bank and c2bank). "
+        "In the 16 MHz range R2 and Rq are each measured as the network of the filter, that resistor in parallel "
+        f"with its range branch and switch, driven at vcm ({0.33 * PASSIVE_VDD:g} V) with the switch gate at "
+        f"{PASSIVE_VDD:g} V. These switches and those of the banks are tt transistors at the grid's temperature.",
         "",
         "Each run keeps the transistors, supply and OTA behaviour of the corner it was fitted at. "
         "Moving a fit changes only the passives, so the OTAs' share of the response does not follow "

@@ -5,7 +5,7 @@ from pathlib import Path
 import pytest
 
 sys.path.insert(0, str(Path(__file__).parent.parent / "corners"))
-from records import (best_codes, biquad_parts, passive_deck, percent_words, read_passives, rms, scaled,  # noqa: E402
+from records import (best_codes, leaf_netlists, passive_deck, percent_words, read_passives, rms, scaled,  # noqa: E402
                      worst)
 
 import numpy as np  # noqa: E402
@@ -47,36 +47,42 @@ def test_other_base_point():
 
 # NETLIST AND HEADER
 
-def test_filter_parts_are_read():
-    parts = biquad_parts()
-    assert set(parts) == {"rfb", "r2", "rq", "r2_branch", "r2_switch", "rq_branch", "rq_switch", "c1", "c2"}
-    for name in ("rfb", "r2", "rq", "r2_branch", "rq_branch"):
-        assert parts[name].startswith("sky130_fd_pr__res_high_po_")
-    assert parts["r2_branch"].startswith("sky130_fd_pr__res_high_po_1p41 l=")
-    for name in ("r2_switch", "rq_switch"):
-        assert parts[name].startswith("sky130_fd_pr__nfet_01v8_lvt w=")
-        assert ";" not in parts[name]
+NETLISTS = [Path(f"/built/{leaf}.spice") for leaf in ("c1bank", "c2bank", "rnet")]
+HEADER = ".temp 27\n.include parameters_res_nom.spice\n.include parameters_cap_nom.spice\n"
 
 
-def test_missing_range_switch_fails():
-    text = (Path(__file__).parent.parent / "cells/biquad.spice").read_text()
-    without = "\n".join(line for line in text.splitlines() if not line.startswith("Xs2rp "))
-    with pytest.raises(SimulationError, match="Xs2rp"):
-        biquad_parts(without)
+def test_missing_leaf_netlist_fails(tmp_path):
+    (tmp_path / "c1bank.spice").write_text("")
+    with pytest.raises(SimulationError, match="c2bank"):
+        leaf_netlists(tmp_path)
 
 
-def test_range_networks_in_the_deck():
-    header = ".temp 27\n.include parameters_res_nom.spice\n.include parameters_cap_nom.spice\n"
-    _, body, control = passive_deck(header, "low", 27, biquad_parts())
-    assert "Vrange range 0 dc 1.8" in body.splitlines()
-    assert "Xr2_16_switch r2_16_mid range r2_16_y 0 sky130_fd_pr__nfet_01v8_lvt w=60" in body
-    assert "Xrq_16_branch rq_16 rq_16_mid 0 sky130_fd_pr__res_high_po_1p41 l=45.2" in body
+def test_passive_deck_reads_the_leaves():
+    text, body, _ = passive_deck(HEADER, "low", 85, NETLISTS)
+    assert ".temp 85" in text and "parameters_res_low.spice" in text and "parameters_cap_low.spice" in text
+    for path in NETLISTS:
+        assert f".include {path}" in body.splitlines()
+
+
+def test_each_resistor_has_its_own_instance():
+    _, body, _ = passive_deck(HEADER, "low", 27, NETLISTS)
+    lines = body.splitlines()
+    assert "Xrfb 0 rfb_inn rfb_outp rfb rfb_v1p rfb_v1n rfb_yp rfb_yn 0 0 rnet" in lines
+    assert "Xr2 r2_inp r2_inn r2_outp r2_outn r2 r2_v1n 0 r2_yn 0 0 rnet" in lines
+    assert "Xr2_16 r2_16_inp r2_16_inn r2_16_outp r2_16_outn r2_16 r2_16_v1n r2_16_y r2_16_yn range 0 rnet" in lines
+
+
+def test_banks_at_every_code():
+    _, body, control = passive_deck(HEADER, "low", 27, NETLISTS)
+    assert "Xc1_5 held top_c1_5 bottom_c1_5 held gc1_5_0 gc1_5_1 gc1_5_2 0 c1bank" in body
+    assert "Xc2_7 held top_c2_7 bottom_c2_7 held_c2_7 gc2_7_0 gc2_7_1 gc2_7_2 range range 0 c2bank" in body
+    assert "Vgc1_5_1 gc1_5_1 0 dc 0.0" in body and "Vgc1_5_2 gc1_5_2 0 dc 1.8" in body
     assert 'echo "range16 $step $&r2_16 $&rq_16"' in control
 
 
 def test_unexpected_header_fails():
     with pytest.raises(SimulationError):
-        passive_deck(".temp 27\n.include parameters_res_nom.spice\n", "low", 85, biquad_parts())
+        passive_deck(".temp 27\n.include parameters_res_nom.spice\n", "low", 85, NETLISTS)
 
 
 # PASSIVE RUN LOG
