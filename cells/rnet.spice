@@ -3,9 +3,9 @@
 * FILTER RESISTORS
 * Every resistor is a series chain of one unit, res_high_po 1.41 x 1.35 um: 588 Ohm at tt,
 * of which 220 Ohm is its head. The unit was chosen so that Rfb is 17 units within 0.1% of
-* 10.0 kOhm, and R2, Rq and the range branches round to whole units within 4%; the
-* capacitor banks were retuned to the rounded values. The layout interdigitates the P and
-* N units of each resistor in one array with dummies at the ends.
+* 10.0 kOhm. R2, Rq and the range branches are whole units, so the first bank and the Rq
+* branch's count were set for a flat code 3 in both ranges. The layout interdigitates the
+* P and N units of each resistor in one array with dummies at the ends.
 
 * FEEDBACK: 10.0 kOhm per side sets 86 dBOhm
 Xrfbp1 outn rfbp_1 vss sky130_fd_pr__res_high_po_1p41 l=1.35 ; 17 units, 10.0 kOhm
@@ -85,7 +85,7 @@ Xrqn11 rqn_10 yn vss sky130_fd_pr__res_high_po_1p41 l=1.35
 * range at vdd puts a branch across R2 and one across Rq. Each switch sits at its Y end,
 * where its source stays at vcm whatever the signal. Halving C2 lowers OTA 2's feedback
 * factor, whose excess phase then lowers w0 and raises Q, so R2 falls to a third of its
-* value, not a half, and Rq to 0.64.
+* value, not a half, and Rq to 0.61.
 Xr2bp1 v1p r2bp_1 vss sky130_fd_pr__res_high_po_1p41 l=1.35 ; 3 units, 1.76 kOhm
 Xr2bp2 r2bp_1 r2bp_2 vss sky130_fd_pr__res_high_po_1p41 l=1.35
 Xr2bp3 r2bp_2 r2bp vss sky130_fd_pr__res_high_po_1p41 l=1.35
@@ -94,7 +94,7 @@ Xr2bn2 r2bn_1 r2bn_2 vss sky130_fd_pr__res_high_po_1p41 l=1.35
 Xr2bn3 r2bn_2 r2bn vss sky130_fd_pr__res_high_po_1p41 l=1.35
 Xs2rp r2bp range yp vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.15 ad=17.4 as=17.4 pd=120.58 ps=120.58 ; 25 Ohm at ss and -20 C, 1.7% of the branch at low res
 Xs2rn r2bn range yn vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.15 ad=17.4 as=17.4 pd=120.58 ps=120.58
-Xrqbp1 outn rqbp_1 vss sky130_fd_pr__res_high_po_1p41 l=1.35 ; 19 units, 11.2 kOhm
+Xrqbp1 outn rqbp_1 vss sky130_fd_pr__res_high_po_1p41 l=1.35 ; 17 units, 10.0 kOhm
 Xrqbp2 rqbp_1 rqbp_2 vss sky130_fd_pr__res_high_po_1p41 l=1.35
 Xrqbp3 rqbp_2 rqbp_3 vss sky130_fd_pr__res_high_po_1p41 l=1.35
 Xrqbp4 rqbp_3 rqbp_4 vss sky130_fd_pr__res_high_po_1p41 l=1.35
@@ -110,9 +110,7 @@ Xrqbp13 rqbp_12 rqbp_13 vss sky130_fd_pr__res_high_po_1p41 l=1.35
 Xrqbp14 rqbp_13 rqbp_14 vss sky130_fd_pr__res_high_po_1p41 l=1.35
 Xrqbp15 rqbp_14 rqbp_15 vss sky130_fd_pr__res_high_po_1p41 l=1.35
 Xrqbp16 rqbp_15 rqbp_16 vss sky130_fd_pr__res_high_po_1p41 l=1.35
-Xrqbp17 rqbp_16 rqbp_17 vss sky130_fd_pr__res_high_po_1p41 l=1.35
-Xrqbp18 rqbp_17 rqbp_18 vss sky130_fd_pr__res_high_po_1p41 l=1.35
-Xrqbp19 rqbp_18 rqbp vss sky130_fd_pr__res_high_po_1p41 l=1.35
+Xrqbp17 rqbp_16 rqbp vss sky130_fd_pr__res_high_po_1p41 l=1.35
 Xrqbn1 outp rqbn_1 vss sky130_fd_pr__res_high_po_1p41 l=1.35
 Xrqbn2 rqbn_1 rqbn_2 vss sky130_fd_pr__res_high_po_1p41 l=1.35
 Xrqbn3 rqbn_2 rqbn_3 vss sky130_fd_pr__res_high_po_1p41 l=1.35
@@ -129,10 +127,8 @@ Xrqbn13 rqbn_12 rqbn_13 vss sky130_fd_pr__res_high_po_1p41 l=1.35
 Xrqbn14 rqbn_13 rqbn_14 vss sky130_fd_pr__res_high_po_1p41 l=1.35
 Xrqbn15 rqbn_14 rqbn_15 vss sky130_fd_pr__res_high_po_1p41 l=1.35
 Xrqbn16 rqbn_15 rqbn_16 vss sky130_fd_pr__res_high_po_1p41 l=1.35
-Xrqbn17 rqbn_16 rqbn_17 vss sky130_fd_pr__res_high_po_1p41 l=1.35
-Xrqbn18 rqbn_17 rqbn_18 vss sky130_fd_pr__res_high_po_1p41 l=1.35
-Xrqbn19 rqbn_18 rqbn vss sky130_fd_pr__res_high_po_1p41 l=1.35
-Xsqbp rqbp range yp vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; 152 Ohm at ss and -20 C, 1.4% of the branch at low res
+Xrqbn17 rqbn_16 rqbn vss sky130_fd_pr__res_high_po_1p41 l=1.35
+Xsqbp rqbp range yp vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; 152 Ohm at ss and -20 C, 1.8% of the branch at low res
 Xsqbn rqbn range yn vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 .ends
