@@ -195,17 +195,24 @@ proc ring {kind x1 y1 x2 y2 {sides {n s e w}}} {
 }
 
 # RESISTORS AND CAPACITORS
-# A snake's extracted length loses 4.16 um to its ends and gains 0.13 um per bend,
-# so the segment length is set from the total that LVS and the benches see.
+# The generators place a snake's ends differently for each width. Per width: half the
+# segment pitch, the end's reach beyond half a segment, the length that the extraction
+# adds at the ends and at each bend, and the guard ring's distance from the outer segment.
+# The segment length is set from the total that LVS and the benches see. The 0p69 figures
+# hold for an odd number of segments only.
+set snake(0p35) {0.415 -1.08 -4.16 0.13 0.74}
+set snake(0p69) {0.585 1.6 1.2 -0.21 0.91}
 
 proc resistor {inst kind x y {orient 0}} {
     lassign $::res($kind) type total nx
     if {$nx > 1} {
-        set l [expr {round(($total + 4.16 - 0.13 * ($nx - 1)) / $nx * 100) / 100.0}]
+        lassign $::snake($type) halfpitch endreach endgain bendgain ringgap
+        set l [expr {round(($total - $endgain - $bendgain * ($nx - 1)) / $nx * 100) / 100.0}]
         set cell [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_$type l $l nx $nx snake 1 guard 1 viagl 100 viagr 100]
-        set reach [expr {$l / 2.0 - 1.08}]
-        set side [expr {($nx - 1) * 0.415 + 0.74}]
+        set reach [expr {$l / 2.0 + $endreach}]
+        set side [expr {($nx - 1) * $halfpitch + $ringgap}]
     } else {
+        set halfpitch 0
         set l $total
         set cell [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_$type l $l guard 1 viagl 100 viagr 100]
         set reach [expr {$l / 2.0 + 1.0}]
@@ -216,8 +223,8 @@ proc resistor {inst kind x y {orient 0}} {
     identify $inst
     set sx [expr {$orient in {180 h} ? -1 : 1}]
     set sy [expr {$orient in {180 v} ? -1 : 1}]
-    set xa [expr {$x - $sx * ($nx - 1) * 0.415}]
-    set xb [expr {$x + $sx * ($nx - 1) * 0.415}]
+    set xa [expr {$x - $sx * ($nx - 1) * $halfpitch}]
+    set xb [expr {$x + $sx * ($nx - 1) * $halfpitch}]
     set ya [expr {$y - $sy * $reach}]
     set yb [expr {$nx % 2 ? $y + $sy * $reach : $ya}]
     set ::dev($inst) [dict create a [list $xa $ya] b [list $xb $yb] type $type x $x y $y side $side]
