@@ -227,13 +227,14 @@ proc resistor {inst kind x y {orient 0}} {
     set xb [expr {$x + $sx * ($nx - 1) * $halfpitch}]
     set ya [expr {$y - $sy * $reach}]
     set yb [expr {$nx % 2 ? $y + $sy * $reach : $ya}]
-    set ::dev($inst) [dict create a [list $xa $ya] b [list $xb $yb] type $type x $x y $y side $side]
+    set contact [expr {$type eq "0p35" || $nx > 1}]
+    set ::dev($inst) [dict create a [list $xa $ya] b [list $xb $yb] type $type x $x y $y side $side contact $contact]
 }
 
-# Terminal of a resistor on metal1
+# Terminal of a resistor on metal1. Snake ends and every 0p35 end are local interconnect only.
 proc rterm {inst end} {
     lassign [dict get $::dev($inst) $end] x y
-    if {[dict get $::dev($inst) type] eq "0p35"} {via 0 $x $y}
+    if {[dict get $::dev($inst) contact]} {via 0 $x $y}
     return [list $x $y]
 }
 
