@@ -3,7 +3,8 @@ source [file join [file dirname [file normalize [info script]]] draw.tcl]
 # ARGUMENTS
 # Given as key=value after the script's name, for example
 #   magic -dnull -noconsole -rcfile $MAGICRC ../../layout/rnet.tcl cell=rnet_a r2=5 rq=9 r2b=2 rqb=15
-# Unit counts per side. The defaults draw rnet as in cells/rnet.spice.
+# Unit counts per side, and the area budget in um2. The defaults draw rnet as in
+# cells/rnet.spice.
 #
 # Area budget: 118 unit slots (112 units and six dummies) in rows of at most 42 at a
 # 1.89 um pitch make an 82 um wide array, and three 6.8 um rows with four bus channels
@@ -22,7 +23,8 @@ begin $arg(cell)
 
 # UNIT AND SWITCHES
 set unitl 1.35
-set pitch 1.89
+set pitch [expr {1.41 + 0.48}]  ;# width and the kit's spacing of high-po units
+set ringgap 1.27                ;# end unit centre to guard ring centre
 #              model          W   L     nf  units
 set fet(s2r)  {nfet_01v8_lvt 60  0.15  12  1}
 set fet(sqb)  {nfet_01v8_lvt 10  0.15  2   1}
@@ -74,7 +76,6 @@ foreach row $rows r [lsearch -all $rows *] {
                 set enter $exit
             }
         }
-        set lastslot($name) [expr {$slot + 2 * $count - 2}]
         set rowof($name) $r
         incr slot [expr {2 * $count}]
     }
@@ -119,8 +120,8 @@ foreach row $rows r [lsearch -all $rows *] {
     box values 0 0 0 0
     getcell $cell child 0 0 parent [grid $xc]um [grid $yrow($r)]um
     identify row$r
-    set ringw($r) [expr {-1.27}]
-    set ringe($r) [expr {($n - 1) * $pitch + 1.27}]
+    set ringw($r) -$ringgap
+    set ringe($r) [expr {($n - 1) * $pitch + $ringgap}]
 
     # Dummies: both ends on the ring
     foreach s [list 0 [expr {$n - 1}]] edge [list $ringw($r) $ringe($r)] {
@@ -158,11 +159,11 @@ foreach tap $taps {
 # METAL3 COLUMNS
 # Ports leave on columns west of the array, the Y side and the branch nets east of it
 
-set arraye [expr {($nmax - 1) * $pitch + 1.27}]
+set arraye [expr {($nmax - 1) * $pitch + $ringgap}]
 set xcol {}
 set k 0
 foreach net {outn outp inp inn v1p v1n} {
-    dict set xcol $net [expr {-1.27 - 1.6 - $k * 1.0}]
+    dict set xcol $net [expr {-$ringgap - 1.6 - $k * 1.0}]
     incr k
 }
 set k 0
@@ -252,7 +253,7 @@ foreach net [dict keys $xcol] {
 
 # vss: the west sides of the row rings joined on metal1
 set nrows [llength $rows]
-vwire m1 -1.27 $yrow(0) $yrow([expr {$nrows - 1}]) 0.3
+vwire m1 -$ringgap $yrow(0) $yrow([expr {$nrows - 1}]) 0.3
 
 # PORTS AND NET LABELS
 
@@ -260,7 +261,7 @@ foreach net {inp inn outp outn v1p v1n yp yn range} {
     pin $net m3 [dict get $xcol $net] $ycol($net)
     port make
 }
-pin vss m1 -1.27 $yrow(0)
+pin vss m1 -$ringgap $yrow(0)
 port make
 foreach net {r2bp r2bn rqbp rqbn} {
     pin $net m3 [dict get $xcol $net] $ycol($net)
