@@ -1,0 +1,250 @@
+source [file join [file dirname [file normalize [info script]]] draw.tcl]
+begin c1bank
+
+# DEVICE SIZES
+#              model          W     L    nf units
+set fet(sw)    {nfet_01v8_lvt 22.9  0.15 1  2}
+set unit 14.69
+
+# ARRAY
+# Four columns of nine units, P N N P, so that both sides share the array's centre.
+# A column holds one side only, so its top plates join on one metal4 riser.
+# Each position is side, unit and the gap that its bottom-plate tab reaches: gap r lies
+# below row r, and a switched unit in row r - 1 reaches up into gap r to share no gap
+# with another switch of its side. The N side repeats the P side, column 0 onto 1 and 3 onto 2.
+set ncol 4
+set nrow 9
+set colside {p n n p}
+set punits {
+    0 0 fp1 0   0 3 fp2 0
+    1 0 up2a 1  1 3 up2b 2
+    2 0 fp3 2   2 3 fp4 2
+    3 0 up1a 3  3 3 fp5 3
+    4 0 dummy 4 4 3 up0 4
+    5 0 fp6 5   5 3 up1b 5
+    6 0 fp7 6   6 3 fp8 6
+    7 0 up2c 7  7 3 up2d 8
+    8 0 fp9 8   8 3 fp10 8
+}
+set units {}
+foreach {row col name gap} $punits {
+    lappend units $row $col p $name $gap
+    set ncolumn [expr {$col == 0 ? 1 : 2}]
+    lappend units $row $ncolumn n [string map {fp fn up un} $name] $gap
+}
+
+# Nets of each side: top plate, bottom plate of the fixed units, switched node prefix
+set topnet(p) v1n
+set topnet(n) v1p
+set fixnet(p) inp
+set fixnet(n) inn
+set nodeprefix(p) mp
+set nodeprefix(n) mn
+
+# PITCH AND AREA BUDGET
+# A gap holds at most four metal2 tracks: one switched node of each side, inp and inn.
+# Planned: 36 positions at 17.75 x 19.7 um (12,590 um2), two switch columns of 12 um on
+# the 190 um height (4,560 um2), and the trim bus, top-plate lines and ring around
+# them (about 1,850 um2), so 19,000 um2.
+set pitch 0.9
+set ntrack 4
+# At L = 0.15 the kit spaces the source and drain contacts 0.48 um apart, not L + 0.29
+set contactpitch 0.48
+set gapy [expr {0.7 + $ntrack * $pitch + 0.3}]
+set px [expr {[mimside $unit] + 1.2}]
+set hy [expr {$unit / 2.0 + 0.2}]
+set py [expr {2 * $hy + $gapy}]
+set tabdrop 4.0
+set tabrise -4.0
+set riser -0.73
+
+proc colx {col} {expr {($col - ($::ncol - 1) / 2.0) * $::px}}
+proc rowy {row} {expr {$row * $::py}}
+proc tracky {gap k} {expr {[rowy $gap] - $::hy - 0.7 - $k * $::pitch}}
+
+# UNITS
+foreach {row col side name gap} $units {
+    mim X$name $unit [colx $col] [rowy $row]
+}
+
+# SWITCH COLUMNS
+# P switches west of the array, N switches east, mirrored. A switch of trim bit k sits
+# under trim line k, beside the row above the gap that its unit reaches. Each switch is
+# two parallel halves of one finger, because at L = 0.15 a two-finger device from the kit
+# alternates its gate contacts between top and bottom.
+set arrayhalf [expr {[colx [expr {$ncol - 1}]] + [mimside $unit] / 2.0}]
+set spinex [expr {$arrayhalf + 1.5}]
+set devx(0) [expr {$spinex + 3.0}]
+set devx(1) [expr {$devx(0) + 3.0}]
+set devx(2) [expr {$devx(1) + 3.0}]
+set halfx 0.6
+set wsw [expr {[lindex $fet(sw) 1] / double([lindex $fet(sw) 4])}]
+set switches {}
+foreach {row col side name gap} $units {
+    if {![string match u* $name]} continue
+    set suffix [string range $name 2 end]
+    set bit [string index $suffix 0]
+    set s [expr {$side eq "p" ? -1 : 1}]
+    set x [expr {$s * $devx($bit)}]
+    set y [expr {[rowy $gap] - $hy + $wsw / 2.0 + 0.4}]
+    set inst Xs$side$suffix
+    foreach half {a b} dx [list -$halfx $halfx] {
+        fet $inst$half sw [expr {$x + $dx}] $y n
+        dict set ::dev($inst$half) p $contactpitch
+    }
+    set switch($inst) [dict create x $x gap $gap bit $bit side $side node $nodeprefix($side)$suffix]
+    lappend switches $inst
+}
+
+# GAP TRACKS
+# Every net in a gap gets its own track: switched nodes first, then inp and inn.
+# Each track spans the x of everything that lands on it.
+array set span {}
+proc reach {gap net x} {
+    global span
+    if {![info exists span($gap,$net)]} {set span($gap,$net) [list $x $x]}
+    lassign $span($gap,$net) a b
+    set span($gap,$net) [list [expr {min($a, $x)}] [expr {max($b, $x)}]]
+}
+foreach {row col side name gap} $units {
+    set x [colx $col]
+    if {$name eq "dummy"} continue
+    set tx [expr {$x + ($gap == $row ? $tabdrop : $tabrise)}]
+    if {[string match u* $name]} {
+        set net $nodeprefix($side)[string range $name 2 end]
+    } else {
+        set net $fixnet($side)
+    }
+    reach $gap $net $tx
+    dict set tab($name) x $tx
+    dict set tab($name) net $net
+}
+foreach inst $switches {
+    dict with switch($inst) {
+        foreach half {a b} {
+            reach $gap $node [stripe $inst$half 0]
+            reach $gap $fixnet($side) [stripe $inst$half 1]
+        }
+    }
+}
+for {set gap 0} {$gap < $nrow} {incr gap} {
+    foreach side {p n} {
+        set s [expr {$side eq "p" ? -1 : 1}]
+        if {[info exists span($gap,$fixnet($side))]} {reach $gap $fixnet($side) [expr {$s * $spinex}]}
+    }
+    set k 0
+    set nets {}
+    foreach name [lsort [array names span $gap,*]] {
+        set net [lindex [split $name ,] 1]
+        if {$net ni {inp inn}} {lappend nets $net}
+    }
+    foreach net [concat $nets inp inn] {
+        if {![info exists span($gap,$net)]} continue
+        set y [tracky $gap $k]
+        set track($gap,$net) $y
+        lassign $span($gap,$net) a b
+        hwire m2 $y $a $b
+        incr k
+    }
+}
+
+# Bottom-plate tabs down or up to their tracks
+foreach {row col side name gap} $units {
+    if {$name eq "dummy"} continue
+    set x [dict get $tab($name) x]
+    set y $track($gap,[dict get $tab($name) net])
+    set edge [expr {[rowy $row] + ($gap == $row ? -$hy : $hy)}]
+    vwire m3 $x $edge $y
+    via 2 $x $y
+}
+
+# Switch drains to the node track, sources to inp or inn, gates up to the trim lines
+foreach inst $switches {
+    dict with switch($inst) {
+        set yd $track($gap,$node)
+        set ys $track($gap,$fixnet($side))
+        foreach half {a b} {
+            sdext $inst$half d $yd
+            sdext $inst$half s $ys
+            via 1 [stripe $inst$half 0] $yd
+            via 1 [stripe $inst$half 1] $ys
+        }
+        set yg [gatestrap ${inst}a "" [expr {[dv ${inst}b x] + 0.2}]]
+        stack $x $yg 1 3
+    }
+}
+
+# Spines joining each side's inp or inn tracks
+set ylow [tracky 0 [expr {$ntrack - 1}]]
+set yhigh [tracky [expr {$nrow - 1}] 0]
+foreach side {p n} s {-1 1} {
+    set x [expr {$s * $spinex}]
+    vwire m3 $x $ylow $yhigh 0.8
+    for {set gap 0} {$gap < $nrow} {incr gap} {
+        if {[info exists track($gap,$fixnet($side))]} {via 2 $x $track($gap,$fixnet($side))}
+    }
+}
+
+# TOP PLATES
+# Column risers on metal4, P columns to the v1n line north of the array, N columns to
+# the v1p line south of it. The dummies join their column's riser with both plates.
+set ynorth [expr {[rowy [expr {$nrow - 1}]] + $hy + 1.5}]
+set ysouth [expr {$ylow - 1.5}]
+for {set col 0} {$col < $ncol} {incr col} {
+    set x [expr {[colx $col] + $riser}]
+    set y [expr {[lindex $colside $col] eq "p" ? $ynorth : $ysouth}]
+    vwire m4 $x [rowy 0] $y 1.2
+    vwire m4 $x [rowy 0] [rowy [expr {$nrow - 1}]] 1.2
+}
+hwire m4 $ynorth [expr {[colx 0] + $riser}] [expr {[colx 3] + $riser}] 1.2
+hwire m4 $ysouth [expr {[colx 1] + $riser}] [expr {[colx 2] + $riser}] 1.2
+foreach {row col side name gap} $units {
+    if {$name ne "dummy"} continue
+    set x [expr {[colx $col] + $riser}]
+    set edge [expr {[rowy $row] - $hy}]
+    vwire m3 $x $edge [expr {$edge - 0.6}]
+    via 3 $x [expr {$edge - 0.6}]
+}
+
+# TRIM LINES
+# Metal3 over each column of switches, joined across the array by a metal2 bus below it
+set ytop [expr {[rowy [expr {$nrow - 1}]] + $hy}]
+set ybus [expr {$ysouth - 1.6}]
+foreach bit {0 1 2} {
+    set y [expr {$ybus - $bit * $pitch}]
+    set ytrim($bit) $y
+    foreach s {-1 1} {
+        set x [expr {$s * $devx($bit)}]
+        vwire m3 $x $y $ytop
+        via 2 $x $y
+    }
+    hwire m2 $y [expr {-$devx($bit)}] $devx($bit)
+}
+
+# SUBSTRATE RING
+set xring [expr {$devx(2) + 2.0}]
+set yring0 [expr {$ytrim(2) - 1.2}]
+set yring1 [expr {$ynorth + 1.5}]
+ring p -$xring $yring0 $xring $yring1
+
+# PORTS AND NET LABELS
+foreach {name layer x y} [list \
+        v1p m4 0 $ysouth \
+        v1n m4 0 $ynorth \
+        inp m3 -$spinex 0 \
+        inn m3 $spinex 0 \
+        trim0 m2 0 $ytrim(0) \
+        trim1 m2 0 $ytrim(1) \
+        trim2 m2 0 $ytrim(2) \
+        vss m1 0 $yring0] {
+    pin $name $layer $x $y
+    port make
+}
+foreach inst $switches {
+    set gap [dict get $switch($inst) gap]
+    set net [dict get $switch($inst) node]
+    lassign $span($gap,$net) a b
+    pin $net m2 [expr {($a + $b) / 2.0}] $track($gap,$net)
+}
+
+finish c1bank 19000
