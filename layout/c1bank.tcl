@@ -43,14 +43,17 @@ set nodeprefix(n) mn
 
 # PITCH AND AREA BUDGET
 # A gap holds at most four metal2 tracks: one switched node of each side, inp and inn.
-# Planned: 36 positions at 17.75 x 19.7 um (12,590 um2), two switch columns of 12 um on
-# the 190 um height (4,560 um2), and the trim bus, top-plate lines and ring around
-# them (about 1,850 um2), so 19,000 um2.
+# Planned: 36 positions at 17.75 x 20.8 um (13,290 um2), two switch columns of 12 um on
+# the 195 um height (4,680 um2), and the trim bus, top-plate lines and ring around them
+# (about 1,030 um2), so 19,000 um2.
 set pitch 0.9
 set ntrack 4
 # At L = 0.15 the kit spaces the source and drain contacts 0.48 um apart, not L + 0.29
 set contactpitch 0.48
-set gapy [expr {0.7 + $ntrack * $pitch + 0.3}]
+# Metal3 of a tab keeps 1.2 um from every other unit's bottom plate (capm.2b), so the
+# outer tracks sit 1.5 um inside the gap.
+set margin 1.5
+set gapy [expr {2 * $margin + ($ntrack - 1) * $pitch}]
 set px [expr {[mimside $unit] + 1.2}]
 set hy [expr {$unit / 2.0 + 0.2}]
 set py [expr {2 * $hy + $gapy}]
@@ -60,7 +63,7 @@ set riser -0.73
 
 proc colx {col} {expr {($col - ($::ncol - 1) / 2.0) * $::px}}
 proc rowy {row} {expr {$row * $::py}}
-proc tracky {gap k} {expr {[rowy $gap] - $::hy - 0.7 - $k * $::pitch}}
+proc tracky {gap k} {expr {[rowy $gap] - $::hy - $::margin - $k * $::pitch}}
 
 # UNITS
 foreach {row col side name gap} $units {
@@ -73,7 +76,7 @@ foreach {row col side name gap} $units {
 # two parallel halves of one finger, because at L = 0.15 a two-finger device from the kit
 # alternates its gate contacts between top and bottom.
 set arrayhalf [expr {[colx [expr {$ncol - 1}]] + [mimside $unit] / 2.0}]
-set spinex [expr {$arrayhalf + 1.5}]
+set spinex [expr {$arrayhalf + 2.0}]
 set devx(0) [expr {$spinex + 3.0}]
 set devx(1) [expr {$devx(0) + 3.0}]
 set devx(2) [expr {$devx(1) + 3.0}]
