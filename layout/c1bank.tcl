@@ -100,8 +100,9 @@ foreach {row col side name gap} $units {
 }
 
 # GAP TRACKS
-# Every net in a gap gets its own track: switched nodes first, then inp and inn.
-# Each track spans the x of everything that lands on it.
+# Each net has its own track in a gap, from north to south the P node, inn, inp and the
+# N node, so that a switched node never runs beside its own side's virtual ground.
+# A track spans the x of everything that lands on it.
 array set span {}
 proc reach {gap net x} {
     global span
@@ -135,19 +136,13 @@ for {set gap 0} {$gap < $nrow} {incr gap} {
         set s [expr {$side eq "p" ? -1 : 1}]
         if {[info exists span($gap,$fixnet($side))]} {reach $gap $fixnet($side) [expr {$s * $spinex}]}
     }
-    set k 0
-    set nets {}
-    foreach name [lsort [array names span $gap,*]] {
-        set net [lindex [split $name ,] 1]
-        if {$net ni {inp inn}} {lappend nets $net}
-    }
-    foreach net [concat $nets inp inn] {
-        if {![info exists span($gap,$net)]} continue
+    foreach net [lsort [array names span $gap,*]] {
+        set net [lindex [split $net ,] 1]
+        set k [dict get {mp 0 inn 1 inp 2 mn 3} [string range $net 0 [expr {[string match m* $net] ? 1 : 2}]]]
         set y [tracky $gap $k]
         set track($gap,$net) $y
         lassign $span($gap,$net) a b
         hwire m2 $y $a $b
-        incr k
     }
 }
 
