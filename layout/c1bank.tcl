@@ -48,8 +48,6 @@ set nodeprefix(n) mn
 # (about 1,030 um2), so 19,000 um2.
 set pitch 0.9
 set ntrack 4
-# At L = 0.15 the kit spaces the source and drain contacts 0.48 um apart, not L + 0.29
-set contactpitch 0.48
 # Metal3 of a tab keeps 1.2 um from every other unit's bottom plate (capm.2b), so the
 # outer tracks sit 1.5 um inside the gap.
 set margin 1.5
@@ -93,7 +91,6 @@ foreach {row col side name gap} $units {
     set inst Xs$side$suffix
     foreach half {a b} dx [list -$halfx $halfx] {
         fet $inst$half sw [expr {$x + $dx}] $y n
-        dict set ::dev($inst$half) p $contactpitch
     }
     set switch($inst) [dict create x $x gap $gap bit $bit side $side node $nodeprefix($side)$suffix]
     lappend switches $inst

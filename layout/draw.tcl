@@ -94,15 +94,18 @@ proc fet {inst kind x y gate {w ""} {nfingers ""}} {
     getcell $cell child 0 0 parent [grid $x]um [grid $y]um
     identify $inst
     set gpc [expr {[string index $model 0] eq "p" ? 0.32 : 0.275}]
-    set ::dev($inst) [dict create x $x y $y w $w l $l nf $nf p [expr {$l + 0.29}] gate $gate gpc $gpc]
+    set ::dev($inst) [dict create x $x y $y w $w l $l nf $nf p [pitch $l] gate $gate gpc $gpc]
     return $inst
 }
+
+# Finger pitch: the kit spaces the contacts 0.48 um apart at L = 0.15, and L + 0.29 above it
+proc pitch {l} {expr {max($l + 0.29, 0.48)}}
 
 proc dv {inst key} {dict get $::dev($inst) $key}
 
 proc width {kind} {
     lassign $::fet($kind) model total l nf units
-    expr {$nf * ($l + 0.29) + 0.29}
+    expr {$nf * [pitch $l] + 0.29}
 }
 
 proc stripe {inst k} {

@@ -10,7 +10,7 @@ source [file join [file dirname [file normalize [info script]]] draw.tcl]
 # 1.89 um pitch make an 82 um wide array, and three 6.8 um rows with four bus channels
 # make it 40 um tall. Thirteen metal3 columns and the switch wells add 30 um of width,
 # so about 4,500 um2 is drawn, and the budget leaves 10% on top.
-array set arg {cell rnet rfb 17 r2 6 rq 11 r2b 3 rqb 19 budget 5000}
+array set arg {cell rnet rfb 17 r2 6 rq 11 r2b 3 rqb 17 budget 5000}
 foreach item [lrange $argv [expr {[lsearch -exact $argv [info script]] + 1}] end] {
     lassign [split $item =] key value
     if {![info exists arg($key)] || $value eq ""} {
@@ -195,15 +195,13 @@ foreach {branch spec} $switches {
     lassign $spec kind dnet snet
     lassign $fet($kind) model total l nf units
     set wf [expr {double($total) / ($nf * $units)}]
-    set p [expr {max($l + 0.29, 0.48)}]
-    set wd [expr {$nf * $p + 0.29}]
+    set wd [width $kind]
     set r $rowof($branch)
     set y0 $yrow($r)
     set xp [expr {$xeast + 1.8 + $wd / 2.0}]
     set xn [expr {$xp + $wd + 1.0}]
     foreach inst [list sw${branch}p sw${branch}n] x [list $xp $xn] {
         fet $inst $kind $x $y0 n
-        dict set ::dev($inst) p $p
     }
     set h [expr {$wf / 2.0}]
     set straps [list \
@@ -222,7 +220,7 @@ foreach {branch spec} $switches {
     set xg [expr {[stripe sw${branch}p 0] - 0.5}]
     foreach inst [list sw${branch}p sw${branch}n] {
         set xw [expr {[stripe $inst 0] - 0.5}]
-        set xe [expr {[stripe $inst $nf] - $p / 2.0 + 0.145}]
+        set xe [expr {[stripe $inst $nf] - [dv $inst p] / 2.0 + 0.145}]
         foreach sign {1 -1} {
             rect m1 [expr {$xw - 0.15}] [expr {$y0 + $sign * ($h + 0.16)}] $xe [expr {$y0 + $sign * ($h + 0.39)}]
         }
