@@ -4,13 +4,13 @@ PYTHON ?= python3
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 FILTER_BENCHES := cutoff transimpedance stability startup distortion noise power function model operating powerdown burst
-SIM_BENCHES := $(FILTER_BENCHES) $(addsuffix _16,$(FILTER_BENCHES)) offset clamp
+SIM_BENCHES := $(FILTER_BENCHES) $(addsuffix _16,$(FILTER_BENCHES)) offset
 JOBS ?= $(shell nproc)
 
 .PHONY: sim test pytest signoff plots layout layout-plot extract model crossings overload range-pins ratings protection calibration noise-spectrum
 
 # Typical corner only, both ranges, no mismatch, on the drawn OTA
-sim: layout model
+sim: extract model
 	@mkdir -p build
 	@status=0; \
 	signoff sim signoff/biquad.toml $(SIM_BENCHES) --corner tt --samples 0 -j $(JOBS) --out build/sim \
@@ -25,7 +25,7 @@ test: pytest signoff
 pytest: extract
 	$(PYTHON) -m pytest -q tests
 
-signoff: layout model
+signoff: extract model
 	@mkdir -p build
 	@for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
@@ -48,16 +48,16 @@ overload:
 	$(PYTHON) corners/crossings.py overload
 
 # Outside CI: range and range_b equal, the two states that are not allowed, at the locked corners
-range-pins: layout model
+range-pins: extract model
 	$(PYTHON) -m pytest -q tests/test_crossings.py tests/test_range_pins.py
 	$(PYTHON) corners/range_pins.py
 
 # Outside CI: the burst swept in amplitude for the input pair's rating, and the clamp's cost in HD3 and noise
-ratings: layout model
+ratings: extract model
 	$(PYTHON) -m pytest -q tests/test_crossings.py tests/test_levels.py
 	$(PYTHON) corners/ratings.py
 
-protection: layout model
+protection: extract model
 	$(PYTHON) -m pytest -q tests/test_crossings.py tests/test_spectrum.py
 	$(PYTHON) corners/protection.py
 
@@ -84,8 +84,12 @@ layout-%:
 	@mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc ../../layout/$*.tcl </dev/null
 
+# The clamp's netlist gets rs_int=0 on the kit's diodes, as signoff/clamp.toml explains
 extract: layout
-	@for leaf in $(LEAVES); do signoff extract signoff/$$leaf.toml $$leaf; done
+	@for leaf in $(filter-out clamp,$(LEAVES)); do signoff extract signoff/$$leaf.toml $$leaf; done
+	signoff extract signoff/clamp.toml clamp -D clamp_extracted=
+	sed -E '/ sky130_fd_pr__diode_(pw2nd|pd2nw)_05v5 / s/$$/ rs_int=0/' build/extracted/clamp.spice > build/extracted/clamp_diodes.spice
+	test "$$(grep -c ' rs_int=0$$' build/extracted/clamp_diodes.spice)" = 4
 
 # Needs the klayout Python module
 layout-plot: layout
