@@ -3,34 +3,42 @@ begin c1bank
 
 # DEVICE SIZES
 #              model          W     L    nf units
-set fet(sw)    {nfet_01v8_lvt 22.9  0.15 1  2}
-set unit 14.69
+set fet(sw)    {nfet_01v8_lvt 20.7  0.15 1  2}
+set unit 13.96
 
 # ARRAY
-# Four columns of nine units, P N N P, so that both sides share the array's centre.
-# A column holds one side only, so its top plates join on one metal4 riser.
-# Each position is side, unit and the gap that its bottom-plate tab reaches: gap r lies
-# below row r, and a switched unit in row r - 1 reaches up into gap r to share no gap
-# with another switch of its side. The N side repeats the P side, column 0 onto 1 and 3 onto 2.
+# Four columns of ten units, P N N P, with one dummy in each column. A column holds one
+# side only, so its top plates join on one metal4 riser.
+# Each position is row, column, unit and the gap that its bottom-plate tab reaches: gap r
+# lies below row r. No two switched units of a side share a gap.
+# The dummies and every trim pair sit point-symmetric about the array centre, so each
+# side's eighteen active units and its 2 and 4 groups share that centre exactly. up0 sits
+# beside the centre, which keeps the fixed units within 0.14 of a column pitch of it.
+# P switched units reach down and P fixed units up, so that a P tab crosses no P node
+# track. The N side is the P side turned upside down, columns 0 and 3 onto 1 and 2 and
+# gap g onto 10 - g, so that its tabs likewise miss the inn tracks.
 set ncol 4
-set nrow 9
+set nrow 10
 set colside {p n n p}
 set punits {
-    0 0 fp1 0   0 3 fp2 0
-    1 0 up2a 1  1 3 up2b 2
-    2 0 fp3 2   2 3 fp4 2
-    3 0 up1a 3  3 3 fp5 3
-    4 0 dummy 4 4 3 up0 4
-    5 0 fp6 5   5 3 up1b 5
-    6 0 fp7 6   6 3 fp8 6
-    7 0 up2c 7  7 3 up2d 8
-    8 0 fp9 8   8 3 fp10 8
+    0 0 dummy 0  0 3 fp1 1
+    1 0 up2a 1   1 3 fp2 2
+    2 0 fp3 3    2 3 up2d 2
+    3 0 up1a 3   3 3 fp4 4
+    4 0 up0 4    4 3 fp5 5
+    5 0 fp6 6    5 3 fp7 6
+    6 0 fp8 7    6 3 up1b 6
+    7 0 up2c 7   7 3 fp9 8
+    8 0 fp10 9   8 3 up2b 8
+    9 0 fp11 9   9 3 dummy 9
 }
 set units {}
 foreach {row col name gap} $punits {
     lappend units $row $col p $name $gap
-    set ncolumn [expr {$col == 0 ? 1 : 2}]
-    lappend units $row $ncolumn n [string map {fp fn up un} $name] $gap
+}
+foreach {row col name gap} $punits {
+    lappend units [expr {$nrow - 1 - $row}] [expr {$col == 0 ? 1 : 2}] n \
+        [string map {fp fn up un} $name] [expr {$nrow - $gap}]
 }
 
 # Nets of each side: top plate, bottom plate of the fixed units, switched node prefix
@@ -43,9 +51,10 @@ set nodeprefix(n) mn
 
 # PITCH AND AREA BUDGET
 # A gap holds at most four metal2 tracks: one switched node of each side, inp and inn.
-# Planned: 36 positions at 17.75 x 20.8 um (13,290 um2), two switch columns of 12 um on
-# the 195 um height (4,680 um2), and the trim bus, top-plate lines and ring around them
-# (about 1,030 um2), so 19,000 um2.
+# Planned: 40 positions at 17.0 x 20.1 um, less the empty gap under row 0 and with the
+# split between the N columns, 69.9 x 194.9 um (13,620 um2), two switch columns of
+# 12.7 um on the 204.5 um height (5,190 um2), and the trim bus, top-plate lines and ring
+# across the array (about 670 um2), so 19,700 um2 with a little spare.
 set pitch 0.9
 set ntrack 4
 # Metal3 of a tab keeps 1.2 um from every other unit's bottom plate (capm.2b), so the
@@ -58,8 +67,14 @@ set py [expr {2 * $hy + $gapy}]
 set tabdrop 4.0
 set tabrise -4.0
 set riser -0.73
+# The two N columns stand side by side, so they are spread 1.8 um further apart to keep
+# each mn plate off the inn plate beside it.
+set split 1.8
 
-proc colx {col} {expr {($col - ($::ncol - 1) / 2.0) * $::px}}
+proc colx {col} {
+    set s [expr {$col < $::ncol / 2 ? -1 : 1}]
+    expr {($col - ($::ncol - 1) / 2.0) * $::px + $s * $::split / 2.0}
+}
 proc rowy {row} {expr {$row * $::py}}
 proc tracky {gap k} {expr {[rowy $gap] - $::hy - $::margin - $k * $::pitch}}
 
@@ -70,16 +85,22 @@ foreach {row col side name gap} $units {
 
 # SWITCH COLUMNS
 # P switches west of the array, N switches east, mirrored. A switch of trim bit k sits
-# under trim line k, beside the row above the gap that its unit reaches. Each switch is
-# two parallel halves of one finger, because at L = 0.15 a two-finger device from the kit
-# alternates its gate contacts between top and bottom.
+# under trim line k and straddles the tracks of its unit's gap, so that its stripes take
+# the vias directly. Each switch is two parallel halves of one finger, because at
+# L = 0.15 a two-finger device from the kit alternates its gate contacts between top and
+# bottom. The inp and inn spines stand outside the switches, because beside the array
+# they would run along the bottom plates of their own side.
 set arrayhalf [expr {[colx [expr {$ncol - 1}]] + [mimside $unit] / 2.0}]
-set spinex [expr {$arrayhalf + 2.0}]
-set devx(0) [expr {$spinex + 3.0}]
+set devx(0) [expr {$arrayhalf + 3.0}]
 set devx(1) [expr {$devx(0) + 3.0}]
 set devx(2) [expr {$devx(1) + 3.0}]
+set spinex [expr {$devx(2) + 2.0}]
 set halfx 0.6
-set wsw [expr {[lindex $fet(sw) 1] / double([lindex $fet(sw) 4])}]
+# Half b takes its drain on stripe 1, so that the two sources face each other. With the
+# drains outside, each drain runs beside one source stripe, not two, which keeps the
+# switched node's coupling to its own virtual ground low.
+set drainstripe(a) 0
+set drainstripe(b) 1
 set switches {}
 foreach {row col side name gap} $units {
     if {![string match u* $name]} continue
@@ -87,7 +108,7 @@ foreach {row col side name gap} $units {
     set bit [string index $suffix 0]
     set s [expr {$side eq "p" ? -1 : 1}]
     set x [expr {$s * $devx($bit)}]
-    set y [expr {[rowy $gap] - $hy + $wsw / 2.0 + 0.4}]
+    set y [tracky $gap [expr {($ntrack - 1) / 2.0}]]
     set inst Xs$side$suffix
     foreach half {a b} dx [list -$halfx $halfx] {
         fet $inst$half sw [expr {$x + $dx}] $y n
@@ -99,7 +120,9 @@ foreach {row col side name gap} $units {
 # GAP TRACKS
 # Each net has its own track in a gap, from north to south the P node, inn, inp and the
 # N node, so that a switched node never runs beside its own side's virtual ground.
-# A track spans the x of everything that lands on it.
+# A node track spans the x of everything that lands on it. inp and inn run from spine to
+# spine, so that the other side's virtual ground lies between a node track and its own
+# over the whole length.
 array set span {}
 proc reach {gap net x} {
     global span
@@ -123,15 +146,17 @@ foreach {row col side name gap} $units {
 foreach inst $switches {
     dict with switch($inst) {
         foreach half {a b} {
-            reach $gap $node [stripe $inst$half 0]
-            reach $gap $fixnet($side) [stripe $inst$half 1]
+            reach $gap $node [stripe $inst$half $drainstripe($half)]
+            reach $gap $fixnet($side) [stripe $inst$half [expr {1 - $drainstripe($half)}]]
         }
     }
 }
 for {set gap 0} {$gap < $nrow} {incr gap} {
     foreach side {p n} {
-        set s [expr {$side eq "p" ? -1 : 1}]
-        if {[info exists span($gap,$fixnet($side))]} {reach $gap $fixnet($side) [expr {$s * $spinex}]}
+        if {[info exists span($gap,$fixnet($side))]} {
+            reach $gap $fixnet($side) -$spinex
+            reach $gap $fixnet($side) $spinex
+        }
     }
     foreach net [lsort [array names span $gap,*]] {
         set net [lindex [split $net ,] 1]
@@ -159,10 +184,9 @@ foreach inst $switches {
         set yd $track($gap,$node)
         set ys $track($gap,$fixnet($side))
         foreach half {a b} {
-            sdext $inst$half d $yd
-            sdext $inst$half s $ys
-            via 1 [stripe $inst$half 0] $yd
-            via 1 [stripe $inst$half 1] $ys
+            set drain $drainstripe($half)
+            via 1 [stripe $inst$half $drain] $yd
+            via 1 [stripe $inst$half [expr {1 - $drain}]] $ys
         }
         set yg [gatestrap ${inst}a "" [expr {[dv ${inst}b x] + 0.2}]]
         stack $x $yg 1 3
@@ -170,7 +194,7 @@ foreach inst $switches {
 }
 
 # Spines joining each side's inp or inn tracks
-set ylow [tracky 0 [expr {$ntrack - 1}]]
+set ylow [tracky 1 [expr {$ntrack - 1}]]
 set yhigh [tracky [expr {$nrow - 1}] 0]
 foreach side {p n} s {-1 1} {
     set x [expr {$s * $spinex}]
@@ -184,7 +208,7 @@ foreach side {p n} s {-1 1} {
 # Column risers on metal4, P columns to the v1n line north of the array, N columns to
 # the v1p line south of it. The dummies join their column's riser with both plates.
 set ynorth [expr {[rowy [expr {$nrow - 1}]] + $hy + 1.5}]
-set ysouth [expr {$ylow - 1.5}]
+set ysouth [expr {[rowy 0] - $hy - 1.5}]
 for {set col 0} {$col < $ncol} {incr col} {
     set x [expr {[colx $col] + $riser}]
     set y [expr {[lindex $colside $col] eq "p" ? $ynorth : $ysouth}]
@@ -199,6 +223,7 @@ foreach {row col side name gap} $units {
     set edge [expr {[rowy $row] - $hy}]
     vwire m3 $x $edge [expr {$edge - 0.6}]
     via 3 $x [expr {$edge - 0.6}]
+    vwire m4 $x [expr {$edge - 0.6}] [rowy $row] 1.2
 }
 
 # TRIM LINES
@@ -217,7 +242,7 @@ foreach bit {0 1 2} {
 }
 
 # SUBSTRATE RING
-set xring [expr {$devx(2) + 2.0}]
+set xring [expr {$spinex + 2.0}]
 set yring0 [expr {$ytrim(2) - 1.2}]
 set yring1 [expr {$ynorth + 1.5}]
 ring p -$xring $yring0 $xring $yring1
@@ -226,8 +251,8 @@ ring p -$xring $yring0 $xring $yring1
 foreach {name layer x y} [list \
         v1p m4 0 $ysouth \
         v1n m4 0 $ynorth \
-        inp m3 -$spinex 0 \
-        inn m3 $spinex 0 \
+        inp m3 -$spinex [rowy 5] \
+        inn m3 $spinex [rowy 5] \
         trim0 m2 0 $ytrim(0) \
         trim1 m2 0 $ytrim(1) \
         trim2 m2 0 $ytrim(2) \
@@ -242,4 +267,4 @@ foreach inst $switches {
     pin $net m2 [expr {($a + $b) / 2.0}] $track($gap,$net)
 }
 
-finish c1bank 19000
+finish c1bank 19700
