@@ -4,7 +4,7 @@ begin c1bank
 # DEVICE SIZES
 #              model          W     L    nf units
 set fet(sw)    {nfet_01v8_lvt 20.7  0.15 1  2}
-set unit 13.96
+set unit 13.76
 
 # ARRAY
 # Four columns of ten units, P N N P, with one dummy in each column. A column holds one
