@@ -4,8 +4,9 @@
 * Each side is 18 equal MIM units: eleven fixed, and 1, 2 and 4 switched by trim0 to trim2.
 * Eleven fixed units make the step at code 0 an eleventh of the fixed part: with ten, the
 * slow corner fell 5.2% from its nearest code. The unit puts code 3 at 7.92 MHz at tt, 1%
-* low, which centres the four corners' best codes in the trim range. Every switch sits on the virtual-ground side, where its
-* source stays at vcm, and every bottom plate faces the virtual ground as well.
+* low, which centres the four corners' best codes in the trim range. Every switch sits on
+* the virtual-ground side, where its source stays at vcm, and every bottom plate faces the
+* virtual ground as well.
 
 * P SIDE: from the first OTA's negative output to the positive input
 Xfp1 v1n inp sky130_fd_pr__cap_mim_m3_1 w=13.76 l=13.76 ; 0.387 pF unit: 2.0 fF/um^2 over its side plus 0.15 um
