@@ -14,7 +14,8 @@ set unit 5.67
 # at offsets from the middle that sum to zero, and each trim bit takes rows whose offsets
 # sum to zero over both halves, so every half bank and every bit shares the centroid.
 # A row holds at most one switched unit of each side. Every unit reaches its tab down
-# into the gap below its own row, so a gap serves one half only.
+# into the gap below its own row, so a gap serves one half only. A vss line between the
+# two N columns screens each N switched node from its fixed neighbour.
 set ncol 4
 set nrow 19
 set colside {p n n p}
@@ -22,19 +23,12 @@ set halfrows(a) {1 2 5 6 10 11 14 15 17}
 set halfrows(b) {0 3 4 7 8 12 13 16 18}
 set dummyrow 9
 
-# Switched P units of each half as row, column and name. N repeats P, column 0 onto 1
-# and 3 onto 2, and the fixed units fill the remaining places. The bottom row holds no
-# switched unit, because an N switch sits in the row below its gap.
-set switched(a) {
-    1 0 1a   17 3 1b
-    2 0 2a   5 3 2b   14 3 2c   15 0 2d
-    10 0 0
-}
-set switched(b) {
-    7 3 1a   12 0 1b
-    3 3 2a   4 0 2b   13 0 2c   16 3 2d
-    8 3 0
-}
+# Switched units of each half by row. They take the west column of their side (0 for P,
+# 1 for N), and the fixed units fill the remaining places. No node tab or track then
+# crosses or runs beside a fixed net of its own side. The bottom row holds no switched
+# unit, because an N switch sits in the row below its gap.
+set switched(a) {1 1a  17 1b  2 2a  5 2b  14 2c  15 2d  10 0}
+set switched(b) {7 1a  12 1b  3 2a  4 2b  13 2c  16 2d  8 0}
 
 # Nets of each side and half: top plate, fixed bottom plate, switched node prefix
 set topnet(p) outn
@@ -46,7 +40,7 @@ set fixnet(n,b) c2bn
 
 set units {}
 foreach half {a b} {
-    foreach {row col suffix} $switched($half) {set taken($row,$col) $suffix}
+    foreach {row suffix} $switched($half) {set taken($row,0) $suffix}
     set count 0
     foreach row $halfrows($half) {
         foreach col {0 3} {
@@ -89,7 +83,11 @@ set py [expr {2 * $hy + $gapy}]
 set tabx 2.6
 set riser -0.73
 
-proc colx {col} {expr {($col - ($::ncol - 1) / 2.0) * $::px}}
+set shieldgap 1.6
+proc colx {col} {
+    set half [expr {($::ncol - 1) / 2.0}]
+    expr {($col - $half) * $::px + ($col > $half ? 1 : -1) * $::shieldgap / 2.0}
+}
 proc rowy {row} {expr {$row * $::py}}
 proc tracky {gap k} {expr {[rowy $gap] - $::hy - $::margin - $k * $::pitch}}
 
@@ -178,12 +176,15 @@ foreach inst $switches {
         reach $gap $node [stripe $inst [drain $side]]
     }
 }
-# The other side's fixed track runs on under the whole node track, where it screens the
-# node from its own fixed track two places away.
+# Screens between a node track and its own fixed track two places away: yp or c2bp runs
+# on under the whole N node track, and a vss track under the P node track.
 foreach inst $switches {
     dict with switch($inst) {
-        set other [expr {$side eq "p" ? "n" : "p"}]
-        foreach end $span($gap,$node) {reach $gap $fixnet($other,$half) [expr {$end - $s * 0.6}]}
+        if {$side eq "n"} {
+            reach $gap $fixnet(p,$half) [expr {[lindex $span($gap,$node) 1] + 0.6}]
+        } else {
+            lappend screens $gap [expr {[lindex $span($gap,$node) 1] + 0.6}]
+        }
     }
 }
 for {set gap 0} {$gap < $nrow} {incr gap} {
@@ -354,6 +355,14 @@ set xring [expr {$spinex(b) + 2.0}]
 set yring0 [expr {$wellsouth - 2.0}]
 set yring1 [expr {$ynorth + 1.5}]
 ring p -$xring $yring0 $xring $yring1
+foreach {gap x} $screens {
+    set y [tracky $gap 1]
+    hwire m2 $y -$xring $x
+    via 1 -$xring $y
+}
+vwire m3 0 [expr {$yring0 + 0.6}] [expr {$yring1 - 0.6}] 0.4
+stack 0 $yring0 1 3
+stack 0 $yring1 1 3 -0.6
 
 # PORTS AND NET LABELS
 foreach {name layer x y} [list \
