@@ -1,9 +1,15 @@
 import math
+import re
+import sys
+from pathlib import Path
 
 import pytest
 
 from meas.bank import capacitance_pf, ratio_error_pct
 from meas.spice import SimulationError
+
+ROOT = Path(__file__).parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
 
 
 # CAPACITANCE
@@ -44,3 +50,23 @@ def test_swapped_codes_are_caught():
 def test_missing_side_or_code_fails(drawn):
     with pytest.raises(SimulationError):
         ratio_error_pct(drawn, SCHEMATIC)
+
+
+# PIN MAPS
+
+def test_pin_maps_follow_the_port_order():
+    import bank_ratio
+
+    expected = {
+        "c1bank": {"v1p": "tn", "v1n": "tp", "inp": "bp", "inn": "bn", "vss": "0"},
+        "c2bank": {"outp": "tn", "outn": "tp", "yp": "bp", "yn": "bn", "range_b": "vdd", "vdd": "vdd", "vss": "0"},
+    }
+    for cell, pins in bank_ratio.PINS.items():
+        text = (ROOT / "cells" / f"{cell}.spice").read_text()
+        ports = re.search(rf"^\.subckt\s+{cell}\s+(.*)$", text, flags=re.M | re.I).group(1).split()
+        nodes = pins.format(tp="tp", tn="tn", bp="bp", bn="bn", trim="trim").split()
+        assert len(nodes) == len(ports)
+        mapping = dict(zip(ports, nodes))
+        for port, node in expected[cell].items():
+            assert mapping[port] == node
+        assert all(mapping[f"trim{bit}"] == "trim" for bit in range(3))
