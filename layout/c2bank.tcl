@@ -66,10 +66,11 @@ for {set col 0} {$col < $ncol} {incr col} {
 
 # PITCH AND AREA BUDGET
 # A gap holds at most four metal2 tracks: one switched node of each side and the half's
-# two fixed nets. Planned: 76 positions at 8.73 x 11.77 um (7,810 um2), the spines and
-# three switch columns of 11.1 um on each side of the 224 um tall array (4,970 um2),
-# and below the array the plate line, the trim bus, the range switches and the hold well,
-# about 30 um on the 56 um width (1,680 um2), so 14,460 um2 and 7% for the rings.
+# two fixed nets. Planned: 76 positions at 8.73 x 11.77 um and the 1.6 um screen gap
+# (8,170 um2), three switch columns and two spines of 11.1 um on each side of the 224 um
+# tall array (4,970 um2), and below the array the plate line, the trim bus, the range
+# switches and the hold well, about 30 um on the 58 um width (1,740 um2), so 14,880 um2
+# and 4% for the rings.
 set budget 15500
 set pitch 0.9
 set ntrack 4
@@ -83,10 +84,10 @@ set py [expr {2 * $hy + $gapy}]
 set tabx 2.6
 set riser -0.73
 
-set shieldgap 1.6
+set screengap 1.6  ;# a 0.4 um metal3 line and its clearance to both bottom plates
 proc colx {col} {
     set half [expr {($::ncol - 1) / 2.0}]
-    expr {($col - $half) * $::px + ($col > $half ? 1 : -1) * $::shieldgap / 2.0}
+    expr {($col - $half) * $::px + ($col > $half ? 1 : -1) * $::screengap / 2.0}
 }
 proc rowy {row} {expr {$row * $::py}}
 proc tracky {gap k} {expr {[rowy $gap] - $::hy - $::margin - $k * $::pitch}}
@@ -176,8 +177,8 @@ foreach inst $switches {
         reach $gap $node [stripe $inst [drain $side]]
     }
 }
-# Screens between a node track and its own fixed track two places away: yp or c2bp runs
-# on under the whole N node track, and a vss track under the P node track.
+# Screens in the track between each node and its own fixed net: yp or c2bp runs on past
+# the whole N node track, and a vss track from the west ring past the P node track.
 foreach inst $switches {
     dict with switch($inst) {
         if {$side eq "n"} {
@@ -360,6 +361,8 @@ foreach {gap x} $screens {
     hwire m2 $y -$xring $x
     via 1 -$xring $y
 }
+
+# vss screen down the middle, between the N columns
 vwire m3 0 [expr {$yring0 + 0.6}] [expr {$yring1 - 0.6}] 0.4
 stack 0 $yring0 1 3
 stack 0 $yring1 1 3 -0.6
