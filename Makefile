@@ -87,7 +87,7 @@ layout-%:
 # The clamp's netlist gets rs_int=0 on the kit's diodes, as signoff/clamp.toml explains
 extract: layout
 	@for leaf in $(filter-out clamp,$(LEAVES)); do signoff extract signoff/$$leaf.toml $$leaf; done
-	signoff extract signoff/clamp.toml clamp -D clamp_extracted=
+	signoff extract signoff/clamp.toml clamp -D clamp_netlist=
 	sed -E '/ sky130_fd_pr__diode_(pw2nd|pd2nw)_05v5 / s/$$/ rs_int=0/' build/extracted/clamp.spice > build/extracted/clamp_diodes.spice
 	test "$$(grep -c ' rs_int=0$$' build/extracted/clamp_diodes.spice)" = 4
 
