@@ -20,6 +20,7 @@ from meas.trim import CODES, best_code  # noqa: E402
 CONFIG = "corners/crossings.toml"
 LIMITS = "signoff/biquad.limits.toml"
 PROJECT = "signoff/biquad.toml"
+CLAMP = "signoff/clamp.toml"
 OUT = "build/crossings"
 WORKERS = 4  # other jobs share the 8 cores
 
@@ -330,8 +331,7 @@ def crossings_page(corners, bands, runs):
         f"also allow the crossings below. The {', '.join(bands[0].benches)} benches are run once at each of "
         f"them in the 8 MHz range (range at 0 V, range_b at vdd), and their twins {twins} in the 16 MHz range "
         "(range at vdd, range_b at 0 V). The offset and clamp benches hold the OTA or the clamp alone, so they have no twin. "
-        "Every run is on the extracted OTA, with the capacitor banks, bias, clamp and "
-        "resistors from their schematics and no mismatch, by "
+        "Every run is on every leaf extracted from its layout and no mismatch, by "
         "`signoff sim corners/crossings.toml BENCH --corner NAME --samples 0`. "
         "The configuration is kept out of signoff/, so CI does not run these corners.",
         "",
@@ -460,8 +460,8 @@ def overload_page(corners, runs, ranges=(8, 16), rows=None):
         f"{overload.RECORD * 1e6:g} us record. "
         f"A filter that has not recovered by then reads {UNSETTLED_US:g} us.",
         "",
-        "The bench (benches/overload.py) runs in both ranges on the extracted OTA, with the capacitor "
-        "banks, bias and resistors from their schematics and no mismatch, by `signoff sim "
+        "The bench (benches/overload.py) runs in both ranges on every leaf extracted from its layout "
+        "and no mismatch, by `signoff sim "
         "corners/crossings.toml BENCH --corner NAME --samples 0` with BENCH "
         f"{' or '.join(OVERLOAD_BENCHES[mhz] for mhz in ranges)}. It runs at the locked corners "
         f"{', '.join(OVERLOAD_CORNERS)} and at every crossing corner of doc/crossings.md. "
@@ -505,8 +505,9 @@ def main():
 
     project = load(PROJECT)
     if target == "crossings":
-        sources = ((8, {"spec": limits["spec"] + project["spec"]},
-                    f"the locked limits or, for the project's own rows, {PROJECT}"),
+        clamp = load(CLAMP)
+        sources = ((8, {"spec": limits["spec"] + project["spec"] + clamp["spec"]},
+                    f"the locked limits or, for the project's own rows, {PROJECT} and {CLAMP}"),
                    (16, project, f"{PROJECT}, where the project's own rows carry the specification's limits"))
         bands = [Range(mhz, range_benches(mhz), judged_rows(rows, range_benches(mhz)), source)
                  for mhz, rows, source in sources]

@@ -28,8 +28,8 @@ def page(corners, runs):
         "",
         "The distortion and noise benches run at each locked corner in both ranges, once on the filter "
         "as built and once on a copy of the biquad without its clamp instance, which also removes the "
-        "power-down hold switches on the inputs (`--without-clamp`). Both runs are on the extracted OTA "
-        "with the capacitor banks, bias and resistors from their schematics, by "
+        "power-down hold switches on the inputs (`--without-clamp`). Both runs are on every leaf "
+        "extracted from its layout, by "
         "`signoff sim corners/crossings.toml BENCH --corner NAME --samples 0`. HD3 is at 1 MHz and "
         "20 uA peak, and noise is input-referred at 1 MHz. The clamp must change HD3 by less than "
         f"{HD3_CHANGE_DB:g} dB and the noise by less than {NOISE_CHANGE_PCT:g}%.",

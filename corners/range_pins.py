@@ -65,8 +65,8 @@ def page(runs, rows):
         "range at vdd with range_b at 0 V selects the 16 MHz range, and the reverse the 8 MHz range. "
         "The two states in which the pins are equal are not allowed. A wrong control word must still leave "
         "the filter stable and starting, so the cutoff, stability and startup benches run in each state "
-        "with `--range-pins low` or `--range-pins high`, on the extracted OTA with the other blocks from "
-        "their schematics and no mismatch, by `signoff sim corners/crossings.toml BENCH --corner NAME "
+        "with `--range-pins low` or `--range-pins high`, on every leaf extracted from its layout "
+        "and no mismatch, by `signoff sim corners/crossings.toml BENCH --corner NAME "
         "--samples 0`. The margins (worse of codes 0 and 7) and the start-up time are judged against the "
         "rows of the allowed ranges. The response has no row here: the tables give each code's -3 dB "
         "frequency in MHz and the peaking at code 3.",

@@ -77,7 +77,7 @@ def page(corners, results):
         "through the transducer's 10 pF per side into the settled filter, at the code that its trim "
         f"search picks. Here its peak is swept over {', '.join(f'{peak:g}' for peak in PEAKS_MA)} mA "
         "by `signoff sim corners/crossings.toml BENCH --corner NAME --samples 0 --at peak_ma=...`, "
-        "on the extracted OTA with the capacitor banks, bias, clamp and resistors from their schematics. "
+        "on every leaf extracted from its layout. "
         "Pair stress is the largest voltage between the gate, drain and source (with the body) of any "
         f"input-pair device of either OTA. The safe burst is the largest swept peak at which no pair "
         f"device sees more than {RATING_V:g} V, with every smaller peak safe too.",

@@ -99,7 +99,7 @@ def test_each_range_reads_its_own_rows():
 def test_project_configurations_hold_the_twins():
     rows = judged_rows(load(PROJECT), range_benches(16))
     assert {row["figure"].split(".")[0] for row in rows} == set(range_benches(16))
-    benches = {bench["name"]: bench["command"] for bench in load(CONFIG)["bench"]}
+    benches = {bench["name"]: bench.get("command", bench.get("deck")) for bench in load(CONFIG)["bench"]}
     assert benches["overload_16"].endswith("benches/overload.py --range 16")
     assert "--range" not in benches["overload"]
     assert (ROOT / "benches" / "overload.py").exists()

@@ -1,16 +1,16 @@
 # Receive anti-alias biquad
 
-This IP is the receive anti-alias front end for one channel of a SKY130 ultrasound imaging chip. The transducer's differential current goes straight into the first integrator of a fully differential Tow-Thomas biquad, which turns it into a differential voltage with 20 kOhm (86 dBOhm) of passband transimpedance and a second-order Butterworth response at 8 MHz, or at 16 MHz with the range pin at vdd and its complement range_b at 0 V. A 3-bit pin trims both integrator capacitors together in either range. The pd pin powers the filter down between frames and holds it at vss, and a clamp between the inputs carries transmit bursts that leak through the T/R switch. The circuit runs from 1.62 to 1.98 V over -20 to 85 C and is built from two identical two-stage OTAs, res_high_po resistors and cap_mim_m3_1 capacitors.
+This IP is the receive anti-alias front end for one channel of a SKY130 ultrasound imaging chip. The transducer's differential current goes straight into the first integrator of a fully differential Tow-Thomas biquad, which turns it into a differential voltage with 20 kOhm (86 dBOhm) of passband transimpedance and a second-order Butterworth response at 8 MHz, or at 16 MHz with the range pin at vdd and its complement range_b at 0 V. A 3-bit pin trims both integrator capacitors together in either range. The pd pin powers the filter down between frames and holds it at vss, and a clamp between the inputs carries transmit bursts that leak through the T/R switch. The circuit runs from 1.62 to 1.98 V over -20 to 85 C and is built from two identical two-stage OTAs, res_high_po resistors and cap_mim_m3_1 capacitors. Every leaf cell is drawn from the kit's generators by a short Magic script, and the filter is signed off on the leaves' extracted layouts.
 
 ```
             ibias (20 uA)     pd (vdd: powered down)
                |
             [bias] --- vcm = 0.33 vdd, vlatch = 0.44 vdd, 10 uA to each OTA
                |
-  transducer   |   C1 bank, 4.4 pF + 3-bit         C2: two half banks, 0.73 pF + 3-bit each, || Rq 6.4k
-  10 pF/side   v   +-----||-----+                  +-----||------+   (16 MHz: second half off, Rq || 10.8k)
- inp/inn ---> X± --[ OTA 1 ]--> v1± ---R2 3.4k----> Y± --[ OTA 2 ]--> outp/outn ---> next stage
-            |  ^                  (16 MHz: || 1.81k)                      |
+  transducer   |   C1 bank, 4.3 pF + 3-bit         C2: two half banks, 0.74 pF + 3-bit each, || Rq 6.5k
+  10 pF/side   v   +-----||-----+                  +-----||------+   (16 MHz: second half off, Rq || 10.0k)
+ inp/inn ---> X± --[ OTA 1 ]--> v1± ---R2 3.5k----> Y± --[ OTA 2 ]--> outp/outn ---> next stage
+            |  ^                  (16 MHz: || 1.76k)                      |
          [clamp]+------------------ Rfb 10.0k (per side) -----------------+
 
   range   (vdd: 16 MHz)  closes the R2 and Rq branch switches
@@ -23,38 +23,49 @@ Every element is per side, and the connections cross between the halves where th
 
 The datasheet (doc/datasheet.md) gives pins, both trim tables, every result with its source, the Verilog-A model's parameters in both ranges, the records made outside CI and the reasons for the design's changes from the transmitter baseband it comes from.
 
-Every figure below comes from the run `signoff run signoff/biquad.toml`. The source column says what was simulated. Extracted means the OTA from its extracted layout (Magic, capacitance only) with the capacitor banks, bias cell, clamp and filter resistors from their schematics with junction areas, estimated wire loads between blocks and MIM bottom plates. Model means the Verilog-A model (model/biquad.va) with the parameters that the `model` and `model_16` benches fit to the extracted runs. Corners are tt (1.8 V, 27 C), ss (1.62 V, -20 C, high res and cap), ff (1.98 V, 85 C, low res and cap) and ss_low_passives (1.62 V, -20 C, ss transistors with low res and cap). The 8 MHz rows from the cutoff to the OTA offset are the specification's. The 16 MHz rows, the saturation margin and the power-down, burst and clamp rows are the project's own, with the specification's limits where one applies. The clamp rows come from the clamp cell alone, the leakage at 85 C at every corner's process and supply.
+Every figure below comes from the run `signoff run signoff/biquad.toml`, except the clamp rows, which come from `signoff run signoff/clamp.toml`. The source column says what was simulated. Extracted means every leaf from its extracted layout (Magic, capacitance only): both OTAs, both capacitor banks, the resistor network, the bias cell and the clamp, with estimated wire loads only on the nets between blocks. Model means the Verilog-A model (model/biquad.va) with the parameters that the `model` and `model_16` benches fit to the extracted runs. Corners are tt (1.8 V, 27 C), ss (1.62 V, -20 C, high res and cap), ff (1.98 V, 85 C, low res and cap) and ss_low_passives (1.62 V, -20 C, ss transistors with low res and cap). The 8 MHz rows from the cutoff to the OTA offset are the specification's. The 16 MHz rows, the saturation margin and the power-down, burst and clamp rows are the project's own, with the specification's limits where one applies. The clamp rows come from the clamp cell alone, the leakage at 85 C at every corner's process and supply. The OTA offset moved from -3.04 to 3.18 mV in the last build to -3.50 to 4.23 mV with the same circuit: a change of the drawing helpers' finger pitch moved one OTA wire by 20 nm, Magic now lists the OTA's devices in another order, and each seed falls on other draws (the last build's layout gives -3.04 to 3.18 mV again, `signoff sim signoff/ota.toml offset --samples 20`).
 
 | Row | Limit | 8 MHz tt | ss | ff | ss_low_passives | 16 MHz tt | ss | ff | ss_low_passives | Source |
 |---|---|---|---|---|---|---|---|---|---|---|
-| Best trim code | | 3 | 1 | 7 | 7 | 3 | 0 | 7 | 7 | extracted |
-| Cutoff error at the best code | at most 6% | 0.34% | 4.89% | 2.70% | 4.53% | 0.05% | 4.60% | 3.61% | 3.15% | extracted |
-| Passband peaking | at most 1 dB | 0.01 dB | 0.02 dB | 0.00 dB | 0.00 dB | 0.02 dB | 0.20 dB | 0.00 dB | 0.00 dB | extracted |
-| Transimpedance, untrimmed | 84 to 88 dBOhm | 86.01 | 86.88 | 84.97 | 84.37 | 86.01 | 86.88 | 84.97 | 84.37 | extracted |
-| Phase margin, OTA 1 | at least 55 deg | 63.6 | 66.9 | 61.7 | 65.3 | 67.1 | 69.8 | 66.2 | 69.3 | extracted |
-| Phase margin, OTA 2 | at least 55 deg | 72.0 | 78.8 | 66.5 | 72.6 | 89.2 | 92.9 | 87.0 | 91.0 | extracted |
-| CMFB phase margin, OTA 1 | at least 45 deg | 55.2 | 56.6 | 53.9 | 52.4 | 54.8 | 56.0 | 53.7 | 52.0 | extracted |
-| CMFB phase margin, OTA 2 | at least 45 deg | 59.9 | 59.6 | 59.0 | 56.0 | 59.5 | 60.0 | 58.7 | 56.8 | extracted |
-| Start-up, worst of four cases | at most 5 us | 0.43 us | 0.82 us | 0.39 us | 0.79 us | 0.43 us | 0.81 us | 0.38 us | 0.76 us | extracted |
-| HD3, 1 MHz, 20 uA peak | at most -55 dBc | -87.9 | -85.1 | -88.3 | -88.5 | -86.3 | -84.5 | -86.6 | -86.7 | extracted |
-| Fundamental transimpedance | 84 to 88 dBOhm | 86.01 | 86.89 | 84.97 | 84.37 | 86.01 | 86.89 | 84.96 | 84.37 | extracted |
-| Input noise at 1 MHz | at most 3.5 pA/rtHz | 1.14 | 1.00 | 1.34 | 1.16 | 1.12 | 0.96 | 1.31 | 1.13 | extracted |
-| Supply power | at most 8 mW (tt) | 3.86 mW | | | | 3.86 mW | | | | extracted |
-| Rejection of a tone at 4 f0 (32 or 64 MHz) | at least 20 dB (tt) | 24.2 dB | | | | 24.6 dB | | | | extracted |
-| Model cutoff against transistors | at most 3% | 0.06% | 0.03% | 0.10% | 0.07% | 0.13% | 0.03% | 0.31% | 0.19% | model against extracted |
-| Cutoff error in mismatch, 20 seeds | at most 6% (tt) | 2.17% worst | | | | 2.55% worst | | | | extracted |
-| OTA offset, mean plus or minus 3 sigma, 20 seeds | within 5 mV (tt) | -3.04 to 3.18 mV | | | | same OTA | | | | extracted |
+| Best trim code |  | 3 | 0 | 7 | 7 | 3 | 0 | 7 | 7 | extracted |
+| Cutoff error at the best code | at most 6% | 0.88% | 2.16% | 2.63% | 2.45% | 0.65% | 3.27% | 1.62% | 3.22% | extracted |
+| Passband peaking | at most 1 dB | 0.03 dB | 0.09 dB | 0.01 dB | 0.01 dB | 0.04 dB | 0.21 dB | 0.00 dB | 0.00 dB | extracted |
+| Transimpedance, untrimmed | 84 to 88 dBOhm | 86.02 | 86.93 | 84.96 | 84.54 | 86.02 | 86.93 | 84.95 | 84.53 | extracted |
+| Phase margin, OTA 1 | at least 55 deg | 63.8 | 67.0 | 62.0 | 65.4 | 67.6 | 70.1 | 66.8 | 69.8 | extracted |
+| Phase margin, OTA 2 | at least 55 deg | 70.2 | 76.7 | 65.2 | 70.6 | 87.2 | 90.8 | 84.8 | 88.9 | extracted |
+| CMFB phase margin, OTA 1 | at least 45 deg | 55.2 | 56.6 | 53.8 | 52.4 | 54.7 | 56.0 | 53.6 | 51.9 | extracted |
+| CMFB phase margin, OTA 2 | at least 45 deg | 59.7 | 59.6 | 58.7 | 55.8 | 59.3 | 59.7 | 58.4 | 56.6 | extracted |
+| Start-up, worst of four cases | at most 5 us | 0.43 us | 0.82 us | 0.39 us | 0.79 us | 0.43 us | 0.81 us | 0.38 us | 0.77 us | extracted |
+| HD3, 1 MHz, 20 uA peak | at most -55 dBc | -87.7 | -85.5 | -88.3 | -88.2 | -86.1 | -84.1 | -86.5 | -86.3 | extracted |
+| Fundamental transimpedance | 84 to 88 dBOhm | 86.03 | 86.95 | 84.96 | 84.54 | 86.02 | 86.93 | 84.95 | 84.54 | extracted |
+| Input noise at 1 MHz | at most 3.5 pA/rtHz | 1.14 | 0.99 | 1.35 | 1.15 | 1.12 | 0.97 | 1.32 | 1.12 | extracted |
+| Supply power | at most 8 mW (tt) | 3.86 mW |  |  |  | 3.86 mW |  |  |  | extracted |
+| Rejection of a tone at 4 f0 (32 or 64 MHz) | at least 20 dB (tt) | 24.7 dB |  |  |  | 24.7 dB |  |  |  | extracted |
+| Model cutoff against transistors | at most 3% | 0.06% | 0.03% | 0.09% | 0.06% | 0.13% | 0.03% | 0.30% | 0.18% | model against extracted |
+| Cutoff error in mismatch, 20 seeds | at most 6% (tt) | 3.01% worst |  |  |  | 3.14% worst |  |  |  | extracted |
+| OTA offset, mean plus or minus 3 sigma, 20 seeds | within 5 mV (tt) | -3.50 to 4.23 mV |  |  |  | same OTA |  |  |  | extracted |
 | Saturation margin of OTA tails and pairs | at least 50 mV | 267 mV | 73 mV | 173 mV | 74 mV | 267 mV | 73 mV | 173 mV | 74 mV | extracted |
-| Supply current with pd at vdd, less the reference | at most 10 uA (1 uA at tt) | 23 nA | 0.29 nA | 7.15 uA | 0.30 nA | 33 nA | 8.42 nA | 7.21 uA | 6.50 nA | extracted |
-| Highest filter node while powered down | at most 50 mV | 0.12 mV | under 0.01 mV | 29.8 mV | 0.02 mV | 0.12 mV | under 0.01 mV | 23.4 mV | under 0.01 mV | extracted |
-| Wake-up from pd falling | at most 2 us | 0.67 us | 0.69 us | 0.59 us | 0.65 us | 0.66 us | 0.68 us | 0.57 us | 0.64 us | extracted |
+| Supply current with pd at vdd, less the reference | at most 10 uA (1 uA at tt) | 24 nA | 0.47 nA | 7.15 uA | 0.47 nA | 33 nA | 8.68 nA | 7.17 uA | 6.84 nA | extracted |
+| Highest filter node while powered down | at most 50 mV | 0.12 mV | under 0.01 mV | 30.1 mV | 0.01 mV | 0.12 mV | under 0.01 mV | 23.2 mV | under 0.01 mV | extracted |
+| Wake-up from pd falling | at most 2 us | 0.68 us | 0.71 us | 0.59 us | 0.67 us | 0.67 us | 0.69 us | 0.57 us | 0.66 us | extracted |
 | Input difference in a 1 mA, 200 ns burst | at most 0.9 V | 0.75 V | 0.80 V | 0.67 V | 0.80 V | 0.75 V | 0.80 V | 0.67 V | 0.80 V | extracted |
-| Inputs' distance from the rails in the burst | at least 0 mV | 221 mV | 93 mV | 318 mV | 45 mV | 225 mV | 104 mV | 299 mV | 49 mV | extracted |
-| Recovery from the burst | at most 2 us | 0.25 us | 0.31 us | 0.24 us | 0.24 us | 0.22 us | 0.25 us | 0.21 us | 0.33 us | extracted |
-| Clamp capacitance on each input | at most 200 fF | 114 fF | 116 fF | 119 fF | 116 fF | same clamp | | | | schematic |
-| Clamp current, 10 mV across, 85 C | at most 10 nA | 0.46 nA | 0.18 nA | 1.2 nA | 0.18 nA | same clamp | | | | schematic |
+| Inputs' distance from the rails in the burst | at least 0 mV | 218 mV | 96 mV | 318 mV | 44 mV | 224 mV | 101 mV | 301 mV | 46 mV | extracted |
+| Recovery from the burst | at most 2 us | 0.25 us | 0.31 us | 0.24 us | 0.25 us | 0.22 us | 0.25 us | 0.21 us | 0.33 us | extracted |
+| Clamp capacitance on each input | at most 200 fF | 165 fF | 167 fF | 171 fF | 167 fF | same clamp | | | | extracted, clamp alone |
+| Clamp current, 10 mV across, 85 C | at most 10 nA | 0.41 nA | 0.16 nA | 1.1 nA | 0.16 nA | same clamp | | | | extracted, clamp alone |
 
-The drawn OTA passes `signoff run signoff/ota.toml` (SIGNOFF PASS) with zero DRC errors in the kit's KLayout deck and Magic's full rules, an LVS match against cells/ota.spice, 14,182 um^2 (119 x 119 um), and the offset row above on the OTA alone. Both configurations sign off with nothing pending.
+Every leaf is drawn and signed off alone with zero DRC errors in the kit's KLayout deck and Magic's full rules, an LVS match against its schematic in cells/, and a row of its own (the run `signoff run signoff/NAME.toml` of each, extracted):
+
+| Leaf | Area | Budget | Row on the leaf alone | Limit | Figure |
+|---|---|---|---|---|---|
+| ota (two in the filter) | 14,182 um^2 | 15,000 um^2 | OTA offset, mean plus or minus 3 sigma, 20 seeds, tt | within 5 mV | -3.50 to 4.23 mV |
+| c1bank | 19,112 um^2 | 19,700 um^2 | ratio of code 7 to code 0 against the schematic's, tt | at most 1% | 0.67% |
+| c2bank | 14,484 um^2 | 15,500 um^2 | ratio of code 7 to code 0 against the schematic's, both halves, tt | at most 1% | 0.33% |
+| rnet | 4,105 um^2 | 5,000 um^2 | Rfb P to N mismatch, mean plus or minus 3 sigma, 20 seeds, tt | within 3% | -2.07 to 1.99% |
+| bias | 4,038 um^2 | 4,800 um^2 | vcm over vdd against 0.33, every corner | within 1% | -0.09 to 0.21% |
+| clamp | 627 um^2 | 800 um^2 | current with 10 mV across at 85 C, every corner | at most 10 nA | 1.1 nA worst (ff) |
+
+The leaves take 70,730 um^2 with both OTAs. The top level is not drawn. Every configuration signs off with nothing pending.
 
 Records too long for CI are make targets whose results are committed:
 
@@ -76,7 +87,7 @@ The plots are drawn by `make plots` (doc/plot_response.py and doc/plot_noise.py,
 
 ![OTA layout](doc/ota_layout.png)
 
-The layout picture is drawn by `make layout-plot` (doc/plot_layout.py, which needs the klayout Python module) from build/layout/ota.gds.
+The OTA above and every other leaf (doc/NAME_layout.png, shown in the datasheet) are drawn by `make layout-plot` (doc/plot_layout.py, which needs the klayout Python module) from build/layout/NAME.gds.
 
 ## Pins
 
@@ -99,25 +110,25 @@ Each range has its own trim table. The -3 dB frequency of every code at the four
 
 | Code | 8 MHz range, tt (MHz) | ss | ff | ss_low_passives |
 |---|---|---|---|---|
-| 0 | 10.76 | 8.45 | 14.16 | 15.13 |
-| 1 | 9.67 | **7.61** | 12.71 | 13.60 |
-| 2 | 8.77 | 6.92 | 11.52 | 12.33 |
-| 3 | **8.03** | 6.34 | 10.51 | 11.27 |
-| 4 | 7.40 | 5.85 | 9.67 | 10.37 |
-| 5 | 6.86 | 5.43 | 8.95 | 9.61 |
-| 6 | 6.39 | 5.07 | 8.33 | 8.94 |
-| 7 | 5.99 | 4.75 | **7.78** | **8.36** |
+| 0 | 10.46 | **8.17** | 13.81 | 14.46 |
+| 1 | 9.46 | 7.41 | 12.46 | 13.07 |
+| 2 | 8.63 | 6.77 | 11.34 | 11.90 |
+| 3 | **7.93** | 6.23 | 10.40 | 10.93 |
+| 4 | 7.33 | 5.78 | 9.60 | 10.09 |
+| 5 | 6.82 | 5.38 | 8.91 | 9.37 |
+| 6 | 6.38 | 5.04 | 8.31 | 8.75 |
+| 7 | 5.99 | 4.74 | **7.79** | **8.20** |
 
 | Code | 16 MHz range, tt (MHz) | ss | ff | ss_low_passives |
 |---|---|---|---|---|
-| 0 | 21.47 | **16.74** | 27.79 | 29.00 |
-| 1 | 19.39 | 15.02 | 25.44 | 26.66 |
-| 2 | 17.57 | 13.56 | 23.27 | 24.50 |
-| 3 | **15.99** | 12.32 | 21.31 | 22.53 |
-| 4 | 14.62 | 11.27 | 19.56 | 20.76 |
-| 5 | 13.43 | 10.37 | 18.01 | 19.17 |
-| 6 | 12.40 | 9.59 | 16.64 | 17.76 |
-| 7 | 11.51 | 8.91 | **15.42** | **16.50** |
+| 0 | 21.33 | **16.52** | 27.71 | 28.49 |
+| 1 | 19.37 | 14.92 | 25.48 | 26.29 |
+| 2 | 17.63 | 13.54 | 23.40 | 24.22 |
+| 3 | **16.10** | 12.35 | 21.52 | 22.34 |
+| 4 | 14.77 | 11.34 | 19.81 | 20.63 |
+| 5 | 13.61 | 10.47 | 18.30 | 19.11 |
+| 6 | 12.61 | 9.70 | 16.94 | 17.73 |
+| 7 | 11.72 | 9.04 | **15.74** | **16.52** |
 
 ## Use
 
@@ -125,7 +136,7 @@ Two commands do all the set-up on a fresh machine:
 
 ```
 make sim     # runs every bench of the biquad at tt in both ranges and prints one table of rows, limits and figures
-make test    # draws and extracts the OTA, compiles the model, runs the measurement tests, then signoff run on every configuration in signoff/
+make test    # draws and extracts every leaf, compiles the model, runs the measurement tests, then signoff run on every configuration in signoff/
 ```
 
 The project needs the SKY130 PDK under `$PDK_ROOT`, ngspice, OpenVAF, Magic, netgen, KLayout, Python 3 with NumPy and pytest, and `signoff`, the project's sign-off tool. A configuration is signed off only when the last line of `signoff run` reads SIGNOFF PASS. While items stand in `signoff/pending` the verdict is SIGNOFF OPEN. `.ci/run` installs the Python packages, runs `make test`, prints the pending list and its own wall time, and fails on SIGNOFF FAIL.
@@ -134,12 +145,12 @@ The project needs the SKY130 PDK under `$PDK_ROOT`, ngspice, OpenVAF, Magic, net
 
 | Path | Contents |
 |---|---|
-| cells/ | ota, capbank, bias and clamp (the leaf cells) and biquad (the level above) |
+| cells/ | ota, c1bank, c2bank, rnet, bias and clamp (the leaf cells) and biquad (the level above) |
 | model/ | the biquad's Verilog-A model (`make model`, output in build/model/) |
-| layout/ | the Magic script that draws the OTA (`make layout`, output in build/layout/) |
+| layout/ | one Magic script for each leaf and the drawing helpers they share, draw.tcl (`make layout`, output in build/layout/) |
 | corners/ | the crossing, overload, range-pin, burst rating, protection cost, calibration and noise records outside CI |
-| benches/ | the Python command benches and the ngspice offset and clamp decks; each filter bench takes --range 16, and cutoff, stability and startup also take --range-pins low or high |
+| benches/ | the Python command benches and the ngspice decks of the leaves' own rows; each filter bench takes --range 16, and cutoff, stability and startup also take --range-pins low or high |
 | meas/ | measurement code shared by the benches |
 | tests/ | pytest tests, test inputs (cases/) and planted faults (faults/) |
-| signoff/ | the filter's and the drawn OTA's configurations, the locked limits and the pending list |
+| signoff/ | the filter's configuration, one for each leaf, the leaves' shared corners (include/), the locked limits and the pending list |
 | doc/ | datasheet, design notes, design review table, design failures and the records |

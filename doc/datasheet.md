@@ -4,7 +4,7 @@ The biquad is the receive anti-alias front end of one ultrasound channel on SKY1
 
 Every figure below names its source:
 
-- **extracted** means a run with the OTA extracted from its layout (Magic, capacitance only), and the capacitor banks, bias cell, clamp and resistors from their schematics with junction areas and estimated wire loads;
+- **extracted** means a run with every leaf extracted from its layout (Magic, capacitance only): the two OTAs, both capacitor banks, the resistor network, the bias cell and the clamp, with estimated wire loads only on the nets between blocks. The clamp's extraction carries rs_int=0 on the kit's diodes, as its schematic does;
 - **schematic** means a run on the schematics alone;
 - **netlist** means a value set in the cells' netlists;
 - **model** means a run of the Verilog-A model (model/biquad.va);
@@ -45,30 +45,30 @@ Every element is per side. C1 runs from v1- to X+, R2 from v1+ to Y+, C2 and Rq 
 | inp, inn | input | held at vcm, 0.33 vdd | transducer current, differential; positive current into inp raises outp - outn |
 | outp, outn | output | common mode 0.33 vdd | 0.2 V peak per side at 20 uA peak input; the benches load each side with 10 kOhm to vcm and 1 pF |
 | trim2, trim1, trim0 | input | 0 V or vdd | trim code 4 trim2 + 2 trim1 + trim0, static, same meaning in both ranges |
-| range | input | 0 V or vdd | vdd with range_b at 0 V gives the 16 MHz range, static; 0.13 pF at 0 V and 0.23 pF at vdd |
-| range_b | input | 0 V or vdd | the complement of range, supplied with it by the chip's control: vdd with range at 0 V gives the 8 MHz range, static; 0.22 pF at vdd and 0.45 pF at 0 V |
+| range | input | 0 V or vdd | vdd with range_b at 0 V gives the 16 MHz range, static; 0.13 pF at 0 V and 0.23 pF at vdd (last build) |
+| range_b | input | 0 V or vdd | the complement of range, supplied with it by the chip's control: vdd with range at 0 V gives the 8 MHz range, static; 0.22 pF at vdd and 0.45 pF at 0 V (last build) |
 | pd | input | 0 V or vdd | vdd powers the filter down and holds every filter node at vss, static; 0 V for operation |
 | ibias | input | diode-connected NMOS | 20 uA flowing into the pin |
 | vdd | supply | 1.62 to 1.98 V | |
 | vss | supply | 0 V | substrate and every bottom plate |
 
-The pin capacitances of range and range_b are those of the switch gates and wiring in each range at tt (schematic switches, an AC run of the fixture at 1 MHz). The two states in which range equals range_b are not allowed; the filter is still stable and starts in them (doc/range_pins.md and the section below).
+The pin capacitances of range and range_b are those of the switch gates and wiring in each range at tt, from an AC run of the fixture at 1 MHz on the last build's schematic switches. The drawn switches have the same gate areas, and this build's capacitances were not measured. The two states in which range equals range_b are not allowed; the filter is still stable and starts in them (doc/range_pins.md and the section below).
 
-The input impedance that the transducer sees is low and inductive below the cutoff. It is 43 to 63 Ohm differential at 1 MHz and peaks at 257 to 373 Ohm between 8.8 and 10.2 MHz (extracted, from the model bench's AC run at the best code). At 20 uA peak the inputs therefore move by less than 8 mV.
+The input impedance that the transducer sees is low and inductive below the cutoff. It is 44 to 65 Ohm differential at 1 MHz and peaks at 263 to 416 Ohm between 9.0 and 9.7 MHz (extracted, from the model bench's AC run at the best code). At 20 uA peak the inputs therefore move by at most 8.3 mV.
 
 ## Supply and bias
 
 | Quantity | Value | Source |
 |---|---|---|
 | Supply power at tt, bias included | 3.86 mW (2.15 mA) | extracted, `power` bench |
-| Supply current with pd at vdd, less the 20 uA reference | 23 nA at tt, 7.1 uA at ff | extracted, `powerdown` bench |
+| Supply current with pd at vdd, less the 20 uA reference | 24 nA at tt, 7.2 uA at ff | extracted, `powerdown` bench |
 | Bias current | 20 uA into ibias, 10 uA to each OTA | netlist (bias cell) |
 | Divider current, vcm and vlatch | 14 uA at ss to 21 uA at ff | schematic, from the run named in doc/design_notes.md |
 | Output common mode | 0.33 vdd, 0.53 to 0.65 V | netlist (bias cell divider) |
 
 ## Trim
 
-Each bank is a fixed MIM capacitor plus binary units of 0.097 of it, switched on their virtual-ground side by nfet_01v8_lvt devices. C2 is two equal half banks: the 8 MHz range uses both, twice the column below, and the 16 MHz range one. The capacitances are those of the banks at tt, typical cap and 27 C, from the passive runs of `make calibration` (schematic). The -3 dB frequencies are those of the `cutoff` bench at each corner (extracted).
+Each side of a bank is 18 equal MIM units: eleven fixed, and 1, 2 and 4 switched on their virtual-ground side by nfet_01v8_lvt devices. C2 is two equal half banks: the 8 MHz range uses both, twice the column below, and the 16 MHz range one. The capacitances are those of the extracted banks' P sides at tt, typical cap and 27 C, from the passive runs of `make calibration` (extracted). The -3 dB frequencies are those of the `cutoff` bench at each corner (extracted).
 
 | Code | C1 bank (pF) | C2, each half bank (pF) | -3 dB at tt (MHz) | at ss | at ff | at ss_low_passives |
 |---|---|---|---|---|---|---|
@@ -96,7 +96,7 @@ The 16 MHz range has its own trim table, from the `cutoff_16` bench (extracted).
 | 6 | 12.40 | 9.59 | 16.64 | 17.76 |
 | 7 | 11.51 | 8.91 | **15.42** | **16.50** |
 
-At ss the 16 MHz range needs code 0 and at ff and ss_low_passives code 7, so the ends of the trim are in use at three of the four corners, as in the range's first build. At the nine crossings of doc/crossings.md the worst 16 MHz error is 3.03% (ff_low_vdd, code 6) and the worst 8 MHz error 3.26% (ss_typical_passives, code 3).
+At ss both ranges need code 0 and at ff and ss_low_passives code 7, so the ends of the trim are in use at three of the four corners. At the nine crossings of doc/crossings.md the worst 16 MHz error is 3.03% (ff_low_vdd, code 6) and the worst 8 MHz error 3.26% (ss_typical_passives, code 3).
 
 Over the kit's continuous spread the worst best-code error is 5.33% in the 8 MHz range and 5.37% in the 16 MHz range (model, `make calibration`, doc/calibration.md). That run moves the transistor fits of each locked corner over 9 res steps, 9 cap steps and 5 temperatures from -20 to 85 C in each range. The worst 8 MHz point is tt transistors at high cap, res 3/4 of the way to high, 85 C, at code 1, and the worst 16 MHz point is ss transistors at high res, cap 3/4 of the way to high, 27 C, at code 0. The same run shows that moving the tt fit to another corner's passives misses the transistor -3 dB by up to 4.2% (8 MHz) and 6.0% (16 MHz) at ss_low_passives, because the OTAs' share of the response follows the process and supply. For that reason the table of each transistor corner is given separately there.
 
@@ -104,29 +104,29 @@ Over the kit's continuous spread the worst best-code error is 5.33% in the 8 MHz
 
 | Row of the specification | Limit | tt | ss | ff | ss_low_passives | Source |
 |---|---|---|---|---|---|---|
-| Trim code used |  | 3 | 1 | 7 | 7 | extracted |
-| Cutoff error at the best code | at most 6% | 0.34% | 4.89% | 2.70% | 4.53% | extracted, `cutoff` |
-| Passband peaking | under 1 dB | 0.01 dB | 0.02 dB | 0.00 dB | 0.00 dB | extracted, `cutoff` |
-| Passband transimpedance, untrimmed (code 3) | 84 to 88 dBOhm | 86.01 | 86.88 | 84.97 | 84.37 | extracted, `transimpedance` |
-| Phase margin, OTA 1 loop, worst code | at least 55 deg | 63.6 | 66.9 | 61.7 | 65.3 | extracted, `stability` |
-| Phase margin, OTA 2 loop, worst code | at least 55 deg | 72.0 | 78.8 | 66.5 | 72.6 | extracted, `stability` |
-| Phase margin, OTA 1 CMFB, worst code | at least 45 deg | 55.2 | 56.6 | 53.9 | 52.4 | extracted, `stability` |
-| Phase margin, OTA 2 CMFB, worst code | at least 45 deg | 59.9 | 59.6 | 59.0 | 56.0 | extracted, `stability` |
+| Trim code used |  | 3 | 0 | 7 | 7 | extracted |
+| Cutoff error at the best code | at most 6% | 0.88% | 2.16% | 2.63% | 2.45% | extracted, `cutoff` |
+| Passband peaking | under 1 dB | 0.03 dB | 0.09 dB | 0.01 dB | 0.01 dB | extracted, `cutoff` |
+| Passband transimpedance, untrimmed (code 3) | 84 to 88 dBOhm | 86.02 | 86.93 | 84.96 | 84.54 | extracted, `transimpedance` |
+| Phase margin, OTA 1 loop, worst code | at least 55 deg | 63.8 | 67.0 | 62.0 | 65.4 | extracted, `stability` |
+| Phase margin, OTA 2 loop, worst code | at least 55 deg | 70.2 | 76.7 | 65.2 | 70.6 | extracted, `stability` |
+| Phase margin, OTA 1 CMFB, worst code | at least 45 deg | 55.2 | 56.6 | 53.8 | 52.4 | extracted, `stability` |
+| Phase margin, OTA 2 CMFB, worst code | at least 45 deg | 59.7 | 59.6 | 58.7 | 55.8 | extracted, `stability` |
 | Start-up, worst of four cases | at most 5 us | 0.43 us | 0.82 us | 0.39 us | 0.79 us | extracted, `startup` |
-| HD3, 1 MHz, 20 uA peak | at most -55 dBc | -87.9 | -85.1 | -88.3 | -88.5 | extracted, `distortion` |
+| HD3, 1 MHz, 20 uA peak | at most -55 dBc | -87.7 | -85.5 | -88.3 | -88.2 | extracted, `distortion` |
 | HD3, stretch | at most -65 dBc | met | met | met | met | extracted, `distortion` |
-| Large-signal transimpedance at 1 MHz | 84 to 88 dBOhm | 86.01 | 86.89 | 84.97 | 84.37 | extracted, `distortion` |
-| Input noise at 1 MHz | at most 3.5 pA/rtHz | 1.14 | 1.00 | 1.34 | 1.16 | extracted, `noise` |
-| Supply power | at most 8 mW, tt | 3.86 mW | | | | extracted, `power` |
-| 32 MHz tone against 1 MHz tone | at least 20 dB, tt | 24.2 dB | | | | extracted, `function` |
-| Model cutoff against transistors | at most 3% | 0.06% | 0.03% | 0.10% | 0.07% | model against extracted, `model` |
-| Cutoff error in mismatch, 20 seeds | at most 6%, tt | 2.17% worst | | | | extracted, `cutoff` |
-| OTA offset, mean plus and minus 3 sigma, 20 seeds | within 5 mV, tt | -3.04 to 3.18 mV | | | | extracted, `offset` in `signoff run signoff/ota.toml` |
+| Large-signal transimpedance at 1 MHz | 84 to 88 dBOhm | 86.03 | 86.95 | 84.96 | 84.54 | extracted, `distortion` |
+| Input noise at 1 MHz | at most 3.5 pA/rtHz | 1.14 | 0.99 | 1.35 | 1.15 | extracted, `noise` |
+| Supply power | at most 8 mW, tt | 3.86 mW |  |  | 
+| 32 MHz tone against 1 MHz tone | at least 20 dB, tt | 24.7 dB |  |  | 
+| Model cutoff against transistors | at most 3% | 0.06% | 0.03% | 0.09% | 0.06% | model against extracted, `model` |
+| Cutoff error in mismatch, 20 seeds | at most 6%, tt | 3.01% worst |  |  | 
+| OTA offset, mean plus and minus 3 sigma, 20 seeds | within 5 mV, tt | -3.50 to 4.23 mV |  |  | 
 | Saturation margin of OTA tails and pairs (project row) | at least 50 mV | 267 mV | 73 mV | 173 mV | 74 mV | extracted, `operating` |
 
-The stability figures are the lower of codes 0 and 7, with the transducer attached. Start-up is the worst of a 1 us supply ramp, a 100 us ramp, a start from every node at vdd and a start from every node at 0 V with vdd up, the state that power-down leaves. The last is the slowest at the slow corners (0.82 us at ss). The thinnest margins are the cutoff error at ss (4.89% against 6%), where codes 0 and 1 straddle 8 MHz, and the OTA 1 CMFB at ss_low_passives (52.4 deg against 45).
+The stability figures are the lower of codes 0 and 7, with the transducer attached. Start-up is the worst of a 1 us supply ramp, a 100 us ramp, a start from every node at vdd and a start from every node at 0 V with vdd up, the state that power-down leaves. The last is the slowest at the slow corners (0.82 us at ss). The thinnest margin is the OTA 1 CMFB at ss_low_passives (52.4 deg against 45). The worst cutoff error is 2.63% at ff, at code 7.
 
-Against the range's first build, the 8 MHz rows moved by little. The first build's open branch switches put 0.17 pF on each Y (tt, schematic). This build has smaller switches on Y (60 and 10 um branch switches, and the second C2 half's 10 um switch and off hold), and code 3 fell from 8.05 to 8.03 MHz at tt. The cutoff error went from 0.63% to 0.34% at tt, 4.56% to 4.89% at ss, 2.43% to 2.70% at ff and 4.91% to 4.53% at ss_low_passives, differential margins moved by at most 0.9 deg and HD3 by at most 0.1 dB. The worst cutoff error in mismatch went from 2.82% to 2.17% (sample 11). The new devices take their own mismatch draws, so every sample differs from the last build's, and we did not separate that from the circuit change.
+Against the last build, in which only the OTA was drawn and the passives were schematics with estimated bottom plates, the cutoff error went from 0.34% to 0.88% at tt, 4.89% to 2.16% at ss, 2.70% to 2.63% at ff and 4.53% to 2.45% at ss_low_passives. Eleven fixed units in each bank in place of ten narrowed the step at code 0, which the slow corner uses, and C1's unit was retuned on the extracted leaves to put code 3 at 7.93 MHz at tt, 1% low, which centres the corners in the trim range. Differential margins moved by at most 2.1 deg (OTA 2 at ss, 78.8 to 76.7 deg), HD3 by at most 0.4 dB and the input noise by at most 0.01 pA/rtHz. The worst cutoff error in mismatch went from 2.17% to 3.01% (sample 15). The leaves' devices take their own mismatch draws, so every sample differs from the last build's, and we did not separate that from the change of layout.
 
 ## Results at the CI corners, 16 MHz range
 
@@ -135,34 +135,34 @@ These are the project's own rows (signoff/biquad.toml), run by the same benches 
 | Row | Limit | tt | ss | ff | ss_low_passives | Source |
 |---|---|---|---|---|---|---|
 | Trim code used |  | 3 | 0 | 7 | 7 | extracted |
-| Cutoff error at the best code | at most 6% of 16 MHz | 0.05% | 4.60% | 3.61% | 3.15% | extracted, `cutoff_16` |
-| Passband peaking | under 1 dB | 0.02 dB | 0.20 dB | 0.00 dB | 0.00 dB | extracted, `cutoff_16` |
-| Passband transimpedance, untrimmed (code 3) | 84 to 88 dBOhm | 86.01 | 86.88 | 84.97 | 84.37 | extracted, `transimpedance_16` |
-| Phase margin, OTA 1 loop, worse of codes 0 and 7 | at least 55 deg | 67.1 | 69.8 | 66.2 | 69.3 | extracted, `stability_16` |
-| Phase margin, OTA 2 loop, worse of codes 0 and 7 | at least 55 deg | 89.2 | 92.9 | 87.0 | 91.0 | extracted, `stability_16` |
-| Phase margin, OTA 1 CMFB | at least 45 deg | 54.8 | 56.0 | 53.7 | 52.0 | extracted, `stability_16` |
-| Phase margin, OTA 2 CMFB | at least 45 deg | 59.5 | 60.0 | 58.7 | 56.8 | extracted, `stability_16` |
-| Start-up, worst of four cases | at most 5 us | 0.43 us | 0.81 us | 0.38 us | 0.76 us | extracted, `startup_16` |
-| HD3, 1 MHz, 20 uA peak | at most -55 dBc | -86.3 | -84.5 | -86.6 | -86.7 | extracted, `distortion_16` |
+| Cutoff error at the best code | at most 6% of 16 MHz | 0.65% | 3.27% | 1.62% | 3.22% | extracted, `cutoff_16` |
+| Passband peaking | under 1 dB | 0.04 dB | 0.21 dB | 0.00 dB | 0.00 dB | extracted, `cutoff_16` |
+| Passband transimpedance, untrimmed (code 3) | 84 to 88 dBOhm | 86.02 | 86.93 | 84.95 | 84.53 | extracted, `transimpedance_16` |
+| Phase margin, OTA 1 loop, worse of codes 0 and 7 | at least 55 deg | 67.6 | 70.1 | 66.8 | 69.8 | extracted, `stability_16` |
+| Phase margin, OTA 2 loop, worse of codes 0 and 7 | at least 55 deg | 87.2 | 90.8 | 84.8 | 88.9 | extracted, `stability_16` |
+| Phase margin, OTA 1 CMFB | at least 45 deg | 54.7 | 56.0 | 53.6 | 51.9 | extracted, `stability_16` |
+| Phase margin, OTA 2 CMFB | at least 45 deg | 59.3 | 59.7 | 58.4 | 56.6 | extracted, `stability_16` |
+| Start-up, worst of four cases | at most 5 us | 0.43 us | 0.81 us | 0.38 us | 0.77 us | extracted, `startup_16` |
+| HD3, 1 MHz, 20 uA peak | at most -55 dBc | -86.1 | -84.1 | -86.5 | -86.3 | extracted, `distortion_16` |
 | HD3, stretch | at most -65 dBc | met | met | met | met | extracted, `distortion_16` |
-| Large-signal transimpedance at 1 MHz | 84 to 88 dBOhm | 86.01 | 86.89 | 84.96 | 84.37 | extracted, `distortion_16` |
-| Input noise at 1 MHz | at most 3.5 pA/rtHz | 1.12 | 0.96 | 1.31 | 1.13 | extracted, `noise_16` |
-| Supply power | at most 8 mW, tt | 3.86 mW | | | | extracted, `power_16` |
-| 64 MHz tone against 1 MHz tone | at least 20 dB, tt | 24.6 dB | | | | extracted, `function_16` |
-| Model cutoff against transistors | at most 3% | 0.13% | 0.03% | 0.31% | 0.19% | model against extracted, `model_16` |
-| Cutoff error in mismatch, 20 seeds | at most 6%, tt | 2.55% worst | | | | extracted, `cutoff_16` |
+| Large-signal transimpedance at 1 MHz | 84 to 88 dBOhm | 86.02 | 86.93 | 84.95 | 84.54 | extracted, `distortion_16` |
+| Input noise at 1 MHz | at most 3.5 pA/rtHz | 1.12 | 0.97 | 1.32 | 1.12 | extracted, `noise_16` |
+| Supply power | at most 8 mW, tt | 3.86 mW |  |  | 
+| 64 MHz tone against 1 MHz tone | at least 20 dB, tt | 24.7 dB |  |  | 
+| Model cutoff against transistors | at most 3% | 0.13% | 0.03% | 0.30% | 0.18% | model against extracted, `model_16` |
+| Cutoff error in mismatch, 20 seeds | at most 6%, tt | 3.14% worst |  |  | 
 | Saturation margin of OTA tails and pairs | at least 50 mV | 267 mV | 73 mV | 173 mV | 74 mV | extracted, `operating_16` |
 
 HD3 at 1 MHz and 20 uA peak in both ranges, at the code that each range's trim search picks:
 
 | Corner | HD3, 8 MHz range | HD3, 16 MHz range | 16 less 8 | Source |
 |---|---|---|---|---|
-| tt | -87.9 dBc | -86.3 dBc | +1.5 dB | extracted, `distortion` and `distortion_16` |
-| ss | -85.1 dBc | -84.5 dBc | +0.6 dB | extracted, `distortion` and `distortion_16` |
-| ff | -88.3 dBc | -86.6 dBc | +1.7 dB | extracted, `distortion` and `distortion_16` |
-| ss_low_passives | -88.5 dBc | -86.7 dBc | +1.8 dB | extracted, `distortion` and `distortion_16` |
+| tt | -87.7 dBc | -86.1 dBc | +1.6 dB | extracted, `distortion` and `distortion_16` |
+| ss | -85.5 dBc | -84.1 dBc | +1.4 dB | extracted, `distortion` and `distortion_16` |
+| ff | -88.3 dBc | -86.5 dBc | +1.8 dB | extracted, `distortion` and `distortion_16` |
+| ss_low_passives | -88.2 dBc | -86.3 dBc | +1.8 dB | extracted, `distortion` and `distortion_16` |
 
-HD3 is within 0.6 to 1.8 dB of the 8 MHz range's at the locked corners and within 2.4 dB at the nine crossings (doc/crossings.md), where the range's first build was 14 to 17 dB worse. OTA 1 drives R2 and its branch, 1.18 kOhm, into Y in this range. At 20 uA peak each of its outputs swings 60 mV and carries about 50 uA peak through them, an eighth of its 380 uA output bias (extracted, a rerun of the `distortion_16` deck at code 3, tt, with v1 and Y saved). Half of C2 lowers OTA 2's feedback factor, so its loop crosses lower than in the 8 MHz range (87 against 133 MHz at code 7, tt) and its phase margin rises. OTA 1's crossing falls a little with its heavier load (73 against 77 MHz). Input noise at 1 MHz falls a little because R2's and Rq's share is scaled by w C1 R2. The section on the range below compares the two builds.
+HD3 is within 1.4 to 1.8 dB of the 8 MHz range's at the locked corners and within 2.4 dB at the nine crossings (doc/crossings.md), where the range's first build was 14 to 17 dB worse. OTA 1 drives R2 and its branch, 1.18 kOhm, into Y in this range. At 20 uA peak each of its outputs swings 60 mV and carries about 50 uA peak through them, an eighth of its 380 uA output bias (last build, extracted OTA, a rerun of the `distortion_16` deck at code 3, tt, with v1 and Y saved). Half of C2 lowers OTA 2's feedback factor, so its loop crosses lower than in the 8 MHz range (87 against 133 MHz at code 7, tt, last build) and its phase margin rises. OTA 1's crossing falls a little with its heavier load (73 against 77 MHz, last build). Input noise at 1 MHz falls a little because R2's and Rq's share is scaled by w C1 R2. The section on the range below compares the two builds.
 
 ## Power-down
 
@@ -172,24 +172,24 @@ The `powerdown` bench solves the operating point with pd at vdd and the next sta
 
 | Row | Limit | tt | ss | ff | ss_low_passives | Source |
 |---|---|---|---|---|---|---|
-| Supply current with pd at vdd, less the reference, 8 MHz range | at most 10 uA, 1 uA at tt | 23 nA | 0.29 nA | 7.15 uA | 0.30 nA | extracted, `powerdown` |
-| Same, 16 MHz range | at most 10 uA, 1 uA at tt | 33 nA | 8.42 nA | 7.21 uA | 6.50 nA | extracted, `powerdown_16` |
-| Highest filter node while powered down, 8 MHz range | at most 50 mV | 0.12 mV | under 0.01 mV | 29.8 mV | 0.02 mV | extracted, `powerdown` |
-| Same, 16 MHz range | at most 50 mV | 0.12 mV | under 0.01 mV | 23.4 mV | under 0.01 mV | extracted, `powerdown_16` |
-| Wake-up, 8 MHz range | at most 2 us | 0.67 us | 0.69 us | 0.59 us | 0.65 us | extracted, `powerdown` |
-| Wake-up, 16 MHz range | at most 2 us | 0.66 us | 0.68 us | 0.57 us | 0.64 us | extracted, `powerdown_16` |
+| Supply current with pd at vdd, less the reference, 8 MHz range | at most 10 uA, 1 uA at tt | 24 nA | 0.47 nA | 7.15 uA | 0.47 nA | extracted, `powerdown` |
+| Same, 16 MHz range | at most 10 uA, 1 uA at tt | 33 nA | 8.68 nA | 7.17 uA | 6.84 nA | extracted, `powerdown_16` |
+| Highest filter node while powered down, 8 MHz range | at most 50 mV | 0.12 mV | under 0.01 mV | 30.1 mV | 0.01 mV | extracted, `powerdown` |
+| Same, 16 MHz range | at most 50 mV | 0.12 mV | under 0.01 mV | 23.2 mV | under 0.01 mV | extracted, `powerdown_16` |
+| Wake-up, 8 MHz range | at most 2 us | 0.68 us | 0.71 us | 0.59 us | 0.67 us | extracted, `powerdown` |
+| Wake-up, 16 MHz range | at most 2 us | 0.67 us | 0.69 us | 0.57 us | 0.66 us | extracted, `powerdown_16` |
 
-At ff and 85 C nearly all of the power-down current is the leakage of the OTAs' LVT PMOS output loads, whose gates sit at vdd, and it lifts the outputs to 29.8 mV through Rfb and the unpowered next stage. At the slow corners the current is at the level of ngspice's own conductances. In the 16 MHz range the idle C2 half's bottom node sits at vdd, and its open switch leaks toward Y, which adds about 10 nA at tt and 8 nA at the slow corners. The 20 uA reference flows in all states and is not counted. A header on the output loads' sources would take the ff figure under 1 uA but costs 5.5% of the loads' current in operation, so it was left out (doc/failures.md).
+At ff and 85 C nearly all of the power-down current is the leakage of the OTAs' LVT PMOS output loads, whose gates sit at vdd, and it lifts the outputs to 30.1 mV through Rfb and the unpowered next stage. At the slow corners the current is at the level of ngspice's own conductances. In the 16 MHz range the idle C2 half's bottom node sits at vdd, and its open switch leaks toward Y, which adds about 10 nA at tt and 8 nA at the slow corners. The 20 uA reference flows in all states and is not counted. A header on the output loads' sources would take the ff figure under 1 uA but costs 5.5% of the loads' current in operation, so it was left out (doc/failures.md).
 
 ## Input protection
 
-The clamp cell holds anti-parallel diode-connected LVT NMOS units between inp and inn, 40 um each way, which carry a differential burst from one input to the other. An LVT NMOS from vdd on each input, with its gate at vlatch (0.44 vdd), catches the inputs above vss when C1 pulls both down after OTA 1's outputs. Small kit diodes to vdd and vss take common-mode current beyond the rails, and the power-down hold switches sit in the same cell. In operation the inputs differ by under 8 mV, and every device of the clamp is far below threshold.
+The clamp cell holds anti-parallel diode-connected LVT NMOS units between inp and inn, 40 um each way, which carry a differential burst from one input to the other. An LVT NMOS from vdd on each input, with its gate at vlatch (0.44 vdd), catches the inputs above vss when C1 pulls both down after OTA 1's outputs. Small kit diodes to vdd and vss take common-mode current beyond the rails, and the power-down hold switches sit in the same cell. In operation the inputs differ by under 9 mV, and every device of the clamp is far below threshold.
 
 | Clamp figure | Limit | tt | ss | ff | ss_low_passives | Source |
 |---|---|---|---|---|---|---|
-| Capacitance on each input, differential drive | at most 200 fF | 114 fF | 116 fF | 119 fF | 116 fF | schematic, `clamp` |
-| Capacitance on each input, common-mode drive | | 70 fF | 76 fF | 64 fF | 76 fF | schematic, `clamp` |
-| Current through the clamp with 10 mV across it, at 85 C | at most 10 nA | 0.46 nA | 0.18 nA | 1.24 nA | 0.18 nA | schematic, `clamp` |
+| Capacitance on each input, differential drive | at most 200 fF | 165 fF | 167 fF | 171 fF | 167 fF | extracted, `clamp` in `signoff run signoff/clamp.toml` |
+| Capacitance on each input, common-mode drive | | 79 fF | 85 fF | 75 fF | 85 fF | extracted, `clamp` in `signoff run signoff/clamp.toml` |
+| Current through the clamp with 10 mV across it, at 85 C | at most 10 nA | 0.41 nA | 0.16 nA | 1.12 nA | 0.16 nA | extracted, `clamp` in `signoff run signoff/clamp.toml` |
 
 The `burst` bench settles the filter at the code that its trim search picks and then drives the transducer's current source with 1 mA for 200 ns (5 ns edges), first into inp and 10 us later into inn. The input figures are the extremes over both bursts. Recovery runs from the end of each burst until both OTAs' differential outputs are within 4 mV of zero (1% of the 0.4 V differential peak at 20 uA) and their common modes within 20 mV of 0.33 vdd, and the worse of the two is given. The pair stress is the largest voltage between the gate, drain and source (with the n-well on the source) of the input-pair devices of either OTA.
 
@@ -197,13 +197,13 @@ The `burst` bench settles the filter at the code that its trim search picks and 
 |---|---|---|---|---|---|---|
 | Peak input difference, 8 MHz range | at most 0.9 V | 0.75 V | 0.80 V | 0.67 V | 0.80 V | extracted, `burst` |
 | Same, 16 MHz range | at most 0.9 V | 0.75 V | 0.80 V | 0.67 V | 0.80 V | extracted, `burst_16` |
-| Highest input, 8 MHz range | under vdd | 1.08 V | 1.03 V | 1.11 V | 1.03 V | extracted, `burst` |
+| Highest input, 8 MHz range | under vdd | 1.08 V | 1.03 V | 1.10 V | 1.03 V | extracted, `burst` |
 | Same, 16 MHz range | under vdd | 1.08 V | 1.04 V | 1.09 V | 1.03 V | extracted, `burst_16` |
-| Lowest input, 8 MHz range | above vss | 221 mV | 93 mV | 318 mV | 45 mV | extracted, `burst` |
-| Same, 16 MHz range | above vss | 225 mV | 104 mV | 299 mV | 49 mV | extracted, `burst_16` |
-| Pair stress, 8 MHz range | 1.8 V rating | 1.43 V | 1.48 V | 1.29 V | 1.47 V | extracted, `burst` |
-| Same, 16 MHz range | 1.8 V rating | 1.46 V | 1.48 V | 1.34 V | 1.47 V | extracted, `burst_16` |
-| Recovery, 8 MHz range | at most 2 us | 0.25 us | 0.31 us | 0.24 us | 0.24 us | extracted, `burst` |
+| Lowest input, 8 MHz range | above vss | 218 mV | 96 mV | 318 mV | 44 mV | extracted, `burst` |
+| Same, 16 MHz range | above vss | 224 mV | 101 mV | 301 mV | 46 mV | extracted, `burst_16` |
+| Pair stress, 8 MHz range | 1.8 V rating | 1.42 V | 1.48 V | 1.28 V | 1.47 V | extracted, `burst` |
+| Same, 16 MHz range | 1.8 V rating | 1.45 V | 1.48 V | 1.33 V | 1.47 V | extracted, `burst_16` |
+| Recovery, 8 MHz range | at most 2 us | 0.25 us | 0.31 us | 0.24 us | 0.25 us | extracted, `burst` |
 | Same, 16 MHz range | at most 2 us | 0.22 us | 0.25 us | 0.21 us | 0.33 us | extracted, `burst_16` |
 
 The rows on the input difference, the rails (as the lowest input's distance from vss and the highest's from vdd) and the recovery are the project's own. The lowest input is closest to vss at ss_low_passives, where code 7 gives C1 its largest value.
@@ -241,18 +241,18 @@ The range's first build had no range_b. It kept both capacitors and cut R2 to an
 |---|---|---|---|
 | R2 in the range, per side | 0.43 kOhm | 1.18 kOhm | netlist, typical res at 27 C (`make calibration`) |
 | Rq in the range, per side | 1.54 kOhm | 4.01 kOhm | same |
-| C2 in the range | 1.47 pF + trim | 0.73 pF + trim | netlist |
-| OTA 1's output current into R2 and its branch, 20 uA peak in, code 3, tt | 130 uA peak | 50 uA peak | extracted, a rerun of the `distortion_16` deck with v1 and Y saved |
-| HD3 at 1 MHz, 20 uA peak, locked corners | -70.8 to -72.0 dBc | -84.5 to -86.7 dBc | extracted, `distortion_16` |
-| Same, against the 8 MHz range at each locked corner | 14 to 17 dB worse | 0.6 to 1.8 dB worse | extracted, `distortion` and `distortion_16` |
+| C2 in the range | 1.47 pF + trim | 0.74 pF + trim | netlist |
+| OTA 1's output current into R2 and its branch, 20 uA peak in, code 3, tt | 130 uA peak | 50 uA peak | extracted OTA, last build, a rerun of the `distortion_16` deck with v1 and Y saved |
+| HD3 at 1 MHz, 20 uA peak, locked corners | -70.8 to -72.0 dBc | -84.1 to -86.5 dBc | extracted, `distortion_16` |
+| Same, against the 8 MHz range at each locked corner | 14 to 17 dB worse | 1.4 to 1.8 dB worse | extracted, `distortion` and `distortion_16` |
 | HD3 at the nine crossings | -67.1 to -75.4 dBc | -79.7 to -90.8 dBc | extracted, `make crossings` |
-| Q over codes 0 to 7, tt | 0.885 to 0.635 | 0.872 to 0.643 | extracted, fits of each code's `cutoff_16` response |
-| Largest peaking over codes 0 to 7: tt, ss, ff, ss_low_passives | 0.62, 0.21, 1.39, 1.58 dB | 0.54, 0.20, 1.29, 1.42 dB | same |
-| Peaking at the best code, four corners | at most 0.21 dB | at most 0.20 dB | extracted, `cutoff_16` |
+| Q over codes 0 to 7, tt | 0.885 to 0.635 | 0.872 to 0.643 | extracted OTA, last build, fits of each code's `cutoff_16` response |
+| Largest peaking over codes 0 to 7: tt, ss, ff, ss_low_passives | 0.62, 0.21, 1.39, 1.58 dB | 0.56, 0.21, 1.34, 1.41 dB | extracted, `cutoff_16` |
+| Peaking at the best code, four corners | at most 0.21 dB | at most 0.21 dB | extracted, `cutoff_16` |
 
 The first build's figures come from the same benches run on its netlist at the four corners; its HD3 figures are those of its own CI run and crossing record. OTA 1 now carries about 13% of its output bias in this range rather than a third, and HD3 keeps the 8 MHz range's level.
 
-Q still moves with the trim code nearly as much as before. The OTAs' excess phase raises Q in proportion to w0, and code 0 has the highest w0, so the codes above the best one peak most: up to 1.42 dB at code 0 at ss_low_passives, where the best code is 7 with no peaking. The 8 MHz range shows the same trend at about a third of the size (Q 0.772 to 0.692 over the codes at tt). The change of load does not address it, and the peaking rows, which are judged at the best code, are met at every corner.
+Q still moves with the trim code nearly as much as before. The OTAs' excess phase raises Q in proportion to w0, and code 0 has the highest w0, so the codes above the best one peak most: up to 1.41 dB at code 0 at ss_low_passives, where the best code is 7 with no peaking. The 8 MHz range shows the same trend at about a third of the size (Q 0.772 to 0.692 over the codes at tt, last build). The change of load does not address it, and the peaking rows, which are judged at the best code, are met at every corner.
 
 Every switch is under 2% of its branch at ss and -20 C. The branch switches sit at the Y end, where their sources stay at vcm whatever the signal, and the second C2 half's switch sits between its bottom plate and Y, on the virtual-ground side like the trim switches (design notes).
 
@@ -269,14 +269,14 @@ The model holds one set of parameters for each range, rt, w0 (given below as f0 
 
 | Range | Corner | Code | rt (dBOhm) | f0 (MHz) | Q | rin (Ohm) | cin (pF) | in (pA/rtHz) | en (nV/rtHz) | -3 dB, transistors | -3 dB, model | Error |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 8 MHz | tt | 3 | 86.01 | 7.859 | 0.723 | 27.1 | 2.92 | 0.88 | 10.3 | 8.029 MHz | 8.024 MHz | 0.06% |
-| 8 MHz | ss | 1 | 86.88 | 7.336 | 0.734 | 31.3 | 2.83 | 0.78 | 9.2 | 7.608 MHz | 7.606 MHz | 0.03% |
-| 8 MHz | ff | 7 | 84.98 | 7.846 | 0.701 | 25.3 | 3.28 | 0.99 | 11.9 | 7.787 MHz | 7.779 MHz | 0.10% |
-| 8 MHz | ss_low_passives | 7 | 84.38 | 8.355 | 0.707 | 21.2 | 3.28 | 0.87 | 9.5 | 8.362 MHz | 8.357 MHz | 0.07% |
-| 16 MHz | tt | 3 | 86.02 | 15.483 | 0.731 | 20.5 | 2.92 | 0.92 | 8.9 | 15.994 MHz | 15.974 MHz | 0.13% |
-| 16 MHz | ss | 0 | 86.88 | 15.056 | 0.798 | 22.0 | 2.60 | 0.81 | 7.9 | 16.739 MHz | 16.734 MHz | 0.03% |
-| 16 MHz | ff | 7 | 84.99 | 15.956 | 0.683 | 21.6 | 3.28 | 1.05 | 10.3 | 15.430 MHz | 15.381 MHz | 0.31% |
-| 16 MHz | ss_low_passives | 7 | 84.39 | 16.637 | 0.701 | 16.9 | 3.28 | 0.92 | 8.2 | 16.509 MHz | 16.477 MHz | 0.19% |
+| 8 MHz | tt | 3 | 86.02 | 7.602 | 0.739 | 27.7 | 2.92 | 0.87 | 10.4 | 7.930 MHz | 7.925 MHz | 0.06% |
+| 8 MHz | ss | 0 | 86.92 | 7.599 | 0.766 | 32.2 | 2.64 | 0.78 | 9.2 | 8.175 MHz | 8.173 MHz | 0.03% |
+| 8 MHz | ff | 7 | 84.97 | 7.668 | 0.718 | 25.7 | 3.24 | 0.98 | 12.0 | 7.792 MHz | 7.785 MHz | 0.09% |
+| 8 MHz | ss_low_passives | 7 | 84.54 | 8.021 | 0.723 | 21.9 | 3.24 | 0.86 | 9.6 | 8.199 MHz | 8.195 MHz | 0.06% |
+| 16 MHz | tt | 3 | 86.03 | 15.435 | 0.739 | 20.9 | 2.92 | 0.92 | 9.0 | 16.111 MHz | 16.090 MHz | 0.13% |
+| 16 MHz | ss | 0 | 86.92 | 14.826 | 0.800 | 22.5 | 2.64 | 0.81 | 7.9 | 16.526 MHz | 16.521 MHz | 0.03% |
+| 16 MHz | ff | 7 | 84.98 | 16.035 | 0.693 | 21.9 | 3.24 | 1.05 | 10.4 | 15.746 MHz | 15.699 MHz | 0.30% |
+| 16 MHz | ss_low_passives | 7 | 84.55 | 16.489 | 0.707 | 17.4 | 3.24 | 0.91 | 8.3 | 16.519 MHz | 16.490 MHz | 0.18% |
 
 The fitted parameters are those of the extracted runs, the model columns are model runs. The fit's residual over its band is at most 0.003 dB in the 8 MHz range and 0.008 dB in the 16 MHz range, where the response is less purely second order. The model's input noise matches the transistors' at both fit frequencies to better than 0.001%. The model has no supply, clipping, slew or common-mode behaviour, so it serves small-signal records only.
 
@@ -307,7 +307,7 @@ The margins are the worse of codes 0 and 7, judged against the same limits as th
 
 The circuit follows the Tow-Thomas active-RC low-pass of the transmitter baseband described in "A Study on a 65-nm CMOS Low-Power Baseband Circuit Providing 7 Channel Cutoff Frequencies and a 40-dB Gain Range for LTE-Advanced SAW-Less Transmitters" (Sung-hwan Kim and Chang-wan Kim), Section II. That circuit takes a voltage through an input resistor network, runs from 1.2 V in 65 nm, and selects one of three OTAs in each op-amp for its seven cutoffs. We made four changes.
 
-**No input resistor.** The transducer current enters the first integrator's virtual ground directly, so the only resistors on that node are the two 10 kOhm feedback resistors. An input resistor of the same value would add its own thermal noise current, about 0.9 pA/rtHz (hand), and raise the input noise at tt from 1.14 to about 1.46 pA/rtHz (hand, from the `noise` bench figure). It would also carry the signal current, so at 20 uA peak it would drop 0.2 V per side at the transducer, against the 8 mV that the virtual ground allows (extracted, input impedance above).
+**No input resistor.** The transducer current enters the first integrator's virtual ground directly, so the only resistors on that node are the two 10 kOhm feedback resistors. An input resistor of the same value would add its own thermal noise current, about 0.9 pA/rtHz (hand), and raise the input noise at tt from 1.14 to about 1.46 pA/rtHz (hand, from the `noise` bench figure). It would also carry the signal current, so at 20 uA peak it would drop 0.2 V per side at the transducer, against the 8.3 mV that the virtual ground allows (extracted, input impedance above).
 
 **Cross-coupling in place of the inverting amplifier.** A single-ended Tow-Thomas loop needs a third amplifier to invert. With fully differential OTAs the inversion is a crossing of wires, so the filter has two identical OTAs and no inverter. The two OTAs take nearly all of the 3.90 mW at tt (extracted, `power`), so an inverting stage of the same kind would add about 1.9 mW (hand), and its delay inside the loop. With one cutoff the OTAs are fixed rather than switched, and a single drawn cell serves both integrators.
 
@@ -317,15 +317,31 @@ The circuit follows the Tow-Thomas active-RC low-pass of the transmitter baseban
 
 ## Mismatch
 
-The `cutoff` and `cutoff_16` benches run 20 fixed seeds at tt with the trim search in each. The worst cutoff error is 2.17% at 8 MHz (sample 11) and 2.55% at 16 MHz (sample 4), against 0.34% and 0.05% without mismatch (extracted). The `offset` bench of `signoff run signoff/ota.toml` runs the drawn OTA alone with its CMFB. Its input offset is -3.04 to 3.18 mV as mean plus and minus 3 sigma over 20 seeds (extracted), inside the 5 mV limit and the 3.5 mV design target. The last build, with the anti-latch divider inside the OTA, read -3.64 to 3.84 mV. The redrawn cell has two more devices, so the seeds fall on different draws, and we did not separate that from the change of layout.
+The `cutoff` and `cutoff_16` benches run 20 fixed seeds at tt with the trim search in each, on every leaf extracted. The worst cutoff error is 3.01% at 8 MHz (sample 15) and 3.14% at 16 MHz (sample 3), against 0.88% and 0.65% without mismatch (extracted). The `offset` bench of `signoff run signoff/ota.toml` runs the drawn OTA alone with its CMFB. Its input offset is -3.50 to 4.23 mV as mean plus and minus 3 sigma over 20 seeds (extracted), inside the 5 mV limit but not the 3.5 mV design target. The last build read -3.04 to 3.18 mV with the same circuit. A change of the drawing helpers' finger pitch moved one wire of the OTA by 20 nm, its extracted capacitances moved by under 0.05 fF, and Magic now lists the OTA's devices in another order, so each seed falls on other draws. The last build's layout, extracted and run again with this build's schematics, gives -3.04 to 3.18 mV (`signoff sim signoff/ota.toml offset --samples 20`, scratch run).
+
+The resistor network's own row takes 20 seeds of Rfb's P and N chains alone: -2.07 to 1.99% as mean plus and minus 3 sigma (extracted, `signoff run signoff/rnet.toml`), within its 3% bound. Each 1.35 um unit carries a head of 220 Ohm whose mismatch is 6.3%/sqrt(w) in the kit's model, and that is most of the spread.
 
 ## Area
 
-The drawn OTA is 118.9 by 119.4 um, 14,182 um^2 (extracted layout, `signoff run signoff/ota.toml`), so the two OTAs take 28,364 um^2. The banks, resistors, bias cell and clamp are not drawn. Their MIM plates at code 7 hold 19.8 pF, about 9,900 um^2 at 2 fF/um^2 (hand, from the schematic values), and the res_high_po resistors about 380 um^2 of body with the range branches (hand, from the schematic lengths and widths). The range devices take 160 um of NMOS gate width at 0.15 um and 144 um of PMOS gate width at 0.35 um, and the clamp about 100 um of gate width, most of it at 0.15 um.
+Every leaf is drawn by its own Magic script (layout/NAME.tcl) from the kit's generators, and each script prints its area against a budget planned before it was drawn. The areas below are those of `signoff run signoff/NAME.toml` (extracted layout).
 
-![OTA layout](ota_layout.png)
+| Leaf | Contents | Matching | Area | Budget |
+|---|---|---|---|---|
+| ota | one OTA with its CMFB, drawn twice in the filter | common-centroid input pair with dummies, mirrored halves | 14,182 um^2 | 15,000 um^2 |
+| c1bank | both sides of C1, 36 units of 13.76 um and their trim switches | one array of 4 by 10 with a dummy in each column, P and N interleaved, every trim group on the array's centre | 19,112 um^2 | 19,700 um^2 |
+| c2bank | both halves of both sides of C2, 72 units of 5.67 um, their trim switches, the range switches and the holds | one array of 4 by 19 with a row of dummies, halves a and b interleaved by row, all four half banks on one centroid | 14,484 um^2 | 15,500 um^2 |
+| rnet | Rfb, R2, Rq and the range branches of both sides, 108 units of 1.41 by 1.35 um, and the branch switches | P and N units alternating in three rows, a dummy at each end of each row | 4,105 um^2 | 5,000 um^2 |
+| bias | input diode, sinks, vcm divider, decoupling and power-down switches | the sinks' units common-centroid with the diode's, dummies at the ends | 4,038 um^2 | 4,800 um^2 |
+| clamp | anti-parallel units, catch, backstop diodes and power-down holds | mirrored halves, the two ways interleaved ABBA BAAB | 627 um^2 | 800 um^2 |
 
-The layout picture is drawn by `make layout-plot` (doc/plot_layout.py) from build/layout/ota.gds.
+The leaves take 70,730 um^2 with both OTAs. The top level is not drawn, so that total leaves out the wiring between the leaves and any spacing between them.
+
+| | | |
+|---|---|---|
+| ![OTA](ota_layout.png) | ![c1bank](c1bank_layout.png) | ![c2bank](c2bank_layout.png) |
+| ![rnet](rnet_layout.png) | ![bias](bias_layout.png) | ![clamp](clamp_layout.png) |
+
+The layout pictures are drawn by `make layout-plot` (doc/plot_layout.py) from build/layout/NAME.gds.
 
 ## Plots
 
@@ -347,12 +363,13 @@ Input-referred noise from 100 kHz to 100 MHz at the best code in both ranges, wi
 
 ## Not run
 
-- The capacitor banks, resistors, range switches, bias cell and clamp have no layout. Their wiring and the banks' bottom plates are estimates in the schematics, and the switches' and clamp units' junctions are those of single-finger devices.
-- Extraction is capacitance only. Wire resistance in the OTA is not simulated.
+- The top level is not drawn. The wiring between the leaves is an estimate of 20 to 50 fF per net in cells/biquad.spice, with no coupling between nets.
+- Extraction is capacitance only. Wire resistance in the leaves is not simulated.
+- The leaves' own rows (bank ratio and Rfb mismatch) run at tt only. The bank ratio at the other corners was run once outside CI, before C1's unit was last retuned (13.96 to 13.76 um), and was at most 0.74% (c1bank) and 0.39% (c2bank).
 - Mismatch runs only at tt, with 20 seeds in each range. There is no mismatch run of the trim ladders at the other corners.
 - No row covers supply rejection, common-mode rejection or group delay, and none was run.
 - The model has no large-signal behaviour and no pd pin, so the overload, start-up, power-down and burst figures are transistor runs only.
 - A burst with pd at vdd, which the hold switches would shunt to vss, was not run. Neither was a burst of other widths than 200 ns, nor one during wake-up.
-- The clamp's capacitance and leakage come from the clamp cell alone on its schematic, with single-finger junctions.
+- The clamp's capacitance and leakage come from the clamp cell alone (`signoff run signoff/clamp.toml`, extracted).
 - The range pins are static. Switching them under signal was not simulated, and the overload record holds code 3 in both ranges rather than each corner's best code.
 - The range switches in the calibration record's passive runs are tt devices at every corner, which the record states.

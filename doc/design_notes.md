@@ -1,18 +1,19 @@
 # Design notes
 
-The biquad is a fully differential Tow-Thomas loop. The transducer current enters the first integrator's virtual ground (X) directly, the second integrator carries the damping resistor Rq across C2, and the loop's third inversion is a crossing of wires. Figures marked as schematic come from the first circuit's `signoff run signoff/biquad.toml` with the OTA schematic and estimated wire loads. Figures in the OTA, layout and operating-point sections come from the same run with the OTA extracted from its layout, unless another run is named.
+The biquad is a fully differential Tow-Thomas loop. The transducer current enters the first integrator's virtual ground (X) directly, the second integrator carries the damping resistor Rq across C2, and the loop's third inversion is a crossing of wires. Figures marked as schematic come from the first circuit's `signoff run signoff/biquad.toml` with the OTA schematic and estimated wire loads. Figures in the OTA, layout and operating-point sections come from the same run with the OTA extracted from its layout, unless another run is named. The filter values, the 16 MHz range and the trim ladder come from the run of this build, with every leaf extracted.
 
 ## Filter values
 
 | Element | Value | Device |
 |---|---|---|
-| Rfb, per side | 10.0 kOhm | res_high_po 1.41 x 42.2 um |
-| R2, per side | 3.39 kOhm | res_high_po 1.41 x 13.5 um |
-| Rq, per side | 6.38 kOhm | res_high_po 1.41 x 26.5 um |
-| C1 bank | cfix 4.435 pF, Clsb 0.430 pF | capbank |
-| C2 bank | two half banks, each cfix 0.7345 pF and Clsb 0.071 pF (1.469 and 0.142 pF together) | capbank |
+| Rfb, per side | 10.0 kOhm | 17 units in series |
+| R2, per side | 3.53 kOhm | 6 units |
+| Rq, per side | 6.47 kOhm | 11 units |
+| Resistor unit | 588 Ohm at tt, 220 Ohm of it the head | res_high_po 1.41 x 1.35 um |
+| C1 bank, per side | 11 fixed units and 1, 2 and 4 switched, 0.387 pF each | cap_mim_m3_1 13.76 x 13.76 um (c1bank) |
+| C2 bank, per side | two half banks, each 11 fixed units and 1, 2 and 4 switched, 67.7 fF each | cap_mim_m3_1 5.67 x 5.67 um (c2bank) |
 
-C1, C2 and Rq were tuned at tt for a flat response with code 3 at 8.0 MHz. With the extracted OTA code 3 gives 8.03 MHz with 0.01 dB of peaking (`cutoff`, with the range devices of the 16 MHz range in place).
+Every resistor is a chain of one drawn unit, so that the network's P and N units can be interleaved in one array (rnet). Rfb is 17 units within 0.1% of 10.0 kOhm, and R2, Rq and the range branches are the nearest whole units. The unit values are nominal. The banks' extracted capacitance is about 5% above the plates' own, from the wiring over the plates and the MIM cell's edge, so C1's unit was retuned on the extracted leaves: code 3 gives 7.93 MHz with 0.03 dB of peaking at tt (`cutoff`, every leaf extracted), 1% low, which centres the four corners' best codes in the trim range.
 
 ## 16 MHz range
 
@@ -20,41 +21,41 @@ With ideal OTAs w0^2 = 1/(Rfb R2 C1 C2) and Q = w0 Rq C2, so halving C2 and R2 d
 
 | Element, per side | Value | Device | Pin |
 |---|---|---|---|
-| C2, first half | cfix 0.7345 pF + 3-bit | capbank | always on Y |
-| C2, second half | cfix 0.7345 pF + 3-bit | capbank | on Y with range_b at vdd |
+| C2, first half | 11 units + 3-bit | c2bank | always on Y |
+| C2, second half | 11 units + 3-bit | c2bank | on Y with range_b at vdd |
 | Second-half switch | 152 Ohm at ss, -20 C | nfet_01v8_lvt 10/0.15 um | closed by range_b at vdd |
 | Second-half hold to vdd | 123 Ohm at ss, -20 C | pfet_01v8 72/0.35 um | closed by range_b at 0 V |
-| R2 branch | 1.81 kOhm with its switch, tt | res_high_po 1.41 x 6.58 um | |
+| R2 branch | 1.78 kOhm with its switch, tt | 3 units | |
 | R2 branch switch | 25 Ohm at ss, -20 C | nfet_01v8_lvt 60/0.15 um | closed by range at vdd |
-| Rq branch | 10.8 kOhm with its switch, tt | res_high_po 1.41 x 45.2 um | |
+| Rq branch | 10.1 kOhm with its switch, tt | 17 units | |
 | Rq branch switch | 152 Ohm at ss, -20 C | nfet_01v8_lvt 10/0.15 um | closed by range at vdd |
-| R2 in the 16 MHz range | 1.18 kOhm, 0.35 of R2 | R2 and its branch in parallel | |
-| Rq in the 16 MHz range | 4.01 kOhm, 0.63 of Rq | Rq and its branch in parallel | |
+| R2 in the 16 MHz range | 1.18 kOhm, 0.34 of R2 | R2 and its branch in parallel | |
+| Rq in the 16 MHz range | 3.94 kOhm, 0.61 of Rq | Rq and its branch in parallel | |
 
 Each C2 half has half of the fixed part and half of every unit, so every code keeps its ratio in both ranges. The second half's switch sits between its bottom node and Y, on the virtual-ground side like the trim switches. In the 16 MHz range its bottom node is held at vdd, so that it does not float on the output swing, and the half is then only a load on OTA 2's output. The hold takes range_b, not range. A hold closed by range, to vss or to vcm, joins Y to that node through two switches when both pins are high, and neither worked (doc/failures.md). The PMOS source sits at vdd, so it has the full supply for Vsg, unlike the PMOS on Y that finding B4 of the design review ruled out. At L = 0.35 um it leaks picoamperes at ff and 85 C, where 0.15 um leaks 10 nA per micron (scratch testbench of one device).
 
-Halving C2 lowers OTA 2's feedback factor, because its input pair puts a large capacitance on Y. With R2's branch at R2's own value and no Rq branch, code 3 gave 17.0 MHz with 0.71 dB of peaking at tt (doc/failures.md). The Rq branch takes Q back down, and the R2 branch was then cut until code 3 gave 16.0 MHz with 0.02 dB of peaking at tt (extracted, `cutoff_16`). The range's first build cut R2 to an eighth, 0.43 kOhm. This one cuts it to 0.35 of its value, 1.18 kOhm, so OTA 1's load in the 16 MHz range is 2.7 times larger.
+Halving C2 lowers OTA 2's feedback factor, because its input pair puts a large capacitance on Y. With R2's branch at R2's own value and no Rq branch, code 3 gave 17.0 MHz with 0.71 dB of peaking at tt (doc/failures.md). The Rq branch takes Q back down, and the R2 branch was then cut until code 3 gave 16.0 MHz with 0.02 dB of peaking at tt (extracted, `cutoff_16`). The range's first build cut R2 to an eighth, 0.43 kOhm. This one cuts it to about a third of its value, 1.18 kOhm, so OTA 1's load in the 16 MHz range is 2.7 times larger. With whole units R2 rose by 4% and its branch fell by 2%, which moved the 16 MHz range up by 2% against the 8 MHz range, so the Rq branch is 17 units rather than 19 (doc/failures.md).
 
-Every switch was sized from its on-resistance with its gate at the supply and its source at vcm, or at vdd for the hold (scratch testbench of each device and branch at ss and -20 C). Each is under 2% of its branch: the branch switches 1.7% at low res, the second-half switch 0.9% of the half bank's reactance at code 7 and 8 MHz, and the hold 1.5% of it at 16 MHz. In the 8 MHz range the open range switches, the closed second-half switch and the off hold sit on Y and lower OTA 2's feedback factor a little; the C2 values were not retuned, and code 3 gives 8.03 MHz at tt.
+Every switch was sized from its on-resistance with its gate at the supply and its source at vcm, or at vdd for the hold (scratch testbench of each device and branch at ss and -20 C). Each is under 2% of its branch: the branch switches 1.7% at low res, the second-half switch 0.9% of the half bank's reactance at code 7 and 8 MHz, and the hold 1.5% of it at 16 MHz. In the 8 MHz range the open range switches, the closed second-half switch and the off hold sit on Y and lower OTA 2's feedback factor a little.
 
-At 20 uA peak and tt, v1 swings 60 mV per side in the 16 MHz range, so about 50 uA peak flows from each OTA 1 output into R2 and its branch, against 130 uA in the first build, out of a 380 uA output bias (a rerun of the `distortion_16` deck at code 3 with v1 and Y saved). HD3 at 1 MHz is -84.5 to -86.7 dBc at the locked corners, within 1.8 dB of the 8 MHz range's, where the first build gave -70.8 to -72.0 dBc (extracted, `distortion` and `distortion_16`).
+At 20 uA peak and tt, v1 swings 60 mV per side in the 16 MHz range, so about 50 uA peak flows from each OTA 1 output into R2 and its branch, against 130 uA in the first build, out of a 380 uA output bias (a rerun of the `distortion_16` deck at code 3 with v1 and Y saved). HD3 at 1 MHz is -84.1 to -86.5 dBc at the locked corners, within 1.8 dB of the 8 MHz range's, where the first build gave -70.8 to -72.0 dBc (extracted, `distortion` and `distortion_16`).
 
 ## Trim ladder
 
-Each bank is Cfix plus 1, 2 and 4 units of 0.097 Cfix. The simulated -3 dB frequency of every code confirms the ladder at the four corners (MHz, the `cutoff` bench on the extracted OTA):
+Each bank side is 11 fixed units plus 1, 2 and 4 switched units, so the step at code 0 is an eleventh of the fixed part. The simulated -3 dB frequency of every code confirms the ladder at the four corners (MHz, the `cutoff` bench, every leaf extracted):
 
 | Code | tt | ss | ff | ss_low_passives |
 |---|---|---|---|---|
-| 0 | 10.76 | 8.45 | 14.16 | 15.13 |
-| 1 | 9.67 | **7.61** | 12.71 | 13.60 |
-| 2 | 8.77 | 6.92 | 11.52 | 12.33 |
-| 3 | **8.03** | 6.34 | 10.51 | 11.27 |
-| 4 | 7.40 | 5.85 | 9.67 | 10.37 |
-| 5 | 6.86 | 5.43 | 8.95 | 9.61 |
-| 6 | 6.39 | 5.07 | 8.33 | 8.94 |
-| 7 | 5.99 | 4.75 | **7.78** | **8.36** |
+| 0 | 10.46 | **8.17** | 13.81 | 14.46 |
+| 1 | 9.46 | 7.41 | 12.46 | 13.07 |
+| 2 | 8.63 | 6.77 | 11.34 | 11.90 |
+| 3 | **7.93** | 6.23 | 10.40 | 10.93 |
+| 4 | 7.33 | 5.78 | 9.60 | 10.09 |
+| 5 | 6.82 | 5.38 | 8.91 | 9.37 |
+| 6 | 6.38 | 5.04 | 8.31 | 8.75 |
+| 7 | 5.99 | 4.74 | **7.79** | **8.20** |
 
-The best codes are 3, 1, 7 and 7. The step between codes is 9 to 11% of frequency, because the OTAs lift the top codes slightly more than the capacitance ratio alone. At ss the best code leaves 4.9%, and at ss_low_passives the top code leaves 4.5%, so the slow corners have 1.1% of margin to the 6% limit. At the crossings (doc/crossings.md) the worst best-code error is 3.26%. The table is that of the circuit with both C2 halves joined, the open range switches on Y and the clamp. The 16 MHz range has its own table in the datasheet.
+The best codes are 3, 0, 7 and 7. The step between codes is 6 to 11% of frequency, largest at code 0. At ss code 0 leaves 2.2%, and at ff and ss_low_passives code 7 leaves 2.6% and 2.5%, so the corners have at least 3.3% of margin to the 6% limit. With ten fixed units the step at code 0 was a tenth of the fixed part, and ss fell 5.2% from its nearest code (doc/failures.md). The table is that of the circuit with both C2 halves joined, the open range switches on Y and the clamp. The 16 MHz range has its own table in the datasheet.
 
 ## Trim switches
 
@@ -62,10 +63,10 @@ Each unit capacitor has its own nfet_01v8_lvt switch (L = 0.15 um) on the virtua
 
 | Bank | Unit | Switch W | Ron at ss, -20 C | Ron x Cunit, typical C | Ron x Cunit, high C |
 |---|---|---|---|---|---|
-| C1 | 456 fF | 23.7 um | 63.6 Ohm | 29.0 ps | 32.7 ps |
-| C2, each half | 71 fF | 3.7 um | 442 Ohm | 31.5 ps | 35.9 ps |
+| C1 | 387 fF | 20.7 um | 73 Ohm | 28 ps | 32 ps |
+| C2, each half | 67.7 fF | 3.5 um | 467 Ohm | 32 ps | 36 ps |
 
-The C2 row is that of one half bank, whose unit is half the first build's 142 fF; its products are a hand calculation from the nominal unit and the 14% rise of the other rows at high C. Both are under the 50 ps budget at the slow, cold corner. The fixed part of each bank is four plates because the kit's MIM generator stops at 30 um a side.
+The on-resistances are those measured on the last build's 23.7 and 3.7 um switches, scaled by width (hand). Both products are under the 50 ps budget at the slow, cold corner. Every switch is drawn as single-finger units, because at L = 0.15 um the kit's generator alternates a multi-finger device's gate contacts between its ends.
 
 ## OTA
 

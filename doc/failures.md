@@ -100,3 +100,39 @@ The idle C2 half's bottom node was first held at vss by an NMOS closed by range.
 The hold was then moved to vcm, which is Y's own DC level. In the same state Y joined vcm through about 0.26 kOhm, and vcm, a 34.5 kOhm divider tap, followed the outputs' common mode instead of setting it. The common-mode loops lost their reference, and the operating point settled with every node near 26 mV.
 
 The hold is now a PMOS from the node to vdd, opened by range_b at 0 V. Its source is at vdd, so it has the full supply for Vsg, and with range_b at vdd it is off whatever range does. In both disallowed states the filter is stable and starts at the four corners (`make range-pins`, doc/range_pins.md).
+
+## Ten fixed units left the slow corner 5.2% off
+
+The first fixed-value banks kept the parameterised bank's proportions, ten fixed units and 1, 2 and 4 switched. The step at code 0 is then a tenth of the fixed part, and at ss the cutoff fell between codes 0 and 1, 5.2% from the nearer one (`cutoff`, schematic leaves, scratch run). Each bank now has eleven fixed units. The step at code 0 is an eleventh, and ss came within 2.6% in the same run.
+
+## Whole-unit resistors moved the 16 MHz range
+
+With every resistor made of one unit, R2 rounded up by 4% and its branch down by 2%, so R2 in the 16 MHz range fell to a third of its value, not 0.35. After C1 was retuned for 8.0 MHz at code 3, the 16 MHz range sat at 17.3 MHz (schematic leaves, scratch run). The Rq branch is now 17 units in place of 19, which lowers Q in that range only, and code 3 gave 8.01 and 16.08 MHz in the same run.
+
+## Switches at L = 0.15 um merged with their sources
+
+At L = 0.15 um the kit's transistor generator puts the fingers 0.48 um apart, not L + 0.29, and alternates the gate contacts between the two ends. Drawn from the shared helper's pitch, the bank switches' drain pads touched their source stripes and every switched node merged with inp or inn in LVS, and the clamp and range switches had gates left floating. The helper now takes the kit's pitch at L = 0.15, the bank, clamp and trim switches are single-finger units, and the range switches have gate straps at both ends.
+
+## Bank ratios off by coupling to the virtual ground
+
+The first c1bank layout gave a code 7 to code 0 ratio 1.21% from the schematic's, and the first c2bank layout 1.69%. At code 0 each switched node still couples to its own virtual ground through a few femtofarads, which adds to the smallest capacitance: about 7 fF per unit in c1bank and 1.5 to 1.8 fF in c2bank. The couplings were the switch's own drain and source stripes, node tracks running beside or across their own virtual-ground track or spine, and switched plates beside fixed plates of the same side. Each gap now carries its tracks in a fixed order with the other side's virtual ground or a vss screen between a node track and its own, the switches are drawn with their sources facing each other or with bare stripes, the spines run outside the switch columns, and the same side's columns stand further apart. The rows now read 0.66% (c1bank) and 0.33% (c2bank) at tt.
+
+## Loop variables that moved devices
+
+Two slips in the c2bank script came from Tcl's single namespace. A loop variable named like the column count redrew the array off-centre, and a loop variable inside `dict with` wrote back into a switch's position, which left 14 trim gates unconnected in LVS. Both loop variables were renamed.
+
+## MIM spacing in the banks
+
+Tabs from the bottom plates and the metal3 spines came within 1.2 um of other units' bottom plates and 1.34 um of their capm (capm.2b_a and capm.11). The tracks now sit 1.5 um inside each gap, and the spines 2.0 um outside the array.
+
+## Rfb mismatch over its first bound
+
+The resistor network's row was first bounded at 1% at 3 sigma. The drawn network read 2.39% (20 seeds, extracted), and the schematic the same. Most of a unit's mismatch is in its head, 220 Ohm with 6.3%/sqrt(w), so a 17-unit chain cannot reach 1%. The bound is now 3%, which keeps the common-mode to differential conversion of the first integrator 36 dB under its transimpedance.
+
+## Clamp leakage of 160 nA on the extracted cell
+
+Magic writes the kit's diodes without rs_int=0, and the model's default series resistance leaves a node that ngspice solves with about 160 nA of false current at 85 C (`clamp`, extracted), against 1.1 nA with rs_int=0. `make extract` now adds rs_int=0 to the four diodes of Magic's clamp netlist, as the kit's own ESD diode wrappers do, and signoff takes that netlist for the clamp (it is still matched against the schematic).
+
+## Bias cell opens and shorts
+
+Four slips in the first bias layout were found by LVS. A short diode unit (W = 2 um) has its diffusion 0.155 um off the cell's origin, so a drain-to-gate tie from the nominal edge missed the drain. The 0p69 resistor snakes were placed with the 0p35 pitch and end positions, and their ends had no metal1 contact, which left the divider open. The divider's foot was tied toward the far side of its guard ring. The resistor helper now has the geometry of each width and contacts every end.
