@@ -68,18 +68,18 @@ The input impedance that the transducer sees is low and inductive below the cuto
 
 ## Trim
 
-Each side of a bank is 18 equal MIM units: eleven fixed, and 1, 2 and 4 switched on their virtual-ground side by nfet_01v8_lvt devices. C2 is two equal half banks: the 8 MHz range uses both, twice the column below, and the 16 MHz range one. The capacitances are those of the extracted banks' P sides at tt, typical cap and 27 C, from the passive runs of `make calibration` (extracted). The -3 dB frequencies are those of the `cutoff` bench at each corner (extracted).
+Each side of a bank is 18 equal MIM units: eleven fixed, and 1, 2 and 4 switched on their virtual-ground side by nfet_01v8_lvt devices. C2 is two equal half banks: the 8 MHz range uses both, the column below, and the 16 MHz range one, about half of it. The capacitances are those of the extracted banks' P sides at tt, typical cap and 27 C, from the passive runs of `make calibration` (extracted). They are taken at the top plate, so they hold the top plate's wiring to vss as well. The -3 dB frequencies are those of the `cutoff` bench at each corner (extracted).
 
-| Code | C1 bank (pF) | C2, each half bank (pF) | -3 dB at tt (MHz) | at ss | at ff | at ss_low_passives |
+| Code | C1 bank (pF) | C2, both halves (pF) | -3 dB at tt (MHz) | at ss | at ff | at ss_low_passives |
 |---|---|---|---|---|---|---|
-| 0 | 4.632 | 0.768 | 10.76 | 8.45 | 14.16 | 15.13 |
-| 1 | 5.034 | 0.834 | 9.67 | **7.61** | 12.71 | 13.60 |
-| 2 | 5.436 | 0.901 | 8.77 | 6.92 | 11.52 | 12.33 |
-| 3 | 5.838 | 0.967 | **8.03** | 6.34 | 10.51 | 11.27 |
-| 4 | 6.240 | 1.034 | 7.40 | 5.85 | 9.67 | 10.37 |
-| 5 | 6.642 | 1.100 | 6.86 | 5.43 | 8.95 | 9.61 |
-| 6 | 7.044 | 1.167 | 6.39 | 5.07 | 8.33 | 8.94 |
-| 7 | 7.446 | 1.233 | 5.99 | 4.75 | **7.78** | **8.36** |
+| 0 | 4.719 | 1.700 | 10.46 | **8.17** | 13.81 | 14.46 |
+| 1 | 5.096 | 1.831 | 9.46 | 7.41 | 12.46 | 13.07 |
+| 2 | 5.466 | 1.960 | 8.63 | 6.77 | 11.34 | 11.90 |
+| 3 | 5.842 | 2.091 | **7.93** | 6.23 | 10.40 | 10.93 |
+| 4 | 6.210 | 2.218 | 7.33 | 5.78 | 9.60 | 10.09 |
+| 5 | 6.587 | 2.349 | 6.82 | 5.38 | 8.91 | 9.37 |
+| 6 | 6.957 | 2.477 | 6.38 | 5.04 | 8.31 | 8.75 |
+| 7 | 7.333 | 2.608 | 5.99 | 4.74 | **7.79** | **8.20** |
 
 The best code at each corner is in bold. A trim search in every bench picks the code whose -3 dB frequency is nearest the range's cutoff, and every figure below was taken at that code unless it says otherwise. The code is a static setting.
 
@@ -87,18 +87,18 @@ The 16 MHz range has its own trim table, from the `cutoff_16` bench (extracted).
 
 | Code | -3 dB at tt (MHz) | at ss | at ff | at ss_low_passives |
 |---|---|---|---|---|
-| 0 | 21.47 | **16.74** | 27.79 | 29.00 |
-| 1 | 19.39 | 15.02 | 25.44 | 26.66 |
-| 2 | 17.57 | 13.56 | 23.27 | 24.50 |
-| 3 | **15.99** | 12.32 | 21.31 | 22.53 |
-| 4 | 14.62 | 11.27 | 19.56 | 20.76 |
-| 5 | 13.43 | 10.37 | 18.01 | 19.17 |
-| 6 | 12.40 | 9.59 | 16.64 | 17.76 |
-| 7 | 11.51 | 8.91 | **15.42** | **16.50** |
+| 0 | 21.33 | **16.52** | 27.71 | 28.49 |
+| 1 | 19.37 | 14.92 | 25.48 | 26.29 |
+| 2 | 17.63 | 13.54 | 23.40 | 24.22 |
+| 3 | **16.10** | 12.35 | 21.52 | 22.34 |
+| 4 | 14.77 | 11.34 | 19.81 | 20.63 |
+| 5 | 13.61 | 10.47 | 18.30 | 19.11 |
+| 6 | 12.61 | 9.70 | 16.94 | 17.73 |
+| 7 | 11.72 | 9.04 | **15.74** | **16.52** |
 
-At ss both ranges need code 0 and at ff and ss_low_passives code 7, so the ends of the trim are in use at three of the four corners. At the nine crossings of doc/crossings.md the worst 16 MHz error is 3.03% (ff_low_vdd, code 6) and the worst 8 MHz error 3.26% (ss_typical_passives, code 3).
+At ss both ranges need code 0 and at ff and ss_low_passives code 7, so the ends of the trim are in use at three of the four corners. At the nine crossings of doc/crossings.md the worst 8 MHz error is 2.92% (ff_low_vdd, code 7) and the worst 16 MHz error 3.19% (ss_low_passives_room, code 7), and every crossing picks the same code in both ranges. Code 0 or 7 is the best code at eight of the nine crossings, so the trim range is used to both ends there too.
 
-Over the kit's continuous spread the worst best-code error is 5.33% in the 8 MHz range and 5.37% in the 16 MHz range (model, `make calibration`, doc/calibration.md). That run moves the transistor fits of each locked corner over 9 res steps, 9 cap steps and 5 temperatures from -20 to 85 C in each range. The worst 8 MHz point is tt transistors at high cap, res 3/4 of the way to high, 85 C, at code 1, and the worst 16 MHz point is ss transistors at high res, cap 3/4 of the way to high, 27 C, at code 0. The same run shows that moving the tt fit to another corner's passives misses the transistor -3 dB by up to 4.2% (8 MHz) and 6.0% (16 MHz) at ss_low_passives, because the OTAs' share of the response follows the process and supply. For that reason the table of each transistor corner is given separately there.
+Over the kit's continuous spread the worst best-code error is 5.10% in the 8 MHz range and 4.92% in the 16 MHz range (model, `make calibration`, doc/calibration.md), against 5.33% and 5.37% in the last build. That run moves the transistor fits of each locked corner over 9 res steps, 9 cap steps and 5 temperatures from -20 to 85 C in each range, with the resistances and bank capacitances of the extracted leaves. The worst 8 MHz point is ss_low_passives transistors at high res and high cap, 85 C, at code 0, and the worst 16 MHz point is ss transistors at high cap, res 3/4 of the way to high, 27 C, at code 0. The same run shows that moving the tt fit to another corner's passives misses the transistor -3 dB by up to 4.2% (8 MHz) and 5.8% (16 MHz) at ss_low_passives, because the OTAs' share of the response follows the process and supply. For that reason the table of each transistor corner is given separately there.
 
 ## Results at the CI corners, 8 MHz range
 
@@ -162,7 +162,7 @@ HD3 at 1 MHz and 20 uA peak in both ranges, at the code that each range's trim s
 | ff | -88.3 dBc | -86.5 dBc | +1.8 dB | extracted, `distortion` and `distortion_16` |
 | ss_low_passives | -88.2 dBc | -86.3 dBc | +1.8 dB | extracted, `distortion` and `distortion_16` |
 
-HD3 is within 1.4 to 1.8 dB of the 8 MHz range's at the locked corners and within 2.4 dB at the nine crossings (doc/crossings.md), where the range's first build was 14 to 17 dB worse. OTA 1 drives R2 and its branch, 1.18 kOhm, into Y in this range. At 20 uA peak each of its outputs swings 60 mV and carries about 50 uA peak through them, an eighth of its 380 uA output bias (last build, extracted OTA, a rerun of the `distortion_16` deck at code 3, tt, with v1 and Y saved). Half of C2 lowers OTA 2's feedback factor, so its loop crosses lower than in the 8 MHz range (87 against 133 MHz at code 7, tt, last build) and its phase margin rises. OTA 1's crossing falls a little with its heavier load (73 against 77 MHz, last build). Input noise at 1 MHz falls a little because R2's and Rq's share is scaled by w C1 R2. The section on the range below compares the two builds.
+HD3 is within 1.4 to 1.8 dB of the 8 MHz range's at the locked corners and within 2.7 dB at the nine crossings (doc/crossings.md), where the range's first build was 14 to 17 dB worse. OTA 1 drives R2 and its branch, 1.18 kOhm, into Y in this range. At 20 uA peak each of its outputs swings 60 mV and carries about 50 uA peak through them, an eighth of its 380 uA output bias (last build, extracted OTA, a rerun of the `distortion_16` deck at code 3, tt, with v1 and Y saved). Half of C2 lowers OTA 2's feedback factor, so its loop crosses lower than in the 8 MHz range (87 against 133 MHz at code 7, tt, last build) and its phase margin rises. OTA 1's crossing falls a little with its heavier load (73 against 77 MHz, last build). Input noise at 1 MHz falls a little because R2's and Rq's share is scaled by w C1 R2. The section on the range below compares the two builds.
 
 ## Power-down
 
@@ -239,13 +239,13 @@ The range's first build had no range_b. It kept both capacitors and cut R2 to an
 
 | Figure, 16 MHz range | First build | This build | Source |
 |---|---|---|---|
-| R2 in the range, per side | 0.43 kOhm | 1.18 kOhm | netlist, typical res at 27 C (`make calibration`) |
-| Rq in the range, per side | 1.54 kOhm | 4.01 kOhm | same |
+| R2 in the range, per side | 0.43 kOhm | 1.19 kOhm | extracted, typical res at 27 C (`make calibration`) |
+| Rq in the range, per side | 1.54 kOhm | 3.95 kOhm | same |
 | C2 in the range | 1.47 pF + trim | 0.74 pF + trim | netlist |
 | OTA 1's output current into R2 and its branch, 20 uA peak in, code 3, tt | 130 uA peak | 50 uA peak | extracted OTA, last build, a rerun of the `distortion_16` deck with v1 and Y saved |
 | HD3 at 1 MHz, 20 uA peak, locked corners | -70.8 to -72.0 dBc | -84.1 to -86.5 dBc | extracted, `distortion_16` |
 | Same, against the 8 MHz range at each locked corner | 14 to 17 dB worse | 1.4 to 1.8 dB worse | extracted, `distortion` and `distortion_16` |
-| HD3 at the nine crossings | -67.1 to -75.4 dBc | -79.7 to -90.8 dBc | extracted, `make crossings` |
+| HD3 at the nine crossings | -67.1 to -75.4 dBc | -79.4 to -90.5 dBc | extracted, `make crossings` |
 | Q over codes 0 to 7, tt | 0.885 to 0.635 | 0.872 to 0.643 | extracted OTA, last build, fits of each code's `cutoff_16` response |
 | Largest peaking over codes 0 to 7: tt, ss, ff, ss_low_passives | 0.62, 0.21, 1.39, 1.58 dB | 0.56, 0.21, 1.34, 1.41 dB | extracted, `cutoff_16` |
 | Peaking at the best code, four corners | at most 0.21 dB | at most 0.21 dB | extracted, `cutoff_16` |
@@ -286,7 +286,7 @@ The fitted parameters are those of the extracted runs, the model columns are mod
 |---|---|---|---|
 | Crossings (9 corners of process, supply, temperature and passives) | `make crossings` | every row met in both ranges with the power-down, burst and clamp rows, the 16 MHz trim table at each crossing, and HD3 of the 16 MHz range within 0.1 to 2.4 dB of the 8 MHz range's (doc/crossings.md) | extracted |
 | Overload, 200 uA peak for 1 us at code 3, 12 corners, with the burst and power-down benches | `make overload` | recovers within 0.15 to 0.30 us (8 MHz) and 0.15 to 0.31 us (16 MHz) everywhere, and every burst and power-down row is met at all 12 corners (doc/overload.md) | extracted |
-| Trim calibration over the continuous RC spread | `make calibration` | worst best-code error 5.33% (8 MHz) and 5.37% (16 MHz) (doc/calibration.md) | model, fitted to extracted runs |
+| Trim calibration over the continuous RC spread | `make calibration` | worst best-code error 5.10% (8 MHz) and 4.92% (16 MHz) (doc/calibration.md) | model, fitted to extracted runs |
 | Output noise, 100 kHz to 100 MHz | `make noise-spectrum` | at tt 238 uV rms from the model against 258 uV rms from the transistors (8 MHz), 544 against 542 uV rms (16 MHz) (doc/noise_spectrum.md) | model and extracted |
 | Range and range_b equal, the two states that are not allowed, at the four locked corners | `make range-pins` | stable and starting in both states at every corner, every margin and start-up row met; response and margins below (doc/range_pins.md) | extracted |
 

@@ -29,8 +29,8 @@ With ideal OTAs w0^2 = 1/(Rfb R2 C1 C2) and Q = w0 Rq C2, so halving C2 and R2 d
 | R2 branch switch | 25 Ohm at ss, -20 C | nfet_01v8_lvt 60/0.15 um | closed by range at vdd |
 | Rq branch | 10.1 kOhm with its switch, tt | 17 units | |
 | Rq branch switch | 152 Ohm at ss, -20 C | nfet_01v8_lvt 10/0.15 um | closed by range at vdd |
-| R2 in the 16 MHz range | 1.18 kOhm, 0.34 of R2 | R2 and its branch in parallel | |
-| Rq in the 16 MHz range | 3.94 kOhm, 0.61 of Rq | Rq and its branch in parallel | |
+| R2 in the 16 MHz range | 1.19 kOhm, 0.34 of R2 (`make calibration`, extracted) | R2 and its branch in parallel | |
+| Rq in the 16 MHz range | 3.95 kOhm, 0.61 of Rq (same) | Rq and its branch in parallel | |
 
 Each C2 half has half of the fixed part and half of every unit, so every code keeps its ratio in both ranges. The second half's switch sits between its bottom node and Y, on the virtual-ground side like the trim switches. In the 16 MHz range its bottom node is held at vdd, so that it does not float on the output swing, and the half is then only a load on OTA 2's output. The hold takes range_b, not range. A hold closed by range, to vss or to vcm, joins Y to that node through two switches when both pins are high, and neither worked (doc/failures.md). The PMOS source sits at vdd, so it has the full supply for Vsg, unlike the PMOS on Y that finding B4 of the design review ruled out. At L = 0.35 um it leaks picoamperes at ff and 85 C, where 0.15 um leaks 10 nA per micron (scratch testbench of one device).
 

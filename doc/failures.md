@@ -115,7 +115,7 @@ At L = 0.15 um the kit's transistor generator puts the fingers 0.48 um apart, no
 
 ## Bank ratios off by coupling to the virtual ground
 
-The first c1bank layout gave a code 7 to code 0 ratio 1.21% from the schematic's, and the first c2bank layout 1.69%. At code 0 each switched node still couples to its own virtual ground through a few femtofarads, which adds to the smallest capacitance: about 7 fF per unit in c1bank and 1.5 to 1.8 fF in c2bank. The couplings were the switch's own drain and source stripes, node tracks running beside or across their own virtual-ground track or spine, and switched plates beside fixed plates of the same side. Each gap now carries its tracks in a fixed order with the other side's virtual ground or a vss screen between a node track and its own, the switches are drawn with their sources facing each other or with bare stripes, the spines run outside the switch columns, and the same side's columns stand further apart. The rows now read 0.66% (c1bank) and 0.33% (c2bank) at tt.
+The first c1bank layout gave a code 7 to code 0 ratio 1.21% from the schematic's, and the first c2bank layout 1.69%. At code 0 each switched node still couples to its own virtual ground through a few femtofarads, which adds to the smallest capacitance: about 7 fF per unit in c1bank and 1.5 to 1.8 fF in c2bank. The couplings were the switch's own drain and source stripes, node tracks running beside or across their own virtual-ground track or spine, and switched plates beside fixed plates of the same side. Each gap now carries its tracks in a fixed order with the other side's virtual ground or a vss screen between a node track and its own, the switches are drawn with their sources facing each other or with bare stripes, the spines run outside the switch columns, and the same side's columns stand further apart. The rows now read 0.67% (c1bank) and 0.33% (c2bank) at tt (`signoff run signoff/c1bank.toml` and `c2bank.toml`, extracted).
 
 ## Loop variables that moved devices
 
