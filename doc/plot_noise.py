@@ -24,7 +24,7 @@ def main(records):
             measured = read_table(records / f"{bench}_bench" / corner / "spec" / bench / corner / "noise.txt")
             modelled = read_table(records / "noise" / f"noise_{range_mhz}_{corner}.txt")
             axis.loglog(measured["frequency"].real / 1e6, measured["inoise_spectrum"].real * 1e12, color=color,
-                        linewidth=1, label=f"{corner}, extracted OTA")
+                        linewidth=1, label=f"{corner}, every leaf extracted")
             axis.loglog(modelled["frequency"].real / 1e6, modelled["inoise_spectrum"].real * 1e12, color=color,
                         linewidth=1, linestyle="--", label=f"{corner}, model")
         axis.axhline(3.5, color="grey", linewidth=0.5)

@@ -48,7 +48,7 @@ def response(range_mhz, bench, picture):
         axis.legend(fontsize=7)
     codes_axis.set_ylabel("transimpedance (dBOhm)")
 
-    figure.suptitle(f"Differential transimpedance, {range_mhz} MHz range, extracted OTA", fontsize=10)
+    figure.suptitle(f"Differential transimpedance, {range_mhz} MHz range, every leaf extracted", fontsize=10)
     figure.tight_layout()
     figure.savefig(ROOT / "doc" / picture, dpi=90)
 
@@ -67,7 +67,7 @@ def input_impedance():
         axis.set_xlabel("frequency (MHz)")
         axis.grid(True, which="both", linewidth=0.3)
         axis.legend(fontsize=7)
-    figure.suptitle("Input impedance seen by the transducer, best code, extracted OTA", fontsize=10)
+    figure.suptitle("Input impedance seen by the transducer, best code, every leaf extracted", fontsize=10)
     figure.tight_layout()
     figure.savefig(ROOT / "doc/input_impedance.png", dpi=90)
 
