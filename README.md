@@ -72,9 +72,9 @@ Records too long for CI are make targets whose results are committed:
 | Target | Record | Source |
 |---|---|---|
 | `make crossings` | doc/crossings.md, the short benches at nine crossings of process, supply, temperature and passives in both ranges with the power-down, burst and clamp benches, the trim tables of both ranges at each, and HD3 of both ranges side by side (16 MHz within 0.2 to 2.7 dB of 8 MHz), every row met | extracted |
-| `make overload` | doc/overload.md, 200 uA peak for 1 us at 12 corners in both ranges, recovery within 0.30 us (8 MHz) and 0.31 us (16 MHz) everywhere, with the burst and power-down rows met at every one of those corners | extracted |
-| `make ratings` | doc/ratings.md, the burst bench swept from 1 to 32 mA at 13 corners in both ranges, no input-pair device above 1.98 V up to 16 mA | extracted |
-| `make protection` | doc/protection.md, HD3 and noise at the locked corners with and without the clamp cell, 0.01 dB and at most 0.23% apart in both ranges | extracted |
+| `make overload` | doc/overload.md, 200 uA peak for 1 us at 12 corners in both ranges, recovery within 0.29 us (8 MHz) and 0.31 us (16 MHz) everywhere, with the burst and power-down rows met at every one of those corners | extracted |
+| `make ratings` | doc/ratings.md, the burst bench swept from 1 to 32 mA at 13 corners in both ranges, no input-pair device above 1.98 V up to 16 mA; made with the last build, not rerun on the drawn leaves | extracted OTA, last build |
+| `make protection` | doc/protection.md, HD3 and noise at the locked corners with and without the clamp cell, 0.02 dB and at most 0.25% apart in both ranges | extracted |
 | `make calibration` | doc/calibration.md, the best trim code over the kit's continuous res and cap spread from -20 to 85 C, worst error 5.10% (8 MHz) and 4.92% (16 MHz) | model, fitted to extracted runs |
 | `make noise-spectrum` | doc/noise_spectrum.md, input and output noise from 100 kHz to 100 MHz in both ranges | model and extracted |
 | `make range-pins` | doc/range_pins.md, response, loop margins and start-up with range equal to range_b, both low and both high, at the four locked corners; stable and starting in both states, every margin and start-up row met | extracted |

@@ -212,8 +212,8 @@ The clamp costs nothing measurable in the specification's rows. `make protection
 
 | Range | HD3 change, with against without | Noise change at 1 MHz | Source |
 |---|---|---|---|
-| 8 MHz | +0.01 dB at every corner | +0.09 to +0.22% | extracted, `make protection` |
-| 16 MHz | +0.01 dB at every corner | +0.09 to +0.23% | extracted, `make protection` |
+| 8 MHz | +0.02 dB at every corner | +0.12 to +0.24% | extracted, `make protection` |
+| 16 MHz | +0.02 dB at every corner | +0.12 to +0.25% | extracted, `make protection` |
 
 Both are far inside the bounds of 1 dB and 2%. The noise rises most at ff and 85 C, where the catch devices leak about 6 nA into each input.
 
@@ -221,7 +221,7 @@ Both are far inside the bounds of 1 dB and 2%. The noise rises most at ff and 85
 
 | Quantity | Rating | Source |
 |---|---|---|
-| Differential burst into inp and inn, 200 ns, either polarity, powered | 16 mA peak | extracted, `make ratings` (doc/ratings.md) |
+| Differential burst into inp and inn, 200 ns, either polarity, powered | 16 mA peak | extracted OTA, last build, `make ratings` (doc/ratings.md) |
 | Supply | 1.98 V | the kit's 1.8 V devices |
 
 The burst rating is the largest peak of the sweep (1 to 32 mA) at which no input-pair device of either OTA sees more than 1.98 V between its gate, drain and source, at any of the four locked corners and nine crossings in either range. At 16 mA the worst pair stress is 1.67 V (16 MHz range, ff_high_passives_hot), and at 24 mA it passes 1.98 V at two corners in the 8 MHz range and four in the 16 MHz range, ss_hot among them. The stress rises by only 0.01 to 0.21 V from 1 to 12 mA and then climbs by about 0.3 V for each further 8 mA. The rating was not checked with pd at vdd or for longer bursts.
@@ -284,13 +284,13 @@ The fitted parameters are those of the extracted runs, the model columns are mod
 
 | Record | Make target | Result | Source |
 |---|---|---|---|
-| Crossings (9 corners of process, supply, temperature and passives) | `make crossings` | every row met in both ranges with the power-down, burst and clamp rows, the 16 MHz trim table at each crossing, and HD3 of the 16 MHz range within 0.1 to 2.4 dB of the 8 MHz range's (doc/crossings.md) | extracted |
-| Overload, 200 uA peak for 1 us at code 3, 12 corners, with the burst and power-down benches | `make overload` | recovers within 0.15 to 0.30 us (8 MHz) and 0.15 to 0.31 us (16 MHz) everywhere, and every burst and power-down row is met at all 12 corners (doc/overload.md) | extracted |
+| Crossings (9 corners of process, supply, temperature and passives) | `make crossings` | every row met in both ranges with the power-down, burst and clamp rows, the trim tables of both ranges at each crossing, and HD3 of the 16 MHz range within 0.1 to 2.4 dB of the 8 MHz range's (doc/crossings.md) | extracted |
+| Overload, 200 uA peak for 1 us at code 3, 12 corners, with the burst and power-down benches | `make overload` | recovers within 0.15 to 0.29 us (8 MHz) and 0.15 to 0.31 us (16 MHz) everywhere, and every burst and power-down row is met at all 12 corners (doc/overload.md) | extracted |
 | Trim calibration over the continuous RC spread | `make calibration` | worst best-code error 5.10% (8 MHz) and 4.92% (16 MHz) (doc/calibration.md) | model, fitted to extracted runs |
-| Output noise, 100 kHz to 100 MHz | `make noise-spectrum` | at tt 238 uV rms from the model against 258 uV rms from the transistors (8 MHz), 544 against 542 uV rms (16 MHz) (doc/noise_spectrum.md) | model and extracted |
+| Output noise, 100 kHz to 100 MHz | `make noise-spectrum` | at tt 233 uV rms from the model against 257 uV rms from the transistors (8 MHz), 551 against 548 uV rms (16 MHz) (doc/noise_spectrum.md) | model and extracted |
 | Range and range_b equal, the two states that are not allowed, at the four locked corners | `make range-pins` | stable and starting in both states at every corner, every margin and start-up row met; response and margins below (doc/range_pins.md) | extracted |
 
-The crossing, overload, calibration, noise-spectrum and range-pin records were made with the circuit of this release. Overload recovery in the 16 MHz range was 0.24 to 0.53 us in the range's first build and is 0.15 to 0.31 us now; no run separated the cause. The closest power-down figure to its limit at these corners is the node level at ff_high_passives_hot, 37 mV against 50 mV (doc/overload.md). In the 8 MHz range the model's output noise is 7 to 11% below the transistors' over the whole band, because above the cutoff the transistor filter's input noise rises faster than the model's. In the 16 MHz range the two agree within 1.7% over the band, and at 40 MHz the transistors' input noise is 1.5 to 4.4% below the model's. Up to the cutoff they agree within 0.5% (8 MHz) and 1.4% (16 MHz). The overload bench holds code 3 in both ranges, which at 16 MHz puts the cutoff anywhere from 12.3 to 22.5 MHz over the locked corners.
+The crossing, overload, protection, calibration, noise-spectrum and range-pin records were made with the circuit of this release, every leaf extracted. The burst rating below was not rerun: a sweep of 13 corners in both ranges takes about an hour, so it stands from the last build, with the OTA extracted and the other leaves schematic. Overload recovery in the 16 MHz range was 0.24 to 0.53 us in the range's first build and is 0.15 to 0.31 us now; no run separated the cause. The closest power-down figure to its limit at these corners is the node level at ff_high_passives_hot, 37 mV against 50 mV (doc/overload.md). In the 8 MHz range the model's output noise is 7 to 12% below the transistors' over the whole band, because above the cutoff the transistor filter's input noise rises faster than the model's. In the 16 MHz range the two agree within 1.6% over the band, and at 40 MHz the transistors' input noise is 1.2 to 4.0% below the model's. Up to the cutoff they agree within 0.4% (8 MHz) and 1.4% (16 MHz). The overload bench holds code 3 in both ranges, which at 16 MHz puts the cutoff anywhere from 12.4 to 22.3 MHz over the locked corners.
 
 ## Range and range_b equal
 
@@ -298,8 +298,8 @@ The two states in which range equals range_b are not allowed, but a wrong contro
 
 | State | -3 dB at code 3: tt, ss, ff, ss_low_passives | Peaking at code 3 | Least OTA loop margin | Least CMFB margin | Slowest start-up |
 |---|---|---|---|---|---|
-| range and range_b at 0 V | 7.58, 5.92, 10.13, 10.93 MHz | 0.00 dB | 61.8 deg (ff) | 52.4 deg (ss_low_passives) | 0.82 us (ss) |
-| range and range_b at vdd | 14.77, 11.65, 19.14, 20.29 MHz | 0.61 to 1.39 dB | 66.9 deg (ff) | 51.5 deg (ss_low_passives) | 0.81 us (ss) |
+| range and range_b at 0 V | 7.56, 5.88, 10.13, 10.67 MHz | 0.00 dB | 62.2 deg (ff) | 52.3 deg (ss_low_passives) | 0.82 us (ss) |
+| range and range_b at vdd | 14.73, 11.58, 19.15, 19.96 MHz | 0.68 to 1.46 dB | 67.4 deg (ff) | 51.4 deg (ss_low_passives) | 0.81 us (ss) |
 
 The margins are the worse of codes 0 and 7, judged against the same limits as the allowed ranges (55 and 45 deg, 5 us), and all are met. doc/range_pins.md gives every code's -3 dB frequency at each corner.
 
@@ -365,6 +365,8 @@ Input-referred noise from 100 kHz to 100 MHz at the best code in both ranges, wi
 
 - The top level is not drawn. The wiring between the leaves is an estimate of 20 to 50 fF per net in cells/biquad.spice, with no coupling between nets.
 - Extraction is capacitance only. Wire resistance in the leaves is not simulated.
+- The burst rating (`make ratings`) was not rerun on the drawn leaves. Its 16 mA figure is the last build's.
+- The range pins' capacitances were not measured on the drawn switches.
 - The leaves' own rows (bank ratio and Rfb mismatch) run at tt only. The bank ratio at the other corners was run once outside CI, before C1's unit was last retuned (13.96 to 13.76 um), and was at most 0.74% (c1bank) and 0.39% (c2bank).
 - Mismatch runs only at tt, with 20 seeds in each range. There is no mismatch run of the trim ladders at the other corners.
 - No row covers supply rejection, common-mode rejection or group delay, and none was run.
