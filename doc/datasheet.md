@@ -328,7 +328,7 @@ Every leaf is drawn by its own Magic script (layout/NAME.tcl) from the kit's gen
 | Leaf | Contents | Matching | Area | Budget |
 |---|---|---|---|---|
 | ota | one OTA with its CMFB, drawn twice in the filter | common-centroid input pair with dummies, mirrored halves | 14,182 um^2 | 15,000 um^2 |
-| c1bank | both sides of C1, 36 units of 13.76 um and their trim switches | one array of 4 by 10 with a dummy in each column, P and N interleaved, every trim group on the array's centre | 19,112 um^2 | 19,700 um^2 |
+| c1bank | both sides of C1, 36 units of 13.76 um and their trim switches | one array of 4 by 10 with a dummy in each column, P and N interleaved, each side's 18 units and its 2- and 4-unit groups on the array's centre | 19,112 um^2 | 19,700 um^2 |
 | c2bank | both halves of both sides of C2, 72 units of 5.67 um, their trim switches, the range switches and the holds | one array of 4 by 19 with a row of dummies, halves a and b interleaved by row, all four half banks on one centroid | 14,484 um^2 | 15,500 um^2 |
 | rnet | Rfb, R2, Rq and the range branches of both sides, 108 units of 1.41 by 1.35 um, and the branch switches | P and N units alternating in three rows, a dummy at each end of each row | 4,105 um^2 | 5,000 um^2 |
 | bias | input diode, sinks, vcm divider, decoupling and power-down switches | the sinks' units common-centroid with the diode's, dummies at the ends | 4,038 um^2 | 4,800 um^2 |
