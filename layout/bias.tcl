@@ -174,25 +174,7 @@ set pitchy [expr {$a + 0.4 + 2.0}]
 set ytopedge [expr {$ynb - 1.8}]
 set yarray [expr {$ytopedge - $a / 2.0 - 0.2 - $pitchy / 2.0}]
 set arrayhalf [expr {($pitchx + [mimside $a]) / 2.0}]
-foreach j {0 1} {
-    foreach i {0 1} {
-        set px [expr {($i - 0.5) * $pitchx}]
-        set py [expr {$yarray + ($j - 0.5) * $pitchy}]
-        mim cd_${i}_$j $a $px $py
-        lassign [dict get $::dev(cd_${i}_$j) top] t1 t2
-        set tx [expr {($t1 + $t2) / 2.0}]
-        set ty [expr {$j == 0 ? $py + $a / 2.0 - 0.3 : $py - $a / 2.0 + 0.3}]
-        vwire m4 $tx $ty $yarray 0.6
-        if {$i > 0} {
-            vwire m3 [expr {$px - $pitchx / 2.0}] [expr {$py - 2.0}] [expr {$py + 2.0}] 1.6
-        }
-    }
-    if {$j > 0} {
-        set bx [expr {-$arrayhalf + 2.0}]
-        vwire m3 $bx [expr {$py - $pitchy + $a / 2.0}] [expr {$py - $a / 2.0}] 1.6
-        vwire m3 [expr {-$bx}] [expr {$py - $pitchy + $a / 2.0}] [expr {$py - $a / 2.0}] 1.6
-    }
-}
+mimrows cd $a 2 $pitchx $pitchy $yarray
 
 # vcm down the east side to the joined top plates
 set xcm [expr {max($arrayhalf, $pright) + 1.5}]

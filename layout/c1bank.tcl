@@ -123,13 +123,6 @@ foreach {row col side name gap} $units {
 # A node track spans the x of everything that lands on it. inp and inn run from spine to
 # spine, so that the other side's virtual ground lies between a node track and its own
 # over the whole length.
-array set span {}
-proc reach {gap net x} {
-    global span
-    if {![info exists span($gap,$net)]} {set span($gap,$net) [list $x $x]}
-    lassign $span($gap,$net) a b
-    set span($gap,$net) [list [expr {min($a, $x)}] [expr {max($b, $x)}]]
-}
 foreach {row col side name gap} $units {
     set x [colx $col]
     if {$name eq "dummy"} continue

@@ -159,13 +159,6 @@ proc drain {side} {expr {$side eq "p" ? 1 : 0}}
 
 # GAP TRACKS
 # A track spans the x of everything that lands on it.
-array set span {}
-proc reach {gap net x} {
-    global span
-    if {![info exists span($gap,$net)]} {set span($gap,$net) [list $x $x]}
-    lassign $span($gap,$net) a b
-    set span($gap,$net) [list [expr {min($a, $x)}] [expr {max($b, $x)}]]
-}
 foreach {row col side half name net} $units {
     if {$half eq "-"} continue
     set tx [expr {[colx $col] + $tabx}]

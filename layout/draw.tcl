@@ -258,3 +258,38 @@ proc mim {inst a x y {flip 0}} {
 }
 
 proc mimside {a} {expr {$a + 1.86}}
+
+# Two rows of nx plates of side a on the given pitches, centred on x = 0 and on yarray.
+# The top plates join on metal4 along yarray between the rows, and the bottom plates on
+# metal3 bridges between neighbours and at both ends between the rows.
+proc mimrows {prefix a nx pitchx pitchy yarray} {
+    set arrayhalf [expr {(($nx - 1) * $pitchx + [mimside $a]) / 2.0}]
+    foreach j {0 1} {
+        for {set i 0} {$i < $nx} {incr i} {
+            set px [expr {($i - ($nx - 1) / 2.0) * $pitchx}]
+            set py [expr {$yarray + ($j - 0.5) * $pitchy}]
+            mim ${prefix}_${i}_$j $a $px $py
+            lassign [dict get $::dev(${prefix}_${i}_$j) top] t1 t2
+            set tx [expr {($t1 + $t2) / 2.0}]
+            set ty [expr {$j == 0 ? $py + $a / 2.0 - 0.3 : $py - $a / 2.0 + 0.3}]
+            vwire m4 $tx $ty $yarray 0.6
+            if {$i > 0} {
+                vwire m3 [expr {$px - $pitchx / 2.0}] [expr {$py - 2.0}] [expr {$py + 2.0}] 1.6
+            }
+        }
+        if {$j > 0} {
+            set bx [expr {-$arrayhalf + 2.0}]
+            vwire m3 $bx [expr {$py - $pitchy + $a / 2.0}] [expr {$py - $a / 2.0}] 1.6
+            vwire m3 [expr {-$bx}] [expr {$py - $pitchy + $a / 2.0}] [expr {$py - $a / 2.0}] 1.6
+        }
+    }
+}
+
+# Span of the x that land on the track of a net in a gap between array rows, kept in the
+# global array span(GAP,NET) for the track that is drawn afterwards
+proc reach {gap net x} {
+    global span
+    if {![info exists span($gap,$net)]} {set span($gap,$net) [list $x $x]}
+    lassign $span($gap,$net) a b
+    set span($gap,$net) [list [expr {min($a, $x)}] [expr {max($b, $x)}]]
+}

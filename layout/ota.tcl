@@ -32,7 +32,6 @@ set cap(ff)     10
 set cap(sense)  7
 set cap(cmfb)   23.8
 set cap(cmfb_nx) 4
-set cap(cmfb_ny) 2
 
 # INPUT PAIR WELL (body tail)
 # Two rows, ABBA BAAB over BAAB ABBA, so both devices share one centroid and the p and n
@@ -382,31 +381,12 @@ foreach name {cf cc cs} kind {ff miller sense} {
 # metal4 in the gap between the rows
 set a $cap(cmfb)
 set nxc $cap(cmfb_nx)
-set nyc $cap(cmfb_ny)
 set pitchx [expr {[mimside $a] + 1.2}]
 set pitchy [expr {$a + 0.4 + 2.0}]
 set ybottom [expr {$yline(vcm) - 0.8 - 0.265 - 1.0}]
-set yarray [expr {$ybottom - $a / 2.0 - 0.2 - ($nyc - 1) * $pitchy / 2.0}]
+set yarray [expr {$ybottom - $a / 2.0 - 0.2 - $pitchy / 2.0}]
 set arrayhalf [expr {(($nxc - 1) * $pitchx + [mimside $a]) / 2.0}]
-for {set j 0} {$j < $nyc} {incr j} {
-    for {set i 0} {$i < $nxc} {incr i} {
-        set px [expr {($i - ($nxc - 1) / 2.0) * $pitchx}]
-        set py [expr {$yarray + ($j - ($nyc - 1) / 2.0) * $pitchy}]
-        mim ci_${i}_$j $a $px $py
-        lassign [dict get $::dev(ci_${i}_$j) top] t1 t2
-        set tx [expr {($t1 + $t2) / 2.0}]
-        set ty [expr {$j == 0 ? $py + $a / 2.0 - 0.3 : $py - $a / 2.0 + 0.3}]
-        vwire m4 $tx $ty $yarray 0.6
-        if {$i > 0} {
-            vwire m3 [expr {$px - $pitchx / 2.0}] [expr {$py - 2.0}] [expr {$py + 2.0}] 1.6
-        }
-    }
-    if {$j > 0} {
-        set bx [expr {-$arrayhalf + 2.0}]
-        vwire m3 $bx [expr {$py - $pitchy + $a / 2.0}] [expr {$py - $a / 2.0}] 1.6
-        vwire m3 [expr {-$bx}] [expr {$py - $pitchy + $a / 2.0}] [expr {$py - $a / 2.0}] 1.6
-    }
-}
+mimrows ci $a $nxc $pitchx $pitchy $yarray
 hwire m4 $yarray [expr {-$arrayhalf + 5.0}] [expr {$arrayhalf + 2.5}] 0.6
 
 # CMFB zero resistor beside the mirror
