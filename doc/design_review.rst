@@ -101,16 +101,16 @@ The plan was reviewed before any circuit was drawn. The reviewers worked concret
      - Halving C2 for the 16 MHz range needs a switch that is closed with range at 0 V. An NMOS needs an inverted range signal, which the IP does not have, and an LVT PMOS with only vcm of gate drive is 1.4 MOhm (10/0.35 um, ss, -20 C).
      - high
      - First fix: C1 and C2 stayed, and each range branch was an NMOS switch at the Y end, closed by range at vdd. Revised with D1: the chip's control supplies range_b, the complement of range, beside it, and the IP still holds no logic. The C2 half that must be joined in the 8 MHz range takes an NMOS closed by range_b (10/0.15 um, 152 Ohm at ss and -20 C). Its bottom node is held in the 16 MHz range by a PMOS from vdd opened by range_b at 0 V (72/0.35 um, 123 Ohm), which has the full supply for Vsg. A hold closed by range would short Y to its rail with both pins high (doc/failures.md).
-     - ``cutoff``, ``stability``, ``distortion`` and every other filter bench in both ranges at the four corners; ``make range-pins`` (doc/range_pins.md) for stability and start-up with range equal to range_b at the four corners; the planted fault tests/faults/r2_branch_on_range_b.patch.
+     - ``cutoff``, ``stability``, ``distortion`` and every other filter bench in both ranges at the four corners; ``make range-pins`` (doc/range_pins.md) for stability and start-up with range equal to range_b at the four corners; the planted fault tests/faults/rnet_on_range_b.patch.
    * - B1
      - A 1 mA, 200 ns transmit burst through the T/R switch charges the 10 pF per side by volts. The kit's diodes to the rails, limited to 0.2 pF, drop about 0.8 V at 1 mA, so the inputs would reach about -0.9 V and vdd + 0.95 V and the input pair's gate-drain about 2.4 V.
      - high
-     - The clamp cell carries the burst between the inputs through anti-parallel diode-connected LVT NMOS units (40 um each way). Small kit diodes to vdd and vss are a backstop for common-mode current, and an LVT NMOS from vdd with its gate at 0.44 vdd catches each input above vss when C1 pulls both inputs down after OTA 1's outputs. The clamp adds 114 to 119 fF on each input and conducts 1.2 nA with 10 mV across it at ff and 85 C.
-     - ``burst`` and ``burst_16`` at the four corners (input difference, rails, recovery), ``clamp`` with its rows at every corner and at 85 C, ``make ratings`` (doc/ratings.md) for the largest safe burst, ``make protection`` (doc/protection.md) for HD3 and noise with and without the clamp, and the planted fault tests/faults/one_way_clamp.patch.
+     - The clamp cell carries the burst between the inputs through anti-parallel diode-connected LVT NMOS units (40 um each way). Small kit diodes to vdd and vss are a backstop for common-mode current, and an LVT NMOS from vdd with its gate at 0.44 vdd catches each input above vss when C1 pulls both inputs down after OTA 1's outputs. The drawn clamp adds 165 to 171 fF on each input and conducts 1.1 nA with 10 mV across it at ff and 85 C (extracted).
+     - ``burst`` and ``burst_16`` at the four corners (input difference, rails, recovery), ``clamp`` with its rows at every corner and at 85 C in ``signoff run signoff/clamp.toml``, ``make ratings`` (doc/ratings.md) for the largest safe burst, ``make protection`` (doc/protection.md) for HD3 and noise with and without the clamp, and the planted fault tests/faults/one_way_clamp.patch.
    * - B3
      - With pd at vdd each OTA's anti-latch divider still ran 8.3 uA from vdd to vss, 16.7 uA at tt against a 1 uA budget.
      - high
-     - The anti-latch bias comes from the bias cell's divider, whose vcm chain now has a tap at 0.44 vdd and a long standard PMOS header on pd. The OTA lost its own divider and gained a vlatch port and a pull-down on bn, and was redrawn and signed again. The bias cell's sinks are held off through a 107 kOhm gate resistor. Supply current with pd at vdd, less the reference, is 23 nA at tt and 7.1 uA at ff.
+     - The anti-latch bias comes from the bias cell's divider, whose vcm chain now has a tap at 0.44 vdd and a long standard PMOS header on pd. The OTA lost its own divider and gained a vlatch port and a pull-down on bn, and was redrawn and signed again. The bias cell's sinks are held off through a 107 kOhm gate resistor. Supply current with pd at vdd, less the reference, is 24 nA at tt and 7.2 uA at ff.
      - ``powerdown`` and ``powerdown_16`` at the four corners; ``signoff run signoff/ota.toml`` (DRC, LVS and offset on the changed OTA).
    * - B5
      - With pd at vdd every device is off and the filter nodes would settle at leakage-set levels. The bench's load into vcm hides it.
