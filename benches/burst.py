@@ -4,7 +4,7 @@ import sys
 
 import numpy as np
 
-from common import environment, fixture, pick_control, run, search_control, searched_code
+from common import check_operating_point, environment, fixture, pick_control, run, search_control, searched_code
 
 from meas.levels import largest_difference
 from meas.settle import RECORD_VECTORS, microseconds, settle_time
@@ -19,6 +19,9 @@ WIDTH = 200e-9
 EDGE = 5e-9
 STARTS = (5e-6, 15e-6)
 RECORD = 10e-6
+
+# The inputs must stay within this of the rails during a burst, powered or not
+INPUT_WINDOW_V = 0.3
 
 # RECOVERY
 NORMAL_SWING_V = 20e-6 * 20e3  # differential peak of the 20 uA tone
@@ -57,13 +60,25 @@ def vectors():
     return " ".join(f"v({net})" for net in dict.fromkeys([*INPUTS, *OUTPUTS, *pair_nets()]))
 
 
-def analysis():
+def analysis(name="burst", nets=None):
+    saved = vectors() if nets is None else " ".join(f"v({net})" for net in nets)
     stop = STARTS[-1] + WIDTH + 2 * EDGE + RECORD
     return "\n" + "\n".join([
-        f"save {vectors()}",
+        f"save {saved}",
         f"tran 2n {stop:.9g} 0 5n",
-        f"wrdata burst.txt {vectors()}",
+        f"wrdata {name}.txt {saved}",
     ])
+
+
+def powered_down(env):
+    """Highest and lowest input in the same bursts with pd at vdd and the next stage unpowered."""
+    bench = fixture(transducer=transducer(), guess=False, range_mhz=env["range_mhz"],
+                    pd="dc {vdd}", next_stage="0")
+    log = run(env, "burst_pd", bench, analysis("burst_pd", INPUTS).lstrip())
+    check_operating_point(log)
+    table = read_table(env["dir"] / "burst_pd.txt")
+    inp, inn = real_vectors(table, [f"v({net})" for net in INPUTS], "burst_pd.txt")
+    return float(max(np.max(inp), np.max(inn))), float(min(np.min(inp), np.min(inn)))
 
 
 def stress(table):
@@ -97,6 +112,8 @@ def main():
     highest = float(max(np.max(inp), np.max(inn)))
     lowest = float(min(np.min(inp), np.min(inn)))
     device, where = stress(table)
+    pd_highest, pd_lowest = powered_down(env)
+    input_margin = min(vdd + INPUT_WINDOW_V - max(highest, pd_highest), min(lowest, pd_lowest) + INPUT_WINDOW_V)
 
     # RECOVERY
     tolerances = dict(cm_tolerance=CM_TOLERANCE_V, diff_tolerance=DIFF_TOLERANCE_V)
@@ -115,6 +132,9 @@ def main():
     print(f"lowest_v = {lowest:.4g}")
     print(f"rail_margin_mv = {min(vdd - highest, lowest) * 1e3:.4g}")
     print(f"pair_stress_v = {device:.4g}")
+    print(f"pd_highest_v = {pd_highest:.4g}")
+    print(f"pd_lowest_v = {pd_lowest:.4g}")
+    print(f"window_margin_mv = {input_margin * 1e3:.4g}")
     print(f"recover_us = {microseconds(max(recoveries)):.4g}")
     for polarity, value in zip(("positive", "negative"), recoveries):
         print(f"recover_{polarity}_us = {microseconds(value):.4g}")

@@ -127,11 +127,17 @@ def surroundings(source_ac=1, transducer="dc 0 ac {ac}", suffix="", next_stage="
 POWERED = "dc 0 pulse(0 0 0 1n 1n 1 2)"
 
 
+# pd_b is driven as the complement of pd's drive from the supply, as the chip's control
+# supplies it, unless a bench gives it a source of its own.
+PD_COMPLEMENT = "V=v(vdd)-v(pd_drive)"
+
+
 def fixture(code=3, source_ac=1, transducer="dc 0 ac {ac}", guess=True, range_mhz=8,
-            pd=POWERED, next_stage="{0.33*vdd}", range_pins=None):
+            pd=POWERED, next_stage="{0.33*vdd}", range_pins=None, pd_b=None):
     """The biquad with its transducer, trim, range and pd drivers, bias source and next-stage load.
 
     pd is the source of the pd driver, at 0 V unless a bench powers the filter down.
+    pd_b is a source for the pd_b driver, or None for the complement of pd's drive.
     range_pins names an equal state of range and range_b, which then replaces range_mhz's.
     """
     lines = [
@@ -157,9 +163,11 @@ def fixture(code=3, source_ac=1, transducer="dc 0 ac {ac}", guess=True, range_mh
     lines += [
         f"Vpd pd_drive 0 {pd}",
         "Rpd pd_drive pd 1k",
+        f"Vpd_b pd_b_drive 0 {pd_b}" if pd_b else f"Bpd_b pd_b_drive 0 {PD_COMPLEMENT}",
+        "Rpd_b pd_b_drive pd_b 1k",
     ]
     lines += surroundings(source_ac, transducer, next_stage=next_stage)
-    lines.append("Xdut inp inn outp outn trim0 trim1 trim2 range range_b pd ibias vdd vss biquad")
+    lines.append("Xdut inp inn outp outn trim0 trim1 trim2 range range_b pd pd_b ibias vdd vss biquad")
 
     # The extracted OTA's operating point does not converge from zero at ff and -20 C.
     # Starting every filter node at vcm lets gmin stepping find it.

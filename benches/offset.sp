@@ -4,10 +4,11 @@ Vss vss 0 0
 Vcm vcm 0 {0.33*vdd}
 Vlatch vlatch 0 {0.44*vdd}
 Vpd pd 0 0
+Vpd_b pd_b 0 {vdd}
 Ibias ibias 0 10u
 
 * Each output feeds the opposite input, so the differential output is the input offset.
-Xdut inp inn outp outn vcm vlatch pd ibias vdd vss ota
+Xdut inp inn outp outn vcm vlatch pd pd_b ibias vdd vss ota
 Rfbp outp inn 1
 Rfbn outn inp 1
 Rloadp outp vcm 10k

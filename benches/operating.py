@@ -14,7 +14,7 @@ TAILS = {"tail", "ctail"}
 PAIR_GATES = {"inp", "inn", "cms", "vcm"}
 
 # Power-down switches work in triode or off, so they are left out of the saturation count.
-SWITCH_GATES = {"pd"}
+SWITCH_GATES = {"pd", "pd_b"}
 
 
 def critical(device):

@@ -10,21 +10,28 @@ from meas.spice import SimulationError, read_table, real_vectors
 REFERENCE_A = 20e-6  # the bench's bias reference, which stays on in power-down
 
 # TIMING
-# pd is at vdd from the operating point on and falls at WAKE. The next stage's virtual
-# ground is unpowered with the filter and wakes with it.
+# pd is at vdd from the operating point on, falls at WAKE and rises again at ENTRY, with
+# pd_b as its complement. The next stage's virtual ground is unpowered with the filter.
+# The settled power-down current is the average before WAKE, and the entry current is read
+# ENTRY_DELAY after pd rises from the powered state.
 WAKE = 3e-6
 AVERAGE = (1e-6, WAKE)
-RECORD = 10e-6
+ENTRY = WAKE + 6e-6
+ENTRY_DELAY = 2e-6
+ENTRY_WINDOW = (ENTRY + ENTRY_DELAY - 50e-9, ENTRY + ENTRY_DELAY + 50e-9)
+STOP = ENTRY_WINDOW[1] + 50e-9
 
-PD_SOURCE = f"pwl(0 {{vdd}} {WAKE:g} {{vdd}} {WAKE + 1e-9:g} 0)"
-NEXT_SOURCE = f"pwl(0 0 {WAKE:g} 0 {WAKE + 1e-9:g} {{0.33*vdd}})"
+EDGES = f"{WAKE:g} {{vdd}} {WAKE + 1e-9:g} 0 {ENTRY:g} 0 {ENTRY + 1e-9:g} {{vdd}}"
+PD_SOURCE = f"pwl(0 {{vdd}} {EDGES})"
+NEXT_SOURCE = (f"pwl(0 0 {WAKE:g} 0 {WAKE + 1e-9:g} {{0.33*vdd}} "
+               f"{ENTRY:g} {{0.33*vdd}} {ENTRY + 1e-9:g} 0)")
 LEVELS = " ".join(f"v({net})" for net in FILTER_NETS)
 
 
 def control():
     return "\n".join([
         f"save i(vdd) {LEVELS} v(xdut.vcm)",
-        f"tran 10n {WAKE + RECORD:g} 0 10n",
+        f"tran 10n {STOP:g} 0 10n",
         "let supply = -i(vdd)",
         f"wrdata powerdown.txt supply {LEVELS} v(xdut.vcm)",
     ])
@@ -49,9 +56,15 @@ def main():
     _, vcm = highest(time, {"vcm": table["v(xdut.vcm)"]}, *AVERAGE)
 
     # WAKE-UP
-    wake = settle_time(time, v1p, v1n, outp, outn, vdd, WAKE, WAKE + RECORD)
+    awake = time <= ENTRY
+    wake = settle_time(time[awake], v1p[awake], v1n[awake], outp[awake], outn[awake], vdd, WAKE, ENTRY)
+
+    # ENTRY FROM THE POWERED STATE
+    entry = average(time, table["supply"], *ENTRY_WINDOW) - REFERENCE_A
 
     print(f"current_ua = {current * 1e6:.4g}")
+    print(f"entry_current_ua = {entry * 1e6:.4g}")
+    print(f"entry_excess_ua = {(entry - current) * 1e6:.4g}")
     print(f"level_mv = {level * 1e3:.4g}")
     print(f"vcm_mv = {vcm * 1e3:.4g}")
     print(f"wake_us = {microseconds(wake):.4g}")

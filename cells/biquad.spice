@@ -1,8 +1,8 @@
-.subckt biquad inp inn outp outn trim0 trim1 trim2 range range_b pd ibias vdd vss
+.subckt biquad inp inn outp outn trim0 trim1 trim2 range range_b pd pd_b ibias vdd vss
 
 * INTEGRATORS
-Xota1 inp inn v1p v1n vcm vlatch pd ibias1 vdd vss ota
-Xota2 yp yn outp outn vcm vlatch pd ibias2 vdd vss ota
+Xota1 inp inn v1p v1n vcm vlatch pd pd_b ibias1 vdd vss ota
+Xota2 yp yn outp outn vcm vlatch pd pd_b ibias2 vdd vss ota
 
 * BIAS
 Xbias ibias vcm vlatch ibias1 ibias2 pd vdd vss bias
@@ -30,6 +30,7 @@ Cwoutn outn vss 20f
 Cwvcm vcm vss 20f
 Cwvlatch vlatch vss 50f
 Cwpd pd vss 50f
+Cwpd_b pd_b vss 30f
 Cwib1 ibias1 vss 20f
 Cwib2 ibias2 vss 20f
 Cwib ibias vss 20f

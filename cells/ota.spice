@@ -1,4 +1,4 @@
-.subckt ota inp inn outp outn vcm vlatch pd ibias vdd vss
+.subckt ota inp inn outp outn vcm vlatch pd pd_b ibias vdd vss
 
 * BIAS MIRROR
 Xmbias ibias ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58  ; unit 10 uA reference
@@ -73,4 +73,10 @@ Xmaln gn vlatch tail tail sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 p
 * With the OTA's reference stopped, Xmbn still leaks about 0.2 uA at ff and 85 C, which the
 * bn and bt mirrors would multiply into the tail. The pull-down holds bn at vss instead.
 Xmpdb bn pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; closed in power-down
+
+* Once their sinks stop, the two PMOS diode nodes would rise toward vdd only by their own
+* subthreshold current, and the supply current would decay over tens of microseconds. The
+* pull-ups take them to vdd at once. ibias also biases fgp and fgn through Xrfp and Xrfn.
+Xmpui ibias pd_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pull-up, closed with pd_b at 0 V
+Xmput bt pd_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pull-up, closed with pd_b at 0 V
 .ends

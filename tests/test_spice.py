@@ -159,7 +159,7 @@ def test_range_pin_drivers(range_mhz, range_pins, levels):
     for pin, level in zip(("range", "range_b"), levels):
         assert f"V{pin} {pin}_drive 0 dc {level} pulse(0 {level} 0 1n 1n 1 2)" in lines
         assert f"R{pin} {pin}_drive {pin} 1k" in lines
-    assert "Xdut inp inn outp outn trim0 trim1 trim2 range range_b pd ibias vdd vss biquad" in lines
+    assert "Xdut inp inn outp outn trim0 trim1 trim2 range range_b pd pd_b ibias vdd vss biquad" in lines
 
 
 def test_pick_fails_without_search(tmp_path):
