@@ -18,6 +18,7 @@ set fet(steer) {nfet_01v8_lvt 10     1.5  2  2}
 set fet(bnd)   {nfet_01v8     2.33   3    1  1}
 set fet(cmir)  {nfet_01v8_lvt 4      2    1  2}
 set fet(pulldown) {nfet_01v8     1      0.15 1  1}
+set fet(pullup)   {pfet_01v8     1      0.15 1  1}
 
 # Poly resistors: total length as extracted, number of snake segments
 #              model  L     segments
@@ -211,6 +212,31 @@ vwire m2 [stripe v_bi 0] $ypd $ypg 0.3
 via 1 [stripe v_bi 0] $ypg
 
 ring n -$vhalf $ypr $vhalf $ypt n
+
+# POWER-DOWN PULL-UPS
+# Above the vdd rail at the row centre, in a well joined to the row's, gates north on one
+# pd_b strap. The ibias pull-up's drain drops on metal3 to the bias diode's drain strap,
+# and the bt pull-up's on metal2 to the tail diodes' strap.
+
+set ypu [expr {$ypt + 1.6}]
+set xdi [stripe v_bi 0]
+fet u_i pullup [expr {$xdi + [pitch 0.15] / 2.0}] $ypu n
+fet u_t pullup [expr {[stripe v_bn 0] - 0.485 + [pitch 0.15] / 2.0}] $ypu n
+rect nwell [expr {[dv u_i x] - 1.3}] $ypt [expr {[dv u_t x] + 1.3}] [expr {$ypu + 1.6}]
+foreach inst {u_i u_t} {sdext $inst s $ypt}
+set ypdb [gatestrap u_i "" [expr {[dv u_t x] + 0.145}]]
+
+set ydi [expr {$ypd + 0.7}]
+vwire m2 $xdi $ypd $ydi 0.4
+via 2 $xdi $ydi
+via 1 $xdi $ypu
+vwire m2 $xdi $ypu [expr {$ypu - 0.6}] 0.4
+via 2 $xdi [expr {$ypu - 0.6}]
+vwire m3 $xdi $ydi [expr {$ypu - 0.6}] 0.4
+
+set xdt [stripe u_t 0]
+via 1 $xdt $ypu
+vwire m2 $xdt $ybt $ypu 0.3
 
 # FIRST-STAGE LOADS AND DRIVERS
 # Fixed and steered loads interdigitated, drivers at the ends, gates on the north side.
@@ -601,6 +627,7 @@ foreach {name layer x y} [list \
         vcm m2 [expr {$cleft - 1.5}] $yline(vcm) \
         vlatch m3 $xs(vlatch) $ymid \
         pd m2 $xpdpin $ypdg \
+        pd_b m1 [expr {([dv u_i x] + [dv u_t x]) / 2.0}] $ypdb \
         ibias m1 0 $yibias \
         vdd m1 0 $ypt \
         vss m1 0 $ynb] {
