@@ -7,7 +7,7 @@ FILTER_BENCHES := cutoff transimpedance stability startup distortion noise power
 SIM_BENCHES := $(FILTER_BENCHES) $(addsuffix _16,$(FILTER_BENCHES)) offset
 JOBS ?= $(shell nproc)
 
-.PHONY: sim test pytest signoff plots layout layout-plot extract model crossings overload range-pins ratings protection calibration noise-spectrum
+.PHONY: sim test pytest signoff plots layout layout-plot extract model crossings overload range-pins ratings protection trim-table calibration noise-spectrum
 
 # Typical corner only, both ranges, no mismatch, on the drawn OTA
 sim: extract model
@@ -56,6 +56,11 @@ range-pins: extract model
 ratings: extract model
 	$(PYTHON) -m pytest -q tests/test_crossings.py tests/test_levels.py
 	$(PYTHON) corners/ratings.py
+
+# Outside CI: the -3 dB frequency and peaking of every code at the locked corners, both ranges
+trim-table: extract model
+	$(PYTHON) -m pytest -q tests/test_crossings.py tests/test_trim_table.py
+	$(PYTHON) corners/trim_table.py
 
 protection: extract model
 	$(PYTHON) -m pytest -q tests/test_crossings.py tests/test_spectrum.py
