@@ -7,7 +7,7 @@ FILTER_BENCHES := cutoff transimpedance stability startup distortion noise power
 SIM_BENCHES := $(FILTER_BENCHES) $(addsuffix _16,$(FILTER_BENCHES)) offset
 JOBS ?= $(shell nproc)
 
-.PHONY: sim test pytest signoff plots layout layout-plot extract model crossings overload range-pins ratings protection trim-table calibration noise-spectrum
+.PHONY: sim test pytest signoff plots layout layout-plot extract model crossings overload control-pins ratings protection trim-table calibration noise-spectrum
 
 # Typical corner only, both ranges, no mismatch, on the drawn OTA
 sim: extract model
@@ -47,10 +47,10 @@ overload:
 	$(PYTHON) -m pytest -q tests/test_crossings.py tests/test_settle.py tests/test_levels.py
 	$(PYTHON) corners/crossings.py overload
 
-# Outside CI: range and range_b equal, the two states that are not allowed, at the locked corners
-range-pins: extract model
-	$(PYTHON) -m pytest -q tests/test_crossings.py tests/test_range_pins.py
-	$(PYTHON) corners/range_pins.py
+# Outside CI: range and pd pins equal to their complements, and the range switched under a tone, at the locked corners
+control-pins: extract model
+	$(PYTHON) -m pytest -q tests/test_crossings.py tests/test_control_pins.py tests/test_levels.py tests/test_settle.py
+	$(PYTHON) corners/control_pins.py
 
 # Outside CI: the burst swept in amplitude for the input pair's rating, and the clamp's cost in HD3 and noise
 ratings: extract model

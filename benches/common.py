@@ -24,24 +24,32 @@ RANGE_PINS = {8: ("0", "{vdd}"), 16: ("{vdd}", "0")}
 # show that a wrong control word leaves the filter stable and starting.
 EQUAL_PINS = {"low": ("0", "0"), "high": ("{vdd}", "{vdd}")}
 
+# POWER-DOWN PINS
+# pd and pd_b levels, powered and in the two equal states, which are not allowed either.
+PD_POWERED = ("0", "{vdd}")
+EQUAL_PD = {"low": ("0", "0"), "high": ("{vdd}", "{vdd}")}
 
-def bench_options(argv=None, equal_pins=False):
+
+def bench_options(argv=None, equal_pins=False, equal_pd=False):
     """The bench's range in MHz (8 unless --range says 16), whether to leave the clamp out,
-    and the equal range-pin state that --range-pins asks for (None unless given).
+    and the equal range-pin and pd-pin states that --range-pins and --pd-pins ask for
+    (None unless given).
 
     --without-clamp serves the record that compares the filter with and without its input
     protection. It removes the instance from a copy of the biquad in the run folder only.
-    --range-pins drives range and range_b both low or both high, and is taken only by the
-    benches that equal_pins allows.
+    --range-pins drives range and range_b both low or both high, and --pd-pins pd and pd_b.
+    Each is taken only by the benches that equal_pins or equal_pd allows.
     """
     parser = argparse.ArgumentParser(allow_abbrev=False)
     parser.add_argument("--range", type=int, choices=sorted(RANGES), default=8, dest="range_mhz")
     parser.add_argument("--without-clamp", action="store_true", dest="without_clamp")
-    parser.set_defaults(range_pins=None)
+    parser.set_defaults(range_pins=None, pd_pins=None)
     if equal_pins:
         parser.add_argument("--range-pins", choices=sorted(EQUAL_PINS), dest="range_pins")
+    if equal_pd:
+        parser.add_argument("--pd-pins", choices=sorted(EQUAL_PD), dest="pd_pins")
     options = parser.parse_args(argv)
-    return options.range_mhz, options.without_clamp, options.range_pins
+    return options.range_mhz, options.without_clamp, options.range_pins, options.pd_pins
 
 
 def bench_range(argv=None):
@@ -49,9 +57,9 @@ def bench_range(argv=None):
     return bench_options(argv)[0]
 
 
-def environment(argv=None, equal_pins=False):
+def environment(argv=None, equal_pins=False, equal_pd=False):
     """Corner settings that signoff passes to a command bench, with the bench's options."""
-    range_mhz, without_clamp, range_pins = bench_options(argv, equal_pins)
+    range_mhz, without_clamp, range_pins, pd_pins = bench_options(argv, equal_pins, equal_pd)
     try:
         return {
             "dir": Path(os.environ["SIGNOFF_DIR"]),
@@ -63,6 +71,7 @@ def environment(argv=None, equal_pins=False):
             "target_hz": RANGES[range_mhz],
             "without_clamp": without_clamp,
             "range_pins": range_pins,
+            "pd_pins": pd_pins,
         }
     except KeyError as missing:
         raise SimulationError(f"not run by signoff: {missing} is unset")

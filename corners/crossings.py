@@ -96,12 +96,14 @@ def figures_of(line):
     return figures
 
 
-def simulate(bench, corner):
-    """One signoff sim of one bench at one corner, in its own folder under build/crossings."""
+def simulate(bench, corner, schematic=False):
+    """One signoff sim of one bench at one corner, in its own folder under build/crossings,
+    or under build/crossings_schematic on the leaves' schematics."""
     # Runs of one bench share build/signoff/crossings.sim.BENCH, and signoff refuses a second
     # run there while the first is going, so every run gets its own --out.
+    out = f"{OUT}_schematic" if schematic else OUT
     command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0",
-               "-j", "1", "--out", f"{OUT}/{bench}/{corner}"]
+               "-j", "1", "--out", f"{out}/{bench}/{corner}", *(["--schematic"] if schematic else [])]
     started = time.monotonic()
     try:
         result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
@@ -113,14 +115,15 @@ def simulate(bench, corner):
     return run
 
 
-def in_parallel(function, jobs):
-    """function(*job) for every job, WORKERS at a time, results in job order."""
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+def in_parallel(function, jobs, workers=WORKERS):
+    """function(*job) for every job, workers at a time, results in job order."""
+    with ThreadPoolExecutor(max_workers=workers) as pool:
         return list(pool.map(lambda job: function(*job), jobs))
 
 
-def simulate_all(benches, corners):
-    runs = in_parallel(simulate, [(bench, corner) for bench in benches for corner in corners])
+def simulate_all(benches, corners, workers=WORKERS, schematic=False):
+    jobs = [(bench, corner, schematic) for bench in benches for corner in corners]
+    runs = in_parallel(simulate, jobs, workers)
     return {(run.bench, run.corner): run for run in runs}
 
 

@@ -45,3 +45,34 @@ def largest_difference(time, terminals, pairs):
         if value > worst:
             worst, where = value, (first, second)
     return worst, where
+
+
+def glitch(time, value, start, stop, window):
+    """Signed excursion of largest magnitude between start and stop from the average of
+    value over the window that ends at start."""
+    time, (value,) = checked_record(time, (value,), "a glitch")
+    if not window > 0 or time[0] > start - window or time[-1] < stop * (1 - 1e-9):
+        raise SimulationError(f"record spans {time[0]:.3g} to {time[-1]:.3g} s, not "
+                              f"{start - window:.3g} to {stop:.3g} s")
+    reference = average(time, value, start - window, start)
+    inside = (time >= start) & (time <= stop)
+    excursion = value[inside] - reference
+    return float(excursion[np.argmax(np.abs(excursion))])
+
+
+def largest(values):
+    """Case and value of the largest magnitude in a {case: value} mapping."""
+    if not values:
+        raise SimulationError("no values to compare")
+    for case, value in values.items():
+        if not math.isfinite(value):
+            raise SimulationError(f"value of {case} is {value}")
+    case = max(values, key=lambda name: abs(values[name]))
+    return case, values[case]
+
+
+def at_most(value, bound):
+    """Whether value is at most bound, both finite numbers."""
+    if not (math.isfinite(value) and math.isfinite(bound)):
+        raise SimulationError(f"cannot compare {value} with {bound}")
+    return value <= bound

@@ -2,6 +2,7 @@ import math
 
 import numpy as np
 
+from meas.levels import average
 from meas.spice import SimulationError, checked_record, read_table, real_vectors
 
 CM_TOLERANCE = 0.05
@@ -77,3 +78,31 @@ def worst(times):
 def microseconds(seconds):
     """Settling time for printing, with an unsettled case shown as UNSETTLED_US."""
     return seconds * 1e6 if math.isfinite(seconds) else UNSETTLED_US
+
+
+def settle_to_final(time, value, start, stop, tolerance, window):
+    """Seconds from start until value stays within tolerance of its final level, the average
+    over the window that ends at stop.
+
+    A value that leaves the band inside that window has no final level yet, and math.inf is
+    returned. The instant is interpolated as in settle_time.
+    """
+    time, (value,) = checked_record(time, (value,), "settling")
+    if not (math.isfinite(tolerance) and tolerance > 0 and window > 0):
+        raise SimulationError(f"settling needs a positive tolerance and window, not {tolerance} and {window}")
+    if time[-1] < stop * (1 - 1e-9) or time[0] > start or stop - window < start:
+        raise SimulationError(f"record spans {time[0]:.3g} to {time[-1]:.3g} s, not {start:.3g} "
+                              f"to {stop:.3g} s with a {window:.3g} s final window")
+    final = average(time, value, stop - window, stop)
+
+    # LAST EXCURSION
+    inside = (time >= start) & (time <= stop)
+    bad = inside & (np.abs(value - final) > tolerance)
+    if not bad.any():
+        return 0.0
+    k = np.flatnonzero(bad)[-1]
+    if time[k] >= stop - window or k == len(time) - 1:
+        return math.inf
+    edge = final + math.copysign(tolerance, value[k] - final)
+    fraction = (value[k] - edge) / (value[k] - value[k + 1])
+    return max(time[k] + fraction * (time[k + 1] - time[k]) - start, 0.0)

@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from meas.levels import average, highest, largest_difference
+from meas.levels import at_most, average, glitch, highest, largest, largest_difference
 from meas.spice import SimulationError
 
 TIME = np.linspace(0, 4e-6, 4001)
@@ -100,3 +100,62 @@ def test_largest_difference_rejects_a_missing_terminal():
         largest_difference(TIME, {"gate": TIME, "source": TIME}, PAIRS)
     with pytest.raises(SimulationError):
         largest_difference(TIME, {"gate": TIME, "drain": TIME, "source": TIME}, ())
+
+
+# GLITCH
+
+SWITCH = 2e-6
+
+
+def test_glitch_of_a_dip_keeps_its_sign():
+    # the common mode sits at 0.6 V with 1 mV of 1 MHz ripple and dips by 150 mV at the switch
+    after = np.clip(TIME - SWITCH, 0, None)
+    wave = 0.6 + 1e-3 * np.sin(2 * np.pi * 1e6 * TIME) - np.where(TIME >= SWITCH, 0.15 * np.exp(-after / 50e-9), 0)
+    assert glitch(TIME, wave, SWITCH, 4e-6, 1e-6) == pytest.approx(-0.15, abs=2e-3)
+    assert glitch(TIME, 1.2 - wave, SWITCH, 4e-6, 1e-6) == pytest.approx(0.15, abs=2e-3)
+
+
+def test_glitch_is_taken_from_the_level_before_the_switch():
+    # 0.5 V before and 0.58 V after: the step is the glitch, not the distance from zero
+    wave = np.where(TIME > SWITCH, 0.58, 0.5)
+    assert glitch(TIME, wave, SWITCH, 4e-6, 1e-6) == pytest.approx(0.08)
+
+
+def test_glitch_rejects_missing_input():
+    wave = np.full_like(TIME, 0.6)
+    with pytest.raises(SimulationError):
+        glitch(TIME, wave, SWITCH, 5e-6, 1e-6)  # the record ends at 4 us
+    with pytest.raises(SimulationError):
+        glitch(TIME, wave, SWITCH, 4e-6, 3e-6)  # no record before 0 s
+    with pytest.raises(SimulationError):
+        glitch(TIME, wave, SWITCH, 4e-6, 0.0)
+    with pytest.raises(SimulationError):
+        glitch(TIME, np.where(TIME > 3e-6, np.nan, wave), SWITCH, 4e-6, 1e-6)
+    with pytest.raises(SimulationError):
+        glitch(TIME, wave[:-1], SWITCH, 4e-6, 1e-6)
+
+
+# LARGEST AND AT MOST
+
+def test_largest_in_both_orders():
+    assert largest({"together": 0.12, "range_late": -0.17}) == ("range_late", -0.17)
+    assert largest({"together": -0.17, "range_late": 0.12}) == ("together", -0.17)
+    assert largest({"together": 0.05, "range_late": 0.2}) == ("range_late", 0.2)
+
+
+def test_largest_rejects_bad_values():
+    with pytest.raises(SimulationError):
+        largest({})
+    with pytest.raises(SimulationError):
+        largest({"together": math.nan, "range_late": 0.1})
+
+
+def test_at_most_both_ways():
+    assert at_most(38.3, 2120.0)
+    assert not at_most(2120.0, 38.3)
+    assert at_most(2.0, 2.0)
+    assert not at_most(-1.0, -2.0)
+    with pytest.raises(SimulationError):
+        at_most(math.nan, 2.0)
+    with pytest.raises(SimulationError):
+        at_most(1.0, math.inf)

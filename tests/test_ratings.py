@@ -126,9 +126,9 @@ def test_protection_page_lists_a_missing_figure():
 def test_bench_options():
     from common import bench_options
 
-    assert bench_options([]) == (8, False, None)
-    assert bench_options(["--range", "16", "--without-clamp"]) == (16, True, None)
-    assert bench_options(["--range-pins", "high"], equal_pins=True) == (8, False, "high")
+    assert bench_options([]) == (8, False, None, None)
+    assert bench_options(["--range", "16", "--without-clamp"]) == (16, True, None, None)
+    assert bench_options(["--range-pins", "high"], equal_pins=True) == (8, False, "high", None)
     with pytest.raises(SystemExit):
         bench_options(["--without"])
     with pytest.raises(SystemExit):

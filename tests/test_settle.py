@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from meas.settle import UNSETTLED_US, microseconds, read_record, settle_time, worst
+from meas.settle import UNSETTLED_US, microseconds, read_record, settle_time, settle_to_final, worst
 from meas.spice import SimulationError
 
 VDD = 1.8
@@ -161,3 +161,59 @@ def test_garbled_record_raises(tmp_path):
     path.write_text(header + " 0 0.5 0.5 0.5 0.5\n 1e-9 0.5 0.5 0.5 0.5\n")
     time, *waves = read_record(path)
     assert list(time) == [0, 1e-9]
+
+
+# SETTLING TO A FINAL LEVEL
+
+SWITCH = 2e-6
+CM = 0.6
+
+
+def glitch_wave(amplitude, tau, final=CM):
+    after = np.clip(TIME - SWITCH, 0, None)
+    return np.where(TIME >= SWITCH, final + amplitude * np.exp(-after / tau), CM)
+
+
+def test_decay_leaves_the_band():
+    # 150 mV decaying with 50 ns leaves a 5 mV band at 50 ln(30) ns
+    expected = pytest.approx(50e-9 * math.log(0.15 / 0.005), abs=2e-9)
+    assert settle_to_final(TIME, glitch_wave(0.15, 50e-9), SWITCH, STOP, 0.005, 1e-6) == expected
+    assert settle_to_final(TIME, glitch_wave(-0.15, 50e-9), SWITCH, STOP, 0.005, 1e-6) == expected
+    wider = pytest.approx(50e-9 * math.log(0.15 / 0.01), abs=2e-9)
+    assert settle_to_final(TIME, glitch_wave(0.15, 50e-9), SWITCH, STOP, 0.01, 1e-6) == wider
+
+
+def test_final_level_is_the_last_window():
+    # the level moves from 0.6 V to 0.62 V: the time is to the new level, and a 0.6 V target would
+    # never be reached
+    expected = 80e-9 * math.log(0.1 / 0.005)
+    wave = glitch_wave(0.1, 80e-9, final=0.62)
+    assert settle_to_final(TIME, wave, SWITCH, STOP, 0.005, 1e-6) == pytest.approx(expected, abs=2e-9)
+
+
+def test_ripple_inside_the_band_is_settled():
+    wave = CM + 0.002 * np.sin(2 * np.pi * 2e6 * TIME)
+    assert settle_to_final(TIME, wave, SWITCH, STOP, 0.005, 1e-6) == 0.0
+
+
+def test_drift_in_the_last_window_never_settles():
+    wave = CM + 0.02 * np.clip(TIME - SWITCH, 0, None) / 1e-6
+    assert settle_to_final(TIME, wave, SWITCH, STOP, 0.005, 1e-6) == math.inf
+
+
+def test_excursion_in_the_last_window_never_settles():
+    # a 20 mV bump 0.5 us before the end leaves the final level undefined
+    wave = CM + np.where((TIME > 20.3e-6) & (TIME < 20.5e-6), 0.02, 0.0)
+    assert settle_to_final(TIME, wave, SWITCH, STOP, 0.005, 1e-6) == math.inf
+    assert settle_to_final(TIME, wave, SWITCH, STOP, 0.005, 0.4e-6) == pytest.approx(20.5e-6 - SWITCH, abs=2e-9)
+
+
+def test_settling_rejects_bad_input():
+    wave = glitch_wave(0.15, 50e-9)
+    for tolerance, window in ((0.0, 1e-6), (math.nan, 1e-6), (0.005, 0.0), (0.005, 30e-6)):
+        with pytest.raises(SimulationError):
+            settle_to_final(TIME, wave, SWITCH, STOP, tolerance, window)
+    with pytest.raises(SimulationError):
+        settle_to_final(TIME[:5000], wave[:5000], SWITCH, STOP, 0.005, 1e-6)
+    with pytest.raises(SimulationError):
+        settle_to_final(TIME, np.where(TIME > 3e-6, np.nan, wave), SWITCH, STOP, 0.005, 1e-6)

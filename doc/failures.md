@@ -99,7 +99,7 @@ The idle C2 half's bottom node was first held at vss by an NMOS closed by range.
 
 The hold was then moved to vcm, which is Y's own DC level. In the same state Y joined vcm through about 0.26 kOhm, and vcm, a 34.5 kOhm divider tap, followed the outputs' common mode instead of setting it. The common-mode loops lost their reference, and the operating point settled with every node near 26 mV.
 
-The hold is now a PMOS from the node to vdd, opened by range_b at 0 V. Its source is at vdd, so it has the full supply for Vsg, and with range_b at vdd it is off whatever range does. In both disallowed states the filter is stable and starts at the four corners (`make range-pins`, doc/range_pins.md).
+The hold is now a PMOS from the node to vdd, opened by range_b at 0 V. Its source is at vdd, so it has the full supply for Vsg, and with range_b at vdd it is off whatever range does. In both disallowed states the filter is stable and starts at the four corners (`make control-pins`, doc/control_pins.md).
 
 ## Ten fixed units left the slow corner 5.2% off
 
