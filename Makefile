@@ -7,7 +7,7 @@ FILTER_BENCHES := cutoff transimpedance stability startup distortion noise power
 SIM_BENCHES := $(FILTER_BENCHES) $(addsuffix _16,$(FILTER_BENCHES)) offset
 JOBS ?= $(shell nproc)
 
-.PHONY: sim test pytest signoff plots layout layout-plot extract model crossings overload control-pins ratings protection trim-table calibration noise-spectrum
+.PHONY: sim test pytest signoff plots layout layout-plot extract model crossings overload control-pins ratings protection trim-table calibration noise-spectrum matching
 
 # Typical corner only, both ranges, no mismatch, on the drawn OTA
 sim: extract model
@@ -51,6 +51,11 @@ overload:
 control-pins: extract model
 	$(PYTHON) -m pytest -q tests/test_crossings.py tests/test_control_pins.py tests/test_levels.py tests/test_settle.py
 	$(PYTHON) corners/control_pins.py
+
+# Outside CI: two channels over 100 mismatch seeds at tt, phase and gain difference at 2 and 5 MHz, both ranges
+matching: extract model
+	$(PYTHON) -m pytest -q tests/test_matching.py
+	$(PYTHON) corners/matching.py
 
 # Outside CI: the burst swept in amplitude for the input pair's rating, and the clamp's cost in HD3 and noise
 ratings: extract model

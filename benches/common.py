@@ -141,13 +141,33 @@ POWERED = "dc 0 pulse(0 0 0 1n 1n 1 2)"
 PD_COMPLEMENT = "V=v(vdd)-v(pd_drive)"
 
 
+def channel_suffix(channel):
+    """Suffix of a channel's nodes and elements: none for channel 1, _2 for channel 2 and so on."""
+    if not isinstance(channel, int) or channel < 1:
+        raise ValueError(f"no channel {channel!r}")
+    return "" if channel == 1 else f"_{channel}"
+
+
+def filter_instance(suffix=""):
+    """The biquad of one channel, on the shared supply, trim, range and pd pins."""
+    s = suffix
+    return f"Xdut{s} inp{s} inn{s} outp{s} outn{s} trim0 trim1 trim2 range range_b pd pd_b ibias{s} vdd vss biquad"
+
+
+def filter_nets(suffix=""):
+    """FILTER_NETS of the channel with this suffix (xdut.v1p becomes xdut_2.v1p)."""
+    return [f"{head}{suffix}{dot}{tail}" for head, dot, tail in (net.partition(".") for net in FILTER_NETS)]
+
+
 def fixture(code=3, source_ac=1, transducer="dc 0 ac {ac}", guess=True, range_mhz=8,
-            pd=POWERED, next_stage="{0.33*vdd}", range_pins=None, pd_b=None):
+            pd=POWERED, next_stage="{0.33*vdd}", range_pins=None, pd_b=None, channels=1):
     """The biquad with its transducer, trim, range and pd drivers, bias source and next-stage load.
 
     pd is the source of the pd driver, at 0 V unless a bench powers the filter down.
     pd_b is a source for the pd_b driver, or None for the complement of pd's drive.
     range_pins names an equal state of range and range_b, which then replaces range_mhz's.
+    channels above 1 adds filters on the same supply and trim, range and pd drivers, each
+    with its own transducer, bias source and next-stage load, named by channel_suffix.
     """
     lines = [
         f".param code={code}",
@@ -176,12 +196,22 @@ def fixture(code=3, source_ac=1, transducer="dc 0 ac {ac}", guess=True, range_mh
         "Rpd_b pd_b_drive pd_b 1k",
     ]
     lines += surroundings(source_ac, transducer, next_stage=next_stage)
-    lines.append("Xdut inp inn outp outn trim0 trim1 trim2 range range_b pd pd_b ibias vdd vss biquad")
+    lines.append(filter_instance())
+
+    # FURTHER CHANNELS
+    if not isinstance(channels, int) or channels < 1:
+        raise ValueError(f"a fixture needs at least one channel, not {channels!r}")
+    suffixes = [channel_suffix(channel) for channel in range(1, channels + 1)]
+    for s in suffixes[1:]:
+        lines.append(f"Ibias{s} vdd ibias{s} dc 20u")
+        lines += surroundings(source_ac, transducer, suffix=s, next_stage=next_stage)
+        lines.append(filter_instance(s))
 
     # The extracted OTA's operating point does not converge from zero at ff and -20 C.
     # Starting every filter node at vcm lets gmin stepping find it.
     if guess:
-        lines.append(".nodeset " + " ".join(f"v({net})={{0.33*vdd}}" for net in FILTER_NETS))
+        nets = [net for s in suffixes for net in filter_nets(s)]
+        lines.append(".nodeset " + " ".join(f"v({net})={{0.33*vdd}}" for net in nets))
     return "\n".join(lines)
 
 
