@@ -18,27 +18,29 @@ The locked corners move supply, temperature and passives together with the trans
 
 ## 8 MHz range
 
-Each value is judged against the bounds of its row in the locked limits or, for the project's own rows, signoff/biquad.toml and signoff/clamp.toml. 0 of 180 values missed their limit.
+Each value is judged against the bounds of its row in the locked limits or, for the project's own rows, signoff/biquad.toml and signoff/clamp.toml. 0 of 198 values missed their limit.
 
 | Row | Figure | Limit | ss_hot | ff_low_vdd | ff_cold | ss_low_passives_hot | ff_high_passives_cold | ff_high_passives_hot | ss_typical_passives | ss_low_passives_room | tt_high_passives_warm |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| cutoff | cutoff.error_pct | at most 6 % | 0.30967 met | 2.9172 met | 0.068086 met | 0.13437 met | 0.36077 met | 2.8021 met | 1.1529 met | 1.6342 met | 0.16501 met |
-| peaking | cutoff.peaking_db | at most 1 dB | 0.14519 met | 0.014096 met | 0.0003396 met | 0.026464 met | 0.043832 met | 0.082142 met | 0.038326 met | 0.018613 met | 0.0927 met |
+| cutoff | cutoff.error_pct | at most 6 % | 0.30955 met | 2.9142 met | 0.068114 met | 0.13422 met | 0.36079 met | 2.7996 met | 1.1528 met | 1.6342 met | 0.16501 met |
+| peaking | cutoff.peaking_db | at most 1 dB | 0.14521 met | 0.014144 met | 0.0003396 met | 0.026468 met | 0.043832 met | 0.082252 met | 0.038326 met | 0.018613 met | 0.092702 met |
 | transimpedance | transimpedance.passband_dbohm | 84 to 88 dBOhm | 87.219 met | 84.946 met | 84.668 met | 84.824 met | 87.057 met | 87.35 met | 85.838 met | 84.649 met | 87.143 met |
-| pm_ota1 | stability.pm_ota1_deg | at least 55 deg | 64.86 met | 64.22 met | 62.81 met | 63.87 met | 64.83 met | 63.38 met | 66.02 met | 64.6 met | 64.59 met |
-| pm_ota2 | stability.pm_ota2_deg | at least 55 deg | 72.89 met | 66.97 met | 67.08 met | 67.6 met | 73.75 met | 70.95 met | 73.48 met | 69.02 met | 72.98 met |
-| pm_cmfb1 | stability.pm_cmfb1_deg | at least 45 deg | 57.8 met | 54.74 met | 52.24 met | 52.57 met | 53.55 met | 56.64 met | 54.89 met | 52.49 met | 56.7 met |
-| pm_cmfb2 | stability.pm_cmfb2_deg | at least 45 deg | 61.58 met | 59.26 met | 56.74 met | 56.83 met | 58.68 met | 61.53 met | 57.92 met | 56.44 met | 61.27 met |
-| startup | startup.settle_us | at most 5 us | 0.5093 met | 0.4316 met | 0.3901 met | 0.4746 met | 0.478 met | 0.3956 met | 0.7543 met | 0.6016 met | 0.4576 met |
-| hd3 | distortion.hd3_dbc | at most -55 dBc | -80.015 met | -80.068 met | -92.661 met | -84.029 met | -91.509 met | -85.413 met | -86.777 met | -86.621 met | -85.869 met |
-| hd3_stretch (stretch) | distortion.hd3_dbc | at most -65 dBc | -80.015 met | -80.068 met | -92.661 met | -84.029 met | -91.509 met | -85.413 met | -86.777 met | -86.621 met | -85.869 met |
-| noise | noise.input_pa | at most 3.5 pA/rtHz | 1.1772 met | 1.3705 met | 1.1261 met | 1.3688 met | 0.9698 met | 1.1595 met | 1.0568 met | 1.2525 met | 1.0896 met |
+| pm_ota1 | stability.pm_ota1_deg | at least 55 deg | 64.86 met | 64.23 met | 62.81 met | 63.87 met | 64.83 met | 63.38 met | 66.02 met | 64.6 met | 64.59 met |
+| pm_ota2 | stability.pm_ota2_deg | at least 55 deg | 72.89 met | 66.98 met | 67.08 met | 67.6 met | 73.75 met | 70.96 met | 73.48 met | 69.02 met | 72.98 met |
+| pm_cmfb1 | stability.pm_cmfb1_deg | at least 45 deg | 57.82 met | 54.77 met | 52.28 met | 52.59 met | 53.58 met | 56.67 met | 54.91 met | 52.51 met | 56.72 met |
+| pm_cmfb2 | stability.pm_cmfb2_deg | at least 45 deg | 61.59 met | 59.28 met | 56.77 met | 56.85 met | 58.7 met | 61.55 met | 57.94 met | 56.46 met | 61.28 met |
+| startup | startup.settle_us | at most 5 us | 0.5094 met | 0.4317 met | 0.3901 met | 0.4746 met | 0.4777 met | 0.396 met | 0.7544 met | 0.5837 met | 0.4572 met |
+| hd3 | distortion.hd3_dbc | at most -55 dBc | -80.014 met | -80.068 met | -92.661 met | -84.029 met | -91.509 met | -85.412 met | -86.777 met | -86.621 met | -85.869 met |
+| hd3_stretch (stretch) | distortion.hd3_dbc | at most -65 dBc | -80.014 met | -80.068 met | -92.661 met | -84.029 met | -91.509 met | -85.412 met | -86.777 met | -86.621 met | -85.869 met |
+| noise | noise.input_pa | at most 3.5 pA/rtHz | 1.1772 met | 1.3706 met | 1.1261 met | 1.3688 met | 0.9698 met | 1.1596 met | 1.0568 met | 1.2525 met | 1.0896 met |
 | function_gain | distortion.gain_dbohm | 84 to 88 dBOhm | 87.247 met | 84.953 met | 84.668 met | 84.834 met | 87.071 met | 87.371 met | 85.85 met | 84.657 met | 87.164 met |
-| pd_current | powerdown.current_ua | at most 10 uA | 0.1023 met | 6.115 met | 0.008421 met | 0.1023 met | 0.008437 met | 7.189 met | 0.0004689 met | 0.002294 met | 0.0602 met |
-| pd_level | powerdown.level_mv | at most 50 mV | 0.5826 met | 25.74 met | 0.06488 met | 0.4157 met | 0.1181 met | 37.16 met | 0.01032 met | 0.03279 met | 0.3734 met |
-| wake | powerdown.wake_us | at most 2 us | 0.7787 met | 0.6314 met | 0.5876 met | 0.7176 met | 0.5745 met | 0.5559 met | 0.6877 met | 0.7299 met | 0.6912 met |
+| pd_current | powerdown.current_ua | at most 10 uA | 0.1001 met | 6.053 met | 0.007521 met | 0.1 met | 0.007557 met | 7.051 met | 0.0002063 met | 0.00181 met | 0.05918 met |
+| pd_entry | powerdown.entry_excess_ua | at most 1 uA | 0.00436 met | -0.007061 met | 0.003416 met | 0.004493 met | 0.001784 met | -0.009681 met | 0.004068 met | 0.004588 met | 0.003078 met |
+| pd_level | powerdown.level_mv | at most 50 mV | 0.5815 met | 25.49 met | 0.06243 met | 0.4071 met | 0.1223 met | 36.67 met | 0.006631 met | 0.03124 met | 0.3784 met |
+| wake | powerdown.wake_us | at most 2 us | 0.7805 met | 0.6322 met | 0.5905 met | 0.7185 met | 0.5791 met | 0.556 met | 0.753 met | 0.7385 met | 0.6916 met |
 | burst_difference | burst.difference_v | at most 0.9 V | 0.7801 met | 0.6646 met | 0.6992 met | 0.779 met | 0.7008 met | 0.6761 met | 0.8027 met | 0.79 met | 0.7471 met |
-| burst_rails | burst.rail_margin_mv | at least 0 mV | 160.8 met | 202.2 met | 294.8 met | 125.9 met | 291.2 met | 329.1 met | 73.35 met | 87.47 met | 229 met |
+| burst_rails | burst.rail_margin_mv | at least 0 mV | 160.8 met | 202.2 met | 294.8 met | 125.9 met | 291.3 met | 329.2 met | 73.37 met | 87.49 met | 229.1 met |
+| burst_window | burst.window_margin_mv | at least 0 mV | 59.76 met | 94.23 met | 158.3 met | 60.07 met | 158 met | 108.5 met | 100.5 met | 75.9 met | 102.6 met |
 | burst_recovery | burst.recover_us | at most 2 us | 0.3231 met | 0.2443 met | 0.2324 met | 0.2455 met | 0.2951 met | 0.3035 met | 0.2918 met | 0.2449 met | 0.31 met |
 | clamp_capacitance | clamp.cap_dm_ff | at most 200 fF | 177.6 met | 172.87 met | 154.78 met | 177.6 met | 154.78 met | 170.53 met | 166.56 met | 170.32 met | 166.7 met |
 | clamp_leakage | clamp.leak_na | at most 10 nA | 0.15619 met | 0.77416 met | 0.0067368 met | 0.15619 met | 0.0067368 met | 1.1185 met | 0.00052642 met | 0.010227 met | 0.060666 met |
@@ -47,8 +49,8 @@ The trim table below gives each code's -3 dB frequency in MHz from the cutoff ru
 
 | Corner | Code 0 | Code 1 | Code 2 | Code 3 | Code 4 | Code 5 | Code 6 | Code 7 | Best code | Error |
 |---|---|---|---|---|---|---|---|---|---|---|
-| ss_hot | **7.98** | 7.22 | 6.59 | 6.06 | 5.61 | 5.23 | 4.89 | 4.59 | 0 | 0.31% |
-| ff_low_vdd | 13.76 | 12.43 | 11.31 | 10.38 | 9.58 | 8.89 | 8.29 | **7.77** | 7 | 2.92% |
+| ss_hot | **7.98** | 7.22 | 6.59 | 6.07 | 5.61 | 5.23 | 4.89 | 4.59 | 0 | 0.31% |
+| ff_low_vdd | 13.76 | 12.43 | 11.31 | 10.38 | 9.58 | 8.89 | 8.29 | **7.77** | 7 | 2.91% |
 | ff_cold | 14.08 | 12.71 | 11.58 | 10.63 | 9.81 | 9.13 | 8.52 | **7.99** | 7 | 0.07% |
 | ss_low_passives_hot | 14.15 | 12.80 | 11.65 | 10.68 | 9.85 | 9.15 | 8.53 | **7.99** | 7 | 0.13% |
 | ff_high_passives_cold | **7.97** | 7.23 | 6.61 | 6.09 | 5.65 | 5.27 | 4.93 | 4.64 | 0 | 0.36% |
@@ -59,39 +61,41 @@ The trim table below gives each code's -3 dB frequency in MHz from the cutoff ru
 
 ## 16 MHz range
 
-Each value is judged against the bounds of its row in signoff/biquad.toml, where the project's own rows carry the specification's limits. 0 of 162 values missed their limit.
+Each value is judged against the bounds of its row in signoff/biquad.toml, where the project's own rows carry the specification's limits. 0 of 180 values missed their limit.
 
 | Row | Figure | Limit | ss_hot | ff_low_vdd | ff_cold | ss_low_passives_hot | ff_high_passives_cold | ff_high_passives_hot | ss_typical_passives | ss_low_passives_room | tt_high_passives_warm |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| cutoff_16 | cutoff_16.error_pct | at most 6 % | 0.85099 met | 2.4061 met | 0.73719 met | 1.7556 met | 0.81272 met | 0.85368 met | 2.2773 met | 3.1929 met | 1.54 met |
-| peaking_16 | cutoff_16.peaking_db | at most 1 dB | 0.43021 met | 0.0099688 met | 0 met | 0.056941 met | 0.028162 met | 0.1617 met | 0.052103 met | 0.023563 met | 0.2035 met |
+| cutoff_16 | cutoff_16.error_pct | at most 6 % | 0.85089 met | 2.4008 met | 0.73725 met | 1.7558 met | 0.81266 met | 0.85138 met | 2.2772 met | 3.1928 met | 1.5399 met |
+| peaking_16 | cutoff_16.peaking_db | at most 1 dB | 0.43026 met | 0.010082 met | 0 met | 0.056963 met | 0.028162 met | 0.16215 met | 0.052104 met | 0.023563 met | 0.2035 met |
 | transimpedance_16 | transimpedance_16.passband_dbohm | 84 to 88 dBOhm | 87.218 met | 84.943 met | 84.667 met | 84.822 met | 87.057 met | 87.349 met | 85.837 met | 84.647 met | 87.142 met |
-| pm_ota1_16 | stability_16.pm_ota1_deg | at least 55 deg | 68.4 met | 69.16 met | 66.97 met | 68.94 met | 67.78 met | 66.75 met | 69.6 met | 69.29 met | 67.88 met |
-| pm_ota2_16 | stability_16.pm_ota2_deg | at least 55 deg | 89.62 met | 84.27 met | 84.33 met | 83.93 met | 86.13 met | 85.92 met | 90.09 met | 86.54 met | 87.77 met |
-| pm_cmfb1_16 | stability_16.pm_cmfb1_deg | at least 45 deg | 57.24 met | 54.47 met | 51.88 met | 52.25 met | 53.2 met | 56.22 met | 54.29 met | 52.09 met | 56.19 met |
-| pm_cmfb2_16 | stability_16.pm_cmfb2_deg | at least 45 deg | 61.05 met | 58.75 met | 56.93 met | 56.63 met | 57.28 met | 60.41 met | 58.63 met | 56.68 met | 60.25 met |
-| startup_16 | startup_16.settle_us | at most 5 us | 0.4829 met | 0.4204 met | 0.3895 met | 0.4718 met | 0.4755 met | 0.3939 met | 0.7418 met | 0.5443 met | 0.4548 met |
-| hd3_16 | distortion_16.hd3_dbc | at most -55 dBc | -79.806 met | -79.402 met | -90.468 met | -82.872 met | -88.785 met | -84.273 met | -85.22 met | -85.035 met | -84.575 met |
-| hd3_stretch_16 (stretch) | distortion_16.hd3_dbc | at most -65 dBc | -79.806 met | -79.402 met | -90.468 met | -82.872 met | -88.785 met | -84.273 met | -85.22 met | -85.035 met | -84.575 met |
-| noise_16 | noise_16.input_pa | at most 3.5 pA/rtHz | 1.1508 met | 1.3393 met | 1.1018 met | 1.3385 met | 0.94858 met | 1.1329 met | 1.034 met | 1.2255 met | 1.0655 met |
+| pm_ota1_16 | stability_16.pm_ota1_deg | at least 55 deg | 68.4 met | 69.17 met | 66.97 met | 68.94 met | 67.78 met | 66.75 met | 69.6 met | 69.29 met | 67.88 met |
+| pm_ota2_16 | stability_16.pm_ota2_deg | at least 55 deg | 89.62 met | 84.27 met | 84.33 met | 83.93 met | 86.13 met | 85.93 met | 90.1 met | 86.54 met | 87.77 met |
+| pm_cmfb1_16 | stability_16.pm_cmfb1_deg | at least 45 deg | 57.25 met | 54.5 met | 51.92 met | 52.26 met | 53.23 met | 56.25 met | 54.31 met | 52.11 met | 56.21 met |
+| pm_cmfb2_16 | stability_16.pm_cmfb2_deg | at least 45 deg | 61.07 met | 58.77 met | 56.97 met | 56.64 met | 57.31 met | 60.44 met | 58.65 met | 56.69 met | 60.27 met |
+| startup_16 | startup_16.settle_us | at most 5 us | 0.4832 met | 0.4205 met | 0.3895 met | 0.4719 met | 0.4755 met | 0.394 met | 0.7421 met | 0.5443 met | 0.4549 met |
+| hd3_16 | distortion_16.hd3_dbc | at most -55 dBc | -79.805 met | -79.401 met | -90.468 met | -82.872 met | -88.785 met | -84.27 met | -85.22 met | -85.035 met | -84.575 met |
+| hd3_stretch_16 (stretch) | distortion_16.hd3_dbc | at most -65 dBc | -79.805 met | -79.401 met | -90.468 met | -82.872 met | -88.785 met | -84.27 met | -85.22 met | -85.035 met | -84.575 met |
+| noise_16 | noise_16.input_pa | at most 3.5 pA/rtHz | 1.1508 met | 1.3394 met | 1.1018 met | 1.3385 met | 0.94858 met | 1.133 met | 1.034 met | 1.2255 met | 1.0655 met |
 | function_gain_16 | distortion_16.gain_dbohm | 84 to 88 dBOhm | 87.232 met | 84.945 met | 84.663 met | 84.826 met | 87.06 met | 87.358 met | 85.841 met | 84.65 met | 87.151 met |
-| pd_current_16 | powerdown_16.current_ua | at most 10 uA | 0.1149 met | 6.132 met | 0.01558 met | 0.1121 met | 0.01773 met | 7.201 met | 0.007715 met | 0.01007 met | 0.07132 met |
-| pd_level_16 | powerdown_16.level_mv | at most 50 mV | 0.4439 met | 19.81 met | 0.055 met | 0.3572 met | 0.07929 met | 27.9 met | 0.0007542 met | 0.0395 met | 0.2807 met |
-| wake_16 | powerdown_16.wake_us | at most 2 us | 0.7575 met | 0.6134 met | 0.58 met | 0.6998 met | 0.5728 met | 0.5505 met | 0.672 met | 0.7171 met | 0.6281 met |
-| burst_difference_16 | burst_16.difference_v | at most 0.9 V | 0.7803 met | 0.6618 met | 0.6899 met | 0.777 met | 0.6993 met | 0.675 met | 0.8032 met | 0.7886 met | 0.7466 met |
-| burst_rails_16 | burst_16.rail_margin_mv | at least 0 mV | 166.4 met | 199.6 met | 286.3 met | 128.4 met | 298 met | 314.3 met | 77.35 met | 85.03 met | 234.2 met |
-| burst_recovery_16 | burst_16.recover_us | at most 2 us | 0.2522 met | 0.1852 met | 0.2659 met | 0.262 met | 0.2281 met | 0.2269 met | 0.287 met | 0.3398 met | 0.2374 met |
+| pd_current_16 | powerdown_16.current_ua | at most 10 uA | 0.1126 met | 6.074 met | 0.01467 met | 0.1098 met | 0.01685 met | 7.081 met | 0.007466 met | 0.009589 met | 0.07034 met |
+| pd_entry_16 | powerdown_16.entry_excess_ua | at most 1 uA | -0.003357 met | -0.01297 met | -0.001239 met | -0.001417 met | -0.004025 met | -0.01668 met | -0.0005444 met | -0.0004148 met | -0.004121 met |
+| pd_level_16 | powerdown_16.level_mv | at most 50 mV | 0.4367 met | 19.59 met | 0.05236 met | 0.3506 met | 0.07671 met | 27.41 met | 0.0008548 met | 0.03825 met | 0.2777 met |
+| wake_16 | powerdown_16.wake_us | at most 2 us | 0.759 met | 0.6142 met | 0.5825 met | 0.7013 met | 0.5756 met | 0.5512 met | 0.7306 met | 0.7228 met | 0.6305 met |
+| burst_difference_16 | burst_16.difference_v | at most 0.9 V | 0.7803 met | 0.6618 met | 0.6899 met | 0.777 met | 0.7001 met | 0.675 met | 0.8032 met | 0.7886 met | 0.7466 met |
+| burst_rails_16 | burst_16.rail_margin_mv | at least 0 mV | 166.4 met | 200 met | 286.3 met | 128.4 met | 299.2 met | 314.3 met | 77.36 met | 85.06 met | 234.2 met |
+| burst_window_16 | burst_16.window_margin_mv | at least 0 mV | 59.75 met | 94.26 met | 158.3 met | 60.1 met | 158 met | 108.5 met | 100.5 met | 75.93 met | 102.6 met |
+| burst_recovery_16 | burst_16.recover_us | at most 2 us | 0.2522 met | 0.1852 met | 0.2659 met | 0.2621 met | 0.2283 met | 0.2269 met | 0.2871 met | 0.3399 met | 0.2374 met |
 
 The trim table below gives each code's -3 dB frequency in MHz from the cutoff_16 runs. The code that the bench picked, the one nearest 16 MHz, is in bold, and the error is its distance from 16 MHz.
 
 | Corner | Code 0 | Code 1 | Code 2 | Code 3 | Code 4 | Code 5 | Code 6 | Code 7 | Best code | Error |
 |---|---|---|---|---|---|---|---|---|---|---|
 | ss_hot | **16.14** | 14.63 | 13.31 | 12.16 | 11.16 | 10.30 | 9.55 | 8.89 | 0 | 0.85% |
-| ff_low_vdd | 26.72 | 24.72 | 22.84 | 21.10 | 19.50 | 18.07 | 16.77 | **15.62** | 7 | 2.41% |
+| ff_low_vdd | 26.72 | 24.72 | 22.84 | 21.10 | 19.50 | 18.07 | 16.77 | **15.62** | 7 | 2.40% |
 | ff_cold | 28.86 | 26.29 | 23.97 | 21.91 | 20.08 | 18.49 | 17.09 | **15.88** | 7 | 0.74% |
 | ss_low_passives_hot | 27.22 | 25.31 | 23.48 | 21.78 | 20.20 | 18.76 | 17.46 | **16.28** | 7 | 1.76% |
 | ff_high_passives_cold | **16.13** | 14.48 | 13.08 | 11.90 | 10.91 | 10.06 | 9.33 | 8.70 | 0 | 0.81% |
-| ff_high_passives_hot | **15.86** | 14.27 | 12.91 | 11.76 | 10.77 | 9.93 | 9.20 | 8.57 | 0 | 0.85% |
+| ff_high_passives_hot | **15.86** | 14.27 | 12.91 | 11.76 | 10.78 | 9.93 | 9.20 | 8.57 | 0 | 0.85% |
 | ss_typical_passives | 21.55 | 19.61 | 17.88 | **16.36** | 15.03 | 13.88 | 12.85 | 11.97 | 3 | 2.28% |
 | ss_low_passives_room | 27.98 | 25.93 | 23.99 | 22.20 | 20.55 | 19.06 | 17.71 | **16.51** | 7 | 3.19% |
 | tt_high_passives_warm | **16.25** | 14.65 | 13.28 | 12.11 | 11.10 | 10.23 | 9.48 | 8.83 | 0 | 1.54% |

@@ -13,16 +13,16 @@ The overload bench sets range to 0 V and range_b to vdd. The slowest recovery is
 | Corner | Transistors | Supply | Temperature | Resistors and capacitors | Recovery | Settled before the burst | Peak differential output | Result |
 |---|---|---|---|---|---|---|---|---|
 | ss | ss | 1.62 V | -20 C | high | 0.2842 us | 0.09477 us | 1.25 V | recovered |
-| ff | ff | 1.98 V | 85 C | low | 0.1892 us | 0.06759 us | 1.41 V | recovered |
-| ss_low_passives | ss | 1.62 V | -20 C | low | 0.2014 us | 0.06519 us | 1.17 V | recovered |
+| ff | ff | 1.98 V | 85 C | low | 0.189 us | 0.06759 us | 1.41 V | recovered |
+| ss_low_passives | ss | 1.62 V | -20 C | low | 0.2023 us | 0.0652 us | 1.17 V | recovered |
 | ss_hot | ss | 1.62 V | 85 C | high | 0.2942 us | 0.09652 us | 1.28 V | recovered |
 | ff_low_vdd | ff | 1.62 V | 85 C | low | 0.2023 us | 0.06622 us | 1.19 V | recovered |
-| ff_cold | ff | 1.98 V | -20 C | low | 0.1514 us | 0.0649 us | 1.45 V | recovered |
-| ss_low_passives_hot | ss | 1.62 V | 85 C | low | 0.2079 us | 0.06742 us | 1.17 V | recovered |
+| ff_cold | ff | 1.98 V | -20 C | low | 0.1731 us | 0.06491 us | 1.45 V | recovered |
+| ss_low_passives_hot | ss | 1.62 V | 85 C | low | 0.2079 us | 0.06741 us | 1.17 V | recovered |
 | ff_high_passives_cold | ff | 1.98 V | -20 C | high | 0.267 us | 0.09709 us | 1.54 V | recovered |
 | ff_high_passives_hot | ff | 1.98 V | 85 C | high | 0.2721 us | 0.1001 us | 1.53 V | recovered |
-| ss_typical_passives | ss | 1.62 V | -20 C | typical | 0.255 us | 0.07906 us | 1.2 V | recovered |
-| ss_low_passives_room | ss | 1.62 V | 27 C | low | 0.1984 us | 0.06606 us | 1.16 V | recovered |
+| ss_typical_passives | ss | 1.62 V | -20 C | typical | 0.2557 us | 0.07906 us | 1.2 V | recovered |
+| ss_low_passives_room | ss | 1.62 V | 27 C | low | 0.1983 us | 0.06606 us | 1.16 V | recovered |
 | tt_high_passives_warm | tt | 1.8 V | 40 C | high | 0.2803 us | 0.09669 us | 1.41 V | recovered |
 
 ## 16 MHz range
@@ -31,18 +31,18 @@ The overload_16 bench sets range to vdd and range_b to 0 V. The slowest recovery
 
 | Corner | Transistors | Supply | Temperature | Resistors and capacitors | Recovery | Settled before the burst | Peak differential output | Result |
 |---|---|---|---|---|---|---|---|---|
-| ss | ss | 1.62 V | -20 C | high | 0.2475 us | 0.01759 us | 1.35 V | recovered |
-| ff | ff | 1.98 V | 85 C | low | 0.1928 us | 0.0172 us | 1.4 V | recovered |
+| ss | ss | 1.62 V | -20 C | high | 0.2456 us | 0.01759 us | 1.35 V | recovered |
+| ff | ff | 1.98 V | 85 C | low | 0.1943 us | 0.0172 us | 1.4 V | recovered |
 | ss_low_passives | ss | 1.62 V | -20 C | low | 0.306 us | 0.0151 us | 1.25 V | recovered |
-| ss_hot | ss | 1.62 V | 85 C | high | 0.2525 us | 0.0184 us | 1.34 V | recovered |
+| ss_hot | ss | 1.62 V | 85 C | high | 0.2514 us | 0.0184 us | 1.34 V | recovered |
 | ff_low_vdd | ff | 1.62 V | 85 C | low | 0.153 us | 0.01549 us | 1.18 V | recovered |
 | ff_cold | ff | 1.98 V | -20 C | low | 0.2075 us | 0.01547 us | 1.5 V | recovered |
-| ss_low_passives_hot | ss | 1.62 V | 85 C | low | 0.2943 us | 0.01633 us | 1.18 V | recovered |
+| ss_low_passives_hot | ss | 1.62 V | 85 C | low | 0.2945 us | 0.01633 us | 1.18 V | recovered |
 | ff_high_passives_cold | ff | 1.98 V | -20 C | high | 0.2424 us | 0.01918 us | 1.7 V | recovered |
-| ff_high_passives_hot | ff | 1.98 V | 85 C | high | 0.1937 us | 0.02047 us | 1.62 V | recovered |
-| ss_typical_passives | ss | 1.62 V | -20 C | typical | 0.2904 us | 0.01643 us | 1.3 V | recovered |
+| ff_high_passives_hot | ff | 1.98 V | 85 C | high | 0.1943 us | 0.02047 us | 1.62 V | recovered |
+| ss_typical_passives | ss | 1.62 V | -20 C | typical | 0.2905 us | 0.01643 us | 1.3 V | recovered |
 | ss_low_passives_room | ss | 1.62 V | 27 C | low | 0.3117 us | 0.01551 us | 1.25 V | recovered |
-| tt_high_passives_warm | tt | 1.8 V | 40 C | high | 0.2122 us | 0.01884 us | 1.51 V | recovered |
+| tt_high_passives_warm | tt | 1.8 V | 40 C | high | 0.2125 us | 0.01884 us | 1.51 V | recovered |
 
 ## Transmit burst and power-down
 
@@ -50,29 +50,33 @@ The burst and powerdown benches and their 16 MHz twins run at the same corners. 
 
 ### 8 MHz range
 
-0 of 72 values missed their limit.
+0 of 96 values missed their limit.
 
 | Row | Figure | Limit | ss | ff | ss_low_passives | ss_hot | ff_low_vdd | ff_cold | ss_low_passives_hot | ff_high_passives_cold | ff_high_passives_hot | ss_typical_passives | ss_low_passives_room | tt_high_passives_warm |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| pd_current | powerdown.current_ua | at most 10 uA | 0.0004691 met | 7.151 met | 0.0004688 met | 0.1023 met | 6.115 met | 0.008421 met | 0.1023 met | 0.008437 met | 7.189 met | 0.0004689 met | 0.002294 met | 0.0602 met |
-| pd_level | powerdown.level_mv | at most 50 mV | 0.007509 met | 30.13 met | 0.0132 met | 0.5826 met | 25.74 met | 0.06488 met | 0.4157 met | 0.1181 met | 37.16 met | 0.01032 met | 0.03279 met | 0.3734 met |
-| wake | powerdown.wake_us | at most 2 us | 0.7071 met | 0.5922 met | 0.6666 met | 0.7787 met | 0.6314 met | 0.5876 met | 0.7176 met | 0.5745 met | 0.5559 met | 0.6877 met | 0.7299 met | 0.6912 met |
+| pd_current | powerdown.current_ua | at most 10 uA | 0.0002091 met | 7.062 met | 0.0002067 met | 0.1001 met | 6.053 met | 0.007521 met | 0.1 met | 0.007557 met | 7.051 met | 0.0002063 met | 0.00181 met | 0.05918 met |
+| pd_entry | powerdown.entry_excess_ua | at most 1 uA | 0.004182 met | -0.006768 met | 0.004109 met | 0.00436 met | -0.007061 met | 0.003416 met | 0.004493 met | 0.001784 met | -0.009681 met | 0.004068 met | 0.004588 met | 0.003078 met |
+| pd_level | powerdown.level_mv | at most 50 mV | 0.002 met | 29.77 met | 0.007776 met | 0.5815 met | 25.49 met | 0.06243 met | 0.4071 met | 0.1223 met | 36.67 met | 0.006631 met | 0.03124 met | 0.3784 met |
+| wake | powerdown.wake_us | at most 2 us | 0.7724 met | 0.5935 met | 0.7287 met | 0.7805 met | 0.6322 met | 0.5905 met | 0.7185 met | 0.5791 met | 0.556 met | 0.753 met | 0.7385 met | 0.6916 met |
 | burst_difference | burst.difference_v | at most 0.9 V | 0.8031 met | 0.6747 met | 0.8017 met | 0.7801 met | 0.6646 met | 0.6992 met | 0.779 met | 0.7008 met | 0.6761 met | 0.8027 met | 0.79 met | 0.7471 met |
-| burst_rails | burst.rail_margin_mv | at least 0 mV | 95.73 met | 318.3 met | 44.17 met | 160.8 met | 202.2 met | 294.8 met | 125.9 met | 291.2 met | 329.1 met | 73.35 met | 87.47 met | 229 met |
+| burst_rails | burst.rail_margin_mv | at least 0 mV | 95.75 met | 318.3 met | 44.2 met | 160.8 met | 202.2 met | 294.8 met | 125.9 met | 291.3 met | 329.2 met | 73.37 met | 87.49 met | 229.1 met |
+| burst_window | burst.window_margin_mv | at least 0 mV | 100 met | 108.9 met | 101.1 met | 59.76 met | 94.23 met | 158.3 met | 60.07 met | 158 met | 108.5 met | 100.5 met | 75.9 met | 102.6 met |
 | burst_recovery | burst.recover_us | at most 2 us | 0.3069 met | 0.2351 met | 0.2481 met | 0.3231 met | 0.2443 met | 0.2324 met | 0.2455 met | 0.2951 met | 0.3035 met | 0.2918 met | 0.2449 met | 0.31 met |
 
 ### 16 MHz range
 
-0 of 72 values missed their limit.
+0 of 96 values missed their limit.
 
 | Row | Figure | Limit | ss | ff | ss_low_passives | ss_hot | ff_low_vdd | ff_cold | ss_low_passives_hot | ff_high_passives_cold | ff_high_passives_hot | ss_typical_passives | ss_low_passives_room | tt_high_passives_warm |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| pd_current_16 | powerdown_16.current_ua | at most 10 uA | 0.008676 met | 7.166 met | 0.006841 met | 0.1149 met | 6.132 met | 0.01558 met | 0.1121 met | 0.01773 met | 7.201 met | 0.007715 met | 0.01007 met | 0.07132 met |
-| pd_level_16 | powerdown_16.level_mv | at most 50 mV | 0.0008733 met | 23.18 met | 0.000624 met | 0.4439 met | 19.81 met | 0.055 met | 0.3572 met | 0.07929 met | 27.9 met | 0.0007542 met | 0.0395 met | 0.2807 met |
-| wake_16 | powerdown_16.wake_us | at most 2 us | 0.6902 met | 0.5738 met | 0.6583 met | 0.7575 met | 0.6134 met | 0.58 met | 0.6998 met | 0.5728 met | 0.5505 met | 0.672 met | 0.7171 met | 0.6281 met |
-| burst_difference_16 | burst_16.difference_v | at most 0.9 V | 0.8036 met | 0.6663 met | 0.802 met | 0.7803 met | 0.6618 met | 0.6899 met | 0.777 met | 0.6993 met | 0.675 met | 0.8032 met | 0.7886 met | 0.7466 met |
-| burst_rails_16 | burst_16.rail_margin_mv | at least 0 mV | 100.8 met | 301.1 met | 45.66 met | 166.4 met | 199.6 met | 286.3 met | 128.4 met | 298 met | 314.3 met | 77.35 met | 85.03 met | 234.2 met |
-| burst_recovery_16 | burst_16.recover_us | at most 2 us | 0.2541 met | 0.2125 met | 0.3337 met | 0.2522 met | 0.1852 met | 0.2659 met | 0.262 met | 0.2281 met | 0.2269 met | 0.287 met | 0.3398 met | 0.2374 met |
+| pd_current_16 | powerdown_16.current_ua | at most 10 uA | 0.008419 met | 7.087 met | 0.00659 met | 0.1126 met | 6.074 met | 0.01467 met | 0.1098 met | 0.01685 met | 7.081 met | 0.007466 met | 0.009589 met | 0.07034 met |
+| pd_entry_16 | powerdown_16.entry_excess_ua | at most 1 uA | -0.001129 met | -0.01281 met | -9.045e-05 met | -0.003357 met | -0.01297 met | -0.001239 met | -0.001417 met | -0.004025 met | -0.01668 met | -0.0005444 met | -0.0004148 met | -0.004121 met |
+| pd_level_16 | powerdown_16.level_mv | at most 50 mV | 0.0009266 met | 22.87 met | 0.0007591 met | 0.4367 met | 19.59 met | 0.05236 met | 0.3506 met | 0.07671 met | 27.41 met | 0.0008548 met | 0.03825 met | 0.2777 met |
+| wake_16 | powerdown_16.wake_us | at most 2 us | 0.7492 met | 0.5763 met | 0.7081 met | 0.759 met | 0.6142 met | 0.5825 met | 0.7013 met | 0.5756 met | 0.5512 met | 0.7306 met | 0.7228 met | 0.6305 met |
+| burst_difference_16 | burst_16.difference_v | at most 0.9 V | 0.8036 met | 0.6663 met | 0.802 met | 0.7803 met | 0.6618 met | 0.6899 met | 0.777 met | 0.7001 met | 0.675 met | 0.8032 met | 0.7886 met | 0.7466 met |
+| burst_rails_16 | burst_16.rail_margin_mv | at least 0 mV | 100.8 met | 301 met | 45 met | 166.4 met | 200 met | 286.3 met | 128.4 met | 299.2 met | 314.3 met | 77.36 met | 85.06 met | 234.2 met |
+| burst_window_16 | burst_16.window_margin_mv | at least 0 mV | 100 met | 109 met | 101.1 met | 59.75 met | 94.26 met | 158.3 met | 60.1 met | 158 met | 108.5 met | 100.5 met | 75.93 met | 102.6 met |
+| burst_recovery_16 | burst_16.recover_us | at most 2 us | 0.2541 met | 0.2127 met | 0.3337 met | 0.2522 met | 0.1852 met | 0.2659 met | 0.2621 met | 0.2283 met | 0.2269 met | 0.2871 met | 0.3399 met | 0.2374 met |
 
 ## Failures
 
