@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn. The reviewers worked concrete cases by hand and against the kit's model files, and a second reading of the plan added two cases on the sign-off benches. The first circuit was then reviewed from its netlists, operating points and waveforms, with its benches rerun at the crossings (rows R1 to R3). The plan for the 16 MHz range, power-down and input protection was reviewed against the built circuit (rows B1 to B5), and the 16 MHz range as first built was reviewed against its netlist and records and run at 15 corners in both ranges (row D1). Each fault below was fixed in the plan or in the circuit, and each names the run that now covers it.
+The plan was reviewed before any circuit was drawn. The reviewers worked concrete cases by hand and against the kit's model files, and a second reading of the plan added two cases on the sign-off benches. The first circuit was then reviewed from its netlists, operating points and waveforms, with its benches rerun at the crossings (rows R1 to R3). The plan for the 16 MHz range, power-down and input protection was reviewed against the built circuit (rows B1 to B5), and the 16 MHz range as first built was reviewed against its netlist and records and run at 15 corners in both ranges (row D1). The landing with every leaf drawn was then run at 15 corners with its control pins switched, a burst while powered down and a 100-seed two-channel run (rows E1 to E5), and the plan's revised power-down row and the chain's section B were read against it (rows F2 and C5). Each fault below was fixed in the plan or in the circuit, and each names the run that now covers it.
 
 .. list-table::
    :header-rows: 1
@@ -101,7 +101,7 @@ The plan was reviewed before any circuit was drawn. The reviewers worked concret
      - Halving C2 for the 16 MHz range needs a switch that is closed with range at 0 V. An NMOS needs an inverted range signal, which the IP does not have, and an LVT PMOS with only vcm of gate drive is 1.4 MOhm (10/0.35 um, ss, -20 C).
      - high
      - First fix: C1 and C2 stayed, and each range branch was an NMOS switch at the Y end, closed by range at vdd. Revised with D1: the chip's control supplies range_b, the complement of range, beside it, and the IP still holds no logic. The C2 half that must be joined in the 8 MHz range takes an NMOS closed by range_b (10/0.15 um, 152 Ohm at ss and -20 C). Its bottom node is held in the 16 MHz range by a PMOS from vdd opened by range_b at 0 V (72/0.35 um, 123 Ohm), which has the full supply for Vsg. A hold closed by range would short Y to its rail with both pins high (doc/failures.md).
-     - ``cutoff``, ``stability``, ``distortion`` and every other filter bench in both ranges at the four corners; ``make range-pins`` (doc/range_pins.md) for stability and start-up with range equal to range_b at the four corners; the planted fault tests/faults/rnet_on_range_b.patch.
+     - ``cutoff``, ``stability``, ``distortion`` and every other filter bench in both ranges at the four corners; ``make control-pins`` (doc/control_pins.md) for stability and start-up with range equal to range_b at the four corners; the planted fault tests/faults/rnet_on_range_b.patch.
    * - B1
      - A 1 mA, 200 ns transmit burst through the T/R switch charges the 10 pF per side by volts. The kit's diodes to the rails, limited to 0.2 pF, drop about 0.8 V at 1 mA, so the inputs would reach about -0.9 V and vdd + 0.95 V and the input pair's gate-drain about 2.4 V.
      - high
@@ -121,4 +121,39 @@ The plan was reviewed before any circuit was drawn. The reviewers worked concret
      - The first build of the 16 MHz range kept C2 and cut R2 to an eighth (0.43 kOhm), so OTA 1 carried 130 uA of its 380 uA at 20 uA in. HD3 fell from -88 dBc (8 MHz) to -71 dBc at the locked corners and -67.1 dBc at ff, 1.62 V, 85 C with low passives, 2 dB inside the stretch limit, and to -61 dBc with the bias at 0.75 of nominal. Q also moved with the trim code.
      - high
      - C2 is two half banks, each with half the fixed part and half of every unit, so every code keeps its ratio; the second half leaves Y in the 16 MHz range (B4 revised). R2 gets a 1.81 kOhm branch and Rq a 10.8 kOhm branch, each with an NMOS at its Y end closed by range. OTA 2's lower feedback factor with half of C2 raises Q, so Rq needs its branch and R2 falls to 0.35 of its value rather than a half. OTA 1 drives 1.17 kOhm in the 16 MHz range, 2.7 times the first build's load. HD3 in the 16 MHz range is -84.5 to -86.7 dBc at the locked corners, within 1.8 dB of the 8 MHz range's.
-     - every ``_16`` row at the four corners in ``signoff run signoff/biquad.toml``; HD3 of both ranges side by side at the locked corners (datasheet) and the crossings (``make crossings``, doc/crossings.md); ``make range-pins`` for range equal to range_b.
+     - every ``_16`` row at the four corners in ``signoff run signoff/biquad.toml``; HD3 of both ranges side by side at the locked corners (datasheet) and the crossings (``make crossings``, doc/crossings.md); ``make control-pins`` for range equal to range_b.
+   * - E1
+     - Entered from the powered state, the supply current less the reference was still 9.2 uA 2 us after pd rose at tt and 16.6 uA at ff, against 0.024 and about 6.6 uA settled. Each OTA's PMOS diode nodes (ibias, which also biases fgp and fgn, and bt on the tail's gate) lost their sinks and rose toward vdd only by their own subthreshold current. The powerdown bench started in power-down and never saw it.
+     - medium
+     - New pin pd_b, the complement of pd, supplied beside it by the chip's control as range_b is. Two pfet_01v8 1/0.15 um pull-ups in each OTA take ibias and bt to vdd with pd_b at 0 V. In operation they leak 2.4 and 3.2 nA at ff and 85 C, 0.03% of their nodes' current. The OTA was redrawn (the pull-ups above the vdd rail, the cell's outline unchanged) and signed again. The states with pd equal to pd_b are recorded.
+     - ``pd_entry`` and ``pd_entry_16`` (current 2 us after pd rises from the powered state, at most 1 uA above the settled value) at the four corners in ``signoff run signoff/biquad.toml``, and at the nine crossings (``make crossings``); ``signoff run signoff/ota.toml`` (DRC, LVS, offset); the planted fault tests/faults/bias_pullup_only.patch (bt pull-up left out, 1.4 uA at tt); ``make control-pins`` (doc/control_pins.md) for pd equal to pd_b.
+   * - E2
+     - At ss and 85 C a 1 mA burst with pd at vdd drives the inputs to -0.19 to -0.24 V and v1 to -0.12 V. The clamp holds it, but no row recorded it.
+     - low
+     - No circuit change. The burst bench repeats its bursts with pd at vdd and the next stage unpowered.
+     - ``burst_window`` and ``burst_window_16`` (both inputs within -0.3 V and vdd + 0.3 V, powered or not) at the four corners, and at the crossings, where ss_hot is the closest at 60 mV inside the window (doc/crossings.md).
+   * - E3
+     - Switching range and range_b under a tone, with either pin up to 10 ns late, moves the output common mode by up to 173 mV at ff, settled within 205 ns. The datasheet did not state it.
+     - low
+     - No circuit change. The switch is recorded under a 1 MHz, 20 uA tone at the four corners with each pin 10 ns late in turn. The largest output common-mode glitch is +229 mV (8 to 16 MHz, ff), settled within 27 ns, and -169 mV the other way, settled within 140 ns (extracted).
+     - ``make control-pins`` (doc/control_pins.md), and the datasheet's section on the range pins.
+   * - E4
+     - The phase matching between two channels at one code, which beamforming needs, was not stated.
+     - low
+     - No circuit change. Two channels at the shared code 3 run over 100 fixed seeds at tt. The sigma of their phase difference at 5 MHz is 0.61 deg in the 8 MHz range and 0.38 deg in the 16 MHz range, and of their gain difference 0.071 and 0.051 dB (extracted).
+     - ``make matching`` (doc/matching.md, 100 seeds), and the datasheet's mismatch section.
+   * - E5
+     - Away from the best code the 16 MHz response peaks up to 2.04 dB, because the OTAs' excess phase lifts Q most at low codes. A code chosen for another corner, or one step off, gives that.
+     - medium
+     - No circuit change in the biquad. The -3 dB frequency and peaking of every code are tabled at the four corners in both ranges. At the locked corners the largest peaking away from the best code is 0.34 dB (8 MHz) and 1.41 dB (16 MHz, ss_low_passives, code 0). The chain's sections will be sized at the end codes (C1, C4).
+     - ``make trim-table`` (doc/trim.md), and the datasheet's trim section.
+   * - F2
+     - The entry row as first planned was two-sided, but at ff the power-down current on entry may sit under its settled value while the last floating nodes reach their leakage-set levels.
+     - low
+     - The row is one-sided, at most 1 uA above the settled value for the biquad (2 uA for the chain). Single time points of the supply current alternate by several microamperes at ff, which is trapezoidal ringing at leakage level, so the bench averages over 100 ns. At ff the current 2 us after entry is within 10 nA of the settled value (extracted).
+     - ``pd_entry`` and ``pd_entry_16`` at the four corners; the chain's entry row when the chain is built.
+   * - C5
+     - In the 16 MHz range, section B of a fourth-order chain loses OTA 2's margin (43 deg at ss, 85 C, low RC, code 0) with Rfb and Rin at 10 kOhm, because the loop broken at Y takes in the section's resonant path.
+     - high
+     - Not built yet. Section B takes Rfb and Rin of about 9 units and a larger R2, which nearly doubles R2 C2. The chain stands in signoff/pending until it is built.
+     - the chain's stability rows for section B, with Rin from section A, at codes 0 and 7 in both ranges (to come with the chain).

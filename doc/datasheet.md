@@ -22,7 +22,7 @@ Unless another run is named, figures come from `signoff run signoff/biquad.toml`
 ## Block diagram
 
 ```
-            ibias (20 uA)     pd (vdd: powered down)
+            ibias (20 uA)     pd, pd_b (vdd, 0 V: powered down)
                |
             [bias] --- vcm = 0.33 vdd, vlatch = 0.44 vdd, 10 uA to each OTA
                |
@@ -48,11 +48,12 @@ Every element is per side. C1 runs from v1- to X+, R2 from v1+ to Y+, C2 and Rq 
 | range | input | 0 V or vdd | vdd with range_b at 0 V gives the 16 MHz range, static; 0.13 pF at 0 V and 0.23 pF at vdd (last build) |
 | range_b | input | 0 V or vdd | the complement of range, supplied with it by the chip's control: vdd with range at 0 V gives the 8 MHz range, static; 0.22 pF at vdd and 0.45 pF at 0 V (last build) |
 | pd | input | 0 V or vdd | vdd powers the filter down and holds every filter node at vss, static; 0 V for operation |
+| pd_b | input | 0 V or vdd | the complement of pd, supplied with it by the chip's control: 0 V closes the OTAs' pull-ups on their PMOS bias nodes, vdd for operation; two 1/0.15 um PMOS gates per OTA and their wiring |
 | ibias | input | diode-connected NMOS | 20 uA flowing into the pin |
 | vdd | supply | 1.62 to 1.98 V | |
 | vss | supply | 0 V | substrate and every bottom plate |
 
-The pin capacitances of range and range_b are those of the switch gates and wiring in each range at tt, from an AC run of the fixture at 1 MHz on the last build's schematic switches. The drawn switches have the same gate areas, and this build's capacitances were not measured. The two states in which range equals range_b are not allowed; the filter is still stable and starts in them (doc/range_pins.md and the section below).
+The pin capacitances of range and range_b are those of the switch gates and wiring in each range at tt, from an AC run of the fixture at 1 MHz on the last build's schematic switches. The drawn switches have the same gate areas, and this build's capacitances were not measured. The two states in which range equals range_b are not allowed; the filter is still stable and starts in them (doc/control_pins.md and the section below).
 
 The input impedance that the transducer sees is low and inductive below the cutoff. It is 44 to 65 Ohm differential at 1 MHz and peaks at 263 to 416 Ohm between 9.0 and 9.7 MHz (extracted, from the model bench's AC run at the best code). At 20 uA peak the inputs therefore move by at most 8.3 mV.
 
@@ -61,7 +62,7 @@ The input impedance that the transducer sees is low and inductive below the cuto
 | Quantity | Value | Source |
 |---|---|---|
 | Supply power at tt, bias included | 3.86 mW (2.15 mA) | extracted, `power` bench |
-| Supply current with pd at vdd, less the 20 uA reference | 24 nA at tt, 7.2 uA at ff | extracted, `powerdown` bench |
+| Supply current with pd at vdd, less the 20 uA reference | 23 nA at tt, 7.1 uA at ff | extracted, `powerdown` bench |
 | Bias current | 20 uA into ibias, 10 uA to each OTA | netlist (bias cell) |
 | Divider current, vcm and vlatch | 14 uA at ss to 21 uA at ff | schematic, from the run named in doc/design_notes.md |
 | Output common mode | 0.33 vdd, 0.53 to 0.65 V | netlist (bias cell divider) |
@@ -100,6 +101,23 @@ At ss both ranges need code 0 and at ff and ss_low_passives code 7, so the ends 
 
 Over the kit's continuous spread the worst best-code error is 5.10% in the 8 MHz range and 4.92% in the 16 MHz range (model, `make calibration`, doc/calibration.md), against 5.33% and 5.37% in the last build. That run moves the transistor fits of each locked corner over 9 res steps, 9 cap steps and 5 temperatures from -20 to 85 C in each range, with the resistances and bank capacitances of the extracted leaves. The worst 8 MHz point is ss_low_passives transistors at high res and high cap, 85 C, at code 0, and the worst 16 MHz point is ss transistors at high cap, res 3/4 of the way to high, 27 C, at code 0. The same run shows that moving the tt fit to another corner's passives misses the transistor -3 dB by up to 4.2% (8 MHz) and 5.8% (16 MHz) at ss_low_passives, because the OTAs' share of the response follows the process and supply. For that reason the table of each transistor corner is given separately there.
 
+### Peaking against code
+
+Q is not trimmed, and the OTAs' excess phase lifts it most where the code is low and the OTAs are slow against the cutoff. Only the best code is judged by the peaking row. A code chosen for another corner, or one step off the best, peaks as below (extracted, `make trim-table`, doc/trim.md, which also gives every code's -3 dB frequency).
+
+| Code | 8 MHz range, tt | ss | ff | ss_low_passives | 16 MHz range, tt | ss | ff | ss_low_passives |
+|---|---|---|---|---|---|---|---|---|
+| 0 | 0.16 dB | **0.09 dB** | 0.31 dB | 0.34 dB | 0.56 dB | **0.21 dB** | 1.34 dB | 1.41 dB |
+| 1 | 0.10 dB | 0.06 dB | 0.20 dB | 0.23 dB | 0.29 dB | 0.07 dB | 0.87 dB | 0.94 dB |
+| 2 | 0.06 dB | 0.03 dB | 0.13 dB | 0.15 dB | 0.13 dB | 0.01 dB | 0.53 dB | 0.60 dB |
+| 3 | **0.03 dB** | 0.02 dB | 0.08 dB | 0.10 dB | **0.04 dB** | 0.00 dB | 0.30 dB | 0.36 dB |
+| 4 | 0.02 dB | 0.01 dB | 0.05 dB | 0.06 dB | 0.00 dB | 0.00 dB | 0.15 dB | 0.19 dB |
+| 5 | 0.01 dB | 0.00 dB | 0.03 dB | 0.04 dB | 0.00 dB | 0.00 dB | 0.05 dB | 0.09 dB |
+| 6 | 0.00 dB | 0.00 dB | 0.02 dB | 0.02 dB | 0.00 dB | 0.00 dB | 0.01 dB | 0.03 dB |
+| 7 | 0.00 dB | 0.00 dB | **0.01 dB** | **0.01 dB** | 0.00 dB | 0.00 dB | **0.00 dB** | **0.00 dB** |
+
+The best code at each corner is in bold. In the 8 MHz range no code peaks by more than 0.34 dB. In the 16 MHz range codes 0 and 1 at the fast corners (ff, ss_low_passives) peak by up to 1.41 dB, because these corners need code 7 and code 0 puts the cutoff near 28 MHz, where the OTAs' phase counts most. The sections of the fourth-order chain are to be sized at the end codes for this reason.
+
 ## Results at the CI corners, 8 MHz range
 
 | Row of the specification | Limit | tt | ss | ff | ss_low_passives | Source |
@@ -120,8 +138,8 @@ Over the kit's continuous spread the worst best-code error is 5.10% in the 8 MHz
 | Supply power | at most 8 mW, tt | 3.86 mW |  |  | 
 | 32 MHz tone against 1 MHz tone | at least 20 dB, tt | 24.7 dB |  |  | 
 | Model cutoff against transistors | at most 3% | 0.06% | 0.03% | 0.09% | 0.06% | model against extracted, `model` |
-| Cutoff error in mismatch, 20 seeds | at most 6%, tt | 3.01% worst |  |  | 
-| OTA offset, mean plus and minus 3 sigma, 20 seeds | within 5 mV, tt | -3.50 to 4.23 mV |  |  | 
+| Cutoff error in mismatch, 20 seeds | at most 6%, tt | 2.47% worst |  |  | 
+| OTA offset, mean plus and minus 3 sigma, 20 seeds | within 5 mV, tt | -3.20 to 3.81 mV |  |  | 
 | Saturation margin of OTA tails and pairs (project row) | at least 50 mV | 267 mV | 73 mV | 173 mV | 74 mV | extracted, `operating` |
 
 The stability figures are the lower of codes 0 and 7, with the transducer attached. Start-up is the worst of a 1 us supply ramp, a 100 us ramp, a start from every node at vdd and a start from every node at 0 V with vdd up, the state that power-down leaves. The last is the slowest at the slow corners (0.82 us at ss). The thinnest margin is the OTA 1 CMFB at ss_low_passives (52.4 deg against 45). The worst cutoff error is 2.63% at ff, at code 7.
@@ -150,7 +168,7 @@ These are the project's own rows (signoff/biquad.toml), run by the same benches 
 | Supply power | at most 8 mW, tt | 3.86 mW |  |  | 
 | 64 MHz tone against 1 MHz tone | at least 20 dB, tt | 24.7 dB |  |  | 
 | Model cutoff against transistors | at most 3% | 0.13% | 0.03% | 0.30% | 0.18% | model against extracted, `model_16` |
-| Cutoff error in mismatch, 20 seeds | at most 6%, tt | 3.14% worst |  |  | 
+| Cutoff error in mismatch, 20 seeds | at most 6%, tt | 2.24% worst |  |  | 
 | Saturation margin of OTA tails and pairs | at least 50 mV | 267 mV | 73 mV | 173 mV | 74 mV | extracted, `operating_16` |
 
 HD3 at 1 MHz and 20 uA peak in both ranges, at the code that each range's trim search picks:
@@ -166,20 +184,24 @@ HD3 is within 1.4 to 1.8 dB of the 8 MHz range's at the locked corners and withi
 
 ## Power-down
 
-With pd at vdd the bias cell's two sinks and its divider stop, each OTA's bias chain goes off, and NMOS switches in the clamp cell hold both inputs at vss. With no current left, Rfb, R2 and Rq take every filter node to 0 V. The bench's 20 uA reference stays on, and the bias cell's input diode keeps sinking most of it. When pd falls, the filter starts from every node at 0 V with vdd up.
+With pd at vdd and pd_b at 0 V the bias cell's two sinks and its divider stop, two PMOS pull-ups in each OTA take its PMOS bias nodes (ibias and bt) to vdd, so every OTA current stops at once, and NMOS switches in the clamp cell hold both inputs at vss. With no current left, Rfb, R2 and Rq take every filter node to 0 V. The bench's 20 uA reference stays on, and the bias cell's input diode keeps sinking most of it. When pd falls, the filter starts from every node at 0 V with vdd up.
 
-The `powerdown` bench solves the operating point with pd at vdd and the next stage's virtual ground at 0 V, averages the supply current over 1 to 3 us of a transient, and then drops pd through 1 kOhm with a 1 ns edge while the next stage wakes with it. Wake-up runs from pd falling until both OTAs have settled by the `startup` bench's definition (output common modes within 50 mV of 0.33 vdd and differential outputs within 20 mV). These rows are the project's own.
+The `powerdown` bench solves the operating point with pd at vdd and the next stage's virtual ground at 0 V, averages the supply current over 1 to 3 us of a transient, and then drops pd through 1 kOhm with a 1 ns edge while the next stage wakes with it. pd_b is driven as the complement of pd's drive through its own 1 kOhm. Wake-up runs from pd falling until both OTAs have settled by the `startup` bench's definition (output common modes within 50 mV of 0.33 vdd and differential outputs within 20 mV). Six microseconds after the wake the bench raises pd again, from the powered state, and averages the supply current over 100 ns centred 2 us later. The entry row holds that current at most 1 uA above the settled power-down value. It is one-sided because the current on entry may sit just under the settled value while the last floating nodes reach their leakage-set levels. These rows are the project's own.
 
 | Row | Limit | tt | ss | ff | ss_low_passives | Source |
 |---|---|---|---|---|---|---|
-| Supply current with pd at vdd, less the reference, 8 MHz range | at most 10 uA, 1 uA at tt | 24 nA | 0.47 nA | 7.15 uA | 0.47 nA | extracted, `powerdown` |
-| Same, 16 MHz range | at most 10 uA, 1 uA at tt | 33 nA | 8.68 nA | 7.17 uA | 6.84 nA | extracted, `powerdown_16` |
-| Highest filter node while powered down, 8 MHz range | at most 50 mV | 0.12 mV | under 0.01 mV | 30.1 mV | 0.01 mV | extracted, `powerdown` |
-| Same, 16 MHz range | at most 50 mV | 0.12 mV | under 0.01 mV | 23.2 mV | under 0.01 mV | extracted, `powerdown_16` |
-| Wake-up, 8 MHz range | at most 2 us | 0.68 us | 0.71 us | 0.59 us | 0.67 us | extracted, `powerdown` |
-| Wake-up, 16 MHz range | at most 2 us | 0.67 us | 0.69 us | 0.57 us | 0.66 us | extracted, `powerdown_16` |
+| Supply current with pd at vdd, less the reference, 8 MHz range | at most 10 uA, 1 uA at tt | 23 nA | 0.21 nA | 7.06 uA | 0.21 nA | extracted, `powerdown` |
+| Same, 16 MHz range | at most 10 uA, 1 uA at tt | 32 nA | 8.42 nA | 7.09 uA | 6.59 nA | extracted, `powerdown_16` |
+| Supply current 2 us after pd rises from the powered state, above its settled value, 8 MHz range | at most 1 uA | 4 nA | 4 nA | -7 nA | 4 nA | extracted, `powerdown` |
+| Same, 16 MHz range | at most 1 uA | -2 nA | -1 nA | -13 nA | -0.1 nA | extracted, `powerdown_16` |
+| Highest filter node while powered down, 8 MHz range | at most 50 mV | 0.12 mV | under 0.01 mV | 29.8 mV | 0.01 mV | extracted, `powerdown` |
+| Same, 16 MHz range | at most 50 mV | 0.12 mV | under 0.01 mV | 22.9 mV | under 0.01 mV | extracted, `powerdown_16` |
+| Wake-up, 8 MHz range | at most 2 us | 0.68 us | 0.77 us | 0.59 us | 0.73 us | extracted, `powerdown` |
+| Wake-up, 16 MHz range | at most 2 us | 0.66 us | 0.75 us | 0.58 us | 0.71 us | extracted, `powerdown_16` |
 
-At ff and 85 C nearly all of the power-down current is the leakage of the OTAs' LVT PMOS output loads, whose gates sit at vdd, and it lifts the outputs to 30.1 mV through Rfb and the unpowered next stage. At the slow corners the current is at the level of ngspice's own conductances. In the 16 MHz range the idle C2 half's bottom node sits at vdd, and its open switch leaks toward Y, which adds about 10 nA at tt and 8 nA at the slow corners. The 20 uA reference flows in all states and is not counted. A header on the output loads' sources would take the ff figure under 1 uA but costs 5.5% of the loads' current in operation, so it was left out (doc/failures.md).
+At ff and 85 C nearly all of the power-down current is the leakage of the OTAs' LVT PMOS output loads, whose gates sit at vdd, and it lifts the outputs to 29.8 mV through Rfb and the unpowered next stage. At the slow corners the current is at the level of ngspice's own conductances. In the 16 MHz range the idle C2 half's bottom node sits at vdd, and its open switch leaks toward Y, which adds about 10 nA at tt and 8 nA at the slow corners. The 20 uA reference flows in all states and is not counted. A header on the output loads' sources would take the ff figure under 1 uA but costs 5.5% of the loads' current in operation, so it was left out (doc/failures.md).
+
+On entry from the powered state the supply current reaches its settled value within 2 us at every corner (the table's entry rows, where a negative figure is a current just under the settled one). Without the pull-ups it was still 9.35 uA above it 2 us after pd at tt and decayed roughly as 1/t (schematic, scratch run). At ff single time points of the simulated supply current alternate by several microamperes about the mean, which is the integration's ringing at leakage level, so the bench averages over 100 ns. Averaged, the ff current 2 us after entry is 7.055 uA and rises by 7 nA to the settled 7.062 uA over the next 20 us, while the CMFB amplifier's floating nodes (ctail and cmfb) discharge from 0.5 V to their leakage-set 0.3 V (extracted, a scratch run of the `powerdown` bench with the record stretched to 60 us after entry). A pd_b that lags pd only delays this, and doc/control_pins.md gives the states with pd equal to pd_b.
 
 ## Input protection
 
@@ -205,8 +227,11 @@ The `burst` bench settles the filter at the code that its trim search picks and 
 | Same, 16 MHz range | 1.8 V rating | 1.45 V | 1.48 V | 1.33 V | 1.47 V | extracted, `burst_16` |
 | Recovery, 8 MHz range | at most 2 us | 0.25 us | 0.31 us | 0.24 us | 0.25 us | extracted, `burst` |
 | Same, 16 MHz range | at most 2 us | 0.22 us | 0.25 us | 0.21 us | 0.33 us | extracted, `burst_16` |
+| Lowest input with pd at vdd, both ranges | above -0.3 V | -0.19 V | -0.20 V | -0.19 V | -0.20 V | extracted, `burst` and `burst_16` |
+| Highest input with pd at vdd, both ranges | under vdd + 0.3 V | 0.22 V | 0.26 V | 0.21 V | 0.26 V | extracted, `burst` and `burst_16` |
+| Least distance inside -0.3 V and vdd + 0.3 V, powered or not, both ranges | at least 0 mV | 109 mV | 100 mV | 109 mV | 101 mV | extracted, `burst` and `burst_16` |
 
-The rows on the input difference, the rails (as the lowest input's distance from vss and the highest's from vdd) and the recovery are the project's own. The lowest input is closest to vss at ss_low_passives, where code 7 gives C1 its largest value.
+The bench repeats the same bursts with pd at vdd from the operating point and the next stage unpowered. The hold switches then shunt the burst to vss, and the inputs swing about 0.2 V either side of it. At ss and 85 C, a crossing, the lowest input is -0.24 V (doc/crossings.md). The rows on the input difference, the rails (as the lowest input's distance from vss and the highest's from vdd), the window of -0.3 V to vdd + 0.3 V powered or not, and the recovery are the project's own. The lowest input is closest to vss at ss_low_passives, where code 7 gives C1 its largest value.
 
 The clamp costs nothing measurable in the specification's rows. `make protection` (doc/protection.md) runs the distortion and noise benches at the four corners in both ranges on the filter as built and on a copy without the clamp cell, which also removes the power-down hold switches.
 
@@ -224,7 +249,7 @@ Both are far inside the bounds of 1 dB and 2%. The noise rises most at ff and 85
 | Differential burst into inp and inn, 200 ns, either polarity, powered | 16 mA peak | extracted OTA, last build, `make ratings` (doc/ratings.md) |
 | Supply | 1.98 V | the kit's 1.8 V devices |
 
-The burst rating is the largest peak of the sweep (1 to 32 mA) at which no input-pair device of either OTA sees more than 1.98 V between its gate, drain and source, at any of the four locked corners and nine crossings in either range. At 16 mA the worst pair stress is 1.67 V (16 MHz range, ff_high_passives_hot), and at 24 mA it passes 1.98 V at two corners in the 8 MHz range and four in the 16 MHz range, ss_hot among them. The stress rises by only 0.01 to 0.21 V from 1 to 12 mA and then climbs by about 0.3 V for each further 8 mA. The rating was not checked with pd at vdd or for longer bursts.
+The burst rating is the largest peak of the sweep (1 to 32 mA) at which no input-pair device of either OTA sees more than 1.98 V between its gate, drain and source, at any of the four locked corners and nine crossings in either range. At 16 mA the worst pair stress is 1.67 V (16 MHz range, ff_high_passives_hot), and at 24 mA it passes 1.98 V at two corners in the 8 MHz range and four in the 16 MHz range, ss_hot among them. The stress rises by only 0.01 to 0.21 V from 1 to 12 mA and then climbs by about 0.3 V for each further 8 mA. The rating was not checked with pd at vdd or for longer bursts, and the sweep was not rerun with the pd_b pull-ups, which are off in operation.
 
 ## Why the range halves C2 and R2
 
@@ -284,24 +309,52 @@ The fitted parameters are those of the extracted runs, the model columns are mod
 
 | Record | Make target | Result | Source |
 |---|---|---|---|
-| Crossings (9 corners of process, supply, temperature and passives) | `make crossings` | every row met in both ranges with the power-down, burst and clamp rows, the trim tables of both ranges at each crossing, and HD3 of the 16 MHz range within 0.1 to 2.4 dB of the 8 MHz range's (doc/crossings.md) | extracted |
-| Overload, 200 uA peak for 1 us at code 3, 12 corners, with the burst and power-down benches | `make overload` | recovers within 0.15 to 0.29 us (8 MHz) and 0.15 to 0.31 us (16 MHz) everywhere, and every burst and power-down row is met at all 12 corners (doc/overload.md) | extracted |
+| Crossings (9 corners of process, supply, temperature and passives) | `make crossings` | every row met in both ranges with the power-down, burst and clamp rows, the trim tables of both ranges at each crossing, and HD3 of the 16 MHz range within 0.2 to 2.7 dB of the 8 MHz range's (doc/crossings.md) | extracted |
+| Overload, 200 uA peak for 1 us at code 3, 12 corners, with the burst and power-down benches | `make overload` | recovers within 0.17 to 0.29 us (8 MHz) and 0.15 to 0.31 us (16 MHz) everywhere, and every burst and power-down row is met at all 12 corners (doc/overload.md) | extracted |
 | Trim calibration over the continuous RC spread | `make calibration` | worst best-code error 5.10% (8 MHz) and 4.92% (16 MHz) (doc/calibration.md) | model, fitted to extracted runs |
 | Output noise, 100 kHz to 100 MHz | `make noise-spectrum` | at tt 233 uV rms from the model against 257 uV rms from the transistors (8 MHz), 551 against 548 uV rms (16 MHz) (doc/noise_spectrum.md) | model and extracted |
-| Range and range_b equal, the two states that are not allowed, at the four locked corners | `make range-pins` | stable and starting in both states at every corner, every margin and start-up row met; response and margins below (doc/range_pins.md) | extracted |
+| Control pins at the four locked corners: range equal to range_b, pd equal to pd_b, and the range switched under a tone | `make control-pins` | stable and starting with range equal to range_b, at most 52 uA and awake within 0.84 us with pd equal to pd_b, output common-mode glitch up to 229 mV settled within 140 ns; figures in the section below (doc/control_pins.md) | extracted |
+| Channel matching, two channels at code 3 over 100 seeds, tt | `make matching` | phase difference sigma at 5 MHz 0.61 deg (8 MHz range) and 0.38 deg (16 MHz range); the mismatch section below (doc/matching.md) | extracted |
+| Response against trim code, four locked corners | `make trim-table` | -3 dB and peaking of every code; the trim section above (doc/trim.md) | extracted |
 
-The crossing, overload, protection, calibration, noise-spectrum and range-pin records were made with the circuit of this release, every leaf extracted. The burst rating below was not rerun: a sweep of 13 corners in both ranges takes about an hour, so it stands from the last build, with the OTA extracted and the other leaves schematic. Overload recovery in the 16 MHz range was 0.24 to 0.53 us in the range's first build and is 0.15 to 0.31 us now; no run separated the cause. The closest power-down figure to its limit at these corners is the node level at ff_high_passives_hot, 37 mV against 50 mV (doc/overload.md). In the 8 MHz range the model's output noise is 7 to 12% below the transistors' over the whole band, because above the cutoff the transistor filter's input noise rises faster than the model's. In the 16 MHz range the two agree within 1.6% over the band, and at 40 MHz the transistors' input noise is 1.2 to 4.0% below the model's. Up to the cutoff they agree within 0.4% (8 MHz) and 1.4% (16 MHz). The overload bench holds code 3 in both ranges, which at 16 MHz puts the cutoff anywhere from 12.4 to 22.3 MHz over the locked corners.
+The crossing, overload, protection, calibration, noise-spectrum, control-pin, channel-matching and trim records were made with the circuit of this release, every leaf extracted. The burst rating below was not rerun: a sweep of 13 corners in both ranges takes about an hour, so it stands from the last build, with the OTA extracted and the other leaves schematic. Overload recovery in the 16 MHz range was 0.24 to 0.53 us in the range's first build and is 0.15 to 0.31 us now; no run separated the cause. The closest power-down figure to its limit at these corners is the node level at ff_high_passives_hot, 37 mV against 50 mV (doc/overload.md). In the 8 MHz range the model's output noise is 7 to 12% below the transistors' over the whole band, because above the cutoff the transistor filter's input noise rises faster than the model's. In the 16 MHz range the two agree within 1.6% over the band, and at 40 MHz the transistors' input noise is 1.2 to 4.0% below the model's. Up to the cutoff they agree within 0.4% (8 MHz) and 1.4% (16 MHz). The overload bench holds code 3 in both ranges, which at 16 MHz puts the cutoff anywhere from 12.4 to 22.3 MHz over the locked corners.
 
-## Range and range_b equal
+## Control pins
 
-The two states in which range equals range_b are not allowed, but a wrong control word leaves the filter stable and starting. `make range-pins` (doc/range_pins.md) runs the cutoff, stability and startup benches in each state at the four corners (extracted). With both pins at 0 V the R2 and Rq branches are open and the second C2 half is off Y and not held; C2 is halved with R2 whole, so w0 rises by about the square root of two and Q falls by as much. With both pins at vdd both branches are closed and both C2 halves are on Y, and the hold is off.
+The chip's control supplies range and range_b, and pd and pd_b, as complementary pairs. `make control-pins` (doc/control_pins.md) runs the filter in the states in which the two pins of a pair are equal, which are not allowed, and switches the range pins under a tone. Every figure of this section comes from that record, on every leaf extracted, at the four locked corners.
+
+### Range and range_b equal
+
+A wrong range word leaves the filter stable and starting. With both pins at 0 V the R2 and Rq branches are open and the second C2 half is off Y and not held; C2 is halved with R2 whole, so w0 rises by about the square root of two and Q falls by as much. With both pins at vdd both branches are closed and both C2 halves are on Y, and the hold is off.
 
 | State | -3 dB at code 3: tt, ss, ff, ss_low_passives | Peaking at code 3 | Least OTA loop margin | Least CMFB margin | Slowest start-up |
 |---|---|---|---|---|---|
-| range and range_b at 0 V | 7.56, 5.88, 10.13, 10.67 MHz | 0.00 dB | 62.2 deg (ff) | 52.3 deg (ss_low_passives) | 0.82 us (ss) |
+| range and range_b at 0 V | 7.56, 5.88, 10.13, 10.67 MHz | 0.00 dB | 62.2 deg (ff) | 52.4 deg (ss_low_passives) | 0.82 us (ss) |
 | range and range_b at vdd | 14.73, 11.58, 19.15, 19.96 MHz | 0.68 to 1.46 dB | 67.4 deg (ff) | 51.4 deg (ss_low_passives) | 0.81 us (ss) |
 
-The margins are the worse of codes 0 and 7, judged against the same limits as the allowed ranges (55 and 45 deg, 5 us), and all are met. doc/range_pins.md gives every code's -3 dB frequency at each corner.
+The margins are the worse of codes 0 and 7, judged against the same limits as the allowed ranges (55 and 45 deg, 5 us), and all are met.
+
+### pd and pd_b equal
+
+With both pins at 0 V the bias cell's sinks run while the OTAs' pull-ups hold ibias and bt at vdd, so the OTAs are off and each sink draws its 10 uA through a pull-up. With both at vdd the filter is powered down with the pull-ups open, as when pd_b lags pd. In either state the supply current stays far under its powered value, and the filter wakes once pd falls to 0 V and pd_b rises to vdd.
+
+| State | Supply current less the reference | Powered, for comparison | Wake-up |
+|---|---|---|---|
+| pd and pd_b at 0 V | 35.0 to 52.0 uA | 1.92 to 2.36 mA | 0.55 to 0.84 us |
+| pd and pd_b at vdd | 0.46 nA to 7.16 uA | 1.92 to 2.36 mA | 0.58 to 0.71 us |
+
+The ranges span the four corners in both ranges. The wake-up is judged against the wake rows' 2 us and is met everywhere.
+
+### Switching the range under a signal
+
+The range pins are static, but a change of range while a signal is present moves the output common mode. With a 1 MHz, 20 uA peak tone at the inputs, range and range_b switch together or with either pin 10 ns late, at the code that the trim search picks for the starting range. The settling time runs until the common mode stays within 5 mV of its final value.
+
+| Direction | Largest output common-mode glitch | Slowest output settling | First integrator's common mode |
+|---|---|---|---|
+| 8 to 16 MHz | +229 mV (ff, together) | 27 ns | at most 16 mV, settled within 12 ns |
+| 16 to 8 MHz | -169 mV (ff, range 10 ns late) | 140 ns (ss, range_b 10 ns late) | at most 36 mV, settled within 28 ns |
+
+Going to 16 MHz the glitch is a spike under 1 ns wide, made as range_b falls and the hold PMOS closes onto the idle C2 half's bottom node. Its peak depends on where the simulator's time steps fall, so it is good to about 5%. Going to 8 MHz the returning C2 half, whose bottom node was held at vdd, is joined to Y, and the common-mode loops restore the output within 140 ns. A late range pin gives the largest glitch in that direction, because the R2 and Rq branches are still closed for 10 ns while both C2 halves are on Y. These figures have no row.
 
 ## Changes from the transmitter baseband
 
@@ -317,7 +370,18 @@ The circuit follows the Tow-Thomas active-RC low-pass of the transmitter baseban
 
 ## Mismatch
 
-The `cutoff` and `cutoff_16` benches run 20 fixed seeds at tt with the trim search in each, on every leaf extracted. The worst cutoff error is 3.01% at 8 MHz (sample 15) and 3.14% at 16 MHz (sample 3), against 0.88% and 0.65% without mismatch (extracted). The `offset` bench of `signoff run signoff/ota.toml` runs the drawn OTA alone with its CMFB. Its input offset is -3.50 to 4.23 mV as mean plus and minus 3 sigma over 20 seeds (extracted), inside the 5 mV limit but not the 3.5 mV design target. The last build read -3.04 to 3.18 mV with the same circuit. A change of the drawing helpers' finger pitch moved one wire of the OTA by 20 nm, its extracted capacitances moved by under 0.05 fF, and Magic now lists the OTA's devices in another order, so each seed falls on other draws. The last build's layout, extracted and run again with this build's schematics, gives -3.04 to 3.18 mV (`signoff sim signoff/ota.toml offset --samples 20`, scratch run).
+The `cutoff` and `cutoff_16` benches run 20 fixed seeds at tt with the trim search in each, on every leaf extracted. The worst cutoff error is 2.47% at 8 MHz (sample 19) and 2.24% at 16 MHz (sample 3), against 0.88% and 0.65% without mismatch (extracted). The `offset` bench of `signoff run signoff/ota.toml` runs the drawn OTA alone with its CMFB. Its input offset is -3.20 to 3.81 mV as mean plus and minus 3 sigma over 20 seeds (extracted), inside the 5 mV limit and 0.3 mV over the 3.5 mV design target. The last build read 3.01% and 3.14% for the cutoff and -3.50 to 4.23 mV for the offset. The OTA's two pd_b pull-ups changed the order in which Magic lists its devices, so each seed falls on other draws, and earlier builds moved between -3.04 to 3.18 mV and -3.50 to 4.23 mV for the same reason with the same circuit. With 20 seeds the 3 sigma figure itself is uncertain by about 16%.
+
+Two channels at one shared code differ in phase and gain by the mismatch of their filters. `make matching` (doc/matching.md) runs two biquads with their own transducers, bias sources and loads, on one supply and one set of trim, range and pd pins, over 100 fixed seeds at tt and code 3 (extracted).
+
+| Range | Frequency | Phase difference, sigma | Gain difference, sigma |
+|---|---|---|---|
+| 8 MHz | 2 MHz | 0.27 deg | 0.036 dB |
+| 8 MHz | 5 MHz | 0.61 deg | 0.071 dB |
+| 16 MHz | 2 MHz | 0.15 deg | 0.037 dB |
+| 16 MHz | 5 MHz | 0.38 deg | 0.051 dB |
+
+The phase spread grows toward the cutoff, where the phase moves fastest with the cutoff frequency. At 5 MHz in the 8 MHz range it is about 0.6 deg for each 1% of cutoff difference (hand), so a sigma of 1% between the channels' cutoffs accounts for it. The means are within 0.13 deg and 0.009 dB of zero.
 
 The resistor network's own row takes 20 seeds of Rfb's P and N chains alone: -2.07 to 1.99% as mean plus and minus 3 sigma (extracted, `signoff run signoff/rnet.toml`), within its 3% bound. Each 1.35 um unit carries a head of 220 Ohm whose mismatch is 6.3%/sqrt(w) in the kit's model, and that is most of the spread.
 
@@ -368,10 +432,10 @@ Input-referred noise from 100 kHz to 100 MHz at the best code in both ranges, wi
 - The burst rating (`make ratings`) was not rerun on the drawn leaves. Its 16 mA figure is the last build's.
 - The range pins' capacitances were not measured on the drawn switches.
 - The leaves' own rows (bank ratio and Rfb mismatch) run at tt only. The bank ratio at the other corners was run once outside CI, before C1's unit was last retuned (13.96 to 13.76 um), and was at most 0.74% (c1bank) and 0.39% (c2bank).
-- Mismatch runs only at tt, with 20 seeds in each range. There is no mismatch run of the trim ladders at the other corners.
+- Mismatch runs only at tt, with 20 seeds in each range in CI and 100 seeds for the channel-matching record. There is no mismatch run of the trim ladders at the other corners.
 - No row covers supply rejection, common-mode rejection or group delay, and none was run.
 - The model has no large-signal behaviour and no pd pin, so the overload, start-up, power-down and burst figures are transistor runs only.
-- A burst with pd at vdd, which the hold switches would shunt to vss, was not run. Neither was a burst of other widths than 200 ns, nor one during wake-up.
+- No burst of other widths than 200 ns was run, nor one during wake-up.
 - The clamp's capacitance and leakage come from the clamp cell alone (`signoff run signoff/clamp.toml`, extracted).
-- The range pins are static. Switching them under signal was not simulated, and the overload record holds code 3 in both ranges rather than each corner's best code.
+- The range pins are static. Their switching under a tone is recorded outside CI (`make control-pins`) and gates nothing, and the overload record holds code 3 in both ranges rather than each corner's best code.
 - The range switches in the calibration record's passive runs are tt devices at every corner, which the record states.

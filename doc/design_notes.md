@@ -108,7 +108,7 @@ The least margin of the tails and pairs at the locked corners is 73 mV, on the C
 
 ## Layout
 
-The OTA is drawn by layout/ota.tcl in Magic from the kit's device generators (`make layout`, 2 to 3 s). It is 118.9 x 119.4 um (14,182 um^2 as signoff measures it).
+The OTA is drawn by layout/ota.tcl in Magic from the kit's device generators (`make layout`, 2 to 3 s). It is 118.9 x 119.4 um (14,182 um^2 as signoff measures it, the same with the pd_b pull-ups as without).
 
 ![OTA layout](ota_layout.png)
 
@@ -118,8 +118,9 @@ The OTA is drawn by layout/ota.tcl in Magic from the kit's device generators (`m
 - The two halves are mirror images about the vertical axis. Every device group has its own guard ring.
 - The eight 1.15 pF CMFB integrating plates fill the bottom half.
 - The power-down pull-down on bn (nfet_01v8, 1/0.15 um) sits beside the bn diode inside the mirror's guard ring, with its gate brought out east as port `pd`.
+- The two pd_b pull-ups (pfet_01v8, 1/0.15 um) sit above the vdd rail at the centre of the top row, in an n-well joined to the row's. The ibias pull-up's drain drops on metal3 to the bias diode's drain strap and the bt pull-up's on metal2 to the tail diodes' strap. Their gates share one strap, labelled as port `pd_b`. The cell's bounding box did not grow.
 
-Every port and the inner nets that the benches probe or break (`cmfb`, `tail`, `ctail`, `gp`, `gn`, `cms`, `cmz` and others) are labelled on metal, so the extracted netlist keeps their names. `signoff run signoff/ota.toml` gives zero DRC errors in the kit's KLayout deck and in Magic's full rules, and an LVS match with 48 devices after parallel units are merged and dummies dropped. The planted layout fault (tests/faults/split_gn_tap.patch) splits net `gn` and is caught by LVS.
+Every port and the inner nets that the benches probe or break (`cmfb`, `tail`, `ctail`, `gp`, `gn`, `cms`, `cmz` and others) are labelled on metal, so the extracted netlist keeps their names. `signoff run signoff/ota.toml` gives zero DRC errors in the kit's KLayout deck and in Magic's full rules, and an LVS match with 47 devices and 11 ports after parallel units are merged and dummies dropped. The planted layout fault (tests/faults/split_gn_tap.patch) splits net `gn` and is caught by LVS.
 
 ## Bias
 
@@ -135,6 +136,9 @@ pd at vdd stops every current in the filter except the bench's 20 uA reference.
 | Xph, pfet_01v8 20/0.5 um | bias | opens the divider, so vcm and vlatch fall to 0 V |
 | Xmpdb, nfet_01v8 1/0.15 um | ota | holds bn at vss, so the leakage of the bias mirror Xmbn is not multiplied into the tail |
 | Xhp, Xhn, nfet_01v8 4/0.15 um | clamp | hold both inputs at vss |
+| Xmpui, Xmput, pfet_01v8 1/0.15 um | ota | with pd_b at 0 V, pull ibias and bt to vdd, so the bias mirror, the CMFB tail, the output loads (through fgp and fgn) and the tail turn off at once |
+
+Without the pull-ups, ibias and bt are PMOS diode nodes whose sinks have stopped, and they rise toward vdd only by their own subthreshold current. Entered from the powered state, the supply current then falls roughly as 1/t, 9.35 uA above the settled value 2 us after pd at tt and 9.6 uA at ff (schematic, scratch run of the entry case). With them the excess at 2 us is 4 nA at tt (extracted, `powerdown`). The pull-ups are the smallest standard PMOS. In operation, with pd_b at vdd, each leaks 2.4 nA (ibias) and 3.2 nA (bt) at ff and 85 C, 0.03% of the 10 and 12 uA in those diodes, and adds about 1 fF to each bias node (operating point of the `operating` bench at ff, schematic). A pd_b that lags pd only delays the pull-ups, and the supply current then falls as it did without them until pd_b arrives.
 
 The divider header is a standard PMOS at L = 0.5 um because a short one leaks tens of nA per micron at ff and 85 C. With its gate at 0 V it is about 0.3% of the chain. With the inputs held at vss and no current left, Rfb, R2 and Rq take every filter node to 0 V. What remains is leakage, and at ff and 85 C most of it is the output loads' (LVT PMOS at L = 0.5 um with their gates at vdd), which lifts the outputs to 29 mV through Rfb and the unpowered next stage. doc/failures.md gives the header that was tried on the loads and why it was left out.
 

@@ -136,3 +136,7 @@ Magic writes the kit's diodes without rs_int=0, and the model's default series r
 ## Bias cell opens and shorts
 
 Four slips in the first bias layout were found by LVS. A short diode unit (W = 2 um) has its diffusion 0.155 um off the cell's origin, so a drain-to-gate tie from the nominal edge missed the drain. The 0p69 resistor snakes were placed with the 0p35 pitch and end positions, and their ends had no metal1 contact, which left the divider open. The divider's foot was tied toward the far side of its guard ring. The resistor helper now has the geometry of each width and contacts every end.
+
+## Supply current that decayed for tens of microseconds after pd
+
+The powerdown bench solved its operating point with pd at vdd, so it never saw the filter enter power-down from operation. Entered from the powered state, the supply current less the reference was still 9.35 uA 2 us after pd rose at tt and 16.6 uA at ff, against 0.02 and 7.0 uA settled (schematic OTA without pull-ups, scratch run of the new entry case). Each OTA's two PMOS diode nodes, ibias (which also biases fgp and fgn through 107 kOhm) and bt on the tail's gate, lost their sinks and rose toward vdd only by their own subthreshold current. The OTA now has two 1/0.15 um pfet_01v8 pull-ups from vdd to those nodes, closed by the new pin pd_b at 0 V. At 2 us the excess over the settled value is now 4 nA at tt and under 10 nA at ff (extracted, `powerdown`). With the bt pull-up left out the excess is still 1.2 to 1.7 uA, which the planted fault tests/faults/bias_pullup_only.patch keeps in view.
