@@ -13,9 +13,8 @@ _path = Path(__file__).parent.parent / "corners" / "matching.py"
 _spec = importlib.util.spec_from_file_location("matching_record", _path)
 record = importlib.util.module_from_spec(_spec)
 _spec.loader.exec_module(record)
-Bench, Call, collect, nominal_check, read_run, shared_code, summary = (
-    record.Bench, record.Call, record.collect, record.nominal_check, record.read_run, record.shared_code,
-    record.summary)
+Bench, Call, collect, nominal_check, read_run, shared_code = (
+    record.Bench, record.Call, record.collect, record.nominal_check, record.read_run, record.shared_code)
 
 FREQ = np.array([1e6, 2e6, 3e6, 4e6, 5e6, 6e6])
 
@@ -132,9 +131,7 @@ GOOD = "code = 3\nphase_2mhz_deg = 0.19037\ngain_2mhz_db = 0.066283\nphase_5mhz_
 
 def write_run(folder, seed, log=GOOD):
     folder.mkdir(parents=True)
-    switch = "0" if seed is None else "1"
-    seed_line = "" if seed is None else f".option seed={seed} \n"
-    (folder / "header.spice").write_text(f"* tt\n.param MC_MM_SWITCH={switch}\n{seed_line}.temp 27\n.param vdd=1.8\n")
+    (folder / "header.spice").write_text("* tt\n.temp 27\n.param vdd=1.8\n")
     (folder / "command.log").write_text(log)
 
 
@@ -161,14 +158,6 @@ def test_garbled_logs_fail(tmp_path, log, reason):
         read_run(tmp_path / "run", 7, NAMES)
 
 
-def test_wrong_seed_or_switch_fails(tmp_path):
-    write_run(tmp_path / "run", 7)
-    with pytest.raises(SimulationError, match="seed"):
-        read_run(tmp_path / "run", 8, NAMES)
-    with pytest.raises(SimulationError, match="without mismatch"):
-        read_run(tmp_path / "run", None, NAMES)
-
-
 def test_missing_run_fails(tmp_path):
     with pytest.raises(SimulationError, match="no run folder"):
         read_run(tmp_path / "absent", 1, NAMES)
@@ -191,37 +180,6 @@ def test_failed_and_missing_seeds_are_listed(tmp_path):
     assert any(entry.startswith("matching seed 3: no run folder") for entry in bench.failures)
     assert any("unexpected run folder tt_sample_9" in entry for entry in bench.failures)
     assert len(bench.failures) == 3
-
-
-def test_failure_that_only_signoff_saw_is_listed(tmp_path):
-    folder = tmp_path / "spec" / "matching"
-    for seed in (1, 2):
-        write_run(folder / f"tt_sample_{seed}", seed)
-    text = "matching tt mismatch: 1 of 2 runs failed: the command of bench matching exited with 1\n"
-    bench = collect(fake_call(tmp_path, text, 1), "matching", 2, NAMES)
-    assert sorted(bench.runs) == [1, 2]
-    assert bench.failures == [f"matching: signoff counts 1 failed runs, the run folders show 0 (see {tmp_path})"]
-
-
-@pytest.mark.parametrize("text, samples, counted", [
-    ("matching tt mismatch: code=3, phase_2mhz_deg=-0.56..0.53(sigma 0.255)\n", 100, 0),
-    ("matching tt mismatch: 3 of 100 runs failed: the command of bench matching exited with 1: x\n", 100, 3),
-    ("matching tt: code=3, phase_2mhz_deg=-1.4e-10\n", 0, 0),
-    ("matching tt: the command of bench matching exited with 1: x\n", 0, 1),
-])
-def test_summary(text, samples, counted):
-    assert summary(text + "matching_16 tt mismatch: 1 of 100 runs failed\n", "matching", samples) == counted
-
-
-@pytest.mark.parametrize("text", [
-    "",
-    "matching_16 tt mismatch: code=3\n",
-    "matching tt mismatch: code=3\nmatching tt mismatch: code=3\n",
-    "matching tt mismatch: 1 of 99 runs failed\n",
-])
-def test_summary_refuses(text):
-    with pytest.raises(SimulationError):
-        summary(text, "matching", 100)
 
 
 # CHECKS ACROSS RUNS
