@@ -76,7 +76,7 @@ Records too long for CI are make targets whose results are committed:
 | `make crossings` | doc/crossings.md, the short benches at nine crossings of process, supply, temperature and passives in both ranges with the power-down, burst and clamp benches, the trim tables of both ranges at each, and HD3 of both ranges side by side (16 MHz within 0.2 to 2.7 dB of 8 MHz), every row met | extracted |
 | `make overload` | doc/overload.md, 200 uA peak for 1 us at 12 corners in both ranges, recovery within 0.29 us (8 MHz) and 0.31 us (16 MHz) everywhere, with the burst and power-down rows met at every one of those corners | extracted |
 | `make ratings` | doc/ratings.md, the burst bench swept from 1 to 32 mA at 13 corners in both ranges, no input-pair device above 1.98 V up to 16 mA; made with the last build, not rerun on the drawn leaves | extracted OTA, last build |
-| `make protection` | doc/protection.md, HD3 and noise at the locked corners with and without the clamp cell, 0.02 dB and at most 0.25% apart in both ranges | extracted |
+| `make protection` | doc/protection.md, HD3 and noise at the locked corners with and without the clamp cell, at most 0.02 dB and 0.25% apart in both ranges | extracted |
 | `make calibration` | doc/calibration.md, the best trim code over the kit's continuous res and cap spread from -20 to 85 C, worst error 5.10% (8 MHz) and 4.92% (16 MHz) | model, fitted to extracted runs |
 | `make noise-spectrum` | doc/noise_spectrum.md, input and output noise from 100 kHz to 100 MHz in both ranges | model and extracted |
 | `make control-pins` | doc/control_pins.md, at the four locked corners: range equal to range_b, stable and starting in both states with every margin and start-up row met; pd equal to pd_b, at most 52 uA in either state and awake within 0.84 us once the pins are legal; range and range_b switched under a 1 MHz tone with either pin 10 ns late, output common-mode glitch up to +229 mV (to 16 MHz) and -169 mV (to 8 MHz), settled within 140 ns | extracted |

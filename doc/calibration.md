@@ -108,7 +108,7 @@ The model's -3 dB frequency at each code, with the tt fit moved to the corner's 
 |---|---|---|---|
 | tt | 0.22% | 3 (0.55%) | 3 (0.65%) |
 | ss | 3.89% | 1 (3.44%) | 0 (3.27%) |
-| ff | 4.63% | 6 (0.96%) | 7 (1.62%) |
+| ff | 4.64% | 6 (0.96%) | 7 (1.61%) |
 | ss_low_passives | 5.84% | 7 (2.80%) | 7 (3.22%) |
 
 At typical res and 27 C, Rfb is 10.010 kOhm, R2 1.187 kOhm and Rq 3.951 kOhm in this range.

@@ -237,8 +237,8 @@ The clamp costs nothing measurable in the specification's rows. `make protection
 
 | Range | HD3 change, with against without | Noise change at 1 MHz | Source |
 |---|---|---|---|
-| 8 MHz | +0.02 dB at every corner | +0.12 to +0.24% | extracted, `make protection` |
-| 16 MHz | +0.02 dB at every corner | +0.12 to +0.25% | extracted, `make protection` |
+| 8 MHz | +0.02 dB at every corner | +0.12 to +0.25% | extracted, `make protection` |
+| 16 MHz | +0.01 to +0.02 dB | +0.12 to +0.25% | extracted, `make protection` |
 
 Both are far inside the bounds of 1 dB and 2%. The noise rises most at ff and 85 C, where the catch devices leak about 6 nA into each input.
 

@@ -10,7 +10,7 @@ The Verilog-A model runs .noise from 100 kHz to 100 MHz at 50 points a decade wi
 |---|---|---|---|---|---|
 | tt | 3 | 1.14 / 2.31 / 4.27 / 10.42 | 1.14 / 2.31 / 4.27 / 10.89 | 233 | 257 |
 | ss | 0 | 0.99 / 1.97 / 3.63 / 8.84 | 0.99 / 1.98 / 3.63 / 9.23 | 224 | 240 |
-| ff | 7 | 1.35 / 2.76 / 5.13 / 12.53 | 1.35 / 2.77 / 5.13 / 13.10 | 247 | 280 |
+| ff | 7 | 1.35 / 2.76 / 5.13 / 12.53 | 1.35 / 2.77 / 5.13 / 13.11 | 247 | 280 |
 | ss_low_passives | 7 | 1.15 / 2.25 / 4.13 / 10.04 | 1.15 / 2.25 / 4.13 / 10.40 | 203 | 224 |
 
 Up to the cutoff the transistors' input noise is within 0.4% of the model's. At 20 MHz it is 3.6 to 4.6% above the model's, and their output noise over the band is 7.3 to 13.2% above the model's.
@@ -21,7 +21,7 @@ Up to the cutoff the transistors' input noise is within 0.4% of the model's. At 
 |---|---|---|---|---|---|
 | tt | 3 | 1.12 / 3.73 / 7.25 / 17.98 | 1.12 / 3.78 / 7.25 / 17.50 | 551 | 548 |
 | ss | 0 | 0.97 / 3.18 / 6.16 / 15.28 | 0.97 / 3.21 / 6.16 / 15.09 | 513 | 505 |
-| ff | 7 | 1.32 / 4.49 / 8.73 / 21.64 | 1.32 / 4.54 / 8.73 / 20.77 | 596 | 602 |
+| ff | 7 | 1.32 / 4.49 / 8.73 / 21.65 | 1.32 / 4.54 / 8.73 / 20.77 | 596 | 602 |
 | ss_low_passives | 7 | 1.12 / 3.60 / 6.97 / 17.25 | 1.12 / 3.65 / 6.97 / 16.58 | 478 | 477 |
 
 Up to the cutoff the transistors' input noise is within 1.4% of the model's. At 40 MHz it is 1.2 to 4.0% below the model's, and their output noise over the band is 1.6% below to 1.0% above the model's.
