@@ -29,6 +29,7 @@ DIFF_TOLERANCE_V = 0.01 * NORMAL_SWING_V
 CM_TOLERANCE_V = 0.02
 
 # Input-pair devices of both OTAs: gate, and the shared source and body on tail
+CORE = "xdut.xcore."
 PAIRS = {
     "ota1": (("inp", "gp"), ("inn", "gn")),
     "ota2": (("xdut.yp", "gp"), ("xdut.yn", "gn")),
@@ -41,9 +42,9 @@ OUTPUTS = ("xdut.v1p", "xdut.v1n", "outp", "outn")
 def pair_nets():
     nets = []
     for ota, devices in PAIRS.items():
-        nets.append(f"xdut.x{ota}.tail")
+        nets.append(f"{CORE}x{ota}.tail")
         for gate, drain in devices:
-            nets += [gate, f"xdut.x{ota}.{drain}"]
+            nets += [gate, f"{CORE}x{ota}.{drain}"]
     return list(dict.fromkeys(nets))
 
 
@@ -86,8 +87,8 @@ def stress(table):
     worst, where = 0.0, ""
     for ota, devices in PAIRS.items():
         for gate, drain in devices:
-            terminals = {"gate": table[f"v({gate})"], "drain": table[f"v(xdut.x{ota}.{drain})"],
-                         "source": table[f"v(xdut.x{ota}.tail)"]}
+            terminals = {"gate": table[f"v({gate})"], "drain": table[f"v({CORE}x{ota}.{drain})"],
+                         "source": table[f"v({CORE}x{ota}.tail)"]}
             value, pair = largest_difference(table["time"], terminals, TERMINAL_PAIRS)
             if value > worst:
                 worst, where = value, f"{ota} {gate} {'-'.join(pair)}"

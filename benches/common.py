@@ -4,6 +4,7 @@ import os
 import re
 import subprocess
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -30,26 +31,29 @@ PD_POWERED = ("0", "{vdd}")
 EQUAL_PD = {"low": ("0", "0"), "high": ("{vdd}", "{vdd}")}
 
 
-def bench_options(argv=None, equal_pins=False, equal_pd=False):
+def bench_options(argv=None, equal_pins=False, equal_pd=False, chain=False):
     """The bench's range in MHz (8 unless --range says 16), whether to leave the clamp out,
-    and the equal range-pin and pd-pin states that --range-pins and --pd-pins ask for
-    (None unless given).
+    the equal range-pin and pd-pin states that --range-pins and --pd-pins ask for (None
+    unless given), and the top cell (biquad unless --top names another of TOPS).
 
     --without-clamp serves the record that compares the filter with and without its input
-    protection. It removes the instance from a copy of the biquad in the run folder only.
+    protection. It removes the instance from a copy of the cell in the run folder only.
     --range-pins drives range and range_b both low or both high, and --pd-pins pd and pd_b.
-    Each is taken only by the benches that equal_pins or equal_pd allows.
+    Each is taken only by the benches that equal_pins or equal_pd allows, and --top only by
+    those that chain allows.
     """
     parser = argparse.ArgumentParser(allow_abbrev=False)
     parser.add_argument("--range", type=int, choices=sorted(RANGES), default=8, dest="range_mhz")
     parser.add_argument("--without-clamp", action="store_true", dest="without_clamp")
-    parser.set_defaults(range_pins=None, pd_pins=None)
+    parser.set_defaults(range_pins=None, pd_pins=None, top="biquad")
     if equal_pins:
         parser.add_argument("--range-pins", choices=sorted(EQUAL_PINS), dest="range_pins")
     if equal_pd:
         parser.add_argument("--pd-pins", choices=sorted(EQUAL_PD), dest="pd_pins")
+    if chain:
+        parser.add_argument("--top", choices=sorted(TOPS))
     options = parser.parse_args(argv)
-    return options.range_mhz, options.without_clamp, options.range_pins, options.pd_pins
+    return options.range_mhz, options.without_clamp, options.range_pins, options.pd_pins, options.top
 
 
 def bench_range(argv=None):
@@ -57,9 +61,9 @@ def bench_range(argv=None):
     return bench_options(argv)[0]
 
 
-def environment(argv=None, equal_pins=False, equal_pd=False):
+def environment(argv=None, equal_pins=False, equal_pd=False, chain=False):
     """Corner settings that signoff passes to a command bench, with the bench's options."""
-    range_mhz, without_clamp, range_pins, pd_pins = bench_options(argv, equal_pins, equal_pd)
+    range_mhz, without_clamp, range_pins, pd_pins, top = bench_options(argv, equal_pins, equal_pd, chain)
     try:
         return {
             "dir": Path(os.environ["SIGNOFF_DIR"]),
@@ -72,44 +76,135 @@ def environment(argv=None, equal_pins=False, equal_pd=False):
             "without_clamp": without_clamp,
             "range_pins": range_pins,
             "pd_pins": pd_pins,
+            "top": top,
         }
     except KeyError as missing:
         raise SimulationError(f"not run by signoff: {missing} is unset")
 
 
-BLOCKS = ("ota", "c1bank", "c2bank", "rnet", "bias", "clamp")
+# TOP CELLS
+# The biquad alone or the fourth-order chain. Nets are named as the testbench sees them,
+# so a section's ports take the names of the nets that they join.
+
+@dataclass(frozen=True)
+class Section:
+    name: str  # figure suffix, empty for the biquad alone
+    cell: str
+    instance: str  # in the top cell, empty when the section is the top
+    inputs: tuple
+    outputs: tuple
+
+    @property
+    def path(self):
+        return f"xdut.{self.instance.lower()}." if self.instance else "xdut."
+
+    @property
+    def core(self):
+        return f"{self.path}xcore."
+
+    def net(self, port):
+        """The net on a port of the section's core (inp, yp, v1n and so on)."""
+        ends = {"inp": self.inputs[0], "inn": self.inputs[1], "outp": self.outputs[0], "outn": self.outputs[1]}
+        return ends.get(port, f"{self.path}{port}")
+
+    @property
+    def nets(self):
+        return tuple(self.net(port) for port in ("inp", "inn", "v1p", "v1n", "yp", "yn", "outp", "outn"))
+
+    @property
+    def record(self):
+        """Vectors of both OTAs' outputs, in the order that meas.settle takes them."""
+        return tuple(f"v({self.net(port)})" for port in ("v1p", "v1n", "outp", "outn"))
+
+    def label(self, name):
+        return f"{name}_{self.name}" if self.name else name
+
+
+@dataclass(frozen=True)
+class Top:
+    cell: str
+    references: tuple  # bias pins, each fed by its own 20 uA source
+    leaves: tuple
+    levels: tuple  # files of cells/ above the leaves, in the order that they are read
+    clamped: str  # the level that holds the input clamp
+    sections: tuple
+
+    def instance(self, suffix=""):
+        s = suffix
+        references = " ".join(f"{pin}{s}" for pin in self.references)
+        return (f"Xdut{s} inp{s} inn{s} outp{s} outn{s} trim0 trim1 trim2 range range_b pd pd_b "
+                f"{references} vdd vss {self.cell}")
+
+    @property
+    def nets(self):
+        """Every filter node, the top cell's inputs and outputs first."""
+        return tuple(dict.fromkeys(["inp", "inn", "outp", "outn",
+                                    *(net for section in self.sections for net in section.nets)]))
+
+
+TOPS = {
+    "biquad": Top(
+        cell="biquad",
+        references=("ibias",),
+        leaves=("ota", "c1bank", "c2bank", "rnet", "bias", "clamp"),
+        levels=("core", "biquad"),
+        clamped="biquad",
+        sections=(Section(name="", cell="biquad", instance="", inputs=("inp", "inn"), outputs=("outp", "outn")),),
+    ),
+    "aaf4": Top(
+        cell="aaf4",
+        references=("ibias_a", "ibias_b"),
+        leaves=("ota", "c1bank", "c2bank", "bias", "clamp", "rnet_a", "rnet_b", "rin"),
+        levels=("core", "biquad_a", "biquad_b", "aaf4"),
+        clamped="biquad_a",
+        sections=(
+            Section(name="a", cell="biquad_a", instance="Xa", inputs=("inp", "inn"),
+                    outputs=("xdut.aoutp", "xdut.aoutn")),
+            Section(name="b", cell="biquad_b", instance="Xb", inputs=("xdut.binp", "xdut.binn"),
+                    outputs=("outp", "outn")),
+        ),
+    ),
+}
+
+BLOCKS = TOPS["biquad"].leaves
+REFERENCE_A = 20e-6  # each bias reference, which stays on in power-down
+
+
+def chosen_top(env):
+    return TOPS[env.get("top", "biquad")]
 
 
 def netlist(env):
     # The blocks that a bench lists in cell come from signoff, so a drawn OTA replaces
     # the schematic here too. The others are read from cells/, because ngspice keeps
     # the first of two definitions and then fails on the second one's parameters.
+    top = chosen_top(env)
     given = Path(env["netlist"]).read_text(errors="replace")
     lines = [f".include {env['header']}", f".include {env['netlist']}"]
-    for block in BLOCKS:
+    for block in top.leaves:
         if not re.search(rf"^\s*\.subckt\s+{block}\s", given, re.M | re.I):
             lines.append(f".include {ROOT}/cells/{block}.spice")
-    lines.append(f".include {biquad(env)}")
+    lines += [f".include {cell_file(env, cell)}" for cell in top.levels]
     return "\n".join(lines)
 
 
 CLAMP_LINE = re.compile(r"^Xclamp\s.*\bclamp[ \t]*$", re.M | re.I)
 
 
-def biquad(env):
-    """Path of the biquad netlist, or of a copy without its clamp instance."""
-    path = ROOT / "cells" / "biquad.spice"
-    if not env.get("without_clamp"):
+def cell_file(env, cell):
+    """Path of a level's netlist, or for the top's clamped level of a copy without its clamp instance."""
+    path = ROOT / "cells" / f"{cell}.spice"
+    if not env.get("without_clamp") or cell != chosen_top(env).clamped:
         return path
     text, count = CLAMP_LINE.subn("", path.read_text())
     if count != 1:
-        raise SimulationError(f"cells/biquad.spice has {count} clamp instances, expected 1")
-    copy = Path(env["dir"]) / "biquad_without_clamp.spice"
+        raise SimulationError(f"cells/{cell}.spice has {count} clamp instances, expected 1")
+    copy = Path(env["dir"]) / f"{cell}_without_clamp.spice"
     copy.write_text(text)
     return copy
 
 
-FILTER_NETS = ("inp", "inn", "outp", "outn", "xdut.v1p", "xdut.v1n", "xdut.yp", "xdut.yn")
+FILTER_NETS = TOPS["biquad"].nets
 
 
 TRANSDUCER_F = 10e-12  # each side
@@ -141,6 +236,10 @@ POWERED = "dc 0 pulse(0 0 0 1n 1n 1 2)"
 PD_COMPLEMENT = "V=v(vdd)-v(pd_drive)"
 
 
+def reference_sources(top, suffix=""):
+    return [f"{pin.capitalize()}{suffix} vdd {pin}{suffix} dc {REFERENCE_A * 1e6:g}u" for pin in top.references]
+
+
 def channel_suffix(channel):
     """Suffix of a channel's nodes and elements: none for channel 1, _2 for channel 2 and so on."""
     if not isinstance(channel, int) or channel < 1:
@@ -148,27 +247,22 @@ def channel_suffix(channel):
     return "" if channel == 1 else f"_{channel}"
 
 
-def filter_instance(suffix=""):
-    """The biquad of one channel, on the shared supply, trim, range and pd pins."""
-    s = suffix
-    return f"Xdut{s} inp{s} inn{s} outp{s} outn{s} trim0 trim1 trim2 range range_b pd pd_b ibias{s} vdd vss biquad"
-
-
-def filter_nets(suffix=""):
-    """FILTER_NETS of the channel with this suffix (xdut.v1p becomes xdut_2.v1p)."""
-    return [f"{head}{suffix}{dot}{tail}" for head, dot, tail in (net.partition(".") for net in FILTER_NETS)]
+def filter_nets(suffix="", top="biquad"):
+    """Filter nets of the channel with this suffix (xdut.v1p becomes xdut_2.v1p)."""
+    return [f"{head}{suffix}{dot}{tail}" for head, dot, tail in (net.partition(".") for net in TOPS[top].nets)]
 
 
 def fixture(code=3, source_ac=1, transducer="dc 0 ac {ac}", guess=True, range_mhz=8,
-            pd=POWERED, next_stage="{0.33*vdd}", range_pins=None, pd_b=None, channels=1):
-    """The biquad with its transducer, trim, range and pd drivers, bias source and next-stage load.
+            pd=POWERED, next_stage="{0.33*vdd}", range_pins=None, pd_b=None, channels=1, top="biquad"):
+    """The top cell with its transducer, trim, range and pd drivers, bias sources and next-stage load.
 
     pd is the source of the pd driver, at 0 V unless a bench powers the filter down.
     pd_b is a source for the pd_b driver, or None for the complement of pd's drive.
     range_pins names an equal state of range and range_b, which then replaces range_mhz's.
     channels above 1 adds filters on the same supply and trim, range and pd drivers, each
-    with its own transducer, bias source and next-stage load, named by channel_suffix.
+    with its own transducer, bias sources and next-stage load, named by channel_suffix.
     """
+    cell = TOPS[top]
     lines = [
         f".param code={code}",
         ".param b0={code - 2*floor(code/2)}",
@@ -176,11 +270,11 @@ def fixture(code=3, source_ac=1, transducer="dc 0 ac {ac}", guess=True, range_mh
         ".param b2={floor(code/4)}",
         "Vdd vdd 0 {vdd}",
         "Vss vss 0 0",
-        "Ibias vdd ibias dc 20u",
+        *reference_sources(cell),
     ]
     for bit in range(3):
         lines += [
-            f"Vtrim{bit} trim{bit}_drive 0 dc {{vdd*b{bit}}} pulse(0 {{vdd*b{bit}}} 0 1n 1n 1 2)",
+            f"Vtrim{bit} trim{bit}_drive 0 dc {{vdd*b{bit}}} pulse(0 {{vdd*b{bit}}} {TRIM_PULSE})",
             f"Rtrim{bit} trim{bit}_drive trim{bit} 1k",
         ]
     levels = RANGE_PINS[range_mhz] if range_pins is None else EQUAL_PINS[range_pins]
@@ -196,31 +290,34 @@ def fixture(code=3, source_ac=1, transducer="dc 0 ac {ac}", guess=True, range_mh
         "Rpd_b pd_b_drive pd_b 1k",
     ]
     lines += surroundings(source_ac, transducer, next_stage=next_stage)
-    lines.append(filter_instance())
+    lines.append(cell.instance())
 
     # FURTHER CHANNELS
     if not isinstance(channels, int) or channels < 1:
         raise ValueError(f"a fixture needs at least one channel, not {channels!r}")
     suffixes = [channel_suffix(channel) for channel in range(1, channels + 1)]
     for s in suffixes[1:]:
-        lines.append(f"Ibias{s} vdd ibias{s} dc 20u")
+        lines += reference_sources(cell, s)
         lines += surroundings(source_ac, transducer, suffix=s, next_stage=next_stage)
-        lines.append(filter_instance(s))
+        lines.append(cell.instance(s))
 
     # The extracted OTA's operating point does not converge from zero at ff and -20 C.
     # Starting every filter node at vcm lets gmin stepping find it.
     if guess:
-        nets = [net for s in suffixes for net in filter_nets(s)]
+        nets = [net for s in suffixes for net in filter_nets(s, top)]
         lines.append(".nodeset " + " ".join(f"v({net})={{0.33*vdd}}" for net in nets))
     return "\n".join(lines)
 
 
-def run(env, name, body, control, includes=None, preload=()):
+def run(env, name, body, control, includes=None, preload=(), warm=False):
     """Write NAME.sp in the run folder, run ngspice on it, and return the log text.
 
     includes defaults to the transistor filter's netlist. preload lists commands
-    that must act before the circuit is read (pre_osdi).
+    that must act before the circuit is read (pre_osdi). warm first solves the deck's
+    operating point alone and starts every later one from it (see warm_start).
     """
+    if warm:
+        body = warm_start(env, name, body)
     folder = env["dir"]
     deck = folder / f"{name}.sp"
     log = folder / f"{name}.log"
@@ -246,7 +343,57 @@ def run(env, name, body, control, includes=None, preload=()):
     return check_log(log)
 
 
+# WARM START
+# From the fixture's guesses every operating point of the extracted OTAs needs gmin stepping,
+# about 1800 iterations for the chain, and ngspice solves one again for every AC sweep. A
+# bench with many sweeps first solves one operating point in a run of its own and gives
+# every node's voltage to the real run as a nodeset, which then converges in a few
+# iterations. The point found agrees within the solver's tolerance, about 1e-4 in a cutoff.
+
+def warm_start(env, name, body):
+    """body with the fixture's nodeset replaced by every node of a first operating point."""
+    folder = env["dir"]
+    log = run(env, f"{name}_op", body, "\n".join(["op", f"wrdata {name}_op.txt all"]))
+    check_operating_point(log)
+    return "\n".join([*without_nodeset(body), nodeset_line(folder / f"{name}_op.txt")])
+
+
+def without_nodeset(body):
+    return [line for line in body.splitlines() if not re.match(r"\s*\.nodeset\b", line, re.I)]
+
+
+def nodeset_line(path):
+    """A .nodeset of every node voltage in a one-point wrdata file (branches and device nodes left out)."""
+    table = read_table(path)
+    nodes = {name: values for name, values in table.items() if "#" not in name and "(" not in name}
+    if len(nodes) < 4:
+        raise SimulationError(f"{path}: only {len(nodes)} node voltages")
+    values = []
+    for node, column in nodes.items():
+        if len(column) != 1 or not math.isfinite(float(np.real(column[0]))):
+            raise SimulationError(f"{path}: node {node} has no single finite voltage")
+        values.append(f"v({node})={float(np.real(column[0])):.9g}")
+    return ".nodeset " + " ".join(values)
+
+
 # TRIM SEARCH
+# A code is set by altering the trim drivers, because alterparam needs a reset, and a reset
+# reads the whole circuit again (about 9 s for the chain, against 4 s for its analysis).
+
+TRIM_PULSE = "0 1n 1n 1 2"  # delay, rise, fall, width and period after the level
+
+
+def trim_control(code=None):
+    """Control lines that drive the trim pins to a code, or to the vector trim_code when None."""
+    lines = ["let trim_high = @vdd[dc]"]
+    for bit in range(3):
+        if code is None:
+            lines.append(f"let trim_level{bit} = trim_high * (floor(trim_code / {2**bit}) - 2 * floor(trim_code / {2**(bit + 1)}))")
+            level = f"$&trim_level{bit}"
+        else:
+            level = "$&trim_high" if (code >> bit) & 1 else "0"
+        lines += [f"alter vtrim{bit} dc = {level}", f"alter @vtrim{bit}[pulse] = [ 0 {level} {TRIM_PULSE} ]"]
+    return lines
 
 SEARCH_SWEEP = "dec 50 10k 200meg"
 PICK_FILE = "pick.raw"
@@ -257,8 +404,7 @@ def search_control(codes=CODES, sweep=SEARCH_SWEEP):
     lines = []
     for code in codes:
         lines += [
-            f"alterparam code = {code}",
-            "reset",
+            *trim_control(code),
             f"ac {sweep}",
             "let zdiff = v(outp) - v(outn)",
             f"wrdata search_code{code}.txt zdiff",
@@ -283,8 +429,7 @@ def pick_control(target=TARGET_HZ):
         "  quit",
         "end",
         "set analysis_code = $&trim_code",
-        "alterparam code = $analysis_code",
-        "reset",
+        *trim_control(),
         "echo analysis_code = $analysis_code",
     ])
 
@@ -358,13 +503,13 @@ def report(figures):
         print(f"{name} = {value:.6g}")
 
 
-def main(measure, equal_pins=False):
+def main(measure, equal_pins=False, chain=False):
     """Run a bench's measure(env) and print its figures; --range 16 selects the 16 MHz range.
 
-    equal_pins lets the bench take --range-pins.
+    equal_pins lets the bench take --range-pins, and chain lets it take --top.
     """
     try:
-        report(measure(environment(equal_pins=equal_pins)))
+        report(measure(environment(equal_pins=equal_pins, chain=chain)))
     except SimulationError as error:
         print(f"{Path(sys.argv[0]).stem}: {error}", file=sys.stderr)
         sys.exit(1)

@@ -18,8 +18,8 @@ wrdata tone.txt vdiff
 
 
 def measure(env):
-    log = run(env, "distortion", fixture(transducer=TRANSDUCER, range_mhz=env["range_mhz"]),
-              search_control() + pick_control(env["target_hz"]) + ANALYSIS)
+    log = run(env, "distortion", fixture(transducer=TRANSDUCER, range_mhz=env["range_mhz"], top=env["top"]),
+              search_control() + pick_control(env["target_hz"]) + ANALYSIS, warm=True)
     code, _, _ = searched_code(env, log)
 
     table = read_table(env["dir"] / "tone.txt")
@@ -31,4 +31,4 @@ def measure(env):
     ]
 
 
-main(measure)
+main(measure, chain=True)

@@ -22,8 +22,8 @@ wrdata tones.txt vdiff
 def measure(env):
     stop_hz = STOP_RATIO * env["target_hz"]
     second_tone = f"Istop inn inp dc 0 sin(0 {PEAK_A:g} {stop_hz:g})"
-    log = run(env, "function", fixture(transducer=TRANSDUCER, range_mhz=env["range_mhz"]) + "\n" + second_tone,
-              search_control() + pick_control(env["target_hz"]) + ANALYSIS)
+    bench = fixture(transducer=TRANSDUCER, range_mhz=env["range_mhz"], top=env["top"]) + "\n" + second_tone
+    log = run(env, "function", bench, search_control() + pick_control(env["target_hz"]) + ANALYSIS, warm=True)
     code, _, _ = searched_code(env, log)
 
     table = read_table(env["dir"] / "tones.txt")
@@ -35,4 +35,4 @@ def measure(env):
     ]
 
 
-main(measure)
+main(measure, chain=True)

@@ -13,8 +13,8 @@ wrdata noise.txt inoise_spectrum onoise_spectrum
 
 
 def measure(env):
-    log = run(env, "noise", fixture(range_mhz=env["range_mhz"]),
-              search_control() + pick_control(env["target_hz"]) + ANALYSIS)
+    log = run(env, "noise", fixture(range_mhz=env["range_mhz"], top=env["top"]),
+              search_control() + pick_control(env["target_hz"]) + ANALYSIS, warm=True)
     code, _, _ = searched_code(env, log)
     if "Using KLU" in log:
         raise SimulationError("KLU gives wrong .noise results, so the sparse solver must be used")
@@ -30,4 +30,4 @@ def measure(env):
     ]
 
 
-main(measure)
+main(measure, chain=True)

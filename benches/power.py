@@ -14,7 +14,8 @@ wrdata supply.txt supply
 
 
 def measure(env):
-    check_operating_point(run(env, "power", fixture(code=3, source_ac=0, range_mhz=env["range_mhz"]), ANALYSIS))
+    bench = fixture(code=3, source_ac=0, range_mhz=env["range_mhz"], top=env["top"])
+    check_operating_point(run(env, "power", bench, ANALYSIS))
     table = read_table(env["dir"] / "supply.txt")
     if "time" not in table or "supply" not in table:
         raise SimulationError("supply.txt has no time or supply")
@@ -22,4 +23,4 @@ def measure(env):
     return [("supply_mw", current * env["vdd"] * 1e3), ("supply_ma", current * 1e3)]
 
 
-main(measure)
+main(measure, chain=True)

@@ -1,23 +1,24 @@
 import sys
 from pathlib import Path
 
-from common import ROOT, check_operating_point, environment, fixture, run
+from common import cell_file, check_operating_point, chosen_top, environment, fixture, run, trim_control
 
 from meas.loop import LoopError, loop_gain, margin, read_break, worst
 from meas.netlist import logical_lines, subckt_span, transistors
 from meas.spice import SimulationError, read_table
 
 CODES = (0, 7)
-SWEEP = "ac dec 50 1k 100g"
+SWEEP = "ac dec 50 100k 10g"  # every loop crosses unity between 10 and 500 MHz
 CM_LIMIT = 0.1
 
 # LOOPS
 # Each break is a 0 V source from the driving net to the new load-side net and a 0 A source
-# into the load side, both carrying an AC magnitude only, so the operating point is untouched.
+# into the load side. The control gives one loop's sources an AC magnitude at a time by
+# alter, which needs no reset, so the operating point is untouched.
 
 DIFFERENTIAL = {
-    "ota1": ("Xota1", "inp", "inn", ""),  # ports of the biquad, so top-level nets
-    "ota2": ("Xota2", "yp", "yn", "xdut."),
+    "ota1": ("Xota1", "inp", "inn"),  # ports of the core
+    "ota2": ("Xota2", "yp", "yn"),
 }
 COMMON_MODE = {"cmfb1": "Xota1", "cmfb2": "Xota2"}
 CMFB_NET = "cmfb"  # labelled in the layout
@@ -49,130 +50,205 @@ def ota_with_cmfb_break(text):
     header = lines[start].split()
     header[1] = "ota_loop"
     probes = [
-        f"Vbrk_{CMFB_NET} {CMFB_NET}_brk {CMFB_NET} dc 0 ac {{vinj}}",
-        f"Ibrk_{CMFB_NET} 0 {CMFB_NET}_brk dc 0 ac {{iinj}}",
+        f"Vbrk_{CMFB_NET} {CMFB_NET}_brk {CMFB_NET} dc 0 ac 0",
+        f"Ibrk_{CMFB_NET} 0 {CMFB_NET}_brk dc 0 ac 0",
     ]
-    block = [" ".join(header + ["vinj=0", "iinj=0"]), *probes, *body, lines[end]]
+    block = [" ".join(header), *probes, *body, lines[end]]
     return "\n".join([text, "", *block, ""]), len(steering)
 
 
-def biquad_with_breaks(text):
-    """The biquad as biquad_loop, with both OTAs' inputs broken and both OTAs as ota_loop."""
+def core_with_breaks(text):
+    """The core as core_loop, with both OTAs' inputs broken and both OTAs as ota_loop."""
     lines = logical_lines(text)
-    start, end = subckt_span(lines, "biquad")
+    start, end = subckt_span(lines, "core")
     header = lines[start].split()
-    header[1] = "biquad_loop"
+    header[1] = "core_loop"
     body = lines[start + 1:end]
 
     probes = []
-    for loop, (instance, plus, minus, *_) in DIFFERENTIAL.items():
+    for loop, (instance, plus, minus) in DIFFERENTIAL.items():
         index = next((k for k, line in enumerate(body)
                       if line.split()[:1] and line.split()[0].lower() == instance.lower()), None)
         if index is None:
-            raise SimulationError(f"no {instance} in the biquad")
+            raise SimulationError(f"no {instance} in the core")
         tokens = body[index].split()
         if [token.lower() for token in tokens[1:3]] != [plus, minus] or tokens[-1].lower() != "ota":
             raise SimulationError(f"{instance} is not an ota on {plus} {minus}: {body[index]}")
-        cmfb = next(name for name, owner in COMMON_MODE.items() if owner == instance)
         tokens[1:3] = [f"{plus}_brk", f"{minus}_brk"]
-        tokens[-1] = f"ota_loop vinj={{vinj_{cmfb}}} iinj={{iinj_{cmfb}}}"
+        tokens[-1] = "ota_loop"
         body[index] = " ".join(tokens)
         probes += [
-            f"Vbrk_{plus} {plus}_brk {plus} dc 0 ac {{vinj_{loop}}}",
-            f"Vbrk_{minus} {minus}_brk {minus} dc 0 ac {{-vinj_{loop}}}",
-            f"Ibrk_{plus} 0 {plus}_brk dc 0 ac {{iinj_{loop}}}",
-            f"Ibrk_{minus} 0 {minus}_brk dc 0 ac {{-iinj_{loop}}}",
+            f"Vbrk_{plus} {plus}_brk {plus} dc 0 ac 0",
+            f"Vbrk_{minus} {minus}_brk {minus} dc 0 ac 0",
+            f"Ibrk_{plus} 0 {plus}_brk dc 0 ac 0",
+            f"Ibrk_{minus} 0 {minus}_brk dc 0 ac 0",
         ]
     return "\n".join([" ".join(header), *probes, *body, lines[end], ""])
 
 
-def vectors(loop):
+def with_instances(text, cell, models):
+    """.subckt CELL as CELL_loop, with instances moved to other subcircuits.
+
+    models maps an instance to the subcircuit that it must be on now and the new end of
+    its line (the subcircuit's name with any parameters).
+    """
+    lines = logical_lines(text)
+    start, end = subckt_span(lines, cell)
+    header = lines[start].split()
+    header[1] = f"{cell}_loop"
+    body = lines[start + 1:end]
+    for instance, (old, new) in models.items():
+        found = [k for k, line in enumerate(body) if line.split()[:1] and line.split()[0].lower() == instance.lower()]
+        if len(found) != 1:
+            raise SimulationError(f"{cell} has {len(found)} instances {instance}, expected 1")
+        tokens = body[found[0]].split()
+        if tokens[-1].lower() != old:
+            raise SimulationError(f"{instance} in {cell} is not a {old}: {body[found[0]]}")
+        body[found[0]] = " ".join([*tokens[:-1], new])
+    return "\n".join([" ".join(header), *body, lines[end], ""])
+
+
+def loop_netlist(top, read):
+    """core_loop, every section on it, and the chain on its sections.
+
+    read(cell) returns the netlist text of a level.
+    """
+    parts = [core_with_breaks(read("core"))]
+    for section in top.sections:
+        parts.append(with_instances(read(section.cell), section.cell, {"Xcore": ("core", "core_loop")}))
+    if top.cell not in {section.cell for section in top.sections}:
+        moved = {section.instance: (section.cell, f"{section.cell}_loop") for section in top.sections}
+        parts.append(with_instances(read(top.cell), top.cell, moved))
+    return "\n".join(parts)
+
+
+def vectors(loop, section):
     """Wrdata names of the drive voltages, load voltages and probe currents, and their signs."""
+    core = section.core
     if loop in DIFFERENTIAL:
-        _, plus, minus, scope = DIFFERENTIAL[loop]
-        return dict(drive=[f"v({scope}{net})" for net in (plus, minus)],
-                    load=[f"v(xdut.{net}_brk)" for net in (plus, minus)],
-                    probe=[f"i(v.xdut.vbrk_{net})" for net in (plus, minus)],
+        _, plus, minus = DIFFERENTIAL[loop]
+        return dict(drive=[f"v({section.net(port)})" for port in (plus, minus)],
+                    load=[f"v({core}{port}_brk)" for port in (plus, minus)],
+                    probe=[f"i(v.{core}vbrk_{port})" for port in (plus, minus)],
                     signs=[1, -1])
-    scope = f"xdut.{COMMON_MODE[loop].lower()}."
+    scope = f"{core}{COMMON_MODE[loop].lower()}."
     return dict(drive=[f"v({scope}{CMFB_NET})"],
                 load=[f"v({scope}{CMFB_NET}_brk)"],
                 probe=[f"i(v.{scope}vbrk_{CMFB_NET})"],
                 signs=[1])
 
 
-def control(names):
+def injections(loop, section):
+    """Sources that drive one loop in the voltage and the current run, with their signs."""
+    core = section.core
+    if loop in DIFFERENTIAL:
+        _, plus, minus = DIFFERENTIAL[loop]
+        return {mode: [(f"{mode}.{core}{mode}brk_{port}", sign) for port, sign in ((plus, 1), (minus, -1))]
+                for mode in ("v", "i")}
+    scope = f"{core}{COMMON_MODE[loop].lower()}."
+    return {mode: [(f"{mode}.{scope}{mode}brk_{CMFB_NET}", 1)] for mode in ("v", "i")}
+
+
+def control(names, sources, sections):
+    """names and sources map each loop of each section (ota1_a and so on) to its vectors and sources."""
+    records = " ".join(vector for section in sections for vector in section.record)
     lines = []
     for code in CODES:
-        lines += [f"alterparam code={code}", "reset", "op",
-                  f"wrdata op_code{code}.txt v(xdut.v1p) v(xdut.v1n) v(outp) v(outn)"]
-        for loop in LOOPS:
+        lines += [*trim_control(code), "op", f"wrdata op_code{code}.txt {records}"]
+        for loop in names:
             for mode in ("v", "i"):
-                for other in LOOPS:
-                    lines += [f"alterparam vinj_{other}={int(other == loop and mode == 'v')}",
-                              f"alterparam iinj_{other}={int(other == loop and mode == 'i')}"]
-                lines += ["reset", SWEEP,
-                          f"wrdata {loop}_code{code}_{mode}.txt " + " ".join(
-                              names[loop]["drive"] + names[loop]["load"] + names[loop]["probe"])]
+                drive = sources[loop][mode]
+                lines += [f"alter @{source}[acmag] = {sign}" for source, sign in drive]
+                lines += [SWEEP, f"wrdata {loop}_code{code}_{mode}.txt " + " ".join(
+                    names[loop]["drive"] + names[loop]["load"] + names[loop]["probe"])]
+                lines += [f"alter @{source}[acmag] = 0" for source, _ in drive]
     return "\n".join(lines)
 
 
-def check_common_mode(path, vdd):
+def check_common_mode(path, vdd, sections):
     # A loop gain taken around a latched or wrong operating point means nothing, so the
-    # bench stops when either OTA's output common mode is far from 0.33 vdd.
+    # bench stops when any OTA's output common mode is far from 0.33 vdd.
     table = read_table(path)
-    for first, second in (("v(xdut.v1p)", "v(xdut.v1n)"), ("v(outp)", "v(outn)")):
-        if first not in table or second not in table:
-            raise SimulationError(f"{path}: no {first} or {second}")
-        common = (table[first][0] + table[second][0]) / 2
-        if abs(common - 0.33 * vdd) > CM_LIMIT:
-            raise SimulationError(f"{path}: output common mode of {first} {second} is {common:.3f} V")
+    for section in sections:
+        v1p, v1n, outp, outn = section.record
+        for first, second in ((v1p, v1n), (outp, outn)):
+            if first not in table or second not in table:
+                raise SimulationError(f"{path}: no {first} or {second}")
+            common = (table[first][0] + table[second][0]) / 2
+            if abs(common - 0.33 * vdd) > CM_LIMIT:
+                raise SimulationError(f"{path}: output common mode of {first} {second} is {common:.3f} V")
+
+
+def margins_of(folder, loop, names, section):
+    """Phase margin and unity-gain frequency of one section's loop at every code, keyed by (section, code)."""
+    margins, unity = {}, {}
+    for code in CODES:
+        freq, v_drive, v_load, _ = read_break(folder / f"{loop}_code{code}_v.txt", **names)
+        freq_i, _, _, i_probe = read_break(folder / f"{loop}_code{code}_i.txt", **names)
+        if len(freq) != len(freq_i) or any(abs(freq - freq_i) > 1e-9 * freq):
+            raise SimulationError(f"{loop} code {code}: the two runs have different sweeps")
+        try:
+            unity[section, code], margins[section, code] = margin(freq, loop_gain(v_drive, v_load, i_probe, 1.0))
+        except LoopError as error:
+            raise SimulationError(f"pm_{loop} at code {code}: {error}")
+    return margins, unity
+
+
+def figures_of(name, margins, unity):
+    """Worst margin and its unity-gain frequency, then every code's, under a loop's name.
+
+    margins and unity are keyed by (section, code), over one section or both.
+    """
+    key, phase_margin = worst(margins)
+    figures = {f"pm_{name}_deg": phase_margin, f"ugf_{name}_mhz": unity[key] / 1e6}
+    for code in CODES:
+        at_code = {key: value for key, value in margins.items() if key[1] == code}
+        key, phase_margin = worst(at_code)
+        figures[f"pm_{name}_code{code}_deg"] = phase_margin
+        figures[f"ugf_{name}_code{code}_mhz"] = unity[key] / 1e6
+    return figures
 
 
 def main():
-    env = environment(equal_pins=True)
+    env = environment(equal_pins=True, chain=True)
     folder = env["dir"]
+    top = chosen_top(env)
 
     # NETLISTS
     ota_text, _ = ota_with_cmfb_break(Path(env["netlist"]).read_text())
     (folder / "ota_loop.spice").write_text(ota_text)
-    (folder / "biquad_loop.spice").write_text(biquad_with_breaks((ROOT / "cells/biquad.spice").read_text()))
+    (folder / "loops.spice").write_text(loop_netlist(top, lambda cell: cell_file(env, cell).read_text()))
 
     bench = fixture(code=CODES[0], source_ac=0, transducer="dc 0", range_mhz=env["range_mhz"],
-                    range_pins=env["range_pins"]).splitlines()
-    dut = [k for k, line in enumerate(bench) if line.split()[:1] == ["Xdut"] and line.split()[-1] == "biquad"]
+                    range_pins=env["range_pins"], top=env["top"]).splitlines()
+    dut = [k for k, line in enumerate(bench) if line.split()[:1] == ["Xdut"] and line.split()[-1] == top.cell]
     if len(dut) != 1:
-        raise SimulationError("the fixture has no single Xdut biquad line")
-    bench[dut[0]] = bench[dut[0]].rsplit(" ", 1)[0] + " biquad_loop"
-    params = " ".join(f"vinj_{loop}=0 iinj_{loop}=0" for loop in LOOPS)
-    body = "\n".join([f".include {folder / 'biquad_loop.spice'}", f".param {params}", *bench])
+        raise SimulationError(f"the fixture has no single Xdut {top.cell} line")
+    bench[dut[0]] = f"{bench[dut[0]].rsplit(' ', 1)[0]} {top.cell}_loop"
+    names = {section.label(loop): vectors(loop, section) for section in top.sections for loop in LOOPS}
+    sources = {section.label(loop): injections(loop, section) for section in top.sections for loop in LOOPS}
+    body = "\n".join([f".include {folder / 'loops.spice'}", *bench])
 
     # SIMULATION
-    names = {loop: vectors(loop) for loop in LOOPS}
-    log = run(dict(env, netlist=str(folder / "ota_loop.spice")), "stability", body, control(names))
+    log = run(dict(env, netlist=str(folder / "ota_loop.spice")), "stability", body, control(names, sources, top.sections),
+              warm=True)
     check_operating_point(log)
     for code in CODES:
-        check_common_mode(folder / f"op_code{code}.txt", env["vdd"])
+        check_common_mode(folder / f"op_code{code}.txt", env["vdd"], top.sections)
 
     # MARGINS
+    # With two sections, each loop's own name carries the worse of the two.
     figures = {}
     for loop in LOOPS:
-        margins, unity = {}, {}
-        for code in CODES:
-            freq, v_drive, v_load, _ = read_break(folder / f"{loop}_code{code}_v.txt", **names[loop])
-            freq_i, _, _, i_probe = read_break(folder / f"{loop}_code{code}_i.txt", **names[loop])
-            if len(freq) != len(freq_i) or any(abs(freq - freq_i) > 1e-9 * freq):
-                raise SimulationError(f"{loop} code {code}: the two runs have different sweeps")
-            try:
-                unity[code], margins[code] = margin(freq, loop_gain(v_drive, v_load, i_probe, 1.0))
-            except LoopError as error:
-                raise SimulationError(f"pm_{loop} at code {code}: {error}")
-        code, phase_margin = worst(margins)
-        figures[f"pm_{loop}_deg"] = phase_margin
-        figures[f"ugf_{loop}_mhz"] = unity[code] / 1e6
-        for each in CODES:
-            figures[f"pm_{loop}_code{each}_deg"] = margins[each]
-            figures[f"ugf_{loop}_code{each}_mhz"] = unity[each] / 1e6
+        both_margins, both_unity = {}, {}
+        for section in top.sections:
+            name = section.label(loop)
+            margins, unity = margins_of(folder, name, names[name], section.name)
+            figures.update(figures_of(name, margins, unity))
+            both_margins.update(margins)
+            both_unity.update(unity)
+        if len(top.sections) > 1:
+            figures.update(figures_of(loop, both_margins, both_unity))
 
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")

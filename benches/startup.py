@@ -2,10 +2,10 @@ import math
 import sys
 import time
 
-from common import FILTER_NETS, check_operating_point, environment, fixture, run
+from common import TOPS, check_operating_point, chosen_top, environment, fixture, run
 
-from meas.settle import microseconds, read_record, settle_time, worst
-from meas.spice import SimulationError
+from meas.settle import microseconds, settle_time, worst
+from meas.spice import SimulationError, read_table, real_vectors
 
 # CASES
 # name: (ramp time, supply up at t=0, filter nodes held at vdd until t=0, record after the ramp,
@@ -18,9 +18,10 @@ CASES = {
 }
 
 
-def ramped(bench):
+def ramped(bench, top="biquad"):
     """The fixture with its supply, bias, trim, range and pd drivers and next-stage ground on a ramp."""
-    sources = dict.fromkeys(("Vdd", "Ibias", "Vnext", "Vtrim0", "Vtrim1", "Vtrim2", "Vrange", "Vrange_b", "Vpd"))
+    references = [pin.capitalize() for pin in TOPS[top].references]
+    sources = dict.fromkeys(("Vdd", *references, "Vnext", "Vtrim0", "Vtrim1", "Vtrim2", "Vrange", "Vrange_b", "Vpd"))
     lines = bench.splitlines()
     for k, line in enumerate(lines):
         tokens = line.split()
@@ -38,7 +39,8 @@ def ramped(bench):
     return "\n".join(lines)
 
 
-def control():
+def control(top):
+    vectors = " ".join(vector for section in top.sections for vector in section.record)
     lines = []
     for case, (ramp, powered, held, record, step) in CASES.items():
         stop = ramp * (1 - powered) + record
@@ -47,37 +49,41 @@ def control():
             f"alterparam powered={powered}",
             f"alterparam held={held}",
             "reset",
-            "save v(xdut.v1p) v(xdut.v1n) v(outp) v(outn)",
+            f"save {vectors}",
             f"tran 10n {stop} 0 {step}",
-            f"wrdata startup_{case}.txt v(xdut.v1p) v(xdut.v1n) v(outp) v(outn)",
+            f"wrdata startup_{case}.txt {vectors}",
         ]
     return "\n".join(lines)
 
 
 def main():
-    env = environment(equal_pins=True)
+    env = environment(equal_pins=True, chain=True)
     vdd = env["vdd"]
+    top = chosen_top(env)
 
     # DECK
     # The .ic holds every filter node at vdd or at 0 V while the operating point is solved,
     # with no uic, and is released at t=0. With the supply at 0 V the nodes sit at 0 V anyway,
     # so the ramp cases share the deck.
     bench = ramped(fixture(code=3, source_ac=0, transducer="dc 0", guess=False, range_mhz=env["range_mhz"],
-                    range_pins=env["range_pins"]))
-    held = " ".join(f"v({net})={{vdd*held}}" for net in FILTER_NETS)
+                           range_pins=env["range_pins"], top=env["top"]), env["top"])
+    held = " ".join(f"v({net})={{vdd*held}}" for net in top.nets)
     body = "\n".join([".param tramp=1u powered=0 held=0", bench, f".ic {held}"])
 
     started = time.monotonic()
-    log = run(env, "startup", body, control())
+    log = run(env, "startup", body, control(top))
     elapsed = time.monotonic() - started
     check_operating_point(log)
 
     # SETTLING
+    # A case has settled once every OTA of every section has.
     times = {}
     for case, (ramp, powered, _, record, _) in CASES.items():
         start = ramp * (1 - powered)
-        t, v1p, v1n, outp, outn = read_record(env["dir"] / f"startup_{case}.txt")
-        times[case] = settle_time(t, v1p, v1n, outp, outn, vdd, start, start + record)
+        path = env["dir"] / f"startup_{case}.txt"
+        table = read_table(path)
+        times[case] = max(settle_time(*real_vectors(table, ("time", *section.record), path), vdd, start, start + record)
+                          for section in top.sections)
 
     case, slowest = worst(times)
     print(f"settle_us = {microseconds(slowest):.4g}")

@@ -11,8 +11,9 @@ wrdata passband.txt zdiff
 
 
 def measure(env):
-    check_operating_point(run(env, "transimpedance", fixture(code=3, range_mhz=env["range_mhz"]), ANALYSIS))
+    bench = fixture(code=3, range_mhz=env["range_mhz"], top=env["top"])
+    check_operating_point(run(env, "transimpedance", bench, ANALYSIS))
     return [("passband_dbohm", passband_db(*read_response(env["dir"] / "passband.txt")))]
 
 
-main(measure)
+main(measure, chain=True)

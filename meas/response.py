@@ -80,6 +80,12 @@ def at_frequency(freq, values, frequency):
     return float(np.exp(np.interp(math.log(frequency), np.log(freq), np.log(values))))
 
 
+def attenuation_db(freq, response, frequency):
+    """Level at one frequency below the passband level, in dB, positive for a filter's stopband."""
+    freq, response = _checked(freq, response)
+    return float(magnitude_db(response)[0] - 20 * math.log10(at_frequency(freq, response, frequency)))
+
+
 def transimpedance(freq, response, frequency):
     """Magnitude of the response at one frequency, in Ohm for a response in Ohm."""
     freq, response = _checked(freq, response)

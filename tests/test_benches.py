@@ -47,7 +47,7 @@ def test_burst_watches_both_pairs():
 
     nets = burst.pair_nets()
     for ota in ("xota1", "xota2"):
-        assert {f"xdut.{ota}.tail", f"xdut.{ota}.gp", f"xdut.{ota}.gn"} <= set(nets)
+        assert {f"xdut.xcore.{ota}.tail", f"xdut.xcore.{ota}.gp", f"xdut.xcore.{ota}.gn"} <= set(nets)
     assert {"inp", "inn", "xdut.yp", "xdut.yn"} <= set(nets)
 
 

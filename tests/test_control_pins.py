@@ -172,8 +172,8 @@ def test_unsettled_and_missing_switch_figures_fail():
 def test_pd_pins_option():
     from common import bench_options
 
-    assert bench_options(["--pd-pins", "low"], equal_pd=True) == (8, False, None, "low")
-    assert bench_options(["--range", "16", "--pd-pins", "high"], equal_pd=True) == (16, False, None, "high")
+    assert bench_options(["--pd-pins", "low"], equal_pd=True) == (8, False, None, "low", "biquad")
+    assert bench_options(["--range", "16", "--pd-pins", "high"], equal_pd=True) == (16, False, None, "high", "biquad")
     with pytest.raises(SystemExit):
         bench_options(["--pd-pins", "low"])  # a bench that does not take the equal states
     with pytest.raises(SystemExit):

@@ -207,9 +207,9 @@ def test_cmfb_break_moves_only_the_steering_gates():
     assert count == 2
     assert text.startswith(OTA)
     copy = text[len(OTA):]
-    assert ".subckt ota_loop inp inn outp outn vcm ibias vdd vss vinj=0 iinj=0" in copy
-    assert "Vbrk_cmfb cmfb_brk cmfb dc 0 ac {vinj}" in copy
-    assert "Ibrk_cmfb 0 cmfb_brk dc 0 ac {iinj}" in copy
+    assert ".subckt ota_loop inp inn outp outn vcm ibias vdd vss\n" in copy
+    assert "Vbrk_cmfb cmfb_brk cmfb dc 0 ac 0" in copy
+    assert "Ibrk_cmfb 0 cmfb_brk dc 0 ac 0" in copy
     assert "Xmstp gp cmfb_brk vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=1" in copy
     assert "Xmstn gn cmfb_brk vss" in copy
     assert "Xmcd1 cmfb cmfb vss" in copy
@@ -255,11 +255,114 @@ def test_missing_break_point_raises():
 
 
 def test_input_breaks_need_both_otas():
-    biquad = (Path(__file__).parent.parent / "cells" / "biquad.spice").read_text()
-    text = stability.biquad_with_breaks(biquad)
+    core = (ROOT / "cells" / "core.spice").read_text()
+    text = stability.core_with_breaks(core)
+    assert text.startswith(".subckt core_loop inp inn ") and text.splitlines()[0].endswith(" vss")
     assert "Xota1 inp_brk inn_brk v1p v1n" in text
-    assert "Vbrk_yn yn_brk yn dc 0 ac {-vinj_ota2}" in text
+    assert any(line.startswith("Xota2 yp_brk yn_brk ") and line.endswith(" ota_loop") for line in text.splitlines())
+    assert "Vbrk_yn yn_brk yn dc 0 ac 0" in text
     with pytest.raises(SimulationError):
-        stability.biquad_with_breaks(biquad.replace("Xota2 yp yn", "Xota2 yn yp"))
+        stability.core_with_breaks(core.replace("Xota2 yp yn", "Xota2 yn yp"))
     with pytest.raises(SimulationError):
-        stability.biquad_with_breaks(biquad.replace("Xota1", "Xamp1"))
+        stability.core_with_breaks(core.replace("Xota1", "Xamp1"))
+
+
+def read_cell(cell):
+    return (ROOT / "cells" / f"{cell}.spice").read_text()
+
+
+def loop_subckts(text):
+    """Each .subckt line of a loop netlist, and its instance lines, by subcircuit name."""
+    cells, name = {}, None
+    for line in text.splitlines():
+        tokens = line.split()
+        if tokens[:1] == [".subckt"]:
+            name = tokens[1]
+            cells[name] = [line]
+        elif name and tokens[:1] and tokens[0][0] in "Xx":
+            cells[name].append(line)
+    return cells
+
+
+def test_biquad_loop_uses_the_broken_core():
+    from common import TOPS
+
+    cells = loop_subckts(stability.loop_netlist(TOPS["biquad"], read_cell))
+    assert set(cells) == {"core_loop", "biquad_loop"}
+    xcore = next(line for line in cells["biquad_loop"] if line.startswith("Xcore "))
+    assert xcore.endswith(" core_loop")
+
+
+def test_chain_loop_breaks_each_section_alone():
+    from common import TOPS
+
+    cells = loop_subckts(stability.loop_netlist(TOPS["aaf4"], read_cell))
+    assert set(cells) == {"core_loop", "biquad_a_loop", "biquad_b_loop", "aaf4_loop"}
+    for section in ("a", "b"):
+        xcore = next(line for line in cells[f"biquad_{section}_loop"] if line.startswith("Xcore "))
+        assert xcore.endswith(" core_loop")
+    assert any(line.startswith("Xa ") and line.endswith(" biquad_a_loop") for line in cells["aaf4_loop"])
+    assert any(line.startswith("Xb ") and line.endswith(" biquad_b_loop") for line in cells["aaf4_loop"])
+    assert any(line.startswith("Xrin ") and line.endswith(" rin") for line in cells["aaf4_loop"])
+
+
+def test_chain_loop_needs_its_instances():
+    from common import TOPS
+
+    def swapped(cell):
+        return read_cell(cell).replace(" biquad_b\n", " biquad_a\n")
+
+    with pytest.raises(SimulationError):
+        stability.loop_netlist(TOPS["aaf4"], swapped)
+
+
+def test_loop_vectors_follow_the_section():
+    from common import TOPS
+
+    a, b = TOPS["aaf4"].sections
+    assert stability.vectors("ota1", b)["drive"] == ["v(xdut.binp)", "v(xdut.binn)"]
+    assert stability.vectors("ota1", b)["probe"] == ["i(v.xdut.xb.xcore.vbrk_inp)", "i(v.xdut.xb.xcore.vbrk_inn)"]
+    assert stability.vectors("ota2", a)["drive"] == ["v(xdut.xa.yp)", "v(xdut.xa.yn)"]
+    assert stability.vectors("cmfb1", a)["load"] == ["v(xdut.xa.xcore.xota1.cmfb_brk)"]
+    (biquad,) = TOPS["biquad"].sections
+    assert stability.vectors("ota1", biquad)["drive"] == ["v(inp)", "v(inn)"]
+    assert stability.vectors("ota2", biquad)["load"] == ["v(xdut.xcore.yp_brk)", "v(xdut.xcore.yn_brk)"]
+
+
+def test_chain_figures_take_the_worse_section():
+    margins = {("a", 0): 70.0, ("a", 7): 60.0, ("b", 0): 58.0, ("b", 7): 65.0}
+    unity = {("a", 0): 1e6, ("a", 7): 2e6, ("b", 0): 3e6, ("b", 7): 4e6}
+    figures = stability.figures_of("ota1", margins, unity)
+    assert (figures["pm_ota1_deg"], figures["ugf_ota1_mhz"]) == (58.0, 3.0)
+    assert (figures["pm_ota1_code0_deg"], figures["pm_ota1_code7_deg"]) == (58.0, 60.0)
+    assert figures["ugf_ota1_code7_mhz"] == 2.0
+    swapped = {("b" if section == "a" else "a", code): value for (section, code), value in margins.items()}
+    assert stability.figures_of("ota1", swapped, unity)["ugf_ota1_mhz"] == 1.0
+
+
+def test_injections_reach_one_section_alone():
+    from common import TOPS
+
+    first, second = TOPS["aaf4"].sections
+    ota2 = stability.injections("ota2", second)
+    assert ota2["v"] == [("v.xdut.xb.xcore.vbrk_yp", 1), ("v.xdut.xb.xcore.vbrk_yn", -1)]
+    assert ota2["i"] == [("i.xdut.xb.xcore.ibrk_yp", 1), ("i.xdut.xb.xcore.ibrk_yn", -1)]
+    assert stability.injections("cmfb1", first)["v"] == [("v.xdut.xa.xcore.xota1.vbrk_cmfb", 1)]
+    biquad = TOPS["biquad"].sections[0]
+    assert stability.injections("ota1", biquad)["i"][0] == ("i.xdut.xcore.ibrk_inp", 1)
+
+
+def test_control_drives_one_loop_at_a_time():
+    from common import TOPS
+
+    section = TOPS["biquad"].sections[0]
+    names = {loop: stability.vectors(loop, section) for loop in stability.LOOPS}
+    sources = {loop: stability.injections(loop, section) for loop in stability.LOOPS}
+    lines = stability.control(names, sources, [section]).splitlines()
+    assert not any(line.startswith(("reset", "alterparam")) for line in lines)
+    sweeps = [k for k, line in enumerate(lines) if line == stability.SWEEP]
+    assert len(sweeps) == len(stability.CODES) * len(stability.LOOPS) * 2
+    # between two sweeps every source driven for the first is set back to 0
+    first = lines[sweeps[0] + 1:sweeps[1]]
+    assert "alter @v.xdut.xcore.vbrk_inp[acmag] = 0" in first and "alter @v.xdut.xcore.vbrk_inn[acmag] = 0" in first
+    assert lines[sweeps[0] - 1] == "alter @v.xdut.xcore.vbrk_inn[acmag] = -1"

@@ -126,9 +126,9 @@ def test_protection_page_lists_a_missing_figure():
 def test_bench_options():
     from common import bench_options
 
-    assert bench_options([]) == (8, False, None, None)
-    assert bench_options(["--range", "16", "--without-clamp"]) == (16, True, None, None)
-    assert bench_options(["--range-pins", "high"], equal_pins=True) == (8, False, "high", None)
+    assert bench_options([]) == (8, False, None, None, "biquad")
+    assert bench_options(["--range", "16", "--without-clamp"]) == (16, True, None, None, "biquad")
+    assert bench_options(["--range-pins", "high"], equal_pins=True) == (8, False, "high", None, "biquad")
     with pytest.raises(SystemExit):
         bench_options(["--without"])
     with pytest.raises(SystemExit):
@@ -138,10 +138,11 @@ def test_bench_options():
 
 
 def test_copy_without_the_clamp(tmp_path):
-    from common import biquad
+    from common import cell_file
 
-    assert biquad({"without_clamp": False}) == ROOT / "cells" / "biquad.spice"
-    copy = biquad({"without_clamp": True, "dir": tmp_path})
+    assert cell_file({"without_clamp": False}, "biquad") == ROOT / "cells" / "biquad.spice"
+    assert cell_file({"without_clamp": True, "dir": tmp_path}, "core") == ROOT / "cells" / "core.spice"
+    copy = cell_file({"without_clamp": True, "dir": tmp_path}, "biquad")
     text = copy.read_text()
     original = (ROOT / "cells" / "biquad.spice").read_text()
     assert " clamp\n" not in text and " clamp\n" in original
@@ -156,4 +157,4 @@ def test_copy_needs_exactly_one_clamp(tmp_path, monkeypatch):
     (fake / "biquad.spice").write_text(".subckt biquad a b\nR1 a b 1k\n.ends\n")
     monkeypatch.setattr(common, "ROOT", tmp_path)
     with pytest.raises(SimulationError):
-        common.biquad({"without_clamp": True, "dir": tmp_path})
+        common.cell_file({"without_clamp": True, "dir": tmp_path}, "biquad")

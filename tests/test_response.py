@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from meas.response import at_frequency, f3db, passband_db, peaking_db, transimpedance
+from meas.response import at_frequency, attenuation_db, f3db, passband_db, peaking_db, transimpedance
 from meas.spice import SimulationError
 
 
@@ -82,6 +82,24 @@ def test_at_frequency_outside_the_sweep():
         at_frequency(freq, np.ones(3), 2e7)
     with pytest.raises(SimulationError):
         at_frequency(freq, np.ones(3), 5e4)
+
+
+# ATTENUATION AT TWICE THE CUTOFF
+
+def test_attenuation_of_second_and_fourth_order():
+    # a Butterworth of order n is 10 log(1 + 2^(2n)) down at twice its cutoff
+    freq = sweep(per_decade=200)
+    second = lowpass(freq)
+    fourth = lowpass(freq, q=0.5412) * lowpass(freq, q=1.3066) / 20e3
+    assert attenuation_db(freq, second, 16e6) == pytest.approx(10 * math.log10(17), abs=0.01)
+    assert attenuation_db(freq, fourth, 16e6) == pytest.approx(10 * math.log10(257), abs=0.02)
+    assert attenuation_db(freq, second, 1e6) == pytest.approx(0, abs=0.01)
+
+
+def test_attenuation_outside_the_sweep():
+    freq = sweep(stop=20e6)
+    with pytest.raises(SimulationError):
+        attenuation_db(freq, lowpass(freq), 32e6)
 
 
 # BAD INPUT

@@ -87,7 +87,7 @@ def test_missing_log(tmp_path):
 
 def run_pick(folder, scale, start_code, *target):
     """Search files of the falling ladder times scale, then a deck that picks from them."""
-    from benches.common import pick_control
+    from benches.common import TRIM_PULSE, pick_control
     from test_trim import FALLING, write_response
 
     for code, f0 in FALLING.items():
@@ -95,15 +95,20 @@ def run_pick(folder, scale, start_code, *target):
     deck = folder / "pick.sp"
     deck.write_text("\n".join([
         "* pick",
-        f".param code={start_code}",
-        "Vcode set 0 {code}",
-        "Rcode set 0 1k",
+        "Vdd vdd 0 1.8",
+        *(f"Vtrim{bit} t{bit} 0 dc {1.8 * (start_code >> bit & 1):g} pulse(0 {1.8 * (start_code >> bit & 1):g} {TRIM_PULSE})"
+          for bit in range(3)),
+        *(f"Rtrim{bit} t{bit} 0 1k" for bit in range(3)),
         ".control",
         "set num_threads=1",
         "op",
         pick_control(*target),
         "op",
-        "echo picked = $&v(set)",
+        "let picked = (v(t0) + 2 * v(t1) + 4 * v(t2)) / 1.8",
+        "echo picked = $&picked",
+        "tran 1n 4n",
+        "let late = (v(t0)[length(v(t0)) - 1] + 2 * v(t1)[length(v(t1)) - 1] + 4 * v(t2)[length(v(t2)) - 1]) / 1.8",
+        "echo picked in a transient = $&late",
         ".endc",
         ".end",
         "",
@@ -114,13 +119,14 @@ def run_pick(folder, scale, start_code, *target):
 def test_pick_sets_the_code(tmp_path):
     log = run_pick(tmp_path, 1, 7)
     assert "analysis_code = 2" in log
-    assert "picked = 2" in log
+    assert "picked = 2\n" in log
+    assert "picked in a transient = 2\n" in log
 
 
 def test_pick_for_the_16mhz_range(tmp_path):
     log = run_pick(tmp_path, 2, 0, 16e6)
     assert "analysis_code = 2" in log
-    assert "picked = 2" in log
+    assert "picked = 2\n" in log
 
 
 def test_pick_for_16mhz_files_at_the_8mhz_target(tmp_path):
@@ -163,7 +169,7 @@ def test_range_pin_drivers(range_mhz, range_pins, levels):
 
 
 def test_pick_fails_without_search(tmp_path):
-    from benches.common import pick_control
+    from benches.common import TRIM_PULSE, pick_control
 
     deck = tmp_path / "pick.sp"
     deck.write_text("\n".join([
