@@ -1,0 +1,13 @@
+.subckt biquad_b inp inn outp outn trim0 trim1 trim2 range range_b pd pd_b ibias vdd vss
+
+* INTEGRATORS, BIAS AND CAPACITOR BANKS
+Xcore inp inn outp outn v1p v1n yp yn vlatch trim0 trim1 trim2 range_b pd pd_b ibias vdd vss core
+
+* FEEDBACK, SECOND INTEGRATOR'S INPUT AND DAMPING, WITH THE 16 MHZ BRANCHES
+* No transducer reaches section B, so it has no clamp. Its inputs are held in power-down
+* by the rin cell.
+Xr inp inn outp outn v1p v1n yp yn range vss rnet_b
+
+* WIRE LOADS
+Cwrange range vss 20f
+.ends

@@ -140,3 +140,11 @@ Four slips in the first bias layout were found by LVS. A short diode unit (W = 2
 ## Supply current that decayed for tens of microseconds after pd
 
 The powerdown bench solved its operating point with pd at vdd, so it never saw the filter enter power-down from operation. Entered from the powered state, the supply current less the reference was still 9.35 uA 2 us after pd rose at tt and 16.6 uA at ff, against 0.02 and 7.0 uA settled (schematic OTA without pull-ups, scratch run of the new entry case). Each OTA's two PMOS diode nodes, ibias (which also biases fgp and fgn through 107 kOhm) and bt on the tail's gate, lost their sinks and rose toward vdd only by their own subthreshold current. The OTA now has two 1/0.15 um pfet_01v8 pull-ups from vdd to those nodes, closed by the new pin pd_b at 0 V. At 2 us the excess over the settled value is now 4 nA at tt and under 10 nA at ff (extracted, `powerdown`). With the bt pull-up left out the excess is still 1.2 to 1.7 uA, which the planted fault tests/faults/bias_pullup_only.patch keeps in view.
+
+## Chain trimmed with the trial's resistor counts
+
+With the counts of the first chain trial (section B's Rfb and Rin at 9 units), the chain's -3 dB point at tt and code 3 was 7.87 MHz (-1.6%) and 15.15 MHz (-5.3%). In the 16 MHz range the best code of ff at 85 C with high res and cap fell to the top of the trim (15.07 MHz at code 0, -5.8%, at ff with high res and cap at -20 C), and the attenuation at 32 MHz of ff at -20 C was 21.0 dB against the 21 dB row. Fits of each section's gain, f0 and Q from the chain's own nodes showed section A's f0 9% below B's in the 16 MHz range, and both sections' Q lower at the fast corners' best codes (schematic resistor cells, scratch AC runs at 13 corners). Section B now has Rfb and Rin of 8 units and longer R2 and Rq chains, so its R2 C2 / Q and OTA 2's margin rise, and both sections' branches were resized from the fitted f0 and Q to centre code 3 and spread the best-code error evenly. The worst best-code error over the 13 corners is now 3.5% (8 MHz) and 3.4% (16 MHz), with at least 23.2 dB at 2 f0.
+
+## Section B's nodes held through Rin alone
+
+Section B was first built without input hold switches, with its inputs held in power-down through Rin by section A's outputs. At ff and 85 C the OTAs' leakage then held section B's v1 at 59 mV, against the 50 mV row, and section A's nodes at 42 mV (8 MHz range, `powerdown --top aaf4`, schematic resistor cells). The rin cell now carries two 4/0.15 um nfet_01v8 switches from B's inputs to vss, closed by pd, the same as the clamp's hold on section A's inputs. B's highest node is now 38 mV at ff and A's 22 mV.
