@@ -25,20 +25,25 @@ test: pytest signoff
 pytest: extract
 	$(PYTHON) -m pytest -q tests
 
+# The configurations run side by side, so that one's last long benches overlap the other's.
+# A run passes CI when its last line is SIGNOFF PASS, or SIGNOFF OPEN with every failure pending.
 signoff: extract model
 	@mkdir -p build
 	@for config in $(CONFIGS); do \
-	  name=$$(basename $$config .toml); \
-	  signoff run $$config | tee build/$$name.signoff.log; \
-	  tail -n 1 build/$$name.signoff.log | grep -qv "SIGNOFF FAIL"; \
-	done
+	  signoff run $$config > build/$$(basename $$config .toml).signoff.log 2>&1 & \
+	done; wait
+	@status=0; for config in $(CONFIGS); do \
+	  log=build/$$(basename $$config .toml).signoff.log; \
+	  cat $$log; echo; \
+	  tail -n 1 $$log | grep -Eq "^SIGNOFF (PASS|OPEN) " || status=1; \
+	done; exit $$status
 
 # Needs matplotlib, the runs of make test and those of make noise-spectrum
 plots:
 	$(PYTHON) doc/plot_response.py
 	$(PYTHON) doc/plot_noise.py
 
-# Outside CI: the crossing corners and the overload case in both ranges, no mismatch
+# Outside CI: the crossing corners for the biquad and the chain, and the overload case, in both ranges, no mismatch
 crossings:
 	$(PYTHON) -m pytest -q tests/test_crossings.py
 	$(PYTHON) corners/crossings.py crossings

@@ -18,10 +18,14 @@ from meas.spice import SimulationError  # noqa: E402
 from meas.trim import CODES, best_code  # noqa: E402
 
 CONFIG = "corners/crossings.toml"
+CROSSING_CORNERS = "corners/crossing_corners.toml"
+CHAIN_CONFIG = "corners/crossings_aaf4.toml"
+CHAIN = "signoff/aaf4.toml"
 LIMITS = "signoff/biquad.limits.toml"
 PROJECT = "signoff/biquad.toml"
 CLAMP = "signoff/clamp.toml"
 OUT = "build/crossings"
+CHAIN_OUT = "build/crossings_aaf4"
 WORKERS = 4  # other jobs share the 8 cores
 
 CROSSING_BENCHES = ("cutoff", "transimpedance", "stability", "startup", "noise", "distortion", "powerdown",
@@ -31,6 +35,8 @@ RANGE_SUFFIX = {8: "", 16: "_16"}
 RANGE_PIN_LEVELS = {8: "range to 0 V and range_b to vdd", 16: "range to vdd and range_b to 0 V"}
 OVERLOAD_CORNERS = ("ss", "ff", "ss_low_passives")
 FIGURE = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
+CUT_SHORT = re.compile(r"(.*) and (\d+) more")  # signoff prints at most 30 figures on a run's line
+LOGGED = re.compile(r"([A-Za-z_][A-Za-z0-9_]*) = (\S+)")
 
 
 @dataclass
@@ -62,12 +68,19 @@ def range_benches(mhz):
 
 # RUNS
 
-def parse(text, returncode, bench, corner):
-    """Figures of the one 'BENCH CORNER: name=value, ...' line, or the reason there are none."""
+def parse(text, returncode, bench, corner, log=None):
+    """Figures of the one 'BENCH CORNER: name=value, ...' line, or the reason there are none.
+
+    log is the bench command's own output, read when signoff cuts the line short.
+    """
     prefix = f"{bench} {corner}: "
     lines = [line[len(prefix):].strip() for line in text.splitlines() if line.startswith(prefix)]
     said = lines[0] if lines else next((line for line in reversed(text.splitlines()) if line.strip()), "")
-    figures = figures_of(lines[0]) if len(lines) == 1 else None
+    shown, hidden = lines[0] if lines else "", 0
+    cut = CUT_SHORT.fullmatch(shown)
+    if cut:
+        shown, hidden = cut.group(1), int(cut.group(2))
+    figures = figures_of(shown) if len(lines) == 1 else None
 
     # signoff sim also exits with 1 when a row of its own configuration is missed, and then
     # the figures stand and are judged here like any others.
@@ -78,7 +91,40 @@ def parse(text, returncode, bench, corner):
         return Run(bench, corner, failure=f"{len(lines)} lines begin with '{prefix.strip()}', expected 1")
     if not figures:
         return Run(bench, corner, failure=f"unparsed figures in '{lines[0]}'")
+    if hidden:
+        figures, reason = logged_figures(figures, hidden, log)
+        if reason:
+            return Run(bench, corner, failure=reason)
     return Run(bench, corner, figures=figures)
+
+
+def logged_figures(shown, hidden, log):
+    """Every figure of a run whose line signoff cut short, from the command's log, or the reason there are none.
+
+    The log must hold exactly the figures shown and the number hidden, and agree with the
+    shown ones to the five digits that signoff prints.
+    """
+    if log is None or not Path(log).is_file():
+        return None, f"signoff left {hidden} figures off its line, and there is no command log {log}"
+    figures = {}
+    for line in Path(log).read_text().splitlines():
+        found = LOGGED.fullmatch(line.strip())
+        if not found:
+            continue
+        name, value = found.groups()
+        try:
+            number = float(value)
+        except ValueError:
+            return None, f"{log} prints {name} = {value}"
+        if not math.isfinite(number) or name in figures:
+            return None, f"{log} prints {name} = {value} twice or as no finite number"
+        figures[name] = number
+    if len(figures) != len(shown) + hidden:
+        return None, f"{log} holds {len(figures)} figures, but signoff counted {len(shown) + hidden}"
+    for name, value in shown.items():
+        if name not in figures or not math.isclose(figures[name], value, rel_tol=1e-4, abs_tol=1e-12):
+            return None, f"{log} disagrees with signoff on {name}"
+    return figures, ""
 
 
 def figures_of(line):
@@ -96,22 +142,24 @@ def figures_of(line):
     return figures
 
 
-def simulate(bench, corner, schematic=False):
-    """One signoff sim of one bench at one corner, in its own folder under build/crossings,
-    or under build/crossings_schematic on the leaves' schematics."""
+def simulate(bench, corner, schematic=False, config=CONFIG, out=OUT):
+    """One signoff sim of one bench at one corner, in its own folder under out,
+    or under out_schematic on the leaves' schematics."""
     # Runs of one bench share build/signoff/crossings.sim.BENCH, and signoff refuses a second
     # run there while the first is going, so every run gets its own --out.
-    out = f"{OUT}_schematic" if schematic else OUT
-    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0",
-               "-j", "1", "--out", f"{out}/{bench}/{corner}", *(["--schematic"] if schematic else [])]
+    out = f"{out}_schematic" if schematic else out
+    folder = f"{out}/{bench}/{corner}"
+    command = ["signoff", "sim", config, bench, "--corner", corner, "--samples", "0",
+               "-j", "1", "--out", folder, *(["--schematic"] if schematic else [])]
     started = time.monotonic()
     try:
         result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     except OSError as error:
         return Run(bench, corner, failure=f"signoff did not start: {error}")
-    run = parse(result.stdout + result.stderr, result.returncode, bench, corner)
+    log = ROOT / folder / "spec" / bench / corner / "command.log"
+    run = parse(result.stdout + result.stderr, result.returncode, bench, corner, log)
     run.seconds = time.monotonic() - started
-    print(f"{bench} {corner}: {run.failure or 'ran'} ({run.seconds:.0f} s)", flush=True)
+    print(f"{Path(config).stem} {bench} {corner}: {run.failure or 'ran'} ({run.seconds:.0f} s)", flush=True)
     return run
 
 
@@ -121,8 +169,8 @@ def in_parallel(function, jobs, workers=WORKERS):
         return list(pool.map(lambda job: function(*job), jobs))
 
 
-def simulate_all(benches, corners, workers=WORKERS, schematic=False):
-    jobs = [(bench, corner, schematic) for bench in benches for corner in corners]
+def simulate_all(benches, corners, workers=WORKERS, schematic=False, config=CONFIG, out=OUT):
+    jobs = [(bench, corner, schematic, config, out) for bench in benches for corner in corners]
     runs = in_parallel(simulate, jobs, workers)
     return {(run.bench, run.corner): run for run in runs}
 
@@ -362,6 +410,157 @@ def crossings_page(corners, bands, runs):
     return "\n".join(lines).rstrip("\n") + "\n", gating + len(failures)
 
 
+# FOURTH-ORDER CHAIN
+
+CHAIN_BENCHES = {mhz: ("cutoff" + suffix, "stability" + suffix) for mhz, suffix in RANGE_SUFFIX.items()}
+CHAIN_HEADING = "## The fourth-order chain"
+RESPONSE_COLUMNS = (("error_pct", "Error", "{:.2f}%"), ("peaking_db", "Peaking", "{:.2f} dB"),
+                    ("attenuation_db", "Attenuation", "{:.1f} dB"))
+LOOP_COLUMNS = (("ota1", "OTA 1"), ("ota2", "OTA 2"), ("cmfb1", "CMFB 1"), ("cmfb2", "CMFB 2"))
+SECTION_MARGIN = re.compile(r"pm_(\w+?)_([a-z])_code(\d+)_deg")
+
+
+def least_margin(figures, loop):
+    """(margin, section, code) of the least per-section margin of one loop, or None when none was printed."""
+    found = []
+    for name, value in figures.items():
+        match = SECTION_MARGIN.fullmatch(name)
+        if match and match.group(1) == loop:
+            found.append((value, match.group(2), int(match.group(3))))
+    return min(found) if found else None
+
+
+def chain_columns(band):
+    cutoff_bench, stability_bench = CHAIN_BENCHES[band.mhz]
+    return ([f"{cutoff_bench}.{figure}" for figure, _, _ in RESPONSE_COLUMNS]
+            + [f"{stability_bench}.pm_{loop}_deg" for loop, _ in LOOP_COLUMNS])
+
+
+def chain_table(names, band, runs):
+    """One line per corner: best code, -3 dB, error, peaking, attenuation and the least margins
+    with the section and code that set them, each judged against its rows."""
+    cutoff_bench, stability_bench = CHAIN_BENCHES[band.mhz]
+    columns = chain_columns(band)
+    shapes = [shape for _, _, shape in RESPONSE_COLUMNS] + ["{:.1f} deg"] * len(LOOP_COLUMNS)
+    by_figure = {column: [row for row in band.rows if row["figure"] == column] for column in columns}
+    failures = [f"No row in {band.source} judges {column}." for column, rows in by_figure.items() if not rows]
+    failures += [f"Row {row['name']} ({row['figure']}) has no column in the chain's table."
+                 for row in band.rows if row["figure"] not in by_figure]
+    limits = [" and ".join(bounds(row) for row in by_figure[column] if any(bound_at(row, name) for name in names))
+              for column in columns]
+    table = ["| Corner | Best code | -3 dB | " + " | ".join(title for _, title, _ in RESPONSE_COLUMNS)
+             + " | " + " | ".join(title for _, title in LOOP_COLUMNS) + " |",
+             "|---|---|---|" + "---|" * len(columns),
+             "| Limit | | | " + " | ".join(limits) + " |"]
+    missed, judged, gating = [], 0, 0
+    for name in names:
+        cells = []
+        cutoff_run = runs[(cutoff_bench, name)]
+        if cutoff_run.failure:
+            cells += ["failed to run"] * 2
+        else:
+            for figure in ("code", "f3db_mhz"):
+                if figure not in cutoff_run.figures:
+                    failures.append(f"{cutoff_bench} at {name} printed no {figure}.")
+            cells.append(f"{cutoff_run.figures['code']:g}" if "code" in cutoff_run.figures else "no figure")
+            cells.append(f"{cutoff_run.figures['f3db_mhz']:.2f} MHz" if "f3db_mhz" in cutoff_run.figures else "no figure")
+        for column, shape in zip(columns, shapes):
+            bench, figure = column.split(".")
+            run = runs[(bench, name)]
+            if run.failure:
+                cells.append("failed to run")
+                continue
+            if figure not in run.figures:
+                cells.append("no figure")
+                failures.append(f"{bench} at {name} printed no {figure}.")
+                continue
+            value = run.figures[figure]
+            text = shape.format(value)
+            if bench == stability_bench:
+                loop = figure[len("pm_"):-len("_deg")]
+                least = least_margin(run.figures, loop)
+                if least is None:
+                    failures.append(f"{bench} at {name} printed no per-section margins of {loop}.")
+                elif least[0] != value:
+                    failures.append(f"{bench} at {name} printed {figure}={value:g}, but its least "
+                                    f"per-section margin is {least[0]:g}.")
+                else:
+                    text += f" ({least[1].upper()}, code {least[2]})"
+            rows = [row for row in by_figure[column] if bound_at(row, name)]
+            failed = [row for row in rows if not meets(value, row)]
+            judged += len(rows)
+            for row in failed:
+                unit = f" {row['unit']}" if "unit" in row else ""
+                stretch = ", a stretch row that gates nothing" if row.get("stretch") else ""
+                missed.append(f"{row['name']} of the chain at {name}: {value:.5g}{unit} against {bounds(row)}{stretch}")
+                gating += 0 if row.get("stretch") else 1
+            cells.append(f"**{text} missed**" if failed else text)
+        table.append(f"| {name} | " + " | ".join(cells) + " |")
+    return table, failures, missed, judged, gating
+
+
+def chain_section(corners, bands, runs):
+    """The chain's part of the crossings page, its own failures and misses included, and its count of faults."""
+    names = [corner["name"] for corner in corners]
+    failures = [f"{run.bench} at {run.corner} failed to run: {run.failure}" for run in runs.values() if run.failure]
+    ranges, missed, gating = [], [], 0
+    for band in bands:
+        table, band_failures, band_missed, judged, band_gating = chain_table(names, band, runs)
+        trim, trim_failures = trim_table(names, runs, CHAIN_BENCHES[band.mhz][0], band.mhz)
+        failures += band_failures + [entry for entry in trim_failures if entry not in band_failures]
+        missed += band_missed
+        gating += band_gating
+        ranges += [
+            f"### {band.mhz} MHz range",
+            "",
+            f"The rows are those of {band.source}. {len(band_missed)} of {judged} values missed their limit.",
+            "",
+            *table,
+            "",
+            f"The chain's trim table from the same {CHAIN_BENCHES[band.mhz][0]} runs gives each code's "
+            "-3 dB frequency in MHz, with the picked code in bold.",
+            "",
+            *trim,
+            "",
+        ]
+
+    lines = [
+        CHAIN_HEADING,
+        "",
+        f"The chain aaf4 runs at the same crossing corners, in both ranges, with the benches "
+        f"{', '.join(bench for benches in CHAIN_BENCHES.values() for bench in benches)} of {CHAIN}, by "
+        f"`signoff sim {CHAIN_CONFIG} BENCH --corner NAME --samples 0`. That configuration includes "
+        f"{CHAIN} and takes the corners from {CROSSING_CORNERS}, as {CONFIG} does. The OTA, capacitor banks, bias and "
+        "clamp are extracted from their layouts, and rnet_a, rnet_b and rin are simulated from their "
+        "schematics because they are not drawn yet. There is no mismatch.",
+        "",
+        "The best code is the one whose -3 dB frequency is nearest 8 or 16 MHz, and the error, peaking and "
+        "attenuation are read at that code. The attenuation is the level at twice the range's cutoff below the "
+        "passband. Each margin is the least of one loop over both sections and the codes that the stability "
+        "bench sweeps, and the section and code that set it are given beside it.",
+        "",
+        "This section is rewritten on its own by `python3 corners/crossings.py crossings --chain-only`, "
+        "which leaves the biquad's part of the page as it is.",
+        "",
+        *ranges,
+        "### Failures of the chain",
+        "",
+    ]
+    if failures:
+        lines += ["These runs or figures failed:", "", *(f"- {entry}" for entry in failures), ""]
+    if missed:
+        lines += ["These values missed their limit:", "", *(f"- {entry}" for entry in missed), ""]
+    if not failures and not missed:
+        lines += ["Every chain run printed every figure and met every limit.", ""]
+    return lines, gating + len(failures)
+
+
+def with_chain(page, section):
+    """The page with its chain section replaced by section, or with section added at its end."""
+    kept = page.split(f"\n{CHAIN_HEADING}\n")[0].rstrip("\n")
+    return kept + "\n\n" + "\n".join(section).rstrip("\n") + "\n"
+
+
 # OVERLOAD
 
 OVERLOAD_BENCHES = {mhz: "overload" + suffix for mhz, suffix in RANGE_SUFFIX.items()}
@@ -496,38 +695,59 @@ def overload_page(corners, runs, ranges=(8, 16), rows=None):
 
 # MAIN
 
+def chain_bands(limits):
+    """The chain's two ranges, each with its rows from the chain's configuration."""
+    chain = load(CHAIN)
+    sources = ((8, {"spec": limits["spec"] + chain["spec"]}, f"the locked limits and {CHAIN}"),
+               (16, chain, CHAIN))
+    return [Range(mhz, CHAIN_BENCHES[mhz], judged_rows(rows, CHAIN_BENCHES[mhz]), source)
+            for mhz, rows, source in sources]
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("target", choices=("crossings", "overload"))
-    target = parser.parse_args().target
+    parser.add_argument("--chain-only", action="store_true", help="rerun only the chain's section of the crossings page")
+    arguments = parser.parse_args()
+    target = arguments.target
+    if arguments.chain_only and target != "crossings":
+        parser.error("--chain-only applies to the crossings page")
 
     limits = load(LIMITS)
     locked = {corner["name"]: corner for corner in limits["corner"]}
-    crossings = load(CONFIG)["corner"]
+    crossings = load(CROSSING_CORNERS)["corner"]
+    names = [corner["name"] for corner in crossings]
+    document = ROOT / "doc" / f"{target}.md"
     started = time.monotonic()
 
     project = load(PROJECT)
     if target == "crossings":
-        clamp = load(CLAMP)
-        sources = ((8, {"spec": limits["spec"] + project["spec"] + clamp["spec"]},
-                    f"the locked limits or, for the project's own rows, {PROJECT} and {CLAMP}"),
-                   (16, project, f"{PROJECT}, where the project's own rows carry the specification's limits"))
-        bands = [Range(mhz, range_benches(mhz), judged_rows(rows, range_benches(mhz)), source)
-                 for mhz, rows, source in sources]
+        page, faults = document.read_text() if document.exists() else "", 0
+        if not arguments.chain_only:
+            clamp = load(CLAMP)
+            sources = ((8, {"spec": limits["spec"] + project["spec"] + clamp["spec"]},
+                        f"the locked limits or, for the project's own rows, {PROJECT} and {CLAMP}"),
+                       (16, project, f"{PROJECT}, where the project's own rows carry the specification's limits"))
+            bands = [Range(mhz, range_benches(mhz), judged_rows(rows, range_benches(mhz)), source)
+                     for mhz, rows, source in sources]
+            benches = [bench for band in bands for bench in band.benches]
+            runs = simulate_all(benches, names)
+            page, faults = crossings_page(crossings, bands, runs)
+
+        bands = chain_bands(limits)
         benches = [bench for band in bands for bench in band.benches]
-        runs = simulate_all(benches, [corner["name"] for corner in crossings])
-        page, faults = crossings_page(crossings, bands, runs)
+        runs = simulate_all(benches, names, config=CHAIN_CONFIG, out=CHAIN_OUT)
+        section, chain_faults = chain_section(crossings, bands, runs)
+        page, faults = with_chain(page, section), faults + chain_faults
     else:
         corners = [locked[name] for name in OVERLOAD_CORNERS] + crossings
         benches = [*OVERLOAD_BENCHES.values(), *sum(TRANSMIT_BENCHES.values(), ())]
         runs = simulate_all(benches, [corner["name"] for corner in corners])
         page, faults = overload_page(corners, runs, rows=project)
 
-    document = ROOT / "doc" / f"{target}.md"
     document.write_text(page)
     print(f"{document.relative_to(ROOT)}: {faults} missed or failed, {time.monotonic() - started:.0f} s")
     return 1 if faults else 0
-
 
 if __name__ == "__main__":
     sys.exit(main())

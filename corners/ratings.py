@@ -7,7 +7,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path[:0] = [str(ROOT), str(ROOT / "corners")]
 
-from crossings import CONFIG, LIMITS, corner_table, figures_of, in_parallel, load  # noqa: E402
+from crossings import CONFIG, CROSSING_CORNERS, LIMITS, corner_table, figures_of, in_parallel, load  # noqa: E402
 
 OUT = "build/ratings"
 RATING_V = 1.98  # the most that any input-pair device may see
@@ -115,7 +115,7 @@ def page(corners, results):
 
 def main():
     limits = load(LIMITS)
-    corners = limits["corner"] + load(CONFIG)["corner"]
+    corners = limits["corner"] + load(CROSSING_CORNERS)["corner"]
     started = time.monotonic()
     jobs = [(bench, corner["name"]) for bench in BENCHES.values() for corner in corners]
     runs = in_parallel(simulate, jobs)

@@ -3,8 +3,9 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).parent.parent / "corners"))
-from crossings import (CONFIG, PROJECT, ROOT, Range, Run, bounds, crossings_page, hd3_table, judged_rows,  # noqa: E402
-                       load, meets, overload_page, parse, range_benches)
+from crossings import (CHAIN, CHAIN_BENCHES, CHAIN_CONFIG, CONFIG, CROSSING_CORNERS, PROJECT, ROOT, Range, Run,  # noqa: E402
+                       bounds, chain_section, crossings_page, hd3_table, judged_rows, least_margin, load, meets,
+                       overload_page, parse, range_benches, with_chain)
 
 LIMITS = {"spec": [
     {"name": "cutoff", "figure": "cutoff.error_pct", "max": 6, "unit": "%"},
@@ -291,3 +292,146 @@ def test_hd3_without_a_figure_fails():
     assert "| ff_cold | | | no figure |" in table
     assert absent == ["HD3 of both ranges at ff_cold: a distortion run printed no hd3_dbc."]
     assert wider == []
+
+
+# FOURTH-ORDER CHAIN
+
+CHAIN_ROWS = {"spec": [
+    {"name": "cutoff_16", "figure": "cutoff_16.error_pct", "max": 6, "unit": "%"},
+    {"name": "peaking_16", "figure": "cutoff_16.peaking_db", "max": 1, "unit": "dB"},
+    {"name": "attenuation_16", "figure": "cutoff_16.attenuation_db", "min": 21, "unit": "dB"},
+    {"name": "cutoff_mismatch_16", "figure": "cutoff_16.error_pct", "max": 6, "samples": 20, "corners": ["tt"]},
+    {"name": "pm_ota1_16", "figure": "stability_16.pm_ota1_deg", "min": 55, "unit": "deg"},
+    {"name": "pm_ota2_16", "figure": "stability_16.pm_ota2_deg", "min": 55, "unit": "deg"},
+    {"name": "pm_cmfb1_16", "figure": "stability_16.pm_cmfb1_deg", "min": 45, "unit": "deg"},
+    {"name": "pm_cmfb2_16", "figure": "stability_16.pm_cmfb2_deg", "min": 45, "unit": "deg"},
+]}
+
+
+def margins(a, b):
+    """Stability figures of both sections, a and b mapping each loop to its margins at codes 0 and 7."""
+    figures = {}
+    for loop in a:
+        for section, values in (("a", a[loop]), ("b", b[loop])):
+            figures.update({f"pm_{loop}_{section}_code{code}_deg": value for code, value in zip((0, 7), values)})
+        figures[f"pm_{loop}_deg"] = min(*a[loop], *b[loop])
+    return figures
+
+
+STABLE = {"ota1": (70.0, 62.8), "ota2": (79.4, 76.3), "cmfb1": (55.2, 52.3), "cmfb2": (58.0, 57.5)}
+STABLE_B = {"ota1": (71.6, 67.3), "ota2": (72.3, 67.1), "cmfb1": (56.0, 54.0), "cmfb2": (57.2, 56.8)}
+
+
+def chain_runs(stability_b=STABLE_B):
+    runs = {}
+    for name, picked in (("ss_hot", 2), ("ff_cold", 5)):
+        table = FALLING_16 if name == "ss_hot" else RISING_16
+        runs[("cutoff_16", name)] = Run("cutoff_16", name, figures=cutoff(table, picked, 0.25, peaking_db=0.04,
+                                                                           f3db_mhz=15.96, attenuation_db=23.2))
+        runs[("stability_16", name)] = Run("stability_16", name, figures=margins(STABLE, stability_b))
+    return runs
+
+
+def chain_band():
+    return Range(16, CHAIN_BENCHES[16], judged_rows(CHAIN_ROWS, CHAIN_BENCHES[16]), "the chain's rows")
+
+
+def test_least_margin_names_its_section_and_code_in_both_orders():
+    figures = {"pm_ota2_a_code0_deg": 79.4, "pm_ota2_a_code7_deg": 76.3, "pm_ota2_b_code0_deg": 72.3,
+               "pm_ota2_b_code7_deg": 67.1, "pm_ota2_deg": 67.1, "pm_ota1_b_code7_deg": 40.0}
+    assert least_margin(figures, "ota2") == (67.1, "b", 7)
+    swapped = {"pm_ota2_a_code0_deg": 67.1, "pm_ota2_a_code7_deg": 72.3, "pm_ota2_b_code0_deg": 76.3,
+               "pm_ota2_b_code7_deg": 79.4}
+    assert least_margin(swapped, "ota2") == (67.1, "a", 0)
+    assert least_margin({"pm_ota2_deg": 67.1}, "ota2") is None
+
+
+def test_chain_table_judges_each_corner():
+    page, faults = chain_section(CORNERS, [chain_band()], chain_runs())
+    text = "\n".join(page)
+    assert "| Limit | | | at most 6 % | at most 1 dB | at least 21 dB | at least 55 deg | at least 55 deg " \
+           "| at least 45 deg | at least 45 deg |" in text
+    assert ("| ss_hot | 2 | 15.96 MHz | 0.25% | 0.04 dB | 23.2 dB | 62.8 deg (A, code 7) | 67.1 deg (B, code 7) "
+            "| 52.3 deg (A, code 7) | 56.8 deg (B, code 7) |") in text
+    assert "0 of 14 values missed their limit." in text
+    assert "Every chain run printed every figure and met every limit." in text
+    assert faults == 0
+
+
+def test_chain_misses_are_listed():
+    runs = chain_runs(stability_b={**STABLE_B, "ota2": (50.2, 53.0), "cmfb1": (44.0, 56.0)})
+    runs[("cutoff_16", "ff_cold")].figures["attenuation_db"] = 19.4
+    page, faults = chain_section(CORNERS, [chain_band()], runs)
+    text = "\n".join(page)
+    assert "**50.2 deg (B, code 0) missed**" in text and "**44.0 deg (B, code 0) missed**" in text
+    assert "**19.4 dB missed**" in text
+    failures = text.split("### Failures of the chain")[1]
+    assert "- pm_ota2_16 of the chain at ss_hot: 50.2 deg against at least 55 deg" in failures
+    assert "- attenuation_16 of the chain at ff_cold: 19.4 dB against at least 21 dB" in failures
+    assert faults == 5
+
+
+def test_chain_failed_or_inconsistent_runs_are_listed():
+    runs = chain_runs()
+    runs[("stability_16", "ff_cold")] = Run("stability_16", "ff_cold", failure="signoff exited with 1: no convergence")
+    runs[("stability_16", "ss_hot")].figures["pm_ota1_deg"] = 64.0
+    del runs[("stability_16", "ss_hot")].figures["pm_cmfb2_b_code0_deg"]
+    for figure in list(runs[("stability_16", "ss_hot")].figures):
+        if figure.startswith("pm_cmfb2_"):
+            del runs[("stability_16", "ss_hot")].figures[figure]
+    del runs[("cutoff_16", "ss_hot")].figures["attenuation_db"]
+    page, faults = chain_section(CORNERS, [chain_band()], runs)
+    failures = "\n".join(page).split("### Failures of the chain")[1]
+    assert "- stability_16 at ff_cold failed to run: signoff exited with 1: no convergence" in failures
+    assert "- stability_16 at ss_hot printed pm_ota1_deg=64, but its least per-section margin is 62.8." in failures
+    assert "- stability_16 at ss_hot printed no pm_cmfb2_deg." in failures
+    assert "- cutoff_16 at ss_hot printed no attenuation_db." in failures
+    assert faults == 4
+
+
+def test_chain_figure_without_a_row_fails():
+    rows = {"spec": [row for row in CHAIN_ROWS["spec"] if row["name"] != "attenuation_16"]}
+    band = Range(16, CHAIN_BENCHES[16], judged_rows(rows, CHAIN_BENCHES[16]), "the chain's rows")
+    page, faults = chain_section(CORNERS, [band], chain_runs())
+    assert "- No row in the chain's rows judges cutoff_16.attenuation_db." in "\n".join(page)
+    assert faults == 1
+
+
+def test_chain_section_replaces_its_own_part_of_the_page():
+    page = "# Crossing corners\n\nThe biquad.\n\n## Failures\n\nNone.\n"
+    first = with_chain(page, ["## The fourth-order chain", "", "First run.", ""])
+    assert first == page + "\n## The fourth-order chain\n\nFirst run.\n"
+    second = with_chain(first, ["## The fourth-order chain", "", "Second run.", ""])
+    assert second == page + "\n## The fourth-order chain\n\nSecond run.\n"
+
+
+def test_chain_configuration_shares_the_crossing_corners():
+    assert load(CHAIN_CONFIG)["include"] == [CHAIN, CROSSING_CORNERS]
+    assert CROSSING_CORNERS in load(CONFIG)["include"]
+    assert [corner["name"] for corner in load(CROSSING_CORNERS)["corner"]][:2] == ["ss_hot", "ff_low_vdd"]
+    benches = {bench["name"] for bench in load(CHAIN)["bench"]}
+    assert {bench for pair in CHAIN_BENCHES.values() for bench in pair} <= benches
+
+
+# CUT-SHORT LINES
+
+def test_cut_short_line_is_read_from_the_command_log(tmp_path):
+    log = tmp_path / "command.log"
+    log.write_text("pm_ota1_a_deg = 62.75\nugf_ota1_a_mhz = 91.38\npm_ota1_deg = 62.75\nstability: done\n")
+    text = "stability ff_cold: pm_ota1_a_deg=62.75, ugf_ota1_a_mhz=91.38 and 1 more\n"
+    run = parse(text, 0, "stability", "ff_cold", log)
+    assert run.failure == ""
+    assert run.figures == {"pm_ota1_a_deg": 62.75, "ugf_ota1_a_mhz": 91.38, "pm_ota1_deg": 62.75}
+
+
+def test_cut_short_line_without_a_matching_log_fails(tmp_path):
+    log = tmp_path / "command.log"
+    text = "stability ff_cold: pm_ota1_a_deg=62.75, ugf_ota1_a_mhz=91.38 and 1 more\n"
+    assert "no command log" in parse(text, 0, "stability", "ff_cold", log).failure
+    assert "no command log" in parse(text, 0, "stability", "ff_cold").failure
+    log.write_text("pm_ota1_a_deg = 62.75\nugf_ota1_a_mhz = 91.38\n")
+    assert "holds 2 figures, but signoff counted 3" in parse(text, 0, "stability", "ff_cold", log).failure
+    log.write_text("pm_ota1_a_deg = 60.75\nugf_ota1_a_mhz = 91.38\npm_ota1_deg = 60.75\n")
+    assert "disagrees with signoff on pm_ota1_a_deg" in parse(text, 0, "stability", "ff_cold", log).failure
+    log.write_text("pm_ota1_a_deg = 62.75\nugf_ota1_a_mhz = 91.38\npm_ota1_deg = nan\n")
+    assert parse(text, 0, "stability", "ff_cold", log).failure
