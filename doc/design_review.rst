@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn. The reviewers worked concrete cases by hand and against the kit's model files, and a second reading of the plan added two cases on the sign-off benches. The first circuit was then reviewed from its netlists, operating points and waveforms, with its benches rerun at the crossings (rows R1 to R3). The plan for the 16 MHz range, power-down and input protection was reviewed against the built circuit (rows B1 to B5), and the 16 MHz range as first built was reviewed against its netlist and records and run at 15 corners in both ranges (row D1). The landing with every leaf drawn was then run at 15 corners with its control pins switched, a burst while powered down and a 100-seed two-channel run (rows E1 to E5), and the plan's revised power-down row and the chain's section B were read against it (rows F2 and C5). Each fault below was fixed in the plan or in the circuit, and each names the run that now covers it.
+The plan was reviewed before any circuit was drawn. The reviewers worked concrete cases by hand and against the kit's model files, and a second reading of the plan added two cases on the sign-off benches. The first circuit was then reviewed from its netlists, operating points and waveforms, with its benches rerun at the crossings (rows R1 to R3). The plan for the 16 MHz range, power-down and input protection was reviewed against the built circuit (rows B1 to B5), and the 16 MHz range as first built was reviewed against its netlist and records and run at 15 corners in both ranges (row D1). The landing with every leaf drawn was then run at 15 corners with its control pins switched, a burst while powered down and a 100-seed two-channel run (rows E1 to E5), and the plan's revised power-down row and the chain's section B were read against it (rows F2 and C5). The chain was then built and run at the four corners and nine crossings in both ranges (rows C1 to C5, F1, F3 and F4). Each fault below was fixed in the plan or in the circuit, and each names the run that now covers it.
 
 .. list-table::
    :header-rows: 1
@@ -151,9 +151,44 @@ The plan was reviewed before any circuit was drawn. The reviewers worked concret
      - The entry row as first planned was two-sided, but at ff the power-down current on entry may sit under its settled value while the last floating nodes reach their leakage-set levels.
      - low
      - The row is one-sided, at most 1 uA above the settled value for the biquad (2 uA for the chain). Single time points of the supply current alternate by several microamperes at ff, which is trapezoidal ringing at leakage level, so the bench averages over 100 ns. At ff the current 2 us after entry is within 10 nA of the settled value (extracted).
-     - ``pd_entry`` and ``pd_entry_16`` at the four corners; the chain's entry row when the chain is built.
+     - ``pd_entry`` and ``pd_entry_16`` at the four corners, and the same rows of signoff/aaf4.toml for the chain (at most 2 uA, met within 25 nA).
+   * - C1
+     - Each section's Q moves with the trim code in the 16 MHz range, because OTA 2's added phase acts like an untrimmed capacitance beside C2. A code chosen for a slow corner peaks, and a fast corner's high code loses attenuation at 2 f0.
+     - high
+     - Both sections' passive Q were sized at the best codes of the slow and fast corners together, from fits of each section's f0 and Q on the chain's own nodes at 13 corners. At the locked corners the best code peaks at most 0.00 dB and the attenuation at 32 MHz is at least 23.4 dB. At the crossings the best code peaks at most 0.37 dB (ss_hot, code 0) and the least attenuation is 23.2 dB (ff_cold, code 7). Away from the best code the chain peaks up to 3.3 dB at code 0 of the low-RC crossings (ss_low_passives_hot), whose best code is 7.
+     - ``peaking``, ``peaking_16``, ``attenuation`` and ``attenuation_16`` of signoff/aaf4.toml at the four corners, and the chain's section of doc/crossings.md (``make crossings``), both ranges.
+   * - C2
+     - Rq alone cannot put the sections' f0 at the chain's cutoff, because a Butterworth pair's -3 dB point is its f0 while the biquad's sits above it.
+     - high
+     - Section A's R2 and both branches, and section B's Rfb, Rin, R2 and both branches, were set from the sections' fitted f0 and Q so that code 3 at tt gives 8.01 MHz and 15.98 MHz. The best-code error is at most 3.48% at the locked corners and 3.28% at the crossings.
+     - ``cutoff`` and ``cutoff_16`` of signoff/aaf4.toml, and the chain's crossing tables.
+   * - C3
+     - Section B's noise adds to section A's, referred to the chain's input by Rin over A's Rfb.
+     - medium
+     - With Rfb and Rin of 8 units, B's input current is 2.1 times A's, so B's own noise is referred by 0.47. The chain's input noise at 1 MHz is 1.42 to 2.02 pA/rtHz against 0.97 to 1.35 for the biquad.
+     - ``noise`` and ``noise_16`` of signoff/aaf4.toml at the four corners.
+   * - C4
+     - Halving C2 for the 16 MHz range makes the sections' Q follow the OTAs' speed more, so slow corners peak and fast corners sag.
+     - high
+     - Sized with C1 above, with slow and fast corners and their crossings in one set. Neither bank was changed.
+     - as C1.
    * - C5
      - In the 16 MHz range, section B of a fourth-order chain loses OTA 2's margin (43 deg at ss, 85 C, low RC, code 0) with Rfb and Rin at 10 kOhm, because the loop broken at Y takes in the section's resonant path.
      - high
-     - Not built yet. Section B takes Rfb and Rin of about 9 units and a larger R2, which nearly doubles R2 C2. The chain stands in signoff/pending until it is built.
-     - the chain's stability rows for section B, with Rin from section A, at codes 0 and 7 in both ranges (to come with the chain).
+     - Section B has Rfb and Rin of 8 units (4.71 kOhm) per side, R2 of 12 units and R2's branch of 9, so R2 C2 / Q is well above the trial's. OTA 2's least margin is 65.2 deg (8 MHz, ff) and 78.2 deg (16 MHz, ff) at the locked corners, and 57.2 deg at the crossings (section B, code 0, ss_low_passives_hot, 16 MHz). Section B's loops run on the whole chain, driven by section A through Rin.
+     - ``pm_ota2`` and ``pm_ota2_16`` of signoff/aaf4.toml (the worse section of both, codes 0 and 7), the per-section figures of its ``stability`` benches, and the chain's crossing tables.
+   * - F1
+     - Recentring section B's 16 MHz range through its R2 branch would lower R2 C2 / Q and OTA 2's margin, and the trial left out the corners that cap the trim.
+     - medium
+     - Section B was moved through Rfb and Rin together (9 to 8 units), and R2 and its branch grew. ff at 85 C with high res and cap and ss at 85 C with low res and cap were in the sizing set. At ff_high_passives_hot the best code 0 gives 15.86 MHz (-0.9%).
+     - ``cutoff_16`` of signoff/aaf4.toml and the chain's crossing tables, with section B's OTA 2 margin at code 0 (C5).
+   * - F3
+     - The plan's chain section had its ratios wrong, and a fractional count by length is worth more than count times 588 Ohm because each unit keeps its head.
+     - low
+     - The counts were sized with a unit of 278 Ohm of heads plus 230 Ohm per um of length (res_high_po 1.41 um wide, from an operating point at tt), and fractional values use the next whole number of shorter units. The cells give each count and length beside its chain.
+     - ``noise`` rows of signoff/aaf4.toml (B's share) and the counts in cells/rnet_a.spice, cells/rnet_b.spice and cells/rin.spice.
+   * - F4
+     - Section B's nodes are held in power-down through a longer path than the biquad's.
+     - low
+     - Held through Rin alone, B's v1 reached 59 mV at ff, above the 50 mV row. The rin cell now holds B's inputs at vss with the same 4/0.15 um switches as the clamp, and the chain's highest node is 38.4 mV at ff (section B, 8 MHz).
+     - ``pd_level`` and ``pd_level_16`` of signoff/aaf4.toml, whose bench prints section B's level apart (``level_b_mv``).

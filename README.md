@@ -1,6 +1,6 @@
 # Receive anti-alias biquad
 
-This IP is the receive anti-alias front end for one channel of a SKY130 ultrasound imaging chip. The transducer's differential current goes straight into the first integrator of a fully differential Tow-Thomas biquad, which turns it into a differential voltage with 20 kOhm (86 dBOhm) of passband transimpedance and a second-order Butterworth response at 8 MHz, or at 16 MHz with the range pin at vdd and its complement range_b at 0 V. A 3-bit pin trims both integrator capacitors together in either range. The pd pin powers the filter down between frames and holds it at vss, and a clamp between the inputs carries transmit bursts that leak through the T/R switch. The circuit runs from 1.62 to 1.98 V over -20 to 85 C and is built from two identical two-stage OTAs, res_high_po resistors and cap_mim_m3_1 capacitors. Every leaf cell is drawn from the kit's generators by a short Magic script, and the filter is signed off on the leaves' extracted layouts.
+This IP is the receive anti-alias front end for one channel of a SKY130 ultrasound imaging chip. The transducer's differential current goes straight into the first integrator of a fully differential Tow-Thomas biquad, which turns it into a differential voltage with 20 kOhm (86 dBOhm) of passband transimpedance and a second-order Butterworth response at 8 MHz, or at 16 MHz with the range pin at vdd and its complement range_b at 0 V. A 3-bit pin trims both integrator capacitors together in either range. The pd pin powers the filter down between frames and holds it at vss, and a clamp between the inputs carries transmit bursts that leak through the T/R switch. The circuit runs from 1.62 to 1.98 V over -20 to 85 C and is built from two identical two-stage OTAs, res_high_po resistors and cap_mim_m3_1 capacitors. Every leaf cell is drawn from the kit's generators by a short Magic script, and the filter is signed off on the leaves' extracted layouts. The same core cell, with two other resistor networks, builds aaf4, a fourth-order Butterworth chain of two sections with the same pins and trim.
 
 ```
             ibias (20 uA)     pd, pd_b (vdd, 0 V: powered down)
@@ -42,7 +42,7 @@ Every figure below comes from the run `signoff run signoff/biquad.toml`, except 
 | Supply power | at most 8 mW (tt) | 3.86 mW |  |  |  | 3.86 mW |  |  |  | extracted |
 | Rejection of a tone at 4 f0 (32 or 64 MHz) | at least 20 dB (tt) | 24.7 dB |  |  |  | 24.7 dB |  |  |  | extracted |
 | Model cutoff against transistors | at most 3% | 0.06% | 0.03% | 0.09% | 0.06% | 0.13% | 0.03% | 0.30% | 0.18% | model against extracted |
-| Cutoff error in mismatch, 20 seeds | at most 6% (tt) | 2.47% worst |  |  |  | 2.24% worst |  |  |  | extracted |
+| Cutoff error in mismatch, 20 seeds | at most 6% (tt) | 2.48% worst |  |  |  | 2.24% worst |  |  |  | extracted |
 | OTA offset, mean plus or minus 3 sigma, 20 seeds | within 5 mV (tt) | -3.20 to 3.81 mV |  |  |  | same OTA |  |  |  | extracted |
 | Saturation margin of OTA tails and pairs | at least 50 mV | 267 mV | 73 mV | 173 mV | 74 mV | 267 mV | 73 mV | 173 mV | 74 mV | extracted |
 | Supply current with pd at vdd, less the reference | at most 10 uA (1 uA at tt) | 23 nA | 0.21 nA | 7.06 uA | 0.21 nA | 32 nA | 8.42 nA | 7.09 uA | 6.59 nA | extracted |
@@ -67,13 +67,13 @@ Every leaf is drawn and signed off alone with zero DRC errors in the kit's KLayo
 | bias | 4,038 um^2 | 4,800 um^2 | vcm over vdd against 0.33, every corner | within 1% | -0.09 to 0.21% |
 | clamp | 627 um^2 | 800 um^2 | current with 10 mV across at 85 C, every corner | at most 10 nA | 1.1 nA worst (ff) |
 
-The leaves take 70,730 um^2 with both OTAs. The top level is not drawn. Every configuration signs off. signoff/pending holds one entry, the fourth-order chain that the specification announces, which is not built yet and gates nothing.
+The leaves take 70,730 um^2 with both OTAs. The top level is not drawn. Every configuration of the biquad and its leaves signs off with SIGNOFF PASS. The chain's configuration ends in SIGNOFF OPEN, because its model row stands in signoff/pending until the chain's model is built, and its resistor cells are not drawn yet.
 
 Records too long for CI are make targets whose results are committed:
 
 | Target | Record | Source |
 |---|---|---|
-| `make crossings` | doc/crossings.md, the short benches at nine crossings of process, supply, temperature and passives in both ranges with the power-down, burst and clamp benches, the trim tables of both ranges at each, and HD3 of both ranges side by side (16 MHz within 0.2 to 2.7 dB of 8 MHz), every row met | extracted |
+| `make crossings` | doc/crossings.md, the short benches at nine crossings of process, supply, temperature and passives in both ranges with the power-down, burst and clamp benches, the trim tables of both ranges at each, and HD3 of both ranges side by side (16 MHz within 0.2 to 2.7 dB of 8 MHz), every row met; its section on the chain runs the chain's cutoff, peaking, attenuation and eight loops at the same corners, every value met (best-code error at most 3.28%, attenuation at least 23.2 dB, OTA 2 at least 57.2 deg). The biquad's part comes from the build before the core cell and the warm-started operating points, which move the biquad's figures at the locked corners by at most 0.02 points of cutoff error and 0.01 deg of margin | extracted (chain: resistor cells schematic) |
 | `make overload` | doc/overload.md, 200 uA peak for 1 us at 12 corners in both ranges, recovery within 0.29 us (8 MHz) and 0.31 us (16 MHz) everywhere, with the burst and power-down rows met at every one of those corners | extracted |
 | `make ratings` | doc/ratings.md, the burst bench swept from 1 to 32 mA at 13 corners in both ranges, no input-pair device above 1.98 V up to 16 mA; made with the last build, not rerun on the drawn leaves | extracted OTA, last build |
 | `make protection` | doc/protection.md, HD3 and noise at the locked corners with and without the clamp cell, at most 0.02 dB and 0.25% apart in both ranges | extracted |
@@ -93,6 +93,58 @@ The plots are drawn by `make plots` (doc/plot_response.py and doc/plot_noise.py,
 
 The OTA above and every other leaf (doc/NAME_layout.png, shown in the datasheet) are drawn by `make layout-plot` (doc/plot_layout.py, which needs the klayout Python module) from build/layout/NAME.gds.
 
+## Fourth-order chain
+
+aaf4 is a fourth-order Butterworth anti-alias filter for a channel that needs more rejection than the biquad gives. Two Tow-Thomas sections share one core cell with the biquad (both OTAs, the bias cell and both capacitor banks) and differ only in their resistor networks. Section A has a Q near 0.5, takes the transducer and sets the 86 dBOhm. Section B has a Q near 1.4 and follows through Rin, which is drawn from the same unit and count as B's Rfb, so B's gain stays at 0 dB at every resistor corner. Both sections share one trim word, the range pair and the pd pair, so the trim search picks one code for the chain. Each section has its own 20 uA reference.
+
+```
+              ibias_a (20 uA)                                   ibias_b (20 uA)
+                 |                                                 |
+  inp/inn ---> [ biquad_a ] --aoutp/aoutn--> [ rin ] --binp/binn--> [ biquad_b ] ---> outp/outn
+  transducer    core + clamp + rnet_a         8 units per side     core + rnet_b
+                Rfb 10.0k, Q about 0.5        held at vss in pd    Rfb 4.71k, Q about 1.4
+                 |                                                 |
+      trim0 to trim2, range, range_b, pd, pd_b: shared by both sections
+```
+
+The resistors are rnet's unit, res_high_po 1.41 um wide and 1.35 um long (589 Ohm at tt). A value between whole units is the next whole number of shorter units, and each unit keeps its 278 Ohm of heads. Per side:
+
+| Section | Rfb | R2 | R2 branch (16 MHz) | Rq | Rq branch (16 MHz) | Rin |
+|---|---|---|---|---|---|---|
+| A | 17 units, 10.01k | 7 x 1.10 um, 3.72k | 4 x 1.285 um, 2.30k | 8 x 1.305 um, 4.63k | 20 x 1.255 um, 11.34k | |
+| B | 8 units, 4.71k | 12 x 1.235 um, 6.75k | 9 x 1.32 um, 5.24k | 22 x 1.33 um, 12.85k | 60 x 1.335 um, 35.12k | 8 units, 4.71k |
+
+Section B's Rfb and Rin are half of A's, so R2 C2 / Q, which sets how deep OTA 2's loop dips at f0, stays high in the 16 MHz range. Section B has no clamp. The rin cell holds B's inputs at vss in power-down, because through Rin alone B's nodes rose to 59 mV at ff.
+
+Every figure below comes from the run `signoff run signoff/aaf4.toml`. The source is the extracted leaves with rnet_a, rnet_b and rin from their schematics and estimated wire loads, because those three cells are not drawn yet. The rows are the project's own for the chain, with the specification's limits, and the rows of the biquad's locked limits file judge the chain's benches of the same names. The margins are the worse of the two sections at codes 0 and 7, and section B's loops are taken on the whole chain with section A driving it through Rin.
+
+| Row | Limit | 8 MHz tt | ss | ff | ss_low_passives | 16 MHz tt | ss | ff | ss_low_passives | Source |
+|---|---|---|---|---|---|---|---|---|---|---|
+| Best trim code |  | 3 | 0 | 7 | 7 | 3 | 0 | 7 | 7 | extracted, resistor cells schematic |
+| Cutoff error at the best code | at most 6% | 0.15% | 2.75% | 1.31% | 3.48% | 0.15% | 2.73% | 2.49% | 1.80% | extracted, resistor cells schematic |
+| Passband peaking | at most 1 dB | 0.00 dB | 0.00 dB | 0.00 dB | 0.00 dB | 0.00 dB | 0.00 dB | 0.00 dB | 0.00 dB | extracted, resistor cells schematic |
+| Attenuation at 2 f0 (16 or 32 MHz) | at least 21 dB | 25.2 dB | 25.0 dB | 25.0 dB | 23.5 dB | 25.3 dB | 26.0 dB | 24.5 dB | 23.4 dB | extracted, resistor cells schematic |
+| Transimpedance, untrimmed | 84 to 88 dBOhm | 85.99 | 86.91 | 84.93 | 84.51 | 86.00 | 86.91 | 84.93 | 84.52 | extracted, resistor cells schematic |
+| Phase margin, OTA 1, worse section | at least 55 deg | 63.8 | 67.1 | 61.9 | 65.3 | 66.8 | 69.5 | 65.6 | 68.6 | extracted, resistor cells schematic |
+| Phase margin, OTA 2, worse section | at least 55 deg | 70.2 | 76.5 | 65.2 | 70.5 | 79.7 | 83.1 | 78.2 | 82.3 | extracted, resistor cells schematic |
+| CMFB phase margin, OTA 1, worse section | at least 45 deg | 55.3 | 56.7 | 54.0 | 52.5 | 55.1 | 56.3 | 53.9 | 52.2 | extracted, resistor cells schematic |
+| CMFB phase margin, OTA 2, worse section | at least 45 deg | 60.0 | 60.0 | 58.9 | 55.4 | 59.0 | 59.0 | 58.4 | 56.0 | extracted, resistor cells schematic |
+| Start-up, worst of four cases | at most 5 us | 0.46 us | 0.86 us | 0.43 us | 1.13 us | 0.45 us | 0.92 us | 0.43 us | 0.95 us | extracted, resistor cells schematic |
+| HD3, 1 MHz, 20 uA peak | at most -55 dBc | -79.4 | -77.7 | -79.4 | -79.0 | -79.0 | -77.3 | -78.9 | -78.4 | extracted, resistor cells schematic |
+| Fundamental transimpedance | 84 to 88 dBOhm | 85.94 | 86.87 | 84.86 | 84.45 | 85.98 | 86.90 | 84.91 | 84.50 | extracted, resistor cells schematic |
+| Input noise at 1 MHz | at most 3.5 pA/rtHz | 1.69 | 1.45 | 2.02 | 1.73 | 1.65 | 1.42 | 1.97 | 1.69 | extracted, resistor cells schematic |
+| Supply power, both references | at most 8 mW (tt) | 7.73 mW |  |  |  | 7.73 mW |  |  |  | extracted, resistor cells schematic |
+| Rejection of a tone at 4 f0 | at least 20 dB (tt) | 48.9 dB |  |  |  | 49.3 dB |  |  |  | extracted, resistor cells schematic |
+| Cutoff error in mismatch, 20 seeds | at most 6% (tt) | 1.27% worst |  |  |  | 1.67% worst |  |  |  | extracted, resistor cells schematic |
+| Saturation margin of the four OTAs' tails and pairs | at least 50 mV | 267 mV | 73 mV | 173 mV | 74 mV | 267 mV | 73 mV | 173 mV | 74 mV | extracted, resistor cells schematic |
+| Supply current with pd at vdd, less both references | at most 20 uA (2 uA at tt) | 46 nA | 0.396 nA | 14.1 uA | 0.393 nA | 64.3 nA | 16.8 nA | 14.2 uA | 13.2 nA | extracted, resistor cells schematic |
+| Supply current 2 us after pd rises, above its settled value | at most 2 uA | 7.99 nA | 8.8 nA | -13.4 nA | 8.16 nA | -3.62 nA | -2.22 nA | -25.4 nA | -0.0731 nA | extracted, resistor cells schematic |
+| Highest node of either section while powered down | at most 50 mV | 0.573 mV | 0.00731 mV | 38.4 mV | 0.0201 mV | 0.132 mV | 0.00361 mV | 28 mV | 0.00271 mV | extracted, resistor cells schematic |
+| Highest node of section B while powered down |  | 0.573 mV | 0.00731 mV | 38.4 mV | 0.0151 mV | 0.132 mV | 0.00361 mV | 28 mV | 0.00271 mV | extracted, resistor cells schematic |
+| Wake-up from pd falling | at most 2 us | 0.73 us | 0.87 us | 0.64 us | 1.01 us | 0.72 us | 0.86 us | 0.63 us | 0.90 us | extracted, resistor cells schematic |
+
+The chain's cutoff, peaking, attenuation and loops also run at the nine crossings in both ranges (`make crossings`, the chain's section of doc/crossings.md), where every value is met. The chain's model is the next step (its row stands in signoff/pending), and so is the layout of its three resistor cells.
+
 ## Pins
 
 | Pin | Level | Function |
@@ -107,7 +159,7 @@ The OTA above and every other leaf (doc/NAME_layout.png, shown in the datasheet)
 | ibias | 20 uA into the pin | bias reference |
 | vdd, vss | 1.62 to 1.98 V, 0 V | supply |
 
-The chip's control supplies range and range_b, and pd and pd_b, as pairs. The states in which the two pins of a pair are equal are not allowed; doc/control_pins.md shows that the filter is still stable and starts in them, draws no more than its powered current, and wakes once the pins are legal again.
+aaf4 has the same pins, with ibias_a and ibias_b, 20 uA each, in place of ibias. The chip's control supplies range and range_b, and pd and pd_b, as pairs. The states in which the two pins of a pair are equal are not allowed; doc/control_pins.md shows that the filter is still stable and starts in them, draws no more than its powered current, and wakes once the pins are legal again.
 
 ## Trim
 
@@ -141,21 +193,21 @@ Two commands do all the set-up on a fresh machine:
 
 ```
 make sim     # runs every bench of the biquad at tt in both ranges and prints one table of rows, limits and figures
-make test    # draws and extracts every leaf, compiles the model, runs the measurement tests, then signoff run on every configuration in signoff/
+make test    # draws and extracts every leaf, compiles the model, runs the measurement tests, then signoff run on every configuration in signoff/, side by side
 ```
 
-The project needs the SKY130 PDK under `$PDK_ROOT`, ngspice, OpenVAF, Magic, netgen, KLayout, Python 3 with NumPy and pytest, and `signoff`, the project's sign-off tool. A configuration is signed off only when the last line of `signoff run` reads SIGNOFF PASS. While items stand in `signoff/pending` the verdict is SIGNOFF OPEN. `.ci/run` installs the Python packages, runs `make test`, prints the pending list and its own wall time, and fails on SIGNOFF FAIL.
+The project needs the SKY130 PDK under `$PDK_ROOT`, ngspice, OpenVAF, Magic, netgen, KLayout, Python 3 with NumPy and pytest, and `signoff`, the project's sign-off tool. A configuration is signed off only when the last line of `signoff run` reads SIGNOFF PASS. While items stand in `signoff/pending` the verdict is SIGNOFF OPEN. `.ci/run` installs the Python packages, runs `make test`, prints the pending list and its own wall time, and fails unless every configuration ends in SIGNOFF PASS or SIGNOFF OPEN.
 
 ## Layout of the repository
 
 | Path | Contents |
 |---|---|
-| cells/ | ota, c1bank, c2bank, rnet, bias and clamp (the leaf cells) and biquad (the level above) |
+| cells/ | ota, c1bank, c2bank, rnet, bias and clamp (the leaf cells), rnet_a, rnet_b and rin (the chain's resistor cells), core (both integrators, bias and banks), biquad, biquad_a and biquad_b (core with a resistor network), and aaf4 (the chain) |
 | model/ | the biquad's Verilog-A model (`make model`, output in build/model/) |
 | layout/ | one Magic script for each leaf and the drawing helpers they share, draw.tcl (`make layout`, output in build/layout/) |
 | corners/ | the crossing, overload, control-pin, channel-matching, trim, burst rating, protection cost, calibration and noise records outside CI |
-| benches/ | the Python command benches and the ngspice decks of the leaves' own rows; each filter bench takes --range 16, cutoff, stability and startup also take --range-pins low or high, and powerdown takes --pd-pins low or high; range_switch and matching serve the records |
+| benches/ | the Python command benches and the ngspice decks of the leaves' own rows; each filter bench takes --range 16 and --top aaf4 for the chain, cutoff, stability and startup also take --range-pins low or high, and powerdown takes --pd-pins low or high; range_switch and matching serve the records |
 | meas/ | measurement code shared by the benches |
 | tests/ | pytest tests, test inputs (cases/) and planted faults (faults/) |
-| signoff/ | the filter's configuration, one for each leaf, the leaves' shared corners (include/), the locked limits and the pending list |
+| signoff/ | the biquad's configuration, the chain's (aaf4.toml), one for each leaf, the leaves' shared corners (include/), the locked limits and the pending list |
 | doc/ | datasheet, design notes, design review table, design failures and the records |

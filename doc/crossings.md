@@ -144,8 +144,8 @@ The rows are those of the locked limits and signoff/aaf4.toml. 0 of 63 values mi
 | ff_cold | 7 | 8.08 MHz | 0.95% | 0.00 dB | 23.8 dB | 62.8 deg (A, code 7) | 67.1 deg (B, code 7) | 52.3 deg (A, code 7) | 56.8 deg (B, code 7) |
 | ss_low_passives_hot | 7 | 8.08 MHz | 0.96% | 0.00 dB | 24.7 dB | 63.7 deg (A, code 7) | 67.6 deg (B, code 7) | 52.7 deg (A, code 7) | 56.7 deg (B, code 7) |
 | ff_high_passives_cold | 0 | 8.04 MHz | 0.50% | 0.00 dB | 25.3 dB | 64.9 deg (A, code 7) | 73.7 deg (B, code 7) | 53.6 deg (A, code 7) | 59.2 deg (B, code 0) |
-| ff_high_passives_hot | 0 | 7.85 MHz | 1.86% | 0.00 dB | 26.6 dB | 63.4 deg (A, code 7) | 70.8 deg (B, code 7) | 56.7 deg (A, code 7) | 62.0 deg (B, code 0) |
-| ss_typical_passives | 3 | 8.16 MHz | 1.98% | 0.00 dB | 24.6 dB | 66.0 deg (A, code 7) | 73.3 deg (B, code 7) | 55.0 deg (A, code 7) | 58.0 deg (B, code 7) |
+| ff_high_passives_hot | 0 | 7.85 MHz | 1.85% | 0.00 dB | 26.6 dB | 63.4 deg (A, code 7) | 70.8 deg (B, code 7) | 56.7 deg (A, code 7) | 62.0 deg (B, code 0) |
+| ss_typical_passives | 3 | 8.16 MHz | 1.99% | 0.00 dB | 24.6 dB | 66.0 deg (A, code 7) | 73.3 deg (B, code 7) | 55.0 deg (A, code 7) | 58.0 deg (B, code 7) |
 | ss_low_passives_room | 7 | 8.21 MHz | 2.68% | 0.00 dB | 23.9 dB | 64.5 deg (A, code 7) | 69.0 deg (B, code 7) | 52.6 deg (A, code 7) | 56.2 deg (B, code 7) |
 | tt_high_passives_warm | 0 | 8.05 MHz | 0.58% | 0.00 dB | 25.8 dB | 64.6 deg (A, code 7) | 72.9 deg (B, code 7) | 56.7 deg (A, code 7) | 61.7 deg (B, code 0) |
 
@@ -158,9 +158,9 @@ The chain's trim table from the same cutoff runs gives each code's -3 dB frequen
 | ff_cold | 14.06 | 12.74 | 11.63 | 10.70 | 9.90 | 9.21 | 8.61 | **8.08** | 7 | 0.95% |
 | ss_low_passives_hot | 14.08 | 12.77 | 11.66 | 10.72 | 9.92 | 9.22 | 8.61 | **8.08** | 7 | 0.96% |
 | ff_high_passives_cold | **8.04** | 7.31 | 6.69 | 6.17 | 5.72 | 5.34 | 5.00 | 4.70 | 0 | 0.50% |
-| ff_high_passives_hot | **7.85** | 7.13 | 6.52 | 6.02 | 5.57 | 5.20 | 4.86 | 4.58 | 0 | 1.86% |
-| ss_typical_passives | 10.67 | 9.69 | 8.86 | **8.16** | 7.56 | 7.04 | 6.59 | 6.19 | 3 | 1.98% |
-| ss_low_passives_room | 14.29 | 12.96 | 11.84 | 10.90 | 10.08 | 9.37 | 8.76 | **8.21** | 7 | 2.68% |
+| ff_high_passives_hot | **7.85** | 7.13 | 6.52 | 6.02 | 5.57 | 5.20 | 4.86 | 4.58 | 0 | 1.85% |
+| ss_typical_passives | 10.67 | 9.69 | 8.86 | **8.16** | 7.56 | 7.04 | 6.59 | 6.19 | 3 | 1.99% |
+| ss_low_passives_room | 14.30 | 12.96 | 11.84 | 10.90 | 10.08 | 9.37 | 8.76 | **8.21** | 7 | 2.68% |
 | tt_high_passives_warm | **8.05** | 7.31 | 6.69 | 6.16 | 5.72 | 5.33 | 4.99 | 4.69 | 0 | 0.58% |
 
 ### 16 MHz range
@@ -170,7 +170,7 @@ The rows are those of signoff/aaf4.toml. 0 of 63 values missed their limit.
 | Corner | Best code | -3 dB | Error | Peaking | Attenuation | OTA 1 | OTA 2 | CMFB 1 | CMFB 2 |
 |---|---|---|---|---|---|---|---|---|---|
 | Limit | | | at most 6 % | at most 1 dB | at least 21 dB | at least 55 deg | at least 55 deg | at least 45 deg | at least 45 deg |
-| ss_hot | 0 | 16.23 MHz | 1.41% | 0.37 dB | 27.6 dB | 67.7 deg (A, code 7) | 81.5 deg (B, code 7) | 57.6 deg (A, code 7) | 60.6 deg (B, code 7) |
+| ss_hot | 0 | 16.23 MHz | 1.42% | 0.37 dB | 27.6 dB | 67.7 deg (A, code 7) | 81.5 deg (B, code 7) | 57.6 deg (A, code 7) | 60.6 deg (B, code 7) |
 | ff_low_vdd | 7 | 15.64 MHz | 2.24% | 0.00 dB | 25.2 dB | 67.8 deg (A, code 7) | 62.1 deg (B, code 0) | 54.8 deg (A, code 7) | 58.5 deg (B, code 7) |
 | ff_cold | 7 | 15.47 MHz | 3.28% | 0.00 dB | 23.2 dB | 65.9 deg (A, code 7) | 77.8 deg (B, code 7) | 52.2 deg (A, code 7) | 56.7 deg (B, code 7) |
 | ss_low_passives_hot | 7 | 16.25 MHz | 1.56% | 0.00 dB | 24.6 dB | 67.5 deg (A, code 7) | 57.2 deg (B, code 0) | 52.6 deg (A, code 7) | 56.2 deg (B, code 7) |
@@ -184,14 +184,14 @@ The chain's trim table from the same cutoff_16 runs gives each code's -3 dB freq
 
 | Corner | Code 0 | Code 1 | Code 2 | Code 3 | Code 4 | Code 5 | Code 6 | Code 7 | Best code | Error |
 |---|---|---|---|---|---|---|---|---|---|---|
-| ss_hot | **16.23** | 14.64 | 13.28 | 12.10 | 11.07 | 10.18 | 9.39 | 8.71 | 0 | 1.41% |
+| ss_hot | **16.23** | 14.64 | 13.28 | 12.10 | 11.07 | 10.18 | 9.39 | 8.71 | 0 | 1.42% |
 | ff_low_vdd | 27.88 | 25.48 | 23.33 | 21.42 | 19.71 | 18.22 | 16.85 | **15.64** | 7 | 2.24% |
 | ff_cold | 29.10 | 26.29 | 23.82 | 21.69 | 19.82 | 18.20 | 16.75 | **15.47** | 7 | 3.28% |
 | ss_low_passives_hot | 28.39 | 26.03 | 23.92 | 22.03 | 20.32 | 18.82 | 17.48 | **16.25** | 7 | 1.56% |
 | ff_high_passives_cold | **15.94** | 14.23 | 12.79 | 11.58 | 10.54 | 9.64 | 8.86 | 8.19 | 0 | 0.35% |
 | ff_high_passives_hot | **15.86** | 14.21 | 12.81 | 11.62 | 10.60 | 9.70 | 8.93 | 8.25 | 0 | 0.87% |
-| ss_typical_passives | 21.65 | 19.56 | 17.76 | **16.20** | 14.83 | 13.65 | 12.61 | 11.66 | 3 | 1.25% |
-| ss_low_passives_room | 28.95 | 26.47 | 24.26 | 22.30 | 20.55 | 19.02 | 17.62 | **16.39** | 7 | 2.41% |
+| ss_typical_passives | 21.65 | 19.57 | 17.76 | **16.20** | 14.84 | 13.65 | 12.61 | 11.66 | 3 | 1.25% |
+| ss_low_passives_room | 28.95 | 26.48 | 24.26 | 22.30 | 20.55 | 19.02 | 17.62 | **16.39** | 7 | 2.41% |
 | tt_high_passives_warm | **16.20** | 14.56 | 13.16 | 11.95 | 10.91 | 10.01 | 9.21 | 8.52 | 0 | 1.26% |
 
 ### Failures of the chain

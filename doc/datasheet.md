@@ -116,7 +116,7 @@ Q is not trimmed, and the OTAs' excess phase lifts it most where the code is low
 | 6 | 0.00 dB | 0.00 dB | 0.02 dB | 0.02 dB | 0.00 dB | 0.00 dB | 0.01 dB | 0.03 dB |
 | 7 | 0.00 dB | 0.00 dB | **0.01 dB** | **0.01 dB** | 0.00 dB | 0.00 dB | **0.00 dB** | **0.00 dB** |
 
-The best code at each corner is in bold. In the 8 MHz range no code peaks by more than 0.34 dB. In the 16 MHz range codes 0 and 1 at the fast corners (ff, ss_low_passives) peak by up to 1.41 dB, because these corners need code 7 and code 0 puts the cutoff near 28 MHz, where the OTAs' phase counts most. The sections of the fourth-order chain are to be sized at the end codes for this reason.
+The best code at each corner is in bold. In the 8 MHz range no code peaks by more than 0.34 dB. In the 16 MHz range codes 0 and 1 at the fast corners (ff, ss_low_passives) peak by up to 1.41 dB, because these corners need code 7 and code 0 puts the cutoff near 28 MHz, where the OTAs' phase counts most. The sections of the fourth-order chain aaf4 were sized at the best codes of the slow and fast corners together for this reason (README, Fourth-order chain).
 
 ## Results at the CI corners, 8 MHz range
 
@@ -138,7 +138,7 @@ The best code at each corner is in bold. In the 8 MHz range no code peaks by mor
 | Supply power | at most 8 mW, tt | 3.86 mW |  |  | 
 | 32 MHz tone against 1 MHz tone | at least 20 dB, tt | 24.7 dB |  |  | 
 | Model cutoff against transistors | at most 3% | 0.06% | 0.03% | 0.09% | 0.06% | model against extracted, `model` |
-| Cutoff error in mismatch, 20 seeds | at most 6%, tt | 2.47% worst |  |  | 
+| Cutoff error in mismatch, 20 seeds | at most 6%, tt | 2.48% worst |  |  | 
 | OTA offset, mean plus and minus 3 sigma, 20 seeds | within 5 mV, tt | -3.20 to 3.81 mV |  |  | 
 | Saturation margin of OTA tails and pairs (project row) | at least 50 mV | 267 mV | 73 mV | 173 mV | 74 mV | extracted, `operating` |
 
@@ -370,7 +370,7 @@ The circuit follows the Tow-Thomas active-RC low-pass of the transmitter baseban
 
 ## Mismatch
 
-The `cutoff` and `cutoff_16` benches run 20 fixed seeds at tt with the trim search in each, on every leaf extracted. The worst cutoff error is 2.47% at 8 MHz (sample 19) and 2.24% at 16 MHz (sample 3), against 0.88% and 0.65% without mismatch (extracted). The `offset` bench of `signoff run signoff/ota.toml` runs the drawn OTA alone with its CMFB. Its input offset is -3.20 to 3.81 mV as mean plus and minus 3 sigma over 20 seeds (extracted), inside the 5 mV limit and 0.3 mV over the 3.5 mV design target. The last build read 3.01% and 3.14% for the cutoff and -3.50 to 4.23 mV for the offset. The OTA's two pd_b pull-ups changed the order in which Magic lists its devices, so each seed falls on other draws, and earlier builds moved between -3.04 to 3.18 mV and -3.50 to 4.23 mV for the same reason with the same circuit. With 20 seeds the 3 sigma figure itself is uncertain by about 16%.
+The `cutoff` and `cutoff_16` benches run 20 fixed seeds at tt with the trim search in each, on every leaf extracted. The worst cutoff error is 2.48% at 8 MHz (sample 19) and 2.24% at 16 MHz (sample 3), against 0.88% and 0.65% without mismatch (extracted). The `offset` bench of `signoff run signoff/ota.toml` runs the drawn OTA alone with its CMFB. Its input offset is -3.20 to 3.81 mV as mean plus and minus 3 sigma over 20 seeds (extracted), inside the 5 mV limit and 0.3 mV over the 3.5 mV design target. The last build read 3.01% and 3.14% for the cutoff and -3.50 to 4.23 mV for the offset. The OTA's two pd_b pull-ups changed the order in which Magic lists its devices, so each seed falls on other draws, and earlier builds moved between -3.04 to 3.18 mV and -3.50 to 4.23 mV for the same reason with the same circuit. With 20 seeds the 3 sigma figure itself is uncertain by about 16%.
 
 Two channels at one shared code differ in phase and gain by the mismatch of their filters. `make matching` (doc/matching.md) runs two biquads with their own transducers, bias sources and loads, on one supply and one set of trim, range and pd pins, over 100 fixed seeds at tt and code 3 (extracted).
 
@@ -427,7 +427,7 @@ Input-referred noise from 100 kHz to 100 MHz at the best code in both ranges, wi
 
 ## Not run
 
-- The top level is not drawn. The wiring between the leaves is an estimate of 20 to 50 fF per net in cells/biquad.spice, with no coupling between nets.
+- The top level is not drawn. The wiring between the leaves is an estimate of 20 to 50 fF per net in cells/core.spice and cells/biquad.spice, with no coupling between nets.
 - Extraction is capacitance only. Wire resistance in the leaves is not simulated.
 - The burst rating (`make ratings`) was not rerun on the drawn leaves. Its 16 mA figure is the last build's.
 - The range pins' capacitances were not measured on the drawn switches.

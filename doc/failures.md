@@ -143,7 +143,7 @@ The powerdown bench solved its operating point with pd at vdd, so it never saw t
 
 ## Chain trimmed with the trial's resistor counts
 
-With the counts of the first chain trial (section B's Rfb and Rin at 9 units), the chain's -3 dB point at tt and code 3 was 7.87 MHz (-1.6%) and 15.15 MHz (-5.3%). In the 16 MHz range the best code of ff at 85 C with high res and cap fell to the top of the trim (15.07 MHz at code 0, -5.8%, at ff with high res and cap at -20 C), and the attenuation at 32 MHz of ff at -20 C was 21.0 dB against the 21 dB row. Fits of each section's gain, f0 and Q from the chain's own nodes showed section A's f0 9% below B's in the 16 MHz range, and both sections' Q lower at the fast corners' best codes (schematic resistor cells, scratch AC runs at 13 corners). Section B now has Rfb and Rin of 8 units and longer R2 and Rq chains, so its R2 C2 / Q and OTA 2's margin rise, and both sections' branches were resized from the fitted f0 and Q to centre code 3 and spread the best-code error evenly. The worst best-code error over the 13 corners is now 3.5% (8 MHz) and 3.4% (16 MHz), with at least 23.2 dB at 2 f0.
+With the counts of the first chain trial (section B's Rfb and Rin at 9 units), the chain's -3 dB point at tt and code 3 was 7.87 MHz (-1.6%) and 15.15 MHz (-5.3%). In the 16 MHz range the best code of ff at 85 C with high res and cap fell to the top of the trim (15.07 MHz at code 0, -5.8%, at ff with high res and cap at -20 C), and the attenuation at 32 MHz of ff at -20 C was 21.0 dB against the 21 dB row. Fits of each section's gain, f0 and Q from the chain's own nodes showed section A's f0 9% below B's in the 16 MHz range, and both sections' Q lower at the fast corners' best codes (schematic resistor cells, scratch AC runs at 13 corners). Section B now has Rfb and Rin of 8 units and longer R2 and Rq chains, so its R2 C2 / Q and OTA 2's margin rise, and both sections' branches were resized from the fitted f0 and Q to centre code 3 and spread the best-code error evenly. Over the four locked corners and the nine crossings the best-code error is now at most 3.48% (8 MHz) and 3.28% (16 MHz), with at least 23.2 dB at 2 f0 (`signoff run signoff/aaf4.toml` and `make crossings`, extracted leaves with the resistor cells from their schematics).
 
 ## Section B's nodes held through Rin alone
 
