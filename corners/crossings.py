@@ -399,15 +399,17 @@ def crossings_page(corners, bands, runs):
         "## Failures",
         "",
     ]
-    if failures:
-        lines += ["These runs or figures failed:", "", *(f"- {entry}" for entry in failures), ""]
-    if missed:
-        lines += ["These values missed their limit:", "", *(f"- {entry}" for entry in missed), ""]
-    if wider:
-        lines += ["These gaps in HD3 are wider than expected:", "", *(f"- {entry}" for entry in wider), ""]
+    lines += listed("These runs or figures failed:", failures)
+    lines += listed("These values missed their limit:", missed)
+    lines += listed("These gaps in HD3 are wider than expected:", wider)
     if not failures and not missed and not wider:
         lines += ["Every bench ran, printed every figure and met every limit.", ""]
     return "\n".join(lines).rstrip("\n") + "\n", gating + len(failures)
+
+
+def listed(heading, entries):
+    """A bullet list under heading, or nothing when there are no entries."""
+    return [heading, "", *(f"- {entry}" for entry in entries), ""] if entries else []
 
 
 # FOURTH-ORDER CHAIN
@@ -546,10 +548,8 @@ def chain_section(corners, bands, runs):
         "### Failures of the chain",
         "",
     ]
-    if failures:
-        lines += ["These runs or figures failed:", "", *(f"- {entry}" for entry in failures), ""]
-    if missed:
-        lines += ["These values missed their limit:", "", *(f"- {entry}" for entry in missed), ""]
+    lines += listed("These runs or figures failed:", failures)
+    lines += listed("These values missed their limit:", missed)
     if not failures and not missed:
         lines += ["Every chain run printed every figure and met every limit.", ""]
     return lines, gating + len(failures)
