@@ -22,11 +22,11 @@ Each value is judged against the bounds of its row in the locked limits or, for 
 
 | Row | Figure | Limit | ss_hot | ff_low_vdd | ff_cold | ss_low_passives_hot | ff_high_passives_cold | ff_high_passives_hot | ss_typical_passives | ss_low_passives_room | tt_high_passives_warm |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| cutoff | cutoff.error_pct | at most 6 % | 0.30955 met | 2.9142 met | 0.068114 met | 0.13422 met | 0.36079 met | 2.7996 met | 1.1528 met | 1.6342 met | 0.16501 met |
-| peaking | cutoff.peaking_db | at most 1 dB | 0.14521 met | 0.014144 met | 0.0003396 met | 0.026468 met | 0.043832 met | 0.082252 met | 0.038326 met | 0.018613 met | 0.092702 met |
+| cutoff | cutoff.error_pct | at most 6 % | 0.30955 met | 2.9143 met | 0.068115 met | 0.13423 met | 0.36079 met | 2.7996 met | 1.1528 met | 1.6341 met | 0.16501 met |
+| peaking | cutoff.peaking_db | at most 1 dB | 0.14521 met | 0.014143 met | 0.0003396 met | 0.026468 met | 0.043832 met | 0.082252 met | 0.038326 met | 0.018612 met | 0.092702 met |
 | transimpedance | transimpedance.passband_dbohm | 84 to 88 dBOhm | 87.219 met | 84.946 met | 84.668 met | 84.824 met | 87.057 met | 87.35 met | 85.838 met | 84.649 met | 87.143 met |
-| pm_ota1 | stability.pm_ota1_deg | at least 55 deg | 64.86 met | 64.23 met | 62.81 met | 63.87 met | 64.83 met | 63.38 met | 66.02 met | 64.6 met | 64.59 met |
-| pm_ota2 | stability.pm_ota2_deg | at least 55 deg | 72.89 met | 66.98 met | 67.08 met | 67.6 met | 73.75 met | 70.96 met | 73.48 met | 69.02 met | 72.98 met |
+| pm_ota1 | stability.pm_ota1_deg | at least 55 deg | 64.86 met | 64.23 met | 62.81 met | 63.87 met | 64.83 met | 63.38 met | 66.02 met | 64.6 met | 64.58 met |
+| pm_ota2 | stability.pm_ota2_deg | at least 55 deg | 72.89 met | 66.98 met | 67.08 met | 67.6 met | 73.75 met | 70.95 met | 73.48 met | 69.02 met | 72.98 met |
 | pm_cmfb1 | stability.pm_cmfb1_deg | at least 45 deg | 57.82 met | 54.77 met | 52.28 met | 52.59 met | 53.58 met | 56.67 met | 54.91 met | 52.51 met | 56.72 met |
 | pm_cmfb2 | stability.pm_cmfb2_deg | at least 45 deg | 61.59 met | 59.28 met | 56.77 met | 56.85 met | 58.7 met | 61.55 met | 57.94 met | 56.46 met | 61.28 met |
 | startup | startup.settle_us | at most 5 us | 0.5094 met | 0.4317 met | 0.3901 met | 0.4746 met | 0.4777 met | 0.396 met | 0.7544 met | 0.5837 met | 0.4572 met |
@@ -65,8 +65,8 @@ Each value is judged against the bounds of its row in signoff/biquad.toml, where
 
 | Row | Figure | Limit | ss_hot | ff_low_vdd | ff_cold | ss_low_passives_hot | ff_high_passives_cold | ff_high_passives_hot | ss_typical_passives | ss_low_passives_room | tt_high_passives_warm |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| cutoff_16 | cutoff_16.error_pct | at most 6 % | 0.85089 met | 2.4008 met | 0.73725 met | 1.7558 met | 0.81266 met | 0.85138 met | 2.2772 met | 3.1928 met | 1.5399 met |
-| peaking_16 | cutoff_16.peaking_db | at most 1 dB | 0.43026 met | 0.010082 met | 0 met | 0.056963 met | 0.028162 met | 0.16215 met | 0.052104 met | 0.023563 met | 0.2035 met |
+| cutoff_16 | cutoff_16.error_pct | at most 6 % | 0.85089 met | 2.4011 met | 0.7378 met | 1.7558 met | 0.81266 met | 0.85138 met | 2.2772 met | 3.1928 met | 1.5399 met |
+| peaking_16 | cutoff_16.peaking_db | at most 1 dB | 0.43026 met | 0.010081 met | 0 met | 0.056963 met | 0.028162 met | 0.16215 met | 0.052104 met | 0.023563 met | 0.2035 met |
 | transimpedance_16 | transimpedance_16.passband_dbohm | 84 to 88 dBOhm | 87.218 met | 84.943 met | 84.667 met | 84.822 met | 87.057 met | 87.349 met | 85.837 met | 84.647 met | 87.142 met |
 | pm_ota1_16 | stability_16.pm_ota1_deg | at least 55 deg | 68.4 met | 69.17 met | 66.97 met | 68.94 met | 67.78 met | 66.75 met | 69.6 met | 69.29 met | 67.88 met |
 | pm_ota2_16 | stability_16.pm_ota2_deg | at least 55 deg | 89.62 met | 84.27 met | 84.33 met | 83.93 met | 86.13 met | 85.93 met | 90.1 met | 86.54 met | 87.77 met |
@@ -80,7 +80,7 @@ Each value is judged against the bounds of its row in signoff/biquad.toml, where
 | pd_current_16 | powerdown_16.current_ua | at most 10 uA | 0.1126 met | 6.074 met | 0.01467 met | 0.1098 met | 0.01685 met | 7.081 met | 0.007466 met | 0.009589 met | 0.07034 met |
 | pd_entry_16 | powerdown_16.entry_excess_ua | at most 1 uA | -0.003357 met | -0.01297 met | -0.001239 met | -0.001417 met | -0.004025 met | -0.01668 met | -0.0005444 met | -0.0004148 met | -0.004121 met |
 | pd_level_16 | powerdown_16.level_mv | at most 50 mV | 0.4367 met | 19.59 met | 0.05236 met | 0.3506 met | 0.07671 met | 27.41 met | 0.0008548 met | 0.03825 met | 0.2777 met |
-| wake_16 | powerdown_16.wake_us | at most 2 us | 0.759 met | 0.6142 met | 0.5825 met | 0.7013 met | 0.5756 met | 0.5512 met | 0.7306 met | 0.7228 met | 0.6305 met |
+| wake_16 | powerdown_16.wake_us | at most 2 us | 0.759 met | 0.6142 met | 0.5825 met | 0.7013 met | 0.5756 met | 0.5512 met | 0.7307 met | 0.7228 met | 0.6305 met |
 | burst_difference_16 | burst_16.difference_v | at most 0.9 V | 0.7803 met | 0.6618 met | 0.6899 met | 0.777 met | 0.7001 met | 0.675 met | 0.8032 met | 0.7886 met | 0.7466 met |
 | burst_rails_16 | burst_16.rail_margin_mv | at least 0 mV | 166.4 met | 200 met | 286.3 met | 128.4 met | 299.2 met | 314.3 met | 77.36 met | 85.06 met | 234.2 met |
 | burst_window_16 | burst_16.window_margin_mv | at least 0 mV | 59.75 met | 94.26 met | 158.3 met | 60.1 met | 158 met | 108.5 met | 100.5 met | 75.93 met | 102.6 met |

@@ -17,7 +17,7 @@ The overload bench sets range to 0 V and range_b to vdd. The slowest recovery is
 | ss_low_passives | ss | 1.62 V | -20 C | low | 0.2023 us | 0.0652 us | 1.17 V | recovered |
 | ss_hot | ss | 1.62 V | 85 C | high | 0.2942 us | 0.09652 us | 1.28 V | recovered |
 | ff_low_vdd | ff | 1.62 V | 85 C | low | 0.2023 us | 0.06622 us | 1.19 V | recovered |
-| ff_cold | ff | 1.98 V | -20 C | low | 0.1731 us | 0.06491 us | 1.45 V | recovered |
+| ff_cold | ff | 1.98 V | -20 C | low | 0.1514 us | 0.06491 us | 1.45 V | recovered |
 | ss_low_passives_hot | ss | 1.62 V | 85 C | low | 0.2079 us | 0.06741 us | 1.17 V | recovered |
 | ff_high_passives_cold | ff | 1.98 V | -20 C | high | 0.267 us | 0.09709 us | 1.54 V | recovered |
 | ff_high_passives_hot | ff | 1.98 V | 85 C | high | 0.2721 us | 0.1001 us | 1.53 V | recovered |
@@ -35,14 +35,14 @@ The overload_16 bench sets range to vdd and range_b to 0 V. The slowest recovery
 | ff | ff | 1.98 V | 85 C | low | 0.1943 us | 0.0172 us | 1.4 V | recovered |
 | ss_low_passives | ss | 1.62 V | -20 C | low | 0.306 us | 0.0151 us | 1.25 V | recovered |
 | ss_hot | ss | 1.62 V | 85 C | high | 0.2514 us | 0.0184 us | 1.34 V | recovered |
-| ff_low_vdd | ff | 1.62 V | 85 C | low | 0.153 us | 0.01549 us | 1.18 V | recovered |
+| ff_low_vdd | ff | 1.62 V | 85 C | low | 0.1531 us | 0.01549 us | 1.18 V | recovered |
 | ff_cold | ff | 1.98 V | -20 C | low | 0.2075 us | 0.01547 us | 1.5 V | recovered |
 | ss_low_passives_hot | ss | 1.62 V | 85 C | low | 0.2945 us | 0.01633 us | 1.18 V | recovered |
 | ff_high_passives_cold | ff | 1.98 V | -20 C | high | 0.2424 us | 0.01918 us | 1.7 V | recovered |
 | ff_high_passives_hot | ff | 1.98 V | 85 C | high | 0.1943 us | 0.02047 us | 1.62 V | recovered |
 | ss_typical_passives | ss | 1.62 V | -20 C | typical | 0.2905 us | 0.01643 us | 1.3 V | recovered |
 | ss_low_passives_room | ss | 1.62 V | 27 C | low | 0.3117 us | 0.01551 us | 1.25 V | recovered |
-| tt_high_passives_warm | tt | 1.8 V | 40 C | high | 0.2125 us | 0.01884 us | 1.51 V | recovered |
+| tt_high_passives_warm | tt | 1.8 V | 40 C | high | 0.2125 us | 0.01885 us | 1.51 V | recovered |
 
 ## Transmit burst and power-down
 
@@ -54,10 +54,10 @@ The burst and powerdown benches and their 16 MHz twins run at the same corners. 
 
 | Row | Figure | Limit | ss | ff | ss_low_passives | ss_hot | ff_low_vdd | ff_cold | ss_low_passives_hot | ff_high_passives_cold | ff_high_passives_hot | ss_typical_passives | ss_low_passives_room | tt_high_passives_warm |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| pd_current | powerdown.current_ua | at most 10 uA | 0.0002091 met | 7.062 met | 0.0002067 met | 0.1001 met | 6.053 met | 0.007521 met | 0.1 met | 0.007557 met | 7.051 met | 0.0002063 met | 0.00181 met | 0.05918 met |
+| pd_current | powerdown.current_ua | at most 10 uA | 0.0002089 met | 7.062 met | 0.0002067 met | 0.1001 met | 6.053 met | 0.007521 met | 0.1 met | 0.007557 met | 7.051 met | 0.0002063 met | 0.00181 met | 0.05918 met |
 | pd_entry | powerdown.entry_excess_ua | at most 1 uA | 0.004182 met | -0.006768 met | 0.004109 met | 0.00436 met | -0.007061 met | 0.003416 met | 0.004493 met | 0.001784 met | -0.009681 met | 0.004068 met | 0.004588 met | 0.003078 met |
-| pd_level | powerdown.level_mv | at most 50 mV | 0.002 met | 29.77 met | 0.007776 met | 0.5815 met | 25.49 met | 0.06243 met | 0.4071 met | 0.1223 met | 36.67 met | 0.006631 met | 0.03124 met | 0.3784 met |
-| wake | powerdown.wake_us | at most 2 us | 0.7724 met | 0.5935 met | 0.7287 met | 0.7805 met | 0.6322 met | 0.5905 met | 0.7185 met | 0.5791 met | 0.556 met | 0.753 met | 0.7385 met | 0.6916 met |
+| pd_level | powerdown.level_mv | at most 50 mV | 0.002004 met | 29.77 met | 0.007778 met | 0.5815 met | 25.49 met | 0.06243 met | 0.4071 met | 0.1223 met | 36.67 met | 0.006631 met | 0.03124 met | 0.3784 met |
+| wake | powerdown.wake_us | at most 2 us | 0.7725 met | 0.5935 met | 0.7287 met | 0.7805 met | 0.6322 met | 0.5905 met | 0.7185 met | 0.5791 met | 0.556 met | 0.753 met | 0.7385 met | 0.6916 met |
 | burst_difference | burst.difference_v | at most 0.9 V | 0.8031 met | 0.6747 met | 0.8017 met | 0.7801 met | 0.6646 met | 0.6992 met | 0.779 met | 0.7008 met | 0.6761 met | 0.8027 met | 0.79 met | 0.7471 met |
 | burst_rails | burst.rail_margin_mv | at least 0 mV | 95.75 met | 318.3 met | 44.2 met | 160.8 met | 202.2 met | 294.8 met | 125.9 met | 291.3 met | 329.2 met | 73.37 met | 87.49 met | 229.1 met |
 | burst_window | burst.window_margin_mv | at least 0 mV | 100 met | 108.9 met | 101.1 met | 59.76 met | 94.23 met | 158.3 met | 60.07 met | 158 met | 108.5 met | 100.5 met | 75.9 met | 102.6 met |
@@ -71,8 +71,8 @@ The burst and powerdown benches and their 16 MHz twins run at the same corners. 
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
 | pd_current_16 | powerdown_16.current_ua | at most 10 uA | 0.008419 met | 7.087 met | 0.00659 met | 0.1126 met | 6.074 met | 0.01467 met | 0.1098 met | 0.01685 met | 7.081 met | 0.007466 met | 0.009589 met | 0.07034 met |
 | pd_entry_16 | powerdown_16.entry_excess_ua | at most 1 uA | -0.001129 met | -0.01281 met | -9.045e-05 met | -0.003357 met | -0.01297 met | -0.001239 met | -0.001417 met | -0.004025 met | -0.01668 met | -0.0005444 met | -0.0004148 met | -0.004121 met |
-| pd_level_16 | powerdown_16.level_mv | at most 50 mV | 0.0009266 met | 22.87 met | 0.0007591 met | 0.4367 met | 19.59 met | 0.05236 met | 0.3506 met | 0.07671 met | 27.41 met | 0.0008548 met | 0.03825 met | 0.2777 met |
-| wake_16 | powerdown_16.wake_us | at most 2 us | 0.7492 met | 0.5763 met | 0.7081 met | 0.759 met | 0.6142 met | 0.5825 met | 0.7013 met | 0.5756 met | 0.5512 met | 0.7306 met | 0.7228 met | 0.6305 met |
+| pd_level_16 | powerdown_16.level_mv | at most 50 mV | 0.0009268 met | 22.87 met | 0.0007593 met | 0.4367 met | 19.59 met | 0.05236 met | 0.3506 met | 0.07671 met | 27.41 met | 0.0008548 met | 0.03825 met | 0.2777 met |
+| wake_16 | powerdown_16.wake_us | at most 2 us | 0.7492 met | 0.5763 met | 0.708 met | 0.759 met | 0.6142 met | 0.5825 met | 0.7013 met | 0.5756 met | 0.5512 met | 0.7307 met | 0.7228 met | 0.6305 met |
 | burst_difference_16 | burst_16.difference_v | at most 0.9 V | 0.8036 met | 0.6663 met | 0.802 met | 0.7803 met | 0.6618 met | 0.6899 met | 0.777 met | 0.7001 met | 0.675 met | 0.8032 met | 0.7886 met | 0.7466 met |
 | burst_rails_16 | burst_16.rail_margin_mv | at least 0 mV | 100.8 met | 301 met | 45 met | 166.4 met | 200 met | 286.3 met | 128.4 met | 299.2 met | 314.3 met | 77.36 met | 85.06 met | 234.2 met |
 | burst_window_16 | burst_16.window_margin_mv | at least 0 mV | 100 met | 109 met | 101.1 met | 59.75 met | 94.26 met | 158.3 met | 60.1 met | 158 met | 108.5 met | 100.5 met | 75.93 met | 102.6 met |
