@@ -73,7 +73,7 @@ Records too long for CI are make targets whose results are committed:
 
 | Target | Record | Source |
 |---|---|---|
-| `make crossings` | doc/crossings.md, the short benches at nine crossings of process, supply, temperature and passives in both ranges with the power-down, burst and clamp benches, the trim tables of both ranges at each, and HD3 of both ranges side by side (16 MHz within 0.2 to 2.7 dB of 8 MHz), every row met; its section on the chain runs the chain's cutoff, peaking, attenuation and eight loops at the same corners, every value met (best-code error at most 3.28%, attenuation at least 23.2 dB, OTA 2 at least 57.2 deg). The biquad's part comes from the build before the core cell and the warm-started operating points, which move the biquad's figures at the locked corners by at most 0.02 points of cutoff error and 0.01 deg of margin | extracted (chain: resistor cells schematic) |
+| `make crossings` | doc/crossings.md, the short benches at nine crossings of process, supply, temperature and passives in both ranges with the power-down, burst and clamp benches, the trim tables of both ranges at each, and HD3 of both ranges side by side (16 MHz within 0.2 to 2.7 dB of 8 MHz), every row met; its section on the chain runs the chain's cutoff, peaking, attenuation and eight loops at the same corners, every value met (best-code error at most 3.28%, attenuation at least 23.2 dB, OTA 2 at least 57.2 deg). | extracted (chain: resistor cells schematic) |
 | `make overload` | doc/overload.md, 200 uA peak for 1 us at 12 corners in both ranges, recovery within 0.29 us (8 MHz) and 0.31 us (16 MHz) everywhere, with the burst and power-down rows met at every one of those corners | extracted |
 | `make ratings` | doc/ratings.md, the burst bench swept from 1 to 32 mA at 13 corners in both ranges, no input-pair device above 1.98 V up to 16 mA; made with the last build, not rerun on the drawn leaves | extracted OTA, last build |
 | `make protection` | doc/protection.md, HD3 and noise at the locked corners with and without the clamp cell, at most 0.02 dB and 0.25% apart in both ranges | extracted |
