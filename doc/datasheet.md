@@ -1,6 +1,6 @@
 # Receive anti-alias biquad, datasheet
 
-The biquad is the receive anti-alias front end of one ultrasound channel on SKY130. It takes the transducer's differential current straight into the first integrator's virtual ground and gives a differential voltage with 20 kOhm (86 dBOhm) of passband transimpedance and a second-order Butterworth response at 8 MHz. With range at vdd and its complement range_b at 0 V the same filter has its cutoff at 16 MHz. A 3-bit pin trims both integrator capacitors together, so the cutoff can be set within 6% of 8 or 16 MHz over the kit's whole RC spread. The pd pin powers the filter down between frames with every filter node held at vss, and a clamp between the inputs carries the transmit bursts that leak through the T/R switch. The circuit runs from 1.62 to 1.98 V over -20 to 85 C.
+The biquad is the receive anti-alias front end of one ultrasound channel on SKY130. It takes the transducer's differential current straight into the first integrator's virtual ground and gives a differential voltage with 20 kOhm (86 dBOhm) of passband transimpedance and a second-order Butterworth response at 8 MHz. With range at vdd and its complement range_b at 0 V the same filter has its cutoff at 16 MHz. A 3-bit pin trims both integrator capacitors together, so at the tt, ss and ff transistor corners the cutoff can be set within 6% of 8 or 16 MHz over the kit's whole RC spread. The pd pin powers the filter down between frames with every filter node held at vss, and a clamp between the inputs carries the transmit bursts that leak through the T/R switch. The circuit runs from 1.62 to 1.98 V over -20 to 85 C.
 
 Every figure below names its source:
 
@@ -100,6 +100,8 @@ The 16 MHz range has its own trim table, from the `cutoff_16` bench (extracted).
 At ss both ranges need code 0 and at ff and ss_low_passives code 7, so the ends of the trim are in use at three of the four corners. At the nine crossings of doc/crossings.md the worst 8 MHz error is 2.92% (ff_low_vdd, code 7) and the worst 16 MHz error 3.19% (ss_low_passives_room, code 7), and every crossing picks the same code in both ranges. Code 0 or 7 is the best code at eight of the nine crossings, so the trim range is used to both ends there too.
 
 Over the kit's continuous spread the worst best-code error is 5.10% in the 8 MHz range and 4.92% in the 16 MHz range (model, `make calibration`, doc/calibration.md), against 5.33% and 5.37% in the last build. That run moves the transistor fits of each locked corner over 9 res steps, 9 cap steps and 5 temperatures from -20 to 85 C in each range, with the resistances and bank capacitances of the extracted leaves. The worst 8 MHz point is ss_low_passives transistors at high res and high cap, 85 C, at code 0, and the worst 16 MHz point is ss transistors at high cap, res 3/4 of the way to high, 27 C, at code 0. The same run shows that moving the tt fit to another corner's passives misses the transistor -3 dB by up to 4.2% (8 MHz) and 5.8% (16 MHz) at ss_low_passives, because the OTAs' share of the response follows the process and supply. For that reason the table of each transistor corner is given separately there.
+
+The skewed transistor corners are outside that claim. With fs transistors at 85 C and 1.62 V and high resistors and capacitors, no code reaches 6% in either range.
 
 ### Peaking against code
 
